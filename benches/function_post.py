@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+"""Post script of the function bench: output phase per word through the register.
+
+Reads from the run folder $SIGNOFF_DIR:
+  function_words.txt    one line per loaded word: index, word
+  function_kK.data      per word, ngspice wrdata (wr_singlescale, wr_vecnames):
+                        columns time, v(src), v(rfout), only the settled window
+                        after that word's strobe; src is the 2.4 GHz source
+                        behind its 50 ohm
+Per word, the phase of the 2.4 GHz fundamental of v(rfout) relative to v(src),
+both over all whole periods of the window (10 at least). The ideal phase is
+word * 5.625 deg; the error is taken circularly: each raw error is wrapped to
+(-180, 180] around the circular mean of all of them, then the mean of the
+wrapped errors (the common offset) is removed. Prints phase_err_max_deg, the
+largest absolute error, and a comment line per word. Any missing or
+unreadable file ends the script with a message and a non-zero exit before any
+figure is printed.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+
+import numpy as np  # noqa: E402
+
+from dumshift import F0_HZ, LSB_DEG, MeasurementError  # noqa: E402
+from dumshift.phase import wrap_deg  # noqa: E402
+from dumshift.tone import fundamental, read_wrdata  # noqa: E402
+
+MIN_PERIODS = 10                    # whole periods a settled window must hold
+MAX_STEP_PERIODS = 1.0 / 20.0       # largest transient step accepted, in periods (see dumshift.tone)
+
+
+def fail(message):
+    print(f"function_post: error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def read_words(path):
+    """[(index, word)] from function_words.txt."""
+    if not path.is_file():
+        raise FileNotFoundError(f"word list missing: {path}")
+    words = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        fields = re.split(r"[\s,;]+", line.strip())
+        if not fields[0] or fields[0].startswith("#"):
+            continue
+        try:
+            if len(fields) != 2:
+                raise ValueError("two fields expected")
+            index, word = int(fields[0]), int(fields[1])
+        except ValueError as error:
+            raise MeasurementError(f"{path}, line {number}: {line.strip()!r}: {error}") from error
+        if not (index >= 0 and 0 <= word <= 63):
+            raise MeasurementError(f"{path}, line {number}: {line.strip()!r}: out of range")
+        words.append((index, word))
+    if len(words) < 2:
+        raise MeasurementError(f"{path}: {len(words)} words; the common offset needs two or more")
+    if len({index for index, _ in words}) != len(words):
+        raise MeasurementError(f"{path}: an index is listed twice")
+    return words
+
+
+def circular_errors(raw_deg):
+    """Errors with the common offset removed, wrapped around their circular mean.
+
+    Returns (errors, offset): raw = offset + error (mod 360), errors of mean zero.
+    """
+    raw = np.asarray(raw_deg, dtype=float)
+    centre = np.degrees(np.angle(np.sum(np.exp(1j * np.radians(raw)))))
+    deviation = wrap_deg(raw - centre)
+    offset = centre + np.mean(deviation)
+    return wrap_deg(raw - offset), float(wrap_deg(offset))
+
+
+def main():
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    if not run_dir:
+        fail("SIGNOFF_DIR is not set")
+    run_dir = Path(run_dir)
+    if not run_dir.is_dir():
+        fail(f"run folder {run_dir} does not exist")
+    rows = []
+    try:
+        for index, word in read_words(run_dir / "function_words.txt"):
+            path = run_dir / f"function_k{index}.data"
+            t, src, out = read_wrdata(path, ["time", "v(src)", "v(rfout)"])
+            periods = int(np.floor((t[-1] - t[0]) * F0_HZ + 1e-6))
+            if periods < MIN_PERIODS:
+                raise MeasurementError(f"{path.name}: window of {periods} whole periods, {MIN_PERIODS} needed")
+            tone_src = fundamental(t, src, F0_HZ, periods)
+            tone_out = fundamental(t, out, F0_HZ, periods)
+            step = max(tone_src.max_step, tone_out.max_step)
+            if step * F0_HZ > MAX_STEP_PERIODS:
+                raise MeasurementError(
+                    f"{path.name}: largest time step {step * 1e12:.2f} ps is over "
+                    f"1/{1 / MAX_STEP_PERIODS:.0f} period; cap the transient step (tmax) in the deck")
+            if tone_src.amplitude <= 0 or tone_out.amplitude <= 0:
+                raise MeasurementError(f"{path.name}: no 2.4 GHz tone at the source or the output")
+            phase = float(wrap_deg(tone_out.phase_deg - tone_src.phase_deg))
+            rows.append((index, word, phase, tone_out.amplitude / tone_src.amplitude, periods))
+    except (OSError, MeasurementError) as error:
+        fail(str(error))
+
+    raw = [wrap_deg(phase - word * LSB_DEG) for _, word, phase, _, _ in rows]
+    errors, offset = circular_errors(raw)
+    worst = float(np.max(np.abs(errors)))
+    if not np.isfinite(worst):
+        fail("non-finite phase error")
+    for (index, word, phase, ratio, periods), error in zip(rows, errors):
+        print(f"# k{index} word {word:02d} phase_deg={phase:.4f} ideal_deg={wrap_deg(word * LSB_DEG):.4f} "
+              f"err_deg={error:.4f} gain_db={20 * np.log10(ratio):.4f} periods={periods}")
+    print(f"# offset_deg={offset:.4f}: common offset removed")
+    print(f"phase_err_max_deg = {worst:.6f}")
+
+
+if __name__ == "__main__":
+    main()

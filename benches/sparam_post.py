@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+"""Post script of the sparam bench: phase and match figures at 2.4 GHz.
+
+Reads state_00.s2p .. state_63.s2p (ngspice wrs2p, RI, 50 ohm, a sweep that
+holds 2.4 GHz) from the run folder $SIGNOFF_DIR and prints, as
+'name = number':
+  step_min_deg, step_max_deg   least and largest step code k -> k+1, k = 0..62
+  step_15_16_deg, step_31_32_deg, step_47_48_deg   the quadrant boundary steps
+  rms_err_deg                  RMS error against 5.625 deg steps, common offset removed
+  rl_min_db                    least return loss at both ports over all states
+  s21_min_db, s21_pp_db        S21 of the worst state, S21 peak to peak across states
+and one comment line per state. Any missing or unreadable file, or a figure
+that cannot be measured, ends the script with a message and a non-zero exit
+before any figure is printed.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+
+import numpy as np  # noqa: E402
+
+from dumshift import F0_HZ, N_STATES, MeasurementError  # noqa: E402
+from dumshift.phase import fit_phase, match_figures  # noqa: E402
+from dumshift.touchstone import read_states  # noqa: E402
+
+BOUNDARY_STEPS = (15, 31, 47)   # steps k -> k+1 where word[5:4] changes
+
+
+def fail(message):
+    print(f"sparam_post: error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def main():
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    if not run_dir:
+        fail("SIGNOFF_DIR is not set")
+    if not Path(run_dir).is_dir():
+        fail(f"run folder {run_dir} does not exist")
+    try:
+        s = read_states(run_dir, F0_HZ, N_STATES)
+        fit = fit_phase(s[:, 1, 0])
+        match = match_figures(s)
+    except (OSError, MeasurementError) as error:
+        fail(str(error))
+
+    figures = [
+        ("step_min_deg", fit.step_min_deg),
+        ("step_max_deg", fit.step_max_deg),
+        *((f"step_{k}_{k + 1}_deg", float(fit.steps_deg[k])) for k in BOUNDARY_STEPS),
+        ("rms_err_deg", fit.rms_err_deg),
+        ("rl_min_db", match.rl_min_db),
+        ("s21_min_db", match.s21_min_db),
+        ("s21_pp_db", match.s21_pp_db),
+    ]
+    bad = [name for name, value in figures if not np.isfinite(value)]
+    if bad:
+        fail(f"non-finite figures: {', '.join(bad)} (a port with S11 or S22 exactly 0, or S21 exactly 0)")
+
+    for code in range(N_STATES):
+        print(f"# state {code:02d} phase_deg={fit.phase_deg[code]:.4f} s21_db={match.s21_db[code]:.4f} "
+              f"rl_in_db={match.rl_in_db[code]:.4f} rl_out_db={match.rl_out_db[code]:.4f}")
+    print(f"# offset_deg={fit.offset_deg:.4f}: common offset removed from the phase error")
+    for name, value in figures:
+        print(f"{name} = {value:.6f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,168 @@
+"""End to end: each post script run as a subprocess on a run folder filled from tests/cases."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(CASES))
+import make_cases  # noqa: E402
+
+# a line that the sign-off tool would take for a figure: 'name = value' at the start of a line
+FIGURE = re.compile(r"\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)(.*)")
+
+
+def run_post(name, run_dir, env_dir=True):
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if env_dir:
+        env["SIGNOFF_DIR"] = str(run_dir)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / f"{name}_post.py")],
+                            cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
+    figures = {}
+    for line in result.stdout.splitlines():
+        if match := FIGURE.match(line):
+            assert match[3].strip() == "", f"trailing text on a figure line: {line!r}"
+            figures[match[1]] = float(match[2])
+        else:
+            assert line.startswith("#"), f"a line neither figure nor comment: {line!r}"
+    return result, figures
+
+
+def failed(result, figures, message):
+    assert result.returncode != 0
+    assert figures == {}, "a failed post printed figures"
+    assert message in result.stderr, result.stderr
+    return True
+
+
+# ---- sparam
+
+def test_sparam_post_on_the_known_delay_line(tmp_path):
+    shutil.copytree(CASES / "delay", tmp_path / "run")
+    result, figures = run_post("sparam", tmp_path / "run")
+    assert result.returncode == 0, result.stderr
+    want = make_cases.delay_expected()
+    assert set(want) <= set(figures)
+    for name, value in want.items():
+        assert figures[name] == pytest.approx(value, abs=2e-6), name
+    states = [line for line in result.stdout.splitlines() if line.startswith("# state ")]
+    assert len(states) == 64
+    assert re.fullmatch(r"# state 16 phase_deg=183\.0000 s21_db=-3\.8000 rl_in_db=18\.4000 rl_out_db=12\.9000", states[16])
+
+
+def test_sparam_post_missing_state_file(tmp_path):
+    shutil.copytree(CASES / "delay", tmp_path / "run")
+    (tmp_path / "run" / "state_63.s2p").unlink()
+    assert failed(*run_post("sparam", tmp_path / "run"), "state_63.s2p")
+
+
+def test_sparam_post_missing_2g4_point(tmp_path):
+    shutil.copytree(CASES / "delay", tmp_path / "run")
+    shutil.copy(CASES / "no_2g4.s2p", tmp_path / "run" / "state_37.s2p")
+    assert failed(*run_post("sparam", tmp_path / "run"), "no frequency point")
+
+
+def test_sparam_post_unreadable_file(tmp_path):
+    shutil.copytree(CASES / "delay", tmp_path / "run")
+    (tmp_path / "run" / "state_05.s2p").write_text("garbage\n")
+    result, figures = run_post("sparam", tmp_path / "run")
+    assert result.returncode != 0 and figures == {}
+
+
+def test_posts_need_signoff_dir(tmp_path):
+    for name in ("sparam", "p1db", "function"):
+        assert failed(*run_post(name, tmp_path, env_dir=False), "SIGNOFF_DIR")
+        assert failed(*run_post(name, tmp_path / "absent"), "does not exist")
+
+
+# ---- p1db
+
+def test_p1db_post_on_the_limiter(tmp_path):
+    shutil.copytree(CASES / "p1db", tmp_path / "run")
+    result, figures = run_post("p1db", tmp_path / "run")
+    assert result.returncode == 0, result.stderr
+    words = sorted(make_cases.P1DB_CLIP_V)
+    assert set(figures) == {f"p1db_w{word:02d}_dbm" for word in words} | {"p1db_min_dbm"}
+    for word in words:
+        measured = figures[f"p1db_w{word:02d}_dbm"]
+        # the closed form's 1 dB point, within the 2 dB sweep's interpolation error
+        assert measured == pytest.approx(make_cases.p1db_expected(word), abs=0.1)
+        # and the interpolation of the closed form's gains at the same points, within the tone fit's error
+        assert measured == pytest.approx(make_cases.p1db_interpolated(word), abs=0.01)
+    assert figures["p1db_min_dbm"] == min(figures[f"p1db_w{word:02d}_dbm"] for word in words)
+
+
+def test_p1db_post_missing_data_file(tmp_path):
+    shutil.copytree(CASES / "p1db", tmp_path / "run")
+    (tmp_path / "run" / "p1db_w47_p03.data").unlink()
+    assert failed(*run_post("p1db", tmp_path / "run"), "p1db_w47_p03.data")
+
+
+def test_p1db_post_missing_point_list(tmp_path):
+    shutil.copytree(CASES / "p1db", tmp_path / "run")
+    (tmp_path / "run" / "p1db_points.txt").unlink()
+    assert failed(*run_post("p1db", tmp_path / "run"), "p1db_points.txt")
+
+
+def test_p1db_post_no_compression(tmp_path):
+    shutil.copytree(CASES / "p1db", tmp_path / "run")
+    points = tmp_path / "run" / "p1db_points.txt"
+    kept = [line for line in points.read_text().splitlines() if line.startswith("#") or int(line.split()[1]) < 3]
+    points.write_text("\n".join(kept) + "\n")
+    assert failed(*run_post("p1db", tmp_path / "run"), "never reaches")
+
+
+def test_p1db_post_missing_word(tmp_path):
+    shutil.copytree(CASES / "p1db", tmp_path / "run")
+    points = tmp_path / "run" / "p1db_points.txt"
+    points.write_text("\n".join(line for line in points.read_text().splitlines() if not line.startswith("31 ")) + "\n")
+    assert failed(*run_post("p1db", tmp_path / "run"), "[31]")
+
+
+def test_p1db_post_coarse_time_step(tmp_path):
+    shutil.copytree(CASES / "p1db", tmp_path / "run")
+    path = tmp_path / "run" / "p1db_w15_p02.data"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:2] + lines[2::3]) + "\n")        # keep one sample in three
+    assert failed(*run_post("p1db", tmp_path / "run"), "time step")
+
+
+# ---- function
+
+def test_function_post_on_known_errors(tmp_path):
+    shutil.copytree(CASES / "function", tmp_path / "run")
+    result, figures = run_post("function", tmp_path / "run")
+    assert result.returncode == 0, result.stderr
+    errors, worst = make_cases.function_expected()
+    assert set(figures) == {"phase_err_max_deg"}
+    assert figures["phase_err_max_deg"] == pytest.approx(worst, abs=0.02)
+    lines = [line for line in result.stdout.splitlines() if line.startswith("# k")]
+    assert len(lines) == len(errors)
+    for line, error in zip(lines, errors):
+        assert float(re.search(r"err_deg=(\S+)", line)[1]) == pytest.approx(error, abs=0.02)
+
+
+def test_function_post_missing_data_file(tmp_path):
+    shutil.copytree(CASES / "function", tmp_path / "run")
+    (tmp_path / "run" / "function_k2.data").unlink()
+    assert failed(*run_post("function", tmp_path / "run"), "function_k2.data")
+
+
+def test_function_post_missing_word_list(tmp_path):
+    shutil.copytree(CASES / "function", tmp_path / "run")
+    (tmp_path / "run" / "function_words.txt").unlink()
+    assert failed(*run_post("function", tmp_path / "run"), "function_words.txt")
+
+
+def test_function_post_short_window(tmp_path):
+    shutil.copytree(CASES / "function", tmp_path / "run")
+    path = tmp_path / "run" / "function_k1.data"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:2 + 32 * 8]) + "\n")             # about 8 periods
+    assert failed(*run_post("function", tmp_path / "run"), "whole periods")
