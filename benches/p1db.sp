@@ -3,7 +3,7 @@ p1db: input-referred 1 dB compression of the dumshift RF path, transient power s
 * set by kit inverters at the shifters' inputs to words 15, 31, 47 and 63 (the
 * four quadrant states with fine code 15, the least capacitance), trim at its
 * typical code 4. A 2.4 GHz tone from a 50 ohm source into a 50 ohm load is
-* stepped in available power; each point is a transient of 15 ns (36 periods,
+* stepped in available power; each point is a transient of 10 ns (24 periods,
 * 5 ps steps) from the operating point, and benches/p1db_post.py takes the
 * fundamental of the last 10 periods. At the 0 dBm point of each word the
 * deck prints the largest gate-drain and gate-source voltage of any hv switch
@@ -55,7 +55,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 echo "# word index pin_dbm" > p1db_points.txt
-compose powers values -10 -6 -2 0 2 4 6 8 10 13 16 20
+compose powers values (-10) 0 6 10 13 16 18 20
 let wq = 0
 while wq < 4
   let word = 16*wq + 15
@@ -75,7 +75,7 @@ while wq < 4
     let p = powers[k]
     alterparam pin_dbm = $&p
     reset
-    tran 5p 15n 0 5p
+    tran 5p 10n 0 5p
     set ks = $&k
     echo "$wd $ks $&p" >> p1db_points.txt
     wrdata p1db_w{$wd}_p{$ks}.data v(rfout)

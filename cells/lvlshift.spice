@@ -36,12 +36,22 @@ XMPI INB IN VDDL VDDL sg13_lv_pmos w=1u l=0.3u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * --- pull-downs: hv NMOS, gate swing only VDDL ---
-* 2u/0.45u: about 3x the least width that flips the latch at skew_cold;
+* 3u/0.45u: about 2.7x the least width that flips the latch (with the keepers) at skew_cold;
 * minimum hv length for the most current from 1.08 V of gate drive.
-XMNX X IN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-+ ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNY Y INB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-+ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMNX X IN VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
++ ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMNY Y INB VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
++ ad=1.02p as=1.02p pd=6.68u ps=6.68u
+
+* --- keepers: weak cross-coupled hv NMOS, latch node to VSS ---
+* With VDD up and VDDL not yet up both pull-downs are off; without these the
+* losing latch node floats near VDD - |Vtp| and both buffers conduct (75 to
+* 227 uA per shifter). 0.15u/4u: weak enough that the pull-downs (3u, widened
+* from 2u for it) still flip the latch with 2.7x width margin at skew_cold.
+XMKX X Y VSS VSS sg13_hv_nmos w=0.15u l=4u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMKY Y X VSS VSS sg13_hv_nmos w=0.15u l=4u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * --- cross-coupled hv PMOS pair ---
 * 0.3u/0.8u: weak on purpose so the VDDL-driven NMOS wins at skew_cold;

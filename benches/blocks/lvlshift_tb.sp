@@ -120,6 +120,15 @@ let hi = vddv - band
 let pwrup_err = (pah_v lt hi) + (pahb_v gt band) + (pal_v gt band) + (palb_v lt hi)
 let pwrup_err = pwrup_err + (pbh_v lt hi) + (pbhb_v gt band) + (pbl_v gt band) + (pblb_v lt hi)
 
-print delay_rise_ns delay_fall_ns settle_ns iq_na iq_high_na iq_low_na pwrup_err
+* current from VDD of one shifter while VDDL is still down (order A, before
+* its VDDL ramp), less the current into the 100 kohm loads: with no pull-down
+* on, the latch's losing node parks between the rails and the buffer on it
+* conducts. Printed for the record; not a target of this block.
+meas tran ipu  find i(vdda) at=290n
+meas tran vpah find v(pah)  at=290n
+meas tran vpal find v(pal)  at=290n
+let iq_vddonly_ua = (-ipu - (vpah + vpal)/100e3)/2*1e6
+
+print delay_rise_ns delay_fall_ns settle_ns iq_na iq_high_na iq_low_na pwrup_err iq_vddonly_ua
 .endc
 .end

@@ -1,0 +1,81 @@
+# dumshift design notes
+
+Each design failure met while building the IP: what failed, its cause, its
+fix. Figures name the run that made them.
+
+## The joint solve
+
+The element values of the quadrant selector and the fine shifter come from
+one solve over all 64 states at 2.4 GHz (`design/solve.py` on the nodal model
+`design/chain.py`), as the architecture asks (section "Blocks"; design review,
+findings 1, 2, 9 and 10). Each sg13_hv switch in the model is the kit
+transistor's own two-port admittance at 2.4 GHz, per 100 um, in three bias
+states (`design/switch_y.sp`, run by `design/char_switch.py`): on (14.1 ohm per
+100 um), off at 0 V DC (34.7 fF per 100 um to ground from a shunt switch's
+drain) and off cross-biased with the channel at VDD (24.5 fF per 100 um: the
+reverse-biased junctions are smaller). Ron*Coff is 0.49 ps at 0 V and 0.35 ps
+cross-biased.
+
+What the solve found (nodal model, typical corner, trim code 4): steps 5.17
+to 6.11 deg, RMS error 0.40 deg, return loss 13.5 dB, worst S21 -8.04 dB,
+after rounding the values to the cells'. The fixed capacitor at F0 went to
+its lower bound (72 fF): the quadrant selector's off legs and junctions on
+B = F0 supply the rest of the section's end capacitance in every state, which
+is the bypass-node problem of findings 2 and 9 turned into part of the design.
+
+On the transistors (sparam bench, tt, `signoff sim signoff/dumshift.toml
+sparam --corner tt`) the same values give steps 2.23 to 8.65 deg and RMS
+2.06 deg: the boundary steps 15/16 (2.2 deg) and 47/48 (8.7 deg) move most.
+The nodal model's switches are small-signal at one bias and leave out the
+level shifters' and bias resistors' loading and the rhigh's own capacitance;
+closing that gap (a solve on the transistors' own per-state S-parameters) is
+work for the corners issue.
+
+## Failures
+
+1. **Trim level shifters shorted input to output (rfpath).** The mismatch
+   samples of the first sparam run gave steps from -63 to +72 deg while the
+   nominal run was clean; within a sample, some states sat about 65 deg off.
+   Cause: SPICE names are case-insensitive, and the rfpath subcircuit had
+   both the trim logic ports t2..t0 and the level shifters' outputs T2..T0,
+   so each trim shifter's input was tied to its own output; which state the
+   operating point found depended on gmin stepping. Fix: the shifters'
+   outputs are TG2..TG0 and TGB2..TGB0. The settle bench now compares every
+   level shifter's output with the decode table after each strobe
+   (decode_errors), which would catch such a short.
+2. **wrs2p wrote no Touchstone file.** ngspice 45's `sp` analysis makes no
+   `Rbase` vector, which `wrs2p` needs. Fix: `let Rbase = 50` before each
+   `wrs2p`.
+3. **The p1db sweep began at -18 dBm instead of -10 dBm.** `compose powers
+   values -10 -6 -2 ...` is read by ngspice as one expression, -10-6-2 = -18.
+   Fix: each negative value in parentheses.
+4. **Level shifter settling at slow_cold.** With 4 um / 2 um output buffers
+   OUT rose to within 2% in 9.71 ns against the 10 ns budget (block bench
+   `benches/blocks/lvlshift_tb.sp`, slow_cold). Cause: the buffer PMOS
+   (about 1.26 kohm) charging 1 pF and 100 kohm. Fix: 8 um / 4 um buffers,
+   6.3 ns.
+5. **Level shifter current with VDD up and VDDL down.** With only PMOS
+   cross-coupling, both pull-downs off left the losing latch node near
+   VDD - |Vtp| and both buffers conducting: 75 to 227 uA per shifter until
+   VDDL arrived (block bench, four corners). Fix: two weak cross-coupled hv
+   NMOS keepers (0.15 um / 4 um) and the pull-downs widened from 2 um to
+   3 um to keep 2.7x margin at skew_cold; the VDD-only current is now about
+   0.1 nA (block bench at tt, slow_cold and skew_cold: 0.12 to 0.16 nA;
+   `make lvlshift-tb`).
+6. **Synthesis left the register's outputs undriven.** Yosys treated the
+   kit cells as black boxes with no port directions, and `check -assert`
+   failed. Fix: `read_liberty -lib` before synthesis. Four useless buffers on
+   the fine path came from the inverter that `dfflibmap` adds cancelling the
+   decode's inversion; `opt` between `dfflibmap` and `abc` removes them
+   (28 cells to 24).
+
+## Choices a review may ask about
+
+- The quadrant switches take no complement drive (`quadsw` has no gb ports,
+  unlike the architecture's port list): their channels sit on the 0 V line
+  and its 0 V inner nodes, so they cannot be cross-biased; the complement
+  outputs of the five quadrant level shifters are left unloaded.
+- `rfpath` is a level between the top and the blocks: the RF path with its
+  level shifters, without the register, so that the RF benches drive the
+  shifters' inputs through kit inverters while the whole-circuit benches use
+  the top with its register.
