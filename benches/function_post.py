@@ -17,8 +17,6 @@ unreadable file ends the script with a message and a non-zero exit before any
 figure is printed.
 """
 
-import os
-import re
 import sys
 from pathlib import Path
 
@@ -27,6 +25,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 import numpy as np  # noqa: E402
 
 from dumshift import F0_HZ, LSB_DEG, MeasurementError  # noqa: E402
+from dumshift import runfolder  # noqa: E402
 from dumshift.phase import wrap_deg  # noqa: E402
 from dumshift.tone import fundamental, read_wrdata  # noqa: E402
 
@@ -35,27 +34,19 @@ MAX_STEP_PERIODS = 1.0 / 20.0       # largest transient step accepted, in period
 
 
 def fail(message):
-    print(f"function_post: error: {message}", file=sys.stderr)
-    sys.exit(1)
+    runfolder.fail("function_post", message)
 
 
 def read_words(path):
     """[(index, word)] from function_words.txt."""
-    if not path.is_file():
-        raise FileNotFoundError(f"word list missing: {path}")
     words = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        fields = re.split(r"[\s,;]+", line.strip())
-        if not fields[0] or fields[0].startswith("#"):
-            continue
+    for number, line, fields in runfolder.read_list(path, 2):
         try:
-            if len(fields) != 2:
-                raise ValueError("two fields expected")
             index, word = int(fields[0]), int(fields[1])
         except ValueError as error:
-            raise MeasurementError(f"{path}, line {number}: {line.strip()!r}: {error}") from error
+            raise MeasurementError(f"{path}, line {number}: {line!r}: {error}") from error
         if not (index >= 0 and 0 <= word <= 63):
-            raise MeasurementError(f"{path}, line {number}: {line.strip()!r}: out of range")
+            raise MeasurementError(f"{path}, line {number}: {line!r}: out of range")
         words.append((index, word))
     if len(words) < 2:
         raise MeasurementError(f"{path}: {len(words)} words; the common offset needs two or more")
@@ -77,12 +68,7 @@ def circular_errors(raw_deg):
 
 
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        fail("SIGNOFF_DIR is not set")
-    run_dir = Path(run_dir)
-    if not run_dir.is_dir():
-        fail(f"run folder {run_dir} does not exist")
+    run_dir = runfolder.run_folder("function_post")
     rows = []
     try:
         for index, word in read_words(run_dir / "function_words.txt"):

@@ -14,8 +14,6 @@ coarse for the tone fit, or a sweep that gives no 1 dB point ends the script
 with a message and a non-zero exit before any figure is printed.
 """
 
-import os
-import re
 import sys
 from pathlib import Path
 
@@ -24,6 +22,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 import numpy as np  # noqa: E402
 
 from dumshift import F0_HZ, Z0_OHM, MeasurementError  # noqa: E402
+from dumshift import runfolder  # noqa: E402
 from dumshift.compression import dbm_from_peak, input_p1db  # noqa: E402
 from dumshift.tone import fundamental, read_wrdata  # noqa: E402
 
@@ -33,30 +32,20 @@ MAX_STEP_PERIODS = 1.0 / 20.0       # largest transient step accepted, in period
 
 
 def fail(message):
-    print(f"p1db_post: error: {message}", file=sys.stderr)
-    sys.exit(1)
+    runfolder.fail("p1db_post", message)
 
 
 def read_points(path):
-    """[(word, index text, pin_dbm)] from p1db_points.txt."""
-    if not path.is_file():
-        raise FileNotFoundError(f"point list missing: {path}")
+    """[(word, index, index text, pin_dbm)] from p1db_points.txt."""
     points = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        fields = re.split(r"[\s,;]+", line.strip())
-        if not fields[0] or fields[0].startswith("#"):
-            continue
+    for number, line, fields in runfolder.read_list(path, 3):
         try:
-            if len(fields) != 3:
-                raise ValueError("three fields expected")
             word, index, pin = int(fields[0]), int(fields[1]), float(fields[2])
         except ValueError as error:
-            raise MeasurementError(f"{path}, line {number}: {line.strip()!r}: {error}") from error
+            raise MeasurementError(f"{path}, line {number}: {line!r}: {error}") from error
         if not (0 <= word <= 63 and index >= 0 and np.isfinite(pin)):
-            raise MeasurementError(f"{path}, line {number}: {line.strip()!r}: out of range")
+            raise MeasurementError(f"{path}, line {number}: {line!r}: out of range")
         points.append((word, index, fields[1], pin))
-    if not points:
-        raise MeasurementError(f"{path}: no points")
     return points
 
 
@@ -70,12 +59,7 @@ def data_path(run_dir, word, index, index_text):
 
 
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        fail("SIGNOFF_DIR is not set")
-    run_dir = Path(run_dir)
-    if not run_dir.is_dir():
-        fail(f"run folder {run_dir} does not exist")
+    run_dir = runfolder.run_folder("p1db_post")
     comments, results = [], {}
     try:
         points = read_points(run_dir / "p1db_points.txt")

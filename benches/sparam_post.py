@@ -14,7 +14,6 @@ that cannot be measured, ends the script with a message and a non-zero exit
 before any figure is printed.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -23,6 +22,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 import numpy as np  # noqa: E402
 
 from dumshift import F0_HZ, N_STATES, MeasurementError  # noqa: E402
+from dumshift import runfolder  # noqa: E402
 from dumshift.phase import fit_phase, match_figures  # noqa: E402
 from dumshift.touchstone import read_states  # noqa: E402
 
@@ -30,16 +30,11 @@ BOUNDARY_STEPS = (15, 31, 47)   # steps k -> k+1 where word[5:4] changes
 
 
 def fail(message):
-    print(f"sparam_post: error: {message}", file=sys.stderr)
-    sys.exit(1)
+    runfolder.fail("sparam_post", message)
 
 
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        fail("SIGNOFF_DIR is not set")
-    if not Path(run_dir).is_dir():
-        fail(f"run folder {run_dir} does not exist")
+    run_dir = runfolder.run_folder("sparam_post")
     try:
         s = read_states(run_dir, F0_HZ, N_STATES)
         fit = fit_phase(s[:, 1, 0])
