@@ -1,0 +1,288 @@
+#!/usr/bin/env python3
+"""Post script of the settle bench: settling after each strobe, idle current, decode check.
+
+Reads from the run folder $SIGNOFF_DIR:
+  settle.data   ngspice wrdata (wr_singlescale, wr_vecnames) of the deck's saved
+                vectors: time, the supplies v(vdd), v(vddl) and their currents,
+                the logic ports (strobe, rst_n, word5..word0, trim2..trim0),
+                the level shifters' outputs and the settled nodes
+
+The strobes are the rising crossings of v(strobe) through VDDL/2 after rst_n
+has risen; the word and trim that each strobe loads are read from the ports at
+that instant, so the expected state follows the waveforms, not a copy of the
+deck's schedule. Window k runs from strobe k to GUARD_NS before strobe k+1
+(ahead of the next word's set-up), the last one to the end of the record.
+
+settle_max_ns  the worst, over every settled node and every strobe, of the
+               time from the strobe's rising edge after which the node stays
+               within 2% of VDD of its value at the end of the window (the
+               architecture's band for a rail-to-rail node; the line and
+               quadsw's inner nodes, whose step is a disturbance, are held to
+               the same absolute band).
+iq_ua          |i(VDD)| + |i(VDDL)|, averaged over the last IQ_NS of the record
+               (the idle stretch after the last strobe), in uA.
+decode_errors  level shifter outputs on the wrong side of VDD/2 at the end of
+               each window, against the decode table of the architecture
+               (section Quadrant selector states): q = byp1 byp2 lh rh rh2
+               from word[5:4], b = ~word[3:0], t = trim, true output at VDD
+               for 1, complement at VSS. The reset state (word 0, trim 4,
+               checked before the first strobe) counts as well.
+
+The sequence must move every control both ways (each quadrant boundary
+15/16, 31/32, 47/48 both ways and 63 -> 0, every q, b and t bit both ways);
+if it does not, or anything is missing, the script exits non-zero before any
+figure is printed.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BAND_FRACTION = 0.02     # settling band: 2% of VDD (the architecture, section Budgets)
+GUARD_NS = 10.0          # a window ends this long before the next strobe (the next set-up is 5 ns)
+IDLE_MIN_NS = 600.0      # idle stretch needed after the last strobe
+IQ_NS = 200.0            # the idle current is averaged over the last 200 ns
+MAX_STEP_NS = 0.5        # the deck's largest transient step; a coarser record is refused
+WORST_LISTED = 5         # per-node worst settling times printed as comments
+
+# decode table of word[5:4]: q = {byp1, byp2, lh, rh, rh2}
+QUADRANT_Q = {0: 0b11000, 1: 0b00100, 2: 0b00011, 3: 0b01010}
+RESET_WORD, RESET_TRIM = 0, 4
+BOUNDARIES = ((15, 16), (16, 15), (31, 32), (32, 31), (47, 48), (48, 47), (63, 0))
+
+
+class BenchError(Exception):
+    pass
+
+
+def fail(message):
+    print(f"settle_post: error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def settled_nodes():
+    """Every switch gate, bank and trim bias node, quadsw's inner nodes and the line nodes."""
+    nodes = [f"xdut.xrf.xq.{name}" for name in ("ga", "gb", "gg", "gxb", "gxg", "gzg", "gyg", "gwg")]
+    for bank in ("xba", "xbb"):
+        for bit in range(4):
+            for tap in "ab":
+                nodes.append(f"xdut.xrf.xf.{bank}.ng{bit}{tap}")
+                nodes += [f"xdut.xrf.xf.{bank}.n{bit}{tap}a", f"xdut.xrf.xf.{bank}.n{bit}{tap}b"]
+    for array in range(1, 5):
+        for bit in range(3):
+            nodes += [f"xdut.xrf.xt{array}.ng{bit}", f"xdut.xrf.xt{array}.n{bit}a",
+                      f"xdut.xrf.xt{array}.n{bit}b"]
+    nodes += [f"xdut.xrf.xq.{name}" for name in ("x", "y", "z", "w")]
+    nodes += ["rfin", "xdut.xrf.m", "xdut.xrf.f0", "xdut.xrf.f1", "rfout"]
+    return nodes
+
+
+def expected_outputs(word, trim):
+    """{level shifter output node: 1 if it must sit at VDD} for a loaded word and trim."""
+    q = QUADRANT_Q[word >> 4]
+    b = ~word & 0xF
+    out = {}
+    for bit in range(5):
+        out[f"xdut.xrf.g{bit}"] = (q >> bit) & 1
+    for bit in range(4):
+        out[f"xdut.xrf.xf.g{bit}"] = (b >> bit) & 1
+        out[f"xdut.xrf.xf.gb{bit}"] = 1 - ((b >> bit) & 1)
+    for bit in range(3):
+        out[f"xdut.xrf.tg{bit}"] = (trim >> bit) & 1
+        out[f"xdut.xrf.tgb{bit}"] = 1 - ((trim >> bit) & 1)
+    return out
+
+
+def normal(name):
+    name = name.strip().lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    if name.startswith("i(") and name.endswith(")"):
+        name = name[2:-1] + "#branch"
+    return name
+
+
+def read_data(path):
+    """{vector name: array} from a wrdata file; a repeated name (the scale) keeps its first column."""
+    if not path.is_file():
+        raise BenchError(f"waveform file missing: {path}")
+    with path.open(errors="replace") as handle:
+        header = handle.readline().split()
+        if not header or normal(header[0]) != "time":
+            raise BenchError(f"{path}: no header line starting with time (set wr_singlescale, wr_vecnames)")
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise BenchError(f"{path}: unreadable number ({error})") from error
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise BenchError(f"{path}: {data.shape[1]} columns for {len(header)} names, or fewer than two rows")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: non-finite values")
+    columns = {}
+    for index, name in enumerate(header):
+        columns.setdefault(normal(name), data[:, index])
+    t = columns["time"]
+    if np.any(np.diff(t) < 0):
+        raise BenchError(f"{path}: time runs backwards")
+    return columns
+
+
+def need(columns, name):
+    if name not in columns:
+        raise BenchError(f"vector {name} missing from settle.data (save it in the deck)")
+    return columns[name]
+
+
+def rising_crossings(t, v, level):
+    """Interpolated instants where v rises through level (level may be an array)."""
+    above = v > level
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    d0 = (v - level)[index]
+    d1 = (v - level)[index + 1]
+    return t[index] + (t[index + 1] - t[index]) * (-d0) / (d1 - d0)
+
+
+def settle_time(t, v, start, end, band):
+    """Time from start after which v stays within band of v(end), over [start, end]."""
+    final = float(np.interp(end, t, v))
+    inside = (t > start) & (t < end)
+    tw = np.concatenate(([start], t[inside], [end]))
+    vw = np.concatenate(([np.interp(start, t, v)], v[inside], [final]))
+    out = np.abs(vw - final) > band
+    if not out.any():
+        return 0.0
+    last = int(np.flatnonzero(out)[-1])
+    # back into the band between samples last and last + 1 (linear between them)
+    d0 = abs(vw[last] - final) - band
+    d1 = abs(vw[last + 1] - final) - band
+    cross = tw[last] + (tw[last + 1] - tw[last]) * d0 / (d0 - d1) if d0 != d1 else tw[last + 1]
+    return float(cross - start)
+
+
+def bits_at(columns, names, when, threshold):
+    value = 0
+    for name in names:
+        value = (value << 1) | int(np.interp(when, columns["time"], columns[name]) > threshold)
+    return value
+
+
+def check_coverage(states):
+    """The sequence (reset state first) must move every control both ways."""
+    missing = []
+    pairs = list(zip(states[:-1], states[1:]))
+    words = [(a[0], b[0]) for a, b in pairs]
+    for boundary in BOUNDARIES:
+        if boundary not in words:
+            missing.append(f"word {boundary[0]} -> {boundary[1]}")
+    for label, width, get in (("q", 5, lambda s: QUADRANT_Q[s[0] >> 4]),
+                              ("b", 4, lambda s: ~s[0] & 0xF),
+                              ("t", 3, lambda s: s[1])):
+        for bit in range(width):
+            moves = {((get(a) >> bit) & 1, (get(b) >> bit) & 1) for a, b in pairs}
+            for way in ((0, 1), (1, 0)):
+                if way not in moves:
+                    missing.append(f"{label}{bit} {way[0]} -> {way[1]}")
+    if missing:
+        raise BenchError("the strobe sequence does not move every control both ways: " + ", ".join(missing))
+
+
+def main():
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    if not run_dir:
+        fail("SIGNOFF_DIR is not set")
+    run_dir = Path(run_dir)
+    if not run_dir.is_dir():
+        fail(f"run folder {run_dir} does not exist")
+    try:
+        columns = read_data(run_dir / "settle.data")
+        t = columns["time"]
+        vdd, vddl = need(columns, "vdd"), need(columns, "vddl")
+        idd, iddl = need(columns, "vdd#branch"), need(columns, "vddl#branch")
+        word_ports = [f"word{bit}" for bit in range(5, -1, -1)]
+        trim_ports = [f"trim{bit}" for bit in range(2, -1, -1)]
+        for name in ["strobe", "rst_n"] + word_ports + trim_ports:
+            need(columns, name)
+        nodes = settled_nodes()
+        for name in nodes + list(expected_outputs(0, 0)):
+            need(columns, name)
+        step_ns = float(np.max(np.diff(t))) * 1e9
+        if step_ns > MAX_STEP_NS * 1.01:
+            raise BenchError(f"largest time step {step_ns:.3f} ns is over {MAX_STEP_NS} ns; cap it in the deck")
+
+        resets = rising_crossings(t, columns["rst_n"], vddl / 2)
+        if resets.size != 1:
+            raise BenchError(f"rst_n rises {resets.size} times; once expected")
+        t_reset = float(resets[0])
+        edges = rising_crossings(t, columns["strobe"], vddl / 2)
+        edges = edges[edges > t_reset]
+        if edges.size < 2:
+            raise BenchError(f"{edges.size} strobes after reset; two or more expected")
+        t_stop = float(t[-1])
+        if t_stop - edges[-1] < IDLE_MIN_NS * 1e-9:
+            raise BenchError(f"idle stretch of {(t_stop - edges[-1]) * 1e9:.1f} ns after the last strobe, "
+                             f"{IDLE_MIN_NS:.0f} ns needed")
+
+        # the loaded states: reset first, then one per strobe, read at the edge
+        states = [(RESET_WORD, RESET_TRIM)]
+        for edge in edges:
+            threshold = float(np.interp(edge, t, vddl)) / 2
+            states.append((bits_at(columns, word_ports, edge, threshold),
+                           bits_at(columns, trim_ports, edge, threshold)))
+        check_coverage(states)
+        starts = np.concatenate(([t_reset], edges))
+        ends = np.concatenate((edges - GUARD_NS * 1e-9, [t_stop]))
+
+        comments, decode_errors = [], 0
+        worst_per_node = {node: (0.0, 0) for node in nodes}
+        settle_max = 0.0
+        for k, (start, end, (word, trim)) in enumerate(zip(starts, ends, states)):
+            vdd_end = float(np.interp(end, t, vdd))
+            errors = []
+            for node, level in expected_outputs(word, trim).items():
+                high = float(np.interp(end, t, columns[node])) > vdd_end / 2
+                if high != bool(level):
+                    errors.append(node)
+            decode_errors += len(errors)
+            q = QUADRANT_Q[word >> 4]
+            line = (f"# k{k} {'reset' if k == 0 else 'strobe'} {start * 1e9:.1f} ns word {word:02d} "
+                    f"trim {trim} q={q:05b} b={~word & 0xF:04b} t={trim:03b} decode_errors={len(errors)}")
+            if errors:
+                line += " wrong: " + " ".join(errors)
+            if k > 0:
+                band = BAND_FRACTION * vdd_end
+                times = {node: settle_time(t, columns[node], start, end, band) for node in nodes}
+                node = max(times, key=times.get)
+                line += f" settle_ns={times[node] * 1e9:.1f} ({node})"
+                for name, value in times.items():
+                    if value > worst_per_node[name][0]:
+                        worst_per_node[name] = (value, k)
+                settle_max = max(settle_max, times[node])
+            comments.append(line)
+        for node, (value, k) in sorted(worst_per_node.items(), key=lambda item: -item[1][0])[:WORST_LISTED]:
+            comments.append(f"# worst node {node}: settle_ns={value * 1e9:.1f} at strobe k{k}")
+
+        window = t >= t_stop - IQ_NS * 1e-9
+        current = np.abs(idd[window]) + np.abs(iddl[window])
+        iq = float(np.trapezoid(current, t[window]) / (t[window][-1] - t[window][0]))
+        iq_vdd = float(np.trapezoid(np.abs(idd[window]), t[window]) / (t[window][-1] - t[window][0]))
+        comments.append(f"# idle current over the last {IQ_NS:.0f} ns: VDD {iq_vdd * 1e6:.5f} uA, "
+                        f"VDDL {(iq - iq_vdd) * 1e6:.5f} uA")
+        comments.append(f"# largest time step {step_ns:.3f} ns; {edges.size} strobes; "
+                        f"band {BAND_FRACTION * 100:.0f}% of VDD")
+    except (OSError, BenchError, KeyError) as error:
+        fail(str(error))
+
+    figures = [("settle_max_ns", settle_max * 1e9), ("iq_ua", iq * 1e6), ("decode_errors", decode_errors)]
+    if not all(np.isfinite(value) for _, value in figures):
+        fail("non-finite figure")
+    for line in comments:
+        print(line)
+    print(f"settle_max_ns = {settle_max * 1e9:.3f}")
+    print(f"iq_ua = {iq * 1e6:.6f}")
+    print(f"decode_errors = {decode_errors:d}")
+
+
+if __name__ == "__main__":
+    main()
