@@ -34,11 +34,14 @@ if it does not, or anything is missing, the script exits non-zero before any
 figure is printed.
 """
 
-import os
 import sys
 from pathlib import Path
 
-import numpy as np
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+
+import numpy as np  # noqa: E402
+
+from dumshift import runfolder  # noqa: E402
 
 BAND_FRACTION = 0.02     # settling band: 2% of VDD (the architecture, section Budgets)
 GUARD_NS = 10.0          # a window ends this long before the next strobe (the next set-up is 5 ns)
@@ -58,8 +61,7 @@ class BenchError(Exception):
 
 
 def fail(message):
-    print(f"settle_post: error: {message}", file=sys.stderr)
-    sys.exit(1)
+    runfolder.fail("settle_post", message)
 
 
 def settled_nodes():
@@ -189,12 +191,7 @@ def check_coverage(states):
 
 
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        fail("SIGNOFF_DIR is not set")
-    run_dir = Path(run_dir)
-    if not run_dir.is_dir():
-        fail(f"run folder {run_dir} does not exist")
+    run_dir = runfolder.run_folder("settle_post")
     try:
         columns = read_data(run_dir / "settle.data")
         t = columns["time"]

@@ -28,11 +28,12 @@ XC12 N1B N cap_cmim w=13.27u l=13.27u
 XRG1 T1 NG1 VSS rhigh w=0.5u l=6.04u
 XRA1 TB1 N1A VSS rhigh w=0.5u l=13.42u
 XRB1 TB1 N1B VSS rhigh w=0.5u l=13.42u
-* bit 2: Ct = 0.528 pF (18.76 um square), switch 220 um (6.4 ohm on), channel bias 28 k
+* bit 2: Ct = 0.528 pF (18.76 um square), switch 220 um (6.4 ohm on), channel bias 14 k
+* (28 k settled at 194 ns at slow_cold; 14 k halves the node R*C to 7 ns nominal)
 XC21 P N2A cap_cmim w=18.76u l=18.76u
 XM2 N2A NG2 N2B VSS sg13_hv_nmos w=220u l=0.45u ng=40 ad=37.4p as=39.27p pd=233.6u ps=245.3u
 XC22 N2B N cap_cmim w=18.76u l=18.76u
 XRG2 T2 NG2 VSS rhigh w=0.5u l=2.97u
-XRA2 TB2 N2A VSS rhigh w=0.5u l=9.36u
-XRB2 TB2 N2B VSS rhigh w=0.5u l=9.36u
+XRA2 TB2 N2A VSS rhigh w=0.5u l=4.63u
+XRB2 TB2 N2B VSS rhigh w=0.5u l=4.63u
 .ends ltrim

@@ -30,11 +30,14 @@ XT2 M F0 TG2 TG1 TG0 TGB2 TGB1 TGB0 VSS ltrim
 XT3 F0 F1 TG2 TG1 TG0 TGB2 TGB1 TGB0 VSS ltrim
 XT4 F1 RFOUT TG2 TG1 TG0 TGB2 TGB1 TGB0 VSS ltrim
 XF F0 F1 RFOUT b3 b2 b1 b0 VDD VDDL VSS finecore
-* Line DC returns (design review, finding 3): about 2 kohm of kit rppd from each
-* port to VSS, 0.1 dB each; the banks' switching charge leaves the line through
-* them within the settling time. w = 1 um, 7.5 um long: 260 ohm/sq.
-XRRI RFIN VSS VSS rppd w=1u l=7.5u
-XRRO RFOUT VSS VSS rppd w=1u l=7.5u
+* Line DC returns (design review, finding 3): 1.5 kohm of kit rppd from each
+* port to VSS, 0.14 dB each; the banks' switching charge leaves the line through
+* them within the settling time. 2 kohm (the architecture's first figure) left
+* the line, with the application's 10 pF coupling capacitors on it, a 55 ns time
+* constant and the slow_cold settling at 200.3 ns (design notes); 1.5 kohm cuts
+* it by a quarter. w = 1 um, 5.53 um long: 260 ohm/sq plus the heads.
+XRRI RFIN VSS VSS rppd w=1u l=5.53u
+XRRO RFOUT VSS VSS rppd w=1u l=5.53u
 * Estimated wire loads (estimates, not devices): routing of each line node and
 * the MIM plates' coupling to the substrate, 20 fF each, to be replaced by the
 * extraction of the drawn core.

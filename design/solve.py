@@ -20,7 +20,7 @@ from rfnet import load_switch_y
 
 # Values held fixed in the solve (chosen by hand; the trim's own sizing is
 # in cells/ltrim.spice).
-FIXED = dict(rret=2e3, rbias=20e3, cwire=20e-15, ct0=0.03e-12,
+FIXED = dict(rret=1.5e3, rbias=20e3, cwire=20e-15, ct0=0.03e-12,
              ct=[0.132e-12, 0.264e-12, 0.528e-12], wt=[54.0, 108.0, 216.0])
 
 # Free values, with their lower and upper bounds.

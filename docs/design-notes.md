@@ -69,6 +69,43 @@ work for the corners issue.
    decode's inversion; `opt` between `dfflibmap` and `abc` removes them
    (28 cells to 24).
 
+7. **The function bench took about an hour.** With the 2.4 GHz tone on for
+   the whole run and the step held to 10 ps, the first 380 ns took 16 min.
+   Fix: the bench's source sends a burst, on 10 ns before each measured
+   window (2 ns ramp) and off after it, with `.option trtol=1`; the deck
+   refuses to write a window whose largest step is over 10 ps (6.5 to
+   8.4 ps measured). 9 min 56 s at tt.
+8. **The function bench's port timing was not what it stated.** Driven by a
+   kit inverter, strobe (12 clock pins) lagged 154 ps, so the ports saw
+   2.07 to 2.11 ns of setup and 1.89 ns of hold against the stated 2.0 ns.
+   Fix: word, trim and strobe come from PWL sources through 1 kohm: setup
+   2.012 to 2.023 ns, hold 1.970 to 1.976 ns at the ports (the deck prints
+   them per word); the settle bench keeps the inverter drivers. The first
+   estimate of these times counted whole 0.5 ns steps across the edges;
+   each step is now weighted by its overlap with the span.
+
+9. **Settling at slow_cold: 200.3 ns against 200 ns** (sign-off run, settle
+   at slow_cold). The worst nodes were the channel nodes of trim bit 2 of
+   the fine shifter's arrays after strobe 31 -> 32 (trim 0 -> 4, every bank
+   bit on), and the line nodes. Cause: the line's return (2 kohm rppd at
+   each port, with the application's 10 pF coupling capacitors on the line)
+   has a 55 ns time constant, and every channel node rides on the line
+   through its MIM capacitor; trim bit 2's own bias (28 kohm x 1.45 into
+   0.53 pF) added to it. Fix: rppd 1.5 kohm (0.14 dB each; settle at
+   slow_cold 194.4 ns), then trim bit 2's bias 14 kohm (176.96 ns, worst node
+   now bank bit 3's channel after the first strobe; `signoff sim
+   signoff/dumshift.toml settle --corner slow_cold`).
+
+## Margins seen at the typical corner
+
+- The line nodes set the settling time (settle at tt: 151 ns, F0, F1, M,
+  RFIN, RFOUT after 31 -> 32, when every bank bit turns on): the line dips
+  to -0.36 V about 30 ns after the strobe and returns with a time constant
+  of about 55 ns, over the architecture's 30 ns budget for the line's return
+  (2 kohm rppd at each port). The bank complement drive GB3 feeds eight
+  11 kohm channel resistors and lags about 20 ns (rising) to 50 ns (falling).
+  The 200 ns row holds at tt; slow_cold (rhigh 1.45x) is the corner to watch.
+
 ## Choices a review may ask about
 
 - The quadrant switches take no complement drive (`quadsw` has no gb ports,
