@@ -33,7 +33,39 @@ Quadrant Selector" (Cook and Rogers).
 
 Every figure is from the schematic (transistor level, kit models, estimated
 wire loads; the core is not drawn yet), from the sign-off configuration
-`signoff/dumshift.toml`. RESULTS_TABLE
+`signoff/dumshift.toml`. Figures of the sign-off run of this revision
+(`signoff run signoff/dumshift.toml`, as `make test` and CI run it), per
+corner, nominal; the step rows also hold 8 fixed-seed mismatch samples a
+corner, whose extremes the pending list and `docs/review.md` give. The trim
+is held at its typical code 4 (no trim search yet).
+
+| figure (bench) | limit | tt | slow_cold | fast_hot | skew_cold |
+|---|---|---|---|---|---|
+| least step, deg (sparam) | >= 0 | 2.22 | -17.39 | 4.36 | 1.32 |
+| largest step, deg (sparam) | <= 11.25 | 8.74 | 7.69 | 22.34 | 8.45 |
+| RMS phase error, deg (sparam) | <= 5 (stretch 3) | 2.08 | 8.43 | 5.12 | 2.51 |
+| least return loss, dB (sparam) | > 9 | 13.03 | 11.25 | 15.11 | 12.78 |
+| worst S21, dB (sparam) | >= -10 | -8.25 | -9.13 | -8.24 | -7.71 |
+| S21 peak to peak, dB (sparam) | stretch <= 3 | 2.67 | 3.82 | 2.10 | 2.66 |
+| input P1dB, least of 4 words, dBm (p1db) | >= 0 | 12.44 | 12.75 | 11.97 | 12.52 |
+| settling after the strobe, ns (settle) | <= 200 | 123.0 | 177.0 | 93.7 | 153.0 |
+| static current, uA (settle) | <= 1 at tt | 0.0057 | 0.0005 | 1.08 | 0.0017 |
+| level shifter outputs against the decode (settle) | 0 | 0 | 0 | 0 | 0 |
+| phase error of 5 words through the register, deg (function) | <= 11.25 | 4.22 | 14.25 | 6.92 | 4.93 |
+| largest gate-drain / gate-source voltage of an hv switch at 0 dBm, V (p1db) | for the datasheet | 3.54 / 3.57 | 3.24 / 3.27 | 3.84 / 3.86 | 3.84 / 3.87 |
+
+At typical every row is met, function_tt among them. At slow_cold and
+fast_hot the MIM corners move the quadrant boundary steps out of the window
+(-17.4 deg at step 31/32 at slow_cold, 22.3 deg at fast_hot), and the
+function row misses at slow_cold: the trim arrays are built, the trim search
+that sets their code per die is not. The static current at fast_hot
+(1.08 uA, mostly the register's leakage at 125 C) is not a row: the
+specification sets that limit at typical.
+
+![phase error, S21 and return loss per code at tt](docs/sparam_tt.png)
+
+The plot is made by `scripts/plot_sparam.py` from the sparam bench's run at
+tt in this sign-off run.
 
 Rows not met and parts not built are listed in `signoff/pending`, which CI
 prints, with their reasons.

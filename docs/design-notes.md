@@ -23,9 +23,9 @@ its lower bound (72 fF): the quadrant selector's off legs and junctions on
 B = F0 supply the rest of the section's end capacitance in every state, which
 is the bypass-node problem of findings 2 and 9 turned into part of the design.
 
-On the transistors (sparam bench, tt, `signoff sim signoff/dumshift.toml
-sparam --corner tt`) the same values give steps 2.23 to 8.65 deg and RMS
-2.06 deg: the boundary steps 15/16 (2.2 deg) and 47/48 (8.7 deg) move most.
+On the transistors (sparam bench at tt in the sign-off run, with the 1.5 kohm
+line returns) the same values give steps 2.22 to 8.74 deg and RMS 2.08 deg:
+the boundary steps 15/16 (2.2 deg) and 47/48 (8.7 deg) move most.
 The nodal model's switches are small-signal at one bias and leave out the
 level shifters' and bias resistors' loading and the rhigh's own capacitance;
 closing that gap (a solve on the transistors' own per-state S-parameters) is
@@ -116,3 +116,12 @@ work for the corners issue.
   level shifters, without the register, so that the RF benches drive the
   shifters' inputs through kit inverters while the whole-circuit benches use
   the top with its register.
+
+## CI time
+
+`.ci/run` on a clean clone with an empty HOME, 8 cores: 2654 s (44 min),
+over the specification's 30-minute aim. The sign-off run's spec check took
+1814 s (the sparam bench's 36 runs of 64 states, the p1db sweeps and the
+10-minute function bench at four corners) and the planted fault's rerun of
+the function bench at tt 819 s. Shortening the function bench (fewer
+words in one run, or its fault aimed at a shorter row) is the first saving.
