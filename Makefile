@@ -19,7 +19,7 @@ PYTHON ?= python3
 
 CTRL_DIR := build/ctrl
 
-.PHONY: all ctrl sim test design lvlshift-tb clean
+.PHONY: all deps ctrl sim test design lvlshift-tb clean
 .DELETE_ON_ERROR:
 
 all: ctrl
@@ -60,10 +60,17 @@ clean:
 SIGNOFF ?= signoff
 CONFIG  := signoff/dumshift.toml
 
-sim: ctrl
+# the Python packages the project imports (requirements.txt), once
+deps: build/deps.stamp
+build/deps.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
+sim: deps ctrl
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
-test: ctrl
+test: deps ctrl
 	$(PYTHON) -m pytest -q
 	$(SIGNOFF) run $(CONFIG)
 

@@ -88,9 +88,9 @@ make sim     # the main job: the whole circuit at typical, logic included
 make test    # the tests: pytest, then `signoff run signoff/dumshift.toml`
 ```
 
-Both build the register's netlist from source first (`make ctrl`). The
-Python packages are in `requirements.txt` (`python3 -m pip install -r
-requirements.txt`; `.ci/run` does it). Other targets: `make design` (the
+Both install the Python packages of `requirements.txt` (once, `make deps`)
+and build the register's netlist from source (`make ctrl`) first; `.ci/run`
+runs `make test`. Other targets: `make design` (the
 joint solve of the RF element values), `make lvlshift-tb` (the level
 shifter's block bench at the four corners).
 
