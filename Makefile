@@ -1,14 +1,3 @@
-# dumshift build.
-#
-#   make ctrl    control logic: RTL -> sg13g2_stdcell gate netlist (Yosys)
-#                -> transistor-level SPICE subcircuit for the benches
-#   make sim     the main job: the whole circuit, register included, steering
-#                the phase at the typical corner (the function bench)
-#   make test    pytest, then the whole sign-off run (what CI runs)
-#   make design  the joint solve of the RF element values (design/)
-#   make lvlshift-tb  the level shifter's block bench at the four corners
-#   make clean   remove what these targets build (build/ctrl)
-
 PDK_ROOT  ?= /opt/pdk
 STDCELL   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY   := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -19,10 +8,10 @@ PYTHON ?= python3
 
 CTRL_DIR := build/ctrl
 
-.PHONY: all deps ctrl sim test design lvlshift-tb clean
+.PHONY: all deps ctrl layout layout-png switch-nodes sim test design lvlshift-tb crossings p1db-long clean
 .DELETE_ON_ERROR:
 
-all: ctrl
+all: ctrl layout
 
 ctrl: $(CTRL_DIR)/dumshift_ctrl.v $(CTRL_DIR)/dumshift_ctrl.spice
 
@@ -54,8 +43,23 @@ $(CTRL_DIR)/dumshift_ctrl.spice: $(CTRL_DIR)/dumshift_ctrl.v scripts/v2spice.py
 	$(PYTHON) scripts/v2spice.py --top dumshift_ctrl --lib $(CELLSPICE) \
 	    --source rtl/dumshift_ctrl.sv -o $@ $<
 
+# DRAWN CORE
+PYTHON_EXE ?= python3
+
+layout: build/layout/finecore.gds
+
+build/layout/finecore.gds: layout/finecore.py
+	$(PYTHON_EXE) layout/finecore.py
+
+layout-png:
+	$(PYTHON_EXE) layout/finecore.py --png doc/finecore_layout.png
+
+switch-nodes: layout
+	$(SIGNOFF) extract signoff/finecore.toml finecore
+	$(PYTHON) layout/switch_nodes.py
+
 clean:
-	rm -rf $(CTRL_DIR)
+	rm -rf $(CTRL_DIR) build/layout
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/dumshift.toml
@@ -67,18 +71,25 @@ build/deps.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
-sim: deps ctrl
+sim: deps ctrl layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
-test: deps ctrl
+test: deps ctrl layout
 	$(PYTHON) -m pytest -q
+	$(SIGNOFF) run signoff/finecore.toml
 	$(SIGNOFF) run $(CONFIG)
 
-# The joint solve (design/solve.py) on the switch admittances of the typical
-# corner; its result, design/solved.json, is what the cells carry, rounded.
-design:
-	$(PYTHON) design/char_switch.py tt 27 3.3
+# The joint solve on the nodal model with each switch's own kit admittance,
+# its trim residual table, the trim cell against the model, and the check of
+# the solved values on the transistors (extracted core, mid trim code).
+design: layout
+	cd design && $(PYTHON) char_switch.py tt 27 3.3 && $(PYTHON) char_switch.py ss -40 3.0 \
+	    && $(PYTHON) char_switch.py ff 125 3.6
 	cd design && $(PYTHON) solve.py solved.json > solved.new && mv solved.new solved.json
+	cd design && $(PYTHON) trim_table.py > trim_table.md
+	cd design && $(PYTHON) char_trim.py 0.992 0.872 1.66 > char_trim.md
+	$(SIGNOFF) extract signoff/finecore.toml finecore
+	$(PYTHON) design/onchip.py --iterations 0
 
 # The level shifter alone at the four corners (benches/blocks/lvlshift_tb.sp,
 # a designer's block bench outside the sign-off run).
@@ -93,3 +104,19 @@ lvlshift-tb:
 	      benches/blocks/lvlshift_tb.sp > build/lvlshift/tb_$$1.sp; \
 	  echo "== $$1"; (cd build/lvlshift && PDK=ihp-sg13g2 ngspice -b tb_$$1.sp 2>&1 | grep -E '^[a-z_]+ = ') || exit 1; \
 	done
+
+# RECORDS OUTSIDE CI
+# The crossings of the specification's ranges, each block's shortest bench:
+# the RF path (sparam), the whole circuit (settle), the level shifter (its
+# block bench). Results go in the design notes with these commands.
+CROSSINGS = slow_cold_high fast_hot_low mim_wcs_ff mim_bcs_ss
+crossings: deps ctrl layout
+	@for c in $(CROSSINGS); do \
+	  $(SIGNOFF) sim benches/offline.toml sparam --corner $$c || exit 1; \
+	  $(SIGNOFF) sim benches/offline.toml settle --corner $$c || exit 1; \
+	done
+	$(MAKE) lvlshift-tb LS_CORNERS="ss:3.6:1.32:-40 ff:3.0:1.08:125"
+
+# 100 ns at each power, the worst word at the worst corner
+p1db-long: deps ctrl layout
+	$(SIGNOFF) sim benches/offline.toml p1db_long --corner fast_hot

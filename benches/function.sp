@@ -1,53 +1,24 @@
 function: the whole dumshift steering a 2.4 GHz tone, words loaded through the register
-* The whole circuit: the top cell dumshift with its state register at
-* transistor level and the RF path with every level shifter. A -10 dBm
-* (available) 2.4 GHz tone from a 50 ohm source drives RFIN; RFOUT is loaded
-* by 50 ohm. Power-up: VDDL ramps 0 to 20 ns, VDD 30 to 50 ns, rst_n low
-* until 70 ns, which loads word 0 and the typical trim code 4.
-* Five words go in through the register, one a strobe, 270 ns apart from
-* 100 ns: 0, 21, 42, 63, 15 (every word bit takes both values). Trim is
-* loaded at the reset value 4 on every strobe. At the ports, word and trim
-* take the new value 2.0 ns before strobe's rising edge and its bitwise
-* complement 2.0 ns after it (trim 3), the datasheet's least set-up and hold,
-* so a register that needs more of either loads a wrong word; 10 ns before
-* each strobe they also sit at the complement, so a set-up failure shows too.
-*   k  strobe    word  window (settled, written)
-*   0   100 ns    0    350 to 356 ns
-*   1   370 ns   21    620 to 626 ns
-*   2   640 ns   42    890 to 896 ns
-*   3   910 ns   63   1160 to 1166 ns
-*   4  1180 ns   15   1430 to 1436 ns
-* Logic inputs come from PWL sources with 0.2 ns edges through 1 kohm, so
-* the set-up and hold at the ports stay those of the PWL timing at every
-* corner (a kit inverter on the strobe, which drives twelve clock pins, lags
-* its data by about 0.15 ns). Each window starts 250 ns
-* after its strobe (settling is 200 ns at most) and holds 14 whole periods.
-* The tone is a burst: it is gated on 10 ns before each window (2 ns ramp)
-* and off again after it, so that the long settling stretches between windows
-* run on coarse steps; the line's RF transients last a few ns, far inside the
-* 8 ns of full tone ahead of the window. trtol = 1 holds the transient step
-* under the tone to about 5 ps (under 9 ps at most); the deck checks that no
-* step in a window exceeds 10 ps (1/42 period) and writes no window file if one
-* does, so the post script fails. The deck writes
-* function_words.txt and function_kK.data (time, v(src), v(rfout)) for
-* benches/function_post.py, and prints per word the port set-up and hold and
-* the output level as comment lines.
 .include $ROOT/build/ctrl/dumshift_ctrl.spice
 .include $ROOT/cells/dumshift.spice
 .include $ROOT/cells/rfpath.spice
-.include $ROOT/cells/finecore.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option num_threads=1
+* trim code from the search, loaded through the trim port
+.param code=32
 .param pin_dbm=-10
 * open-circuit peak of a 50 ohm source of available power P: 2*sqrt(2*50*P)
 .param vpk={2*sqrt(100*1e-3*pow(10, pin_dbm/10))}
+.param tb5={floor(code/32)-2*floor(code/64)} tb4={floor(code/16)-2*floor(code/32)}
+.param tb3={floor(code/8)-2*floor(code/16)} tb2={floor(code/4)-2*floor(code/8)}
+.param tb1={floor(code/2)-2*floor(code/4)} tb0={code-2*floor(code/2)}
 
 * supplies: VDDL first, then VDD after a 10 ns gap
 VDDL VDDL 0 pwl(0 0 20n {vddl})
 VDD VDD 0 pwl(0 0 30n 0 50n {vdd})
 
 XDUT rfin rfout VDD VDDL 0 word5 word4 word3 word2 word1 word0
-+ trim2 trim1 trim0 strobe rst_n dumshift
++ trim5 trim4 trim3 trim2 trim1 trim0 strobe rst_n dumshift
 
 * the tone from 50 ohm, and the 50 ohm load (ports at 0 V DC); the tone is
 * gated by v(gate), 1 from 240 ns after each strobe to just after its window
@@ -75,139 +46,31 @@ RDw3 dw3 word3 1k
 RDw2 dw2 word2 1k
 RDw1 dw1 word1 1k
 RDw0 dw0 word0 1k
+RDt5 dt5 trim5 1k
+RDt4 dt4 trim4 1k
+RDt3 dt3 trim3 1k
 RDt2 dt2 trim2 1k
 RDt1 dt1 trim1 1k
 RDt0 dt0 trim0 1k
 
 * rst_n: low through the ramps, up at 70 ns
 VDrs drs 0 pwl(0 0 69.9n 0 70.1n {vddl})
-* strobe: high for 10 ns from each strobe instant
-VDst dst 0 pwl(0 0
-+ 99.9n 0 100.1n {vddl} 109.9n {vddl} 110.1n 0
-+ 369.9n 0 370.1n {vddl} 379.9n {vddl} 380.1n 0
-+ 639.9n 0 640.1n {vddl} 649.9n {vddl} 650.1n 0
-+ 909.9n 0 910.1n {vddl} 919.9n {vddl} 920.1n 0
-+ 1179.9n 0 1180.1n {vddl} 1189.9n {vddl} 1190.1n 0
-+ )
-* word and trim: per strobe at t, the complement of the new value from
-* t - 10 ns, the value from t - 2 ns, the complement again from t + 2 ns;
-* trim's value is the reset code 4, its complement 3
-VDw5 dw5 0 pwl(0 {vddl}
-+ 97.9n {vddl} 98.1n 0
-+ 101.9n 0 102.1n {vddl}
-+ 367.9n {vddl} 368.1n 0
-+ 371.9n 0 372.1n {vddl}
-+ 629.9n {vddl} 630.1n 0
-+ 637.9n 0 638.1n {vddl}
-+ 641.9n {vddl} 642.1n 0
-+ 907.9n 0 908.1n {vddl}
-+ 911.9n {vddl} 912.1n 0
-+ 1169.9n 0 1170.1n {vddl}
-+ 1177.9n {vddl} 1178.1n 0
-+ 1181.9n 0 1182.1n {vddl})
-VDw4 dw4 0 pwl(0 {vddl}
-+ 97.9n {vddl} 98.1n 0
-+ 101.9n 0 102.1n {vddl}
-+ 359.9n {vddl} 360.1n 0
-+ 367.9n 0 368.1n {vddl}
-+ 371.9n {vddl} 372.1n 0
-+ 629.9n 0 630.1n {vddl}
-+ 637.9n {vddl} 638.1n 0
-+ 641.9n 0 642.1n {vddl}
-+ 899.9n {vddl} 900.1n 0
-+ 907.9n 0 908.1n {vddl}
-+ 911.9n {vddl} 912.1n 0
-+ 1169.9n 0 1170.1n {vddl}
-+ 1177.9n {vddl} 1178.1n 0
-+ 1181.9n 0 1182.1n {vddl})
-VDw3 dw3 0 pwl(0 {vddl}
-+ 97.9n {vddl} 98.1n 0
-+ 101.9n 0 102.1n {vddl}
-+ 367.9n {vddl} 368.1n 0
-+ 371.9n 0 372.1n {vddl}
-+ 629.9n {vddl} 630.1n 0
-+ 637.9n 0 638.1n {vddl}
-+ 641.9n {vddl} 642.1n 0
-+ 907.9n 0 908.1n {vddl}
-+ 911.9n {vddl} 912.1n 0
-+ 1177.9n 0 1178.1n {vddl}
-+ 1181.9n {vddl} 1182.1n 0)
-VDw2 dw2 0 pwl(0 {vddl}
-+ 97.9n {vddl} 98.1n 0
-+ 101.9n 0 102.1n {vddl}
-+ 359.9n {vddl} 360.1n 0
-+ 367.9n 0 368.1n {vddl}
-+ 371.9n {vddl} 372.1n 0
-+ 629.9n 0 630.1n {vddl}
-+ 637.9n {vddl} 638.1n 0
-+ 641.9n 0 642.1n {vddl}
-+ 899.9n {vddl} 900.1n 0
-+ 907.9n 0 908.1n {vddl}
-+ 911.9n {vddl} 912.1n 0
-+ 1177.9n 0 1178.1n {vddl}
-+ 1181.9n {vddl} 1182.1n 0)
-VDw1 dw1 0 pwl(0 {vddl}
-+ 97.9n {vddl} 98.1n 0
-+ 101.9n 0 102.1n {vddl}
-+ 367.9n {vddl} 368.1n 0
-+ 371.9n 0 372.1n {vddl}
-+ 629.9n {vddl} 630.1n 0
-+ 637.9n 0 638.1n {vddl}
-+ 641.9n {vddl} 642.1n 0
-+ 907.9n 0 908.1n {vddl}
-+ 911.9n {vddl} 912.1n 0
-+ 1177.9n 0 1178.1n {vddl}
-+ 1181.9n {vddl} 1182.1n 0)
-VDw0 dw0 0 pwl(0 {vddl}
-+ 97.9n {vddl} 98.1n 0
-+ 101.9n 0 102.1n {vddl}
-+ 359.9n {vddl} 360.1n 0
-+ 367.9n 0 368.1n {vddl}
-+ 371.9n {vddl} 372.1n 0
-+ 629.9n 0 630.1n {vddl}
-+ 637.9n {vddl} 638.1n 0
-+ 641.9n 0 642.1n {vddl}
-+ 899.9n {vddl} 900.1n 0
-+ 907.9n 0 908.1n {vddl}
-+ 911.9n {vddl} 912.1n 0
-+ 1177.9n 0 1178.1n {vddl}
-+ 1181.9n {vddl} 1182.1n 0)
-VDt2 dt2 0 pwl(0 0
-+ 97.9n 0 98.1n {vddl}
-+ 101.9n {vddl} 102.1n 0
-+ 367.9n 0 368.1n {vddl}
-+ 371.9n {vddl} 372.1n 0
-+ 637.9n 0 638.1n {vddl}
-+ 641.9n {vddl} 642.1n 0
-+ 907.9n 0 908.1n {vddl}
-+ 911.9n {vddl} 912.1n 0
-+ 1177.9n 0 1178.1n {vddl}
-+ 1181.9n {vddl} 1182.1n 0)
-VDt1 dt1 0 pwl(0 {vddl}
-+ 97.9n {vddl} 98.1n 0
-+ 101.9n 0 102.1n {vddl}
-+ 367.9n {vddl} 368.1n 0
-+ 371.9n 0 372.1n {vddl}
-+ 637.9n {vddl} 638.1n 0
-+ 641.9n 0 642.1n {vddl}
-+ 907.9n {vddl} 908.1n 0
-+ 911.9n 0 912.1n {vddl}
-+ 1177.9n {vddl} 1178.1n 0
-+ 1181.9n 0 1182.1n {vddl})
-VDt0 dt0 0 pwl(0 {vddl}
-+ 97.9n {vddl} 98.1n 0
-+ 101.9n 0 102.1n {vddl}
-+ 367.9n {vddl} 368.1n 0
-+ 371.9n 0 372.1n {vddl}
-+ 637.9n {vddl} 638.1n 0
-+ 641.9n 0 642.1n {vddl}
-+ 907.9n {vddl} 908.1n 0
-+ 911.9n 0 912.1n {vddl}
-+ 1177.9n {vddl} 1178.1n 0
-+ 1181.9n 0 1182.1n {vddl})
+* strobe: high for 10 ns from 100 ns, every 270 ns
+VDst dst 0 pwl(0 0 99.9n 0 100.1n {vddl} 109.9n {vddl} 110.1n 0 270n 0) r=0
+* word: per strobe at t, the complement of the new value from t - 10 ns,
+* the value from t - 2 ns, the complement again from t + 2 ns
+.include $ROOT/benches/function_drive.spice
+* trim: the code from t - 2 ns to t + 2 ns, its complement otherwise
+VDt5 dt5 0 pwl(0 {vddl*(1-tb5)} 97.9n {vddl*(1-tb5)} 98.1n {vddl*tb5} 101.9n {vddl*tb5} 102.1n {vddl*(1-tb5)} 270n {vddl*(1-tb5)}) r=0
+VDt4 dt4 0 pwl(0 {vddl*(1-tb4)} 97.9n {vddl*(1-tb4)} 98.1n {vddl*tb4} 101.9n {vddl*tb4} 102.1n {vddl*(1-tb4)} 270n {vddl*(1-tb4)}) r=0
+VDt3 dt3 0 pwl(0 {vddl*(1-tb3)} 97.9n {vddl*(1-tb3)} 98.1n {vddl*tb3} 101.9n {vddl*tb3} 102.1n {vddl*(1-tb3)} 270n {vddl*(1-tb3)}) r=0
+VDt2 dt2 0 pwl(0 {vddl*(1-tb2)} 97.9n {vddl*(1-tb2)} 98.1n {vddl*tb2} 101.9n {vddl*tb2} 102.1n {vddl*(1-tb2)} 270n {vddl*(1-tb2)}) r=0
+VDt1 dt1 0 pwl(0 {vddl*(1-tb1)} 97.9n {vddl*(1-tb1)} 98.1n {vddl*tb1} 101.9n {vddl*tb1} 102.1n {vddl*(1-tb1)} 270n {vddl*(1-tb1)}) r=0
+VDt0 dt0 0 pwl(0 {vddl*(1-tb0)} 97.9n {vddl*(1-tb0)} 98.1n {vddl*tb0} 101.9n {vddl*tb0} 102.1n {vddl*(1-tb0)} 270n {vddl*(1-tb0)}) r=0
 
 .save v(src) v(rfout) v(strobe) v(VDDL)
-.save v(word5) v(word4) v(word3) v(word2) v(word1) v(word0) v(trim2) v(trim1) v(trim0)
+.save v(word5) v(word4) v(word3) v(word2) v(word1) v(word0)
+.save v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 .control
 set num_threads=1
@@ -228,7 +91,8 @@ let tb = time[1,n-1]
 let st_lo = (v(strobe)[0,n-2] + v(strobe)[1,n-1]) lt 2 * half
 compose strobes values 100n 370n 640n 910n 1180n
 compose words values 0 21 42 63 15
-compose weights values 32 16 8 4 2 1 4 2 1
+compose weights values 32 16 8 4 2 1 32 16 8 4 2 1
+let code = 32
 echo "# index word" > function_words.txt
 let k = 0
 while k < 5
@@ -255,10 +119,10 @@ while k < 5
   let setup = 1
   let hold = 1
   let j = 0
-  foreach port word5 word4 word3 word2 word1 word0 trim2 trim1 trim0
+  foreach port word5 word4 word3 word2 word1 word0 trim5 trim4 trim3 trim2 trim1 trim0
     let val = wd
     if j > 5
-      let val = 4
+      let val = code
     end
     * the port's level during set-up and hold (it rises at ts - 2 ns if 1)
     let b = floor(val / weights[j]) - 2 * floor(val / (2 * weights[j]))

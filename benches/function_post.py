@@ -1,21 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the function bench: output phase per word through the register.
-
-Reads from the run folder $SIGNOFF_DIR:
-  function_words.txt    one line per loaded word: index, word
-  function_kK.data      per word, ngspice wrdata (wr_singlescale, wr_vecnames):
-                        columns time, v(src), v(rfout), only the settled window
-                        after that word's strobe; src is the 2.4 GHz source
-                        behind its 50 ohm
-Per word, the phase of the 2.4 GHz fundamental of v(rfout) relative to v(src),
-both over all whole periods of the window (10 at least). The ideal phase is
-word * 5.625 deg; the error is taken circularly: each raw error is wrapped to
-(-180, 180] around the circular mean of all of them, then the mean of the
-wrapped errors (the common offset) is removed. Prints phase_err_max_deg, the
-largest absolute error, and a comment line per word. Any missing or
-unreadable file ends the script with a message and a non-zero exit before any
-figure is printed.
-"""
+"""Output phase error per word loaded through the register, common offset removed."""
 
 import sys
 from pathlib import Path

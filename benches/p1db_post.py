@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the p1db bench: input-referred 1 dB compression point per word.
-
-Reads from the run folder $SIGNOFF_DIR:
-  p1db_points.txt       one line per point: word, index, available input power (dBm)
-  p1db_wWW_pKK.data     per point, ngspice wrdata (wr_singlescale, wr_vecnames):
-                        columns time, v(rfout), the voltage on the 50 ohm load
-The output power is that of the 2.4 GHz fundamental of v(rfout) over the last
-10 periods, into 50 ohm; per word, the input-referred P1dB follows from the
-sweep (dumshift.compression). Prints p1db_wWW_dbm for every word of the list
-(words 15, 31, 47 and 63 are required) and p1db_min_dbm, the least of them,
-with comment lines per point. Any missing or unreadable file, a time step too
-coarse for the tone fit, or a sweep that gives no 1 dB point ends the script
-with a message and a non-zero exit before any figure is printed.
-"""
+"""Input-referred 1 dB compression point per word from the p1db sweep."""
 
 import sys
 from pathlib import Path
@@ -58,7 +45,7 @@ def data_path(run_dir, word, index, index_text):
     return found[0]
 
 
-def main():
+def main(required=REQUIRED_WORDS):
     run_dir = runfolder.run_folder("p1db_post")
     comments, results = [], {}
     try:
@@ -68,7 +55,7 @@ def main():
             if (word, index) in seen:
                 raise MeasurementError(f"point {index} of word {word} is listed twice")
             seen.add((word, index))
-        missing = [word for word in REQUIRED_WORDS if word not in {point[0] for point in points}]
+        missing = [word for word in required if word not in {point[0] for point in points}]
         if missing:
             raise MeasurementError(f"p1db_points.txt lists no point of words {missing}")
         for word in sorted({point[0] for point in points}):

@@ -1,47 +1,17 @@
 #!/usr/bin/env python3
-"""Post script of the settle bench: settling after each strobe, idle current, decode check.
-
-Reads from the run folder $SIGNOFF_DIR:
-  settle.data   ngspice wrdata (wr_singlescale, wr_vecnames) of the deck's saved
-                vectors: time, the supplies v(vdd), v(vddl) and their currents,
-                the logic ports (strobe, rst_n, word5..word0, trim2..trim0),
-                the level shifters' outputs and the settled nodes
-
-The strobes are the rising crossings of v(strobe) through VDDL/2 after rst_n
-has risen; the word and trim that each strobe loads are read from the ports at
-that instant, so the expected state follows the waveforms, not a copy of the
-deck's schedule. Window k runs from strobe k to GUARD_NS before strobe k+1
-(ahead of the next word's set-up), the last one to the end of the record.
-
-settle_max_ns  the worst, over every settled node and every strobe, of the
-               time from the strobe's rising edge after which the node stays
-               within 2% of VDD of its value at the end of the window (the
-               architecture's band for a rail-to-rail node; the line and
-               quadsw's inner nodes, whose step is a disturbance, are held to
-               the same absolute band).
-iq_ua          |i(VDD)| + |i(VDDL)|, averaged over the last IQ_NS of the record
-               (the idle stretch after the last strobe), in uA.
-decode_errors  level shifter outputs on the wrong side of VDD/2 at the end of
-               each window, against the decode table of the architecture
-               (section Quadrant selector states): q = byp1 byp2 lh rh rh2
-               from word[5:4], b = ~word[3:0], t = trim, true output at VDD
-               for 1, complement at VSS. The reset state (word 0, trim 4,
-               checked before the first strobe) counts as well.
-
-The sequence must move every control both ways (each quadrant boundary
-15/16, 31/32, 47/48 both ways and 63 -> 0, every q, b and t bit both ways);
-if it does not, or anything is missing, the script exits non-zero before any
-figure is printed.
-"""
+"""Post script of the settle bench: settling after each strobe, idle current, decode check, device voltages."""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np  # noqa: E402
 
-from dumshift import runfolder  # noqa: E402
+import rfbench  # noqa: E402
+from dumshift import MeasurementError, runfolder  # noqa: E402
+from dumshift.stress import largest_voltages  # noqa: E402
 
 BAND_FRACTION = 0.02     # settling band: 2% of VDD (the architecture, section Budgets)
 GUARD_NS = 10.0          # a window ends this long before the next strobe (the next set-up is 5 ns)
@@ -52,7 +22,10 @@ WORST_LISTED = 5         # per-node worst settling times printed as comments
 
 # decode table of word[5:4]: q = {byp1, byp2, lh, rh, rh2}
 QUADRANT_Q = {0: 0b11000, 1: 0b00100, 2: 0b00011, 3: 0b01010}
-RESET_WORD, RESET_TRIM = 0, 4
+RESET_WORD, RESET_TRIM = 0, 32
+TRIM_BITS = 6
+INSIDE = "xdut.xrf."
+PORTS = {"RFIN": "rfin", "RFOUT": "rfout", "VSS": "0"}
 BOUNDARIES = ((15, 16), (16, 15), (31, 32), (32, 31), (47, 48), (48, 47), (63, 0))
 
 
@@ -70,11 +43,11 @@ def settled_nodes():
     for bank in ("xba", "xbb"):
         for bit in range(4):
             for tap in "ab":
-                nodes.append(f"xdut.xrf.xf.{bank}.ng{bit}{tap}")
-                nodes += [f"xdut.xrf.xf.{bank}.n{bit}{tap}a", f"xdut.xrf.xf.{bank}.n{bit}{tap}b"]
+                nodes.append(f"xdut.xrf.xf.{bank}_ng{bit}{tap}")
+                nodes += [f"xdut.xrf.xf.{bank}_n{bit}{tap}a", f"xdut.xrf.xf.{bank}_n{bit}{tap}b"]
     for array in range(1, 5):
-        for bit in range(3):
-            nodes += [f"xdut.xrf.xt{array}.ng{bit}", f"xdut.xrf.xt{array}.n{bit}a",
+        for bit in range(TRIM_BITS):
+            nodes += [f"xdut.xrf.xt{array}.g{bit}", f"xdut.xrf.xt{array}.n{bit}a",
                       f"xdut.xrf.xt{array}.n{bit}b"]
     nodes += [f"xdut.xrf.xq.{name}" for name in ("x", "y", "z", "w")]
     nodes += ["rfin", "xdut.xrf.m", "xdut.xrf.f0", "xdut.xrf.f1", "rfout"]
@@ -91,7 +64,7 @@ def expected_outputs(word, trim):
     for bit in range(4):
         out[f"xdut.xrf.xf.g{bit}"] = (b >> bit) & 1
         out[f"xdut.xrf.xf.gb{bit}"] = 1 - ((b >> bit) & 1)
-    for bit in range(3):
+    for bit in range(TRIM_BITS):
         out[f"xdut.xrf.tg{bit}"] = (trim >> bit) & 1
         out[f"xdut.xrf.tgb{bit}"] = 1 - ((trim >> bit) & 1)
     return out
@@ -180,7 +153,7 @@ def check_coverage(states):
             missing.append(f"word {boundary[0]} -> {boundary[1]}")
     for label, width, get in (("q", 5, lambda s: QUADRANT_Q[s[0] >> 4]),
                               ("b", 4, lambda s: ~s[0] & 0xF),
-                              ("t", 3, lambda s: s[1])):
+                              ("t", TRIM_BITS, lambda s: s[1])):
         for bit in range(width):
             moves = {((get(a) >> bit) & 1, (get(b) >> bit) & 1) for a, b in pairs}
             for way in ((0, 1), (1, 0)):
@@ -198,7 +171,7 @@ def main():
         vdd, vddl = need(columns, "vdd"), need(columns, "vddl")
         idd, iddl = need(columns, "vdd#branch"), need(columns, "vddl#branch")
         word_ports = [f"word{bit}" for bit in range(5, -1, -1)]
-        trim_ports = [f"trim{bit}" for bit in range(2, -1, -1)]
+        trim_ports = [f"trim{bit}" for bit in range(TRIM_BITS - 1, -1, -1)]
         for name in ["strobe", "rst_n"] + word_ports + trim_ports:
             need(columns, name)
         nodes = settled_nodes()
@@ -244,7 +217,7 @@ def main():
             decode_errors += len(errors)
             q = QUADRANT_Q[word >> 4]
             line = (f"# k{k} {'reset' if k == 0 else 'strobe'} {start * 1e9:.1f} ns word {word:02d} "
-                    f"trim {trim} q={q:05b} b={~word & 0xF:04b} t={trim:03b} decode_errors={len(errors)}")
+                    f"trim {trim} q={q:05b} b={~word & 0xF:04b} t={trim:06b} decode_errors={len(errors)}")
             if errors:
                 line += " wrong: " + " ".join(errors)
             if k > 0:
@@ -260,6 +233,15 @@ def main():
         for node, (value, k) in sorted(worst_per_node.items(), key=lambda item: -item[1][0])[:WORST_LISTED]:
             comments.append(f"# worst node {node}: settle_ns={value * 1e9:.1f} at strobe k{k}")
 
+        columns["0"] = np.zeros_like(t)
+        switches = rfbench.hv_switches(INSIDE, PORTS)
+        for _, *triple in switches:
+            for name in triple:
+                need(columns, name)
+        stress = largest_voltages(columns, switches)
+        comments.append(f"# largest device voltages over the record: vgd {stress['vgd'][0]:.3f} V "
+                        f"({stress['vgd'][1]}), vgs {stress['vgs'][0]:.3f} V ({stress['vgs'][1]})")
+
         window = t >= t_stop - IQ_NS * 1e-9
         current = np.abs(idd[window]) + np.abs(iddl[window])
         iq = float(np.trapezoid(current, t[window]) / (t[window][-1] - t[window][0]))
@@ -268,10 +250,11 @@ def main():
                         f"VDDL {(iq - iq_vdd) * 1e6:.5f} uA")
         comments.append(f"# largest time step {step_ns:.3f} ns; {edges.size} strobes; "
                         f"band {BAND_FRACTION * 100:.0f}% of VDD")
-    except (OSError, BenchError, KeyError) as error:
+    except (OSError, BenchError, KeyError, MeasurementError) as error:
         fail(str(error))
 
-    figures = [("settle_max_ns", settle_max * 1e9), ("iq_ua", iq * 1e6), ("decode_errors", decode_errors)]
+    figures = [("settle_max_ns", settle_max * 1e9), ("iq_ua", iq * 1e6), ("decode_errors", decode_errors),
+               ("vgd_max_v", stress["vgd"][0]), ("vgs_max_v", stress["vgs"][0])]
     if not all(np.isfinite(value) for _, value in figures):
         fail("non-finite figure")
     for line in comments:
@@ -279,6 +262,8 @@ def main():
     print(f"settle_max_ns = {settle_max * 1e9:.3f}")
     print(f"iq_ua = {iq * 1e6:.6f}")
     print(f"decode_errors = {decode_errors:d}")
+    print(f"vgd_max_v = {stress['vgd'][0]:.4f}")
+    print(f"vgs_max_v = {stress['vgs'][0]:.4f}")
 
 
 if __name__ == "__main__":

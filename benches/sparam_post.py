@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the sparam bench: phase and match figures at 2.4 GHz.
-
-Reads state_00.s2p .. state_63.s2p (ngspice wrs2p, RI, 50 ohm, a sweep that
-holds 2.4 GHz) from the run folder $SIGNOFF_DIR and prints, as
-'name = number':
-  step_min_deg, step_max_deg   least and largest step code k -> k+1, k = 0..62
-  step_15_16_deg, step_31_32_deg, step_47_48_deg   the quadrant boundary steps
-  rms_err_deg                  RMS error against 5.625 deg steps, common offset removed
-  rl_min_db                    least return loss at both ports over all states
-  s21_min_db, s21_pp_db        S21 of the worst state, S21 peak to peak across states
-and one comment line per state. Any missing or unreadable file, or a figure
-that cannot be measured, ends the script with a message and a non-zero exit
-before any figure is printed.
-"""
+"""Phase and match figures at 2.4 GHz from the 64 Touchstone files of a sparam run."""
 
 import sys
 from pathlib import Path

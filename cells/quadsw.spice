@@ -1,21 +1,7 @@
-* quadsw: the switch network of the ambidextrous quadrant selector.
-* Ports: A (RFIN side of L1), M (between L1 and L2), B (output, = F0),
-* gate drives from the level shifters (0 or VDD):
-*   G4 = byp1 (SA), G3 = byp2 (SB), G2 = lh (SG, SXB), G1 = rh (SXG, SZG),
-*   G0 = rh2 (SYG, SWG); VSS.
-* States (architecture, "Quadrant selector states"): bypass SA SB; left-handed
-* SG SXB (L1, L2 shunt, CX series); two right-handed SXG SYG SZG SWG
-* (C, L1, 2C, L2, C); one right-handed SB SXG SZG (C, L1, C).
-* Element values come from the joint solve over all 64 states at 2.4 GHz with
-* every switch's admittance and the fine shifter as the load (design/solve.py):
-* CX, CY, CZ are the ideal 1.33/2.66/1.33 pF less the parasitics each absorbs,
-* and widths are set from Ron*Coff (0.49 ps at 0 V DC), not from loss alone, so
-* that the bypass node A = M = B stays light (design review, findings 2 and 9).
-* Every switch sits at 0 V DC: X, Y, Z, W return to VSS through rhigh, and the
-* line through the rppd returns of the top; gates go to 0 or VDD through rhigh
-* of 20 kohm x (100 um / W), about 4 ns of gate R*C.
-* Switches: sg13_hv NMOS, l = 0.45 um (the device's least length: least Ron*Coff),
-* 5 um fingers.
+* quadsw: the switch network of the ambidextrous quadrant selector
+* Switches are sg13_hv NMOS at the least length, 0.45 um, for the least
+* Ron*Coff; widths from Ron*Coff so that the bypass node stays light.
+* Every switch sits at 0 V DC; gates go to 0 or VDD through rhigh.
 .subckt quadsw A M B G4 G3 G2 G1 G0 VSS
 * SA: bypasses L1 (A-M). 100 um, 14 ohm: in bypass it is in series with SB;
 * wider would add its junctions to the bypass node.
@@ -47,15 +33,19 @@ XRGYG G0 GYG VSS rhigh w=0.5u l=0.81u
 * parasitics that land on B in the one-right-handed state (finding 1). 120 um.
 XMSWG W GWG VSS VSS sg13_hv_nmos w=120u l=0.45u ng=24 ad=20.4p as=22.1p pd=128.2u ps=138.8u
 XRGWG G0 GWG VSS rhigh w=0.5u l=5.53u
-* CX 1.40 pF: series C of the left-handed section and input shunt C of the right-handed ones.
-XCX A X cap_cmim w=30.55u l=30.55u
-* CY 2.13 pF: the middle shunt (2C less the M-node parasitics and trim arrays).
-XCY M Y cap_cmim w=37.68u l=37.68u
-* CZ 1.41 pF: output shunt in both right-handed states (with the fine shifter's F0 load).
-XCZ B Z cap_cmim w=30.66u l=30.66u
-* CW 0.176 pF: about the M-node parasitics (finding 1).
-XCW B W cap_cmim w=10.83u l=10.83u
-* DC returns of the inner nodes to VSS: R*C of each node about 14 ns
+* SHUNT AND SERIES CAPS
+* From the joint solve over all 64 states; top plates on the inner nodes,
+* bottom plates (Metal5) on the line.
+* CX 1.29 pF: series C of the left-handed section, input shunt C of the right-handed ones
+XCX X A cap_cmim w=29.24u l=29.24u
+* CY 1.97 pF: the middle shunt, 2C less the M-node parasitics and trim arrays
+XCY Y M cap_cmim w=36.21u l=36.21u
+* CZ 1.41 pF: output shunt in both right-handed states, with the fine shifter's F0 load
+XCZ Z B cap_cmim w=30.65u l=30.65u
+* CW 0.15 pF: about the M-node parasitics (design review, finding 1)
+XCW W B cap_cmim w=9.98u l=9.98u
+* INNER NODE RETURNS
+* R*C of each node about 14 ns
 * (X 10 k x 1.4 pF, Y 6.8 k x 2.1 pF, Z 10 k x 1.4 pF, W 20 k x 0.18 pF), under
 * the 30 ns channel budget at 1.45x rhigh (finding 6); each is over 100x the
 * impedance of its capacitor at 2.4 GHz, so it costs no loss.

@@ -9,7 +9,7 @@ import math
 
 import numpy as np
 
-from rfnet import F0, Net, switch
+from rfnet import F0, RHIGH_CEND, Net, cmim_side, rhigh_bias, rhigh_length, switch
 
 W0 = 2 * math.pi * F0
 
@@ -17,34 +17,81 @@ W0 = 2 * math.pi * F0
 # q = (byp1, byp2, lh, rh, rh2)
 QUAD = {0: (1, 1, 0, 0, 0), 1: (0, 0, 1, 0, 0), 2: (0, 0, 0, 1, 1), 3: (0, 1, 0, 1, 0)}
 
+# ltrim at size 1, as cells/ltrim.spice draws it: bit n is two cap_cmim
+# plates of about 2^n * TRIM_CAP and a switch of 2^n * TRIM_WIDTH, built of
+# two-finger devices of at most 50 um (switch_y.sp, trim_on and trim_offv);
+# size scales both. Each rhigh holds its node's time constant (channel
+# TRIM_TAU, gate TRIM_GATE_TAU) with its own end capacitance on the node. The
+# gate rhigh's end loads the channel through the gate; with the junctions and
+# the channel rhigh's end it is the channel node's shunt, which does not scale
+# with the bit, and each plate is enlarged for it so that the on-state
+# transfer stays binary.
+TRIM_BITS = 6
+TRIM_MID = 32
+TRIM_CAP = 12e-15          # F
+TRIM_WIDTH = 3.0           # um
+TRIM_TAU = 10e-9           # channel node
+TRIM_GATE_TAU = 4.5e-9     # gate node
+TRIM_JUNCTION = 0.44e-15   # F/um on a channel node of an on switch (switch_y.sp, trim_on)
+GATE_ON = 2.36e-15         # F/um, gate to channel, on
+GATE_OFF = 0.89e-15        # F/um, off
 
-def trim_array(net, p, n, tag, d, code, ysw):
-    """ltrim: a fixed cap_cmim and three cap-switch-cap stacks from p to n."""
-    net.cap(p, n, d["ct0"])
-    for k in range(3):
+
+def gate_share(cg, cr):
+    """Shunt on each channel node from a floating gate of cg whose rhigh
+    puts cr on it."""
+    return cg * cr / (cg + cr) / 2
+
+
+def trim_leg(size, k):
+    """Plate side, switch width, channel rhigh and the gate's shunt on each
+    channel node (on, off) of bit k of an ltrim of this size."""
+    c = size * 2 ** k * TRIM_CAP
+    width = size * 2 ** k * TRIM_WIDTH
+    rg = rhigh_bias(GATE_ON * width, TRIM_GATE_TAU)
+    crg = RHIGH_CEND * rhigh_length(rg)
+    gate_on, gate_off = gate_share(GATE_ON * width, crg), gate_share(GATE_OFF * width, crg)
+    cj = TRIM_JUNCTION * width
+    r = rhigh_bias(c + cj + gate_on, TRIM_TAU)
+    cr = RHIGH_CEND * rhigh_length(r)
+    t = c * c / (2 * c + 2 * cj)                                # on-state transfer, binary
+    plate = t + math.sqrt(t * t + 2 * t * (cj + gate_on + cr))  # the same with the ends
+    return cmim_side(plate), width, r, gate_on, gate_off
+
+
+def trim_array(net, p, n, tag, size, code, ysw):
+    """ltrim: per bit a cap_cmim - switch - cap_cmim stack from p to n,
+    bottom plates on p and n, cross-biased; the channel rhigh returns to the
+    complement drive, an RF ground."""
+    for k in range(TRIM_BITS):
         on = (code >> k) & 1
+        side, width, rch, gate_on, gate_off = trim_leg(size, k)
         a, b = f"{tag}t{k}a", f"{tag}t{k}b"
-        net.cap(p, a, d["ct"][k])
-        net.cap(b, n, d["ct"][k])
-        switch(net, a, b, d["wt"][k], "on" if on else "offv", ysw)
-        net.res(a, "gnd", d["rbias"])
-        net.res(b, "gnd", d["rbias"])
+        net.mim_side(a, p, side)
+        net.mim_side(b, n, side)
+        switch(net, a, b, width, "trim_on" if on else "trim_offv", ysw)
+        net.rhigh(a, "gnd", rch)
+        net.rhigh(b, "gnd", rch)
+        net.cap(a, "gnd", gate_on if on else gate_off)
+        net.cap(b, "gnd", gate_on if on else gate_off)
 
 
 def bank_tap(net, tap, tag, d, bits, ysw):
-    """One tap of a finebank: per bit, cap_cmim Cn, switch, cap_cmim Cn to VSS."""
+    """One tap of a finebank: per bit, cap_cmim Cn, switch, cap_cmim Cn to VSS,
+    each Cn 2^n units."""
     for k in range(4):
         on = (bits >> k) & 1
         a, b = f"{tag}b{k}a", f"{tag}b{k}b"
-        net.cap(tap, a, d["cn"][k])
-        net.cap(b, "gnd", d["cn"][k])
+        net.mim_side(tap, a, d["bank_unit"], 2 ** k)
+        net.mim_side(b, "gnd", d["bank_unit"], 2 ** k)
         switch(net, a, b, d["wn"][k], "on" if on else "offv", ysw)
-        net.res(a, "gnd", d["rbias"])
-        net.res(b, "gnd", d["rbias"])
+        net.rhigh(a, "gnd", d["rbank"][k])
+        net.rhigh(b, "gnd", d["rbank"][k])
 
 
-def build(d, word, ysw, f=F0, trim=4):
-    net = Net(f)
+def build(d, word, ysw, f=F0, trim=TRIM_MID, mim=1.0, rhigh=1.0):
+    """One state. mim scales every cap_cmim's plate, rhigh every rhigh."""
+    net = Net(f, mim, rhigh)
     byp1, byp2, lh, rh, rh2 = QUAD[word >> 4]
     bits = (~word) & 0xF          # b = ~word[3:0]: fine code 15 is the least capacitance
     st = lambda g: "on" if g else "offz"
@@ -54,8 +101,8 @@ def build(d, word, ysw, f=F0, trim=4):
     # quadrant selector
     net.ind("A", "M", d["l1"])
     net.ind("M", "F0", d["l2"])
-    trim_array(net, "A", "M", "T1", d, trim, ysw)
-    trim_array(net, "M", "F0", "T2", d, trim, ysw)
+    trim_array(net, "A", "M", "T1", d["size_l1"], trim, ysw)
+    trim_array(net, "M", "F0", "T2", d["size_l2"], trim, ysw)
     switch(net, "A", "M", d["w_sa"], st(byp1), ysw)
     switch(net, "M", "F0", d["w_sb"], st(byp2), ysw)
     switch(net, "M", "gnd", d["w_sg"], st(lh), ysw)
@@ -64,23 +111,23 @@ def build(d, word, ysw, f=F0, trim=4):
     switch(net, "Z", "gnd", d["w_szg"], st(rh), ysw)
     switch(net, "Y", "gnd", d["w_syg"], st(rh2), ysw)
     switch(net, "W", "gnd", d["w_swg"], st(rh2), ysw)
-    net.cap("A", "X", d["cx"])
-    net.cap("M", "Y", d["cy"])
-    net.cap("F0", "Z", d["cz"])
-    net.cap("F0", "W", d["cw"])
+    net.mim_cap("A", "X", d["cx"])
+    net.mim_cap("M", "Y", d["cy"])
+    net.mim_cap("F0", "Z", d["cz"])
+    net.mim_cap("F0", "W", d["cw"])
     for x in "XYZW":
-        net.res(x, "gnd", d["rbias"])
+        net.rhigh(x, "gnd", d["rbias"][x])
     # estimated wire and plate loads on the line nodes
     for x in ("A", "M", "F0", "F1", "F2"):
         net.cap(x, "gnd", d["cwire"])
     # fine shifter
     net.ind("F0", "F1", d["lf"])
     net.ind("F1", "F2", d["lf"])
-    trim_array(net, "F0", "F1", "T3", d, trim, ysw)
-    trim_array(net, "F1", "F2", "T4", d, trim, ysw)
-    net.cap("F0", "gnd", d["cf0"])
-    net.cap("F1", "gnd", d["cf1"])
-    net.cap("F2", "gnd", d["cf2"])
+    trim_array(net, "F0", "F1", "T3", d["size_lf1"], trim, ysw)
+    trim_array(net, "F1", "F2", "T4", d["size_lf2"], trim, ysw)
+    net.mim_cap("F0", "gnd", d["cf0"])
+    net.mim_cap("F1", "gnd", d["cf1"])
+    net.mim_cap("F2", "gnd", d["cf2"])
     bank_tap(net, "F0", "BAa", d, bits, ysw)
     bank_tap(net, "F1", "BAb", d, bits, ysw)
     bank_tap(net, "F1", "BBa", d, bits, ysw)
@@ -88,9 +135,9 @@ def build(d, word, ysw, f=F0, trim=4):
     return net
 
 
-def sweep(d, ysw, f=F0, trim=4):
-    """S-parameters of the 64 states, shape (64, 2, 2)."""
-    return np.array([build(d, w, ysw, f, trim).sparams("A", "F2") for w in range(64)])
+def sweep(d, ysw, f=F0, trim=TRIM_MID, mim=1.0, rhigh=1.0, words=range(64)):
+    """S-parameters of the given states (all 64 by default), shape (n, 2, 2)."""
+    return np.array([build(d, w, ysw, f, trim, mim, rhigh).sparams("A", "F2") for w in words])
 
 
 def figures(S):
@@ -106,3 +153,29 @@ def figures(S):
     return dict(step_min=steps.min(), step_max=steps.max(), rms=math.sqrt((err ** 2).mean()),
                 rl_min=rl.min(), s21_min=s21.min(), s21_pp=s21.max() - s21.min(),
                 steps=steps, err=err, s21=s21, rl=rl)
+
+
+BOUNDARY = (15, 31, 47)   # steps 15/16, 31/32, 47/48
+
+
+def boundary_steps(d, ysw, trim, mim=1.0):
+    """The three quadrant boundary steps, deg, from the six boundary states."""
+    S = sweep(d, ysw, trim=trim, mim=mim, words=[w + i for w in BOUNDARY for i in (0, 1)])
+    ph = np.degrees(np.angle(S[:, 1, 0]))
+    steps = ph[1::2] - ph[0::2]
+    return (steps + 180) % 360 - 180
+
+
+def leff(l, size, code, ysw, mim=1.0):
+    """Effective inductance of L (Q = 12) with its ltrim across it, from the
+    P-N transfer admittance: L_eff = L / (1 - w^2 L C_t) with the switches' own
+    admittance in C_t."""
+    net = Net(F0, mim)
+    net.ind("P", "N", l)
+    trim_array(net, "P", "N", "T", size, code, ysw)
+    Y = net.matrix()
+    i, j = net.nodes["P"], net.nodes["N"]
+    inner = [k for k in range(len(Y)) if k not in (i, j)]
+    Yr = Y[np.ix_([i, j], [i, j])] - Y[np.ix_([i, j], inner)] @ np.linalg.solve(
+        Y[np.ix_(inner, inner)], Y[np.ix_(inner, [i, j])])
+    return -1.0 / (W0 * (-Yr[0, 1]).imag)

@@ -3,10 +3,17 @@
 The joint solve of the architecture (section "Blocks": CX, CY, CZ, CW, the
 inductors and the trim solved over the four quadrant states with the fine
 shifter as the load) runs on this model. Each sg13_hv switch is the kit
-transistor's own two-port admittance at 2.4 GHz, simulated once per 100 um
-(design/switch_y.sp) and scaled with width; inductors are L with the series
-R that gives Q = 12 at 2.4 GHz; cap_cmim is an ideal capacitor. The element
-values it finds are then checked on the transistors by the sparam bench.
+transistor's own two-port admittance at 2.4 GHz, simulated at the width and
+finger count the cells draw (design/switch_y.sp): the kit's substrate network
+puts one resistance of 0.002 ng/W behind all the junctions of a device, so a
+switch of many fingers does not scale from a small one. ltrim's switches are
+built of two-finger devices, which do scale, from one 50 um unit. Inductors are L with the series
+R that gives Q = 12 at 2.4 GHz; cap_cmim is an ideal capacitor of the kit's
+value, 1.5 fF/um^2 of plate and 40 aF/um of edge, of which the cap corners
+move the plate part alone (wcs 1.1, bcs 0.9; the kit's model cards); rhigh
+is its resistance with its capacitance to the substrate at the node end. The
+element values it finds are then checked on the transistors by the sparam
+bench.
 """
 import json
 import math
@@ -17,22 +24,57 @@ import numpy as np
 F0 = 2.4e9
 Z0 = 50.0
 HERE = os.path.dirname(os.path.abspath(__file__))
+CAREA = 1.5e-3          # F/m^2, cap_cmim plate
+CEDGE = 40e-12          # F/m, cap_cmim edge
+RHIGH_SQ = 3238e6       # ohm/m, rhigh at w = 0.5 um: 1360 ohm/sq over 0.42 um
+RHIGH_HEADS = 318.0     # ohm, both heads
+RHIGH_CEND = 47.5e-12   # F/m to the substrate at each end
+
+
+def cmim_side(c):
+    """Side of the square cap_cmim that gives c at the typical corner."""
+    return (-4 * CEDGE + math.sqrt(16 * CEDGE ** 2 + 4 * CAREA * c)) / (2 * CAREA)
+
+
+def rhigh_length(r):
+    """Length of a 0.5 um wide rhigh of r, m."""
+    return (r - RHIGH_HEADS) / RHIGH_SQ
+
+
+def rhigh_bias(c, tau):
+    """The rhigh that gives a node of capacitance c, with the rhigh's own end
+    capacitance on it, the time constant tau: R (c + k R) = tau."""
+    k = RHIGH_CEND / RHIGH_SQ
+    return (math.sqrt(c * c + 4 * k * tau) - c) / (2 * k)
+
+
+def rhigh_r(length):
+    """Resistance of a 0.5 um wide rhigh of the given length."""
+    return RHIGH_SQ * length + RHIGH_HEADS
+
+
+def cmim_c(side, mim=1.0):
+    """Capacitance of a square cap_cmim, its plate part scaled by the MIM corner."""
+    return mim * CAREA * side ** 2 + CEDGE * 4 * side
 
 
 def load_switch_y(path=os.path.join(HERE, "switch_y_tt.json")):
-    """Two-port Y of a 100 um switch in each bias state, from switch_y.sp."""
+    """Two-port Y of each characterised switch, {state: {width_um: Y}}."""
     with open(path) as fh:
         raw = json.load(fh)
-    return {k: np.array([[complex(*v[0][0]), complex(*v[0][1])],
-                         [complex(*v[1][0]), complex(*v[1][1])]])
-            for k, v in raw.items() if not k.startswith("_")}
+    return {st: {float(w): np.array([[complex(*v[0][0]), complex(*v[0][1])],
+                                     [complex(*v[1][0]), complex(*v[1][1])]])
+                 for w, v in widths.items()}
+            for st, widths in raw.items() if not st.startswith("_")}
 
 
 class Net:
     """Nodal admittance matrix; node 'gnd' is the reference."""
 
-    def __init__(self, f=F0):
+    def __init__(self, f=F0, mim=1.0, rhigh_corner=1.0):
         self.w = 2 * math.pi * f
+        self.mim = mim          # cap_cmim plate, against typical
+        self.rhigh_corner = rhigh_corner    # rhigh sheet, against typical
         self.nodes = {}
         self.stamps = []
 
@@ -47,8 +89,22 @@ class Net:
     def cap(self, a, b, c):
         self.y(a, b, 1j * self.w * c)
 
+    def mim_cap(self, a, b, c):
+        """A square cap_cmim of c at the typical corner."""
+        self.cap(a, b, cmim_c(cmim_side(c), self.mim))
+
+    def mim_side(self, a, b, side, count=1):
+        """count square cap_cmim of the given side in parallel."""
+        self.cap(a, b, count * cmim_c(side, self.mim))
+
     def res(self, a, b, r):
         self.y(a, b, 1.0 / r)
+
+    def rhigh(self, a, b, r):
+        """A kit rhigh of r at the typical corner, w = 0.5 um, with its
+        capacitance to the substrate at end a; end b is driven, an RF ground."""
+        self.res(a, b, r * self.rhigh_corner)
+        self.cap(a, "gnd", RHIGH_CEND * rhigh_length(r))
 
     def ind(self, a, b, l, q=12.0):
         r = 2 * math.pi * F0 * l / q      # Q = 12 at 2.4 GHz, as the lumped model
@@ -91,5 +147,12 @@ class Net:
 
 def switch(net, d, s, width_um, state, ysw):
     """An sg13_hv switch of the given width: state 'on', 'offz' (gate and
-    channel at 0 V) or 'offv' (cross-biased: gate 0 V, channel at VDD)."""
-    net.two_port(d, s, ysw[state] * (width_um / 100.0))
+    channel at 0 V) or 'offv' (cross-biased: gate 0 V, channel at VDD) of the
+    cells' switches, each as characterised; 'trim_on' or 'trim_offv' of
+    ltrim's, its unit scaled."""
+    table = ysw[state]
+    if width_um in table:
+        net.two_port(d, s, table[width_um])
+    else:
+        (unit, y), = table.items()
+        net.two_port(d, s, y * (width_um / unit))

@@ -1,77 +1,138 @@
 """The joint solve of the RF element values (architecture, section "Blocks"):
-quadrant caps, inductors, switch widths and bank capacitors are found together
-over all 64 states at 2.4 GHz on the nodal model, with every switch's own
-admittance, the fine shifter as the quadrant selector's load, and the trim at
-its typical code. Its targets are the budgets of the architecture, with
-margin: steps 1.5 to 9.75 deg, return loss 14 dB, worst S21 -7.5 dB.
+the quadrant caps, the inductors and the fine shifter's fixed caps are found
+together over all 64 states at 2.4 GHz on the nodal model, with every
+switch's own admittance, the fine shifter as the quadrant selector's load,
+and the trim at its mid code 32, MIM 1.0, on the typical corner's switches.
+Its targets are the budgets of the architecture, with margin: steps 1.5 to
+9.75 deg, return loss 14 dB, worst S21 -7.5 dB; the three quadrant boundary
+steps at 5.625 deg, so that the trim's residual at the MIM corners is spread
+evenly about the typical; and the worst S21 at the top code at fast_hot at
+-9.1 dB (design review, finding 24).
+
+The switch widths and the bank capacitors (bit n is 2^n units of 10.33 um)
+are held at the cells' values (the core is drawn with them). Each ltrim
+array's size follows its inductor (architecture, section "Trim"): size =
+lsize / L across L1 and L2, so that w^2 L C_t, the relative change of L_eff,
+is the same for both, and TRIM_RATIO times that across Lf1 and Lf2, which
+gives the fine sections about 1.24 times the quadrant sections' relative
+tuning on the same code. lsize is the least that takes the quadrant arrays'
+top code to TRIM_TOP above the typical L_eff with the arrays at MIM 0.9.
 
 usage: python3 design/solve.py [start.json] > design/solved.json
 The cells carry the rounded values, each with its reason.
 """
 import json
 import math
+import os
 import sys
 
 import numpy as np
 from scipy.optimize import least_squares
 
-from chain import figures, sweep
-from rfnet import load_switch_y
+from chain import BOUNDARY, TRIM_MID, figures, leff, sweep
+from rfnet import HERE, load_switch_y, rhigh_r
 
-# Values held fixed in the solve (chosen by hand; the trim's own sizing is
-# in cells/ltrim.spice).
-FIXED = dict(rret=1.5e3, rbias=20e3, cwire=20e-15, ct0=0.03e-12,
-             ct=[0.132e-12, 0.264e-12, 0.528e-12], wt=[54.0, 108.0, 216.0])
+TRIM_TOP = 0.1205   # +12% and margin for the rounding of the sizes
+TRIM_RATIO = 1.20   # fine arrays' size x L over the quadrant arrays'
+
+# fast_hot at the top code: MIM 0.9 (bcs), rhigh and rppd at bcs and 125 C (kit cards)
+FAST_HOT = dict(table="ff", trim=63, mim=0.9, rhigh=0.596, rppd=0.918)
+HOT_S21 = -9.1      # its worst S21 target, dB: -9.3 and margin
+HOT_WEIGHT = 30
+
+# Values held fixed in the solve: the cells' own (rhigh by its drawn length).
+FIXED = dict(
+    rret=1.5e3, cwire=20e-15,
+    rbias={x: rhigh_r(l * 1e-6)
+           for x, l in (("X", 3.27), ("Y", 2.19), ("Z", 3.27), ("W", 6.66))},
+    w_sa=100.0, w_sb=240.0, w_sg=170.0, w_sxb=190.0,
+    w_sxg=320.0, w_szg=590.0, w_syg=740.0, w_swg=120.0,
+    bank_unit=10.33e-6,
+    wn=[40.0, 80.0, 160.0, 320.0],
+    rbank=[rhigh_r(l * 1e-6) for l in (13.42, 13.42, 7.33, 3.61)])
 
 # Free values, with their lower and upper bounds.
-FREE = [("l1", 2.0e-9, 3.4e-9), ("l2", 2.0e-9, 3.4e-9), ("lf", 2.0e-9, 3.4e-9),
-        ("cx", 0.6e-12, 2.0e-12), ("cy", 1.2e-12, 4.0e-12), ("cz", 0.6e-12, 2.0e-12),
-        ("cw", 0.05e-12, 1.0e-12),
-        ("cf0", 0.05e-12, 1.0e-12), ("cf1", 0.1e-12, 2.0e-12), ("cf2", 0.05e-12, 1.0e-12),
-        ("w_sa", 30, 400), ("w_sb", 30, 400), ("w_sg", 30, 600), ("w_sxb", 30, 400),
-        ("w_sxg", 30, 600), ("w_szg", 30, 600), ("w_syg", 30, 800), ("w_swg", 10, 600),
-        ("cn0", 0.05e-12, 0.5e-12), ("cn1", 0.1e-12, 1.0e-12), ("cn2", 0.2e-12, 2.0e-12),
-        ("cn3", 0.4e-12, 4.0e-12), ("kb", 0.05, 0.4)]
-
-CPU = 0.245e-15   # off capacitance of a cross-biased switch per um (switch_y.sp, offv)
+FREE = [("l1", 1.8e-9, 4.2e-9), ("l2", 1.8e-9, 4.2e-9), ("lf", 1.5e-9, 4.2e-9),
+        ("cx", 0.6e-12, 2.0e-12), ("cy", 1.0e-12, 4.0e-12), ("cz", 0.6e-12, 2.0e-12),
+        ("cw", 0.02e-12, 1.0e-12),
+        ("cf0", 0.01e-12, 1.0e-12), ("cf1", 0.1e-12, 2.0e-12), ("cf2", 0.05e-12, 1.0e-12)]
 
 
-def unpack(x):
-    d = dict(FIXED)
-    v = {name: math.exp(xi) for (name, _, _), xi in zip(FREE, x)}
-    d.update({k: v[k] for k in v if not k.startswith("cn") and k != "kb"})
-    d["cn"] = [v[f"cn{i}"] for i in range(4)]
-    d["wn"] = [v["kb"] * c / CPU for c in d["cn"]]
+def trim_lsize(ysw, l=3e-9):
+    """The least size x L (H) whose top code reaches TRIM_TOP above the
+    typical L_eff with the array at MIM 0.9, by bisection."""
+    lo, hi = 1e-9, 6e-9
+    while hi - lo > 1e-12:
+        mid = (lo + hi) / 2
+        top = leff(l, mid / l, 63, ysw, 0.9) / leff(l, mid / l, TRIM_MID, ysw) - 1
+        lo, hi = (mid, hi) if top < TRIM_TOP else (lo, mid)
+    return hi
+
+
+def trim_sizes(d, lsize):
+    """The four ltrim sizes, each in proportion to 1/L of its own inductor."""
+    d["size_l1"] = lsize / d["l1"]
+    d["size_l2"] = lsize / d["l2"]
+    d["size_lf1"] = d["size_lf2"] = TRIM_RATIO * lsize / d["lf"]
     return d
 
 
-def residuals(x, ysw):
-    f = figures(sweep(unpack(x), ysw))
+def unpack(x, lsize):
+    d = dict(FIXED)
+    d.update({name: math.exp(xi) for (name, _, _), xi in zip(FREE, x)})
+    return trim_sizes(d, lsize)
+
+
+def fast_hot(d, yhot):
+    """All-state figures at the top code at fast_hot."""
+    fh = FAST_HOT
+    return figures(sweep(dict(d, rret=d["rret"] * fh["rppd"]), yhot, trim=fh["trim"],
+                         mim=fh["mim"], rhigh=fh["rhigh"]))
+
+
+def residuals(x, ysw, yhot, lsize):
+    d = unpack(x, lsize)
+    f = figures(sweep(d, ysw))
     r = list(f["err"])
+    r += list(3 * (f["steps"][list(BOUNDARY)] - 5.625))
     r += list(5 * np.maximum(0, 1.5 - f["steps"]))
     r += list(5 * np.maximum(0, f["steps"] - 9.75))
     r += list(3 * np.maximum(0, 14.0 - f["rl"]))
     r += list(3 * np.maximum(0, -7.5 - f["s21"]))
     r += list(0.3 * (-f["s21"] - 5.0))
+    r += list(HOT_WEIGHT * np.maximum(0, HOT_S21 - fast_hot(d, yhot)["s21"]))
     return np.array(r)
+
+
+def solve(ysw, yhot, start, lsize):
+    x0, lo, hi = [], [], []
+    for name, a, b in FREE:
+        v = min(max(start.get(name, math.sqrt(a * b)), a * 1.001), b / 1.001)
+        x0.append(math.log(v))
+        lo.append(math.log(a))
+        hi.append(math.log(b))
+    res = least_squares(residuals, x0, bounds=(lo, hi), args=(ysw, yhot, lsize),
+                        max_nfev=400, diff_step=1e-3)
+    return unpack(res.x, lsize)
 
 
 def main():
     ysw = load_switch_y()
-    start = json.load(open(sys.argv[1])) if len(sys.argv) > 1 else {}
-    x0, lo, hi = [], [], []
-    for name, a, b in FREE:
-        x0.append(math.log(start.get(name, math.sqrt(a * b))))
-        lo.append(math.log(a))
-        hi.append(math.log(b))
-    res = least_squares(residuals, x0, bounds=(lo, hi), args=(ysw,), max_nfev=400,
-                        diff_step=1e-3)
-    out = {"_generated": "generated by design/solve.py (make design); do not edit"}
-    out.update({name: math.exp(xi) for (name, _, _), xi in zip(FREE, res.x)})
-    f = figures(sweep(unpack(res.x), ysw))
+    yhot = load_switch_y(os.path.join(HERE, f"switch_y_{FAST_HOT['table']}.json"))
+    lsize = trim_lsize(ysw)
+    d = solve(ysw, yhot, json.load(open(sys.argv[1])) if len(sys.argv) > 1 else {}, lsize)
+    out = {"_generated": "generated by design/solve.py (make design) on the typical "
+                         "corner's switch admittances, trim code 32, MIM 1.0, with the "
+                         "fast_hot top code's loss as a target; the cells carry these "
+                         "values rounded; do not edit"}
+    out.update({name: d[name] for name, _, _ in FREE})
+    out.update({k: d[k] for k in ("size_l1", "size_l2", "size_lf1", "size_lf2")})
+    f = figures(sweep(d, ysw))
     print(json.dumps(out, indent=1))
-    sys.stderr.write("step %.2f..%.2f rms %.2f rl %.1f s21 %.2f pp %.2f\n" % (
-        f["step_min"], f["step_max"], f["rms"], f["rl_min"], f["s21_min"], f["s21_pp"]))
+    sys.stderr.write("size x L %.3f nH; step %.2f..%.2f rms %.2f rl %.1f s21 %.2f pp %.2f; "
+                     "fast_hot top code s21 %.2f\n" % (
+                         lsize * 1e9, f["step_min"], f["step_max"], f["rms"], f["rl_min"],
+                         f["s21_min"], f["s21_pp"], fast_hot(d, yhot)["s21_min"]))
 
 
 if __name__ == "__main__":

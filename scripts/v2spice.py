@@ -1,26 +1,5 @@
 #!/usr/bin/env python3
-"""Structural Verilog (kit standard cells) to one SPICE subcircuit.
-
-Reads a gate-level netlist written by Yosys (write_verilog -noattr -noexpr)
-whose instances are sg13g2_stdcell cells, and writes one .subckt with the
-module's ports in header order (a bus most significant bit first, as
-declared), followed by the supply ports. Each instance lists its pins in the
-order of that cell's .subckt line in the kit's stdcell SPICE library, read
-from that file; the cell's VDD pin is tied to the logic supply port (VDDL)
-and its VSS pin to the ground port (VSS). No .global and no .include: the
-benches include the kit library themselves.
-
-Names: a bus bit word[5] becomes word5, an escaped name loses its backslash,
-any other character outside [A-Za-z0-9_] becomes '_', and a name that would
-clash (SPICE names are case-insensitive, and 0 and gnd are ground) gets a
-numeric suffix.
-
-Exit status: 0 on success; 1 on an unknown cell, an unknown or repeated pin,
-an unconnected pin, a constant on a pin, or a netlist this reader does not
-understand; 2 on bad arguments.
-
-Standard library only.
-"""
+"""Yosys gate netlist on sg13g2_stdcell to one SPICE subcircuit with VDDL and VSS ports."""
 
 import argparse
 import os

@@ -1,21 +1,4 @@
-"""Input-referred 1 dB compression point from a power sweep.
-
-Each point of the sweep is the available input power Pin (dBm) and the output
-power Pout (dBm) of the fundamental; the gain is G = Pout - Pin (dB).
-
-- Small-signal gain: G_ss is the mean gain of the two lowest-power points,
-  which must agree within LINEAR_TOL_DB (else the sweep does not start in the
-  linear region, and G_ss would already be compressed or expanded).
-- P1dB: going up in power, the first point whose gain is at or below
-  G_ss - 1 dB and the point before it bracket the 1 dB point; Pin is
-  interpolated linearly in dB between them. No extrapolation: a sweep that
-  never reaches 1 dB of compression is an error.
-
-Linear interpolation between sweep points has an error that grows with the
-curvature of G(Pin) and the square of the spacing; benches space their
-points by 1 to 2 dB near compression (under 0.1 dB for a hard limiter at
-2 dB spacing, under 0.01 dB at 0.5 dB spacing).
-"""
+"""Input-referred 1 dB compression point from a power sweep."""
 
 from dataclasses import dataclass
 

@@ -1,20 +1,4 @@
-"""Phase fit and match figures over the shifter's states at one frequency.
-
-Conventions (the specification, sections "The technique" and "The rows"):
-phase is the angle of S21 in degrees and rises with code; the ideal phase of
-code k is k * LSB_DEG plus a common offset.
-
-Unwrapping is done in code order: the step from code k to k+1 is the
-difference of the two angles taken in (-180, 180], and the unwrapped phase is
-the phase of code 0 plus the running sum of the steps. A step is therefore
-always its shortest rotation; a true step of more than 180 deg cannot be told
-from one of its complement and is reported as the shorter rotation (a
-shifter with such a step fails the step rows either way).
-
-RMS error: e_k = phase_k - k*LSB_DEG, the common offset is mean(e_k), and
-the RMS error is sqrt(mean((e_k - mean(e))^2)), the least RMS over all
-offsets.
-"""
+"""Phase fit and match figures over the shifter's states at one frequency."""
 
 from dataclasses import dataclass
 

@@ -1,40 +1,4 @@
-"""Amplitude and phase of the fundamental of a sampled waveform.
-
-ngspice's transient writes samples on a non-uniform time base. The waveform
-x(t) is taken over the last N whole periods of f0, window [t_end - N/f0,
-t_end], and its complex Fourier coefficient at f0 is
-
-    C = (2/T) * integral over the window of x(t) exp(-j w0 t) dt,  T = N/f0,
-
-so that x(t) ~ A cos(w0 t + phi) gives C = A exp(j phi): A = |C| and
-phi = angle(C), phase referred to t = 0 of the simulation. A DC level
-contributes nothing over whole periods, nor do harmonics of f0.
-
-Method: the trapezoid rule's own model of the signal, x linear between
-samples (and at the window's start, x interpolated linearly), with the
-weight exp(-j w0 t) integrated exactly on each interval. The weight then
-adds no error, however coarse or uneven the steps; the error is that of the
-linear interpolation of x alone:
-
-- uniform step h, pure tone: C is scaled by sinc^2(pi f0 h) exactly (no phase
-  error), a relative amplitude error of about (pi f0 h)^2 / 3: 3.3e-4
-  (0.003 dB) at h = T0/100, 1.3e-3 (0.011 dB) at T0/50, 8.2e-3 (0.07 dB)
-  at T0/20;
-- any time base with largest step h_max: the interpolation error is at most
-  A (w0 h_max)^2 / 8 at any instant, which bounds the error of C by
-  2 pi (f0 h_max)^2 relative to A, in amplitude and (as radians) in phase:
-  2.5e-3 (0.02 dB, 0.14 deg) at h_max = T0/50, 1.6e-2 (0.14 dB, 0.9 deg)
-  at T0/20. error_bound() gives it for a record; a waveform rich in
-  harmonics (a compressed output) has a larger curvature and a
-  correspondingly larger error, so decks cap the transient step.
-
-Two waveforms of one record share the time base, so most of the error
-cancels in their amplitude ratio and phase difference, and in a gain
-compared across a power sweep. The simulator's own integration adds an
-error of the same order at the same step (trapezoidal: about (w0 h)^2 / 12
-rad of phase on a reactive node, 0.24 deg at T0/28), so decks that measure
-phase cap the step at T0/100 (about 4 ps) or finer.
-"""
+"""Amplitude and phase of the fundamental of a waveform on ngspice's non-uniform time base."""
 
 from dataclasses import dataclass
 from pathlib import Path

@@ -1,11 +1,4 @@
-"""2-port Touchstone files, read through scikit-rf.
-
-The sparam bench writes one file per state with ngspice's wrs2p (Touchstone
-version 1, RI format, 50 ohm reference). A figure is taken at one frequency
-only where the file holds that frequency point within FREQ_TOL_HZ: the
-S-parameters are never interpolated between frequency points, since an
-interpolated phase would hide a sweep that misses the carrier.
-"""
+"""2-port Touchstone files at one frequency point, read through scikit-rf."""
 
 from pathlib import Path
 

@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+"""Writes the logic drive of the settle and function benches from their strobe schedules."""
+
+import argparse
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+EDGE_NS = 0.2
+HIGH = "{vddl}"
+
+# settle: word and trim 5 ns ahead of each strobe, held to the next set-up
+SETTLE_START_NS, SETTLE_PERIOD_NS, SETTLE_SETUP_NS = 700, 400, 5
+SETTLE_WORDS = (15, 16, 15, 31, 32, 31, 47, 48, 47, 63, 0)
+SETTLE_TRIMS = (31, 32, 63, 0, 32, 32, 32, 32, 32, 32, 32)
+RESET_WORD, RESET_TRIM = 0, 32
+
+# function: the word 2.0 ns ahead of each strobe and 2.0 ns after it,
+# its complement from 10 ns ahead and again after the hold
+FUNCTION_START_NS, FUNCTION_PERIOD_NS = 100, 270
+FUNCTION_WORDS = (0, 21, 42, 63, 15)
+FUNCTION_SETUP_NS, FUNCTION_HOLD_NS, FUNCTION_LEAD_NS = 2.0, 2.0, 10.0
+
+STROBE_HIGH_NS = 10
+
+
+def level(bit):
+    return HIGH if bit else "0"
+
+
+def pwl(name, node, start, changes):
+    """A PWL source from its start level and (time in ns, level) changes, 0.2 ns edges."""
+    lines = [f"{name} {node} 0 pwl(0 {start}"]
+    now = start
+    for time, value in changes:
+        if value != now:
+            lines.append(f"+ {time - EDGE_NS / 2:.1f}n {now} {time + EDGE_NS / 2:.1f}n {value}")
+            now = value
+    lines[-1] += ")"
+    return lines
+
+
+def settle():
+    strobes = [SETTLE_START_NS + SETTLE_PERIOD_NS * k for k in range(len(SETTLE_WORDS))]
+    out = ["* settle drive: complements into the kit inverters, written by benches/drive.py"]
+    for bit in range(5, -1, -1):
+        changes = [(t - SETTLE_SETUP_NS, level(not (word >> bit) & 1)) for t, word in zip(strobes, SETTLE_WORDS)]
+        out += pwl(f"VIw{bit}", f"iw{bit}", level(not (RESET_WORD >> bit) & 1), changes)
+    for bit in range(5, -1, -1):
+        changes = [(t - SETTLE_SETUP_NS, level(not (trim >> bit) & 1)) for t, trim in zip(strobes, SETTLE_TRIMS)]
+        out += pwl(f"VIt{bit}", f"it{bit}", level(not (RESET_TRIM >> bit) & 1), changes)
+    changes = []
+    for t in strobes:
+        changes += [(t, "0"), (t + STROBE_HIGH_NS, HIGH)]
+    out += pwl("VIst", "ist", HIGH, changes)
+    return out
+
+
+def function():
+    strobes = [FUNCTION_START_NS + FUNCTION_PERIOD_NS * k for k in range(len(FUNCTION_WORDS))]
+    out = ["* function drive: word ports through 1 kohm, written by benches/drive.py"]
+    for bit in range(5, -1, -1):
+        changes = []
+        for t, word in zip(strobes, FUNCTION_WORDS):
+            value = (word >> bit) & 1
+            changes += [(t - FUNCTION_LEAD_NS, level(not value)), (t - FUNCTION_SETUP_NS, level(value)),
+                        (t + FUNCTION_HOLD_NS, level(not value))]
+        out += pwl(f"VDw{bit}", f"dw{bit}", level(not (FUNCTION_WORDS[0] >> bit) & 1), changes)
+    return out
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", type=Path, default=HERE)
+    args = parser.parse_args()
+    for name, lines in (("settle_drive.spice", settle()), ("function_drive.spice", function())):
+        (args.out / name).write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main()

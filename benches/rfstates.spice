@@ -1,0 +1,42 @@
+* rfstates: the RF path between 50 ohm ports, each shifter input driven by a kit inverter
+XDUT RFIN RFOUT q4 q3 q2 q1 q0 b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 VDD VDDL 0 rfpath
+VDD VDD 0 {vdd}
+VDDL VDDL 0 {vddl}
+
+* PORTS
+* 0 V DC, the line's bias as the application's coupling leaves it
+VP1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
+VP2 RFOUT 0 dc 0 ac 1 portnum 2 z0 50
+
+* STATE DRIVERS
+* Each source holds the complement of its logic level; the benches alter them per state.
+VIq4 iq4 0 0
+XIq4 q4 iq4 VDDL 0 sg13g2_inv_1
+VIq3 iq3 0 0
+XIq3 q3 iq3 VDDL 0 sg13g2_inv_1
+VIq2 iq2 0 0
+XIq2 q2 iq2 VDDL 0 sg13g2_inv_1
+VIq1 iq1 0 0
+XIq1 q1 iq1 VDDL 0 sg13g2_inv_1
+VIq0 iq0 0 0
+XIq0 q0 iq0 VDDL 0 sg13g2_inv_1
+VIb3 ib3 0 0
+XIb3 b3 ib3 VDDL 0 sg13g2_inv_1
+VIb2 ib2 0 0
+XIb2 b2 ib2 VDDL 0 sg13g2_inv_1
+VIb1 ib1 0 0
+XIb1 b1 ib1 VDDL 0 sg13g2_inv_1
+VIb0 ib0 0 0
+XIb0 b0 ib0 VDDL 0 sg13g2_inv_1
+VIt5 it5 0 0
+XIt5 t5 it5 VDDL 0 sg13g2_inv_1
+VIt4 it4 0 0
+XIt4 t4 it4 VDDL 0 sg13g2_inv_1
+VIt3 it3 0 0
+XIt3 t3 it3 VDDL 0 sg13g2_inv_1
+VIt2 it2 0 0
+XIt2 t2 it2 VDDL 0 sg13g2_inv_1
+VIt1 it1 0 0
+XIt1 t1 it1 VDDL 0 sg13g2_inv_1
+VIt0 it0 0 0
+XIt0 t0 it0 VDDL 0 sg13g2_inv_1

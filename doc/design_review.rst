@@ -1,0 +1,244 @@
+dumshift design review
+======================
+
+The plan and the first cut were reviewed against the specification before
+design work went on. Each finding below keeps its failing case, its
+severity, the fix (or why there is none) and the test or run that covers it.
+Severity is *high* where a row of the specification fails without the fix,
+*medium* where a budget or a margin fails, and *low* where only the
+documentation or the flow is at stake.
+
+Unless a row says otherwise, results are from the sign-off run
+``signoff run signoff/dumshift.toml`` on the schematic (transistor level, the
+core not yet extracted) of this revision, each RF figure at the trim code
+that the bench's own search found at 27 C.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 1
+     - One right-handed state (word[5:4] = 11) lands M's parasitics on B;
+       0.5 pF gives a quadrant delta of 79.4 deg and step 47/48 of -5 deg.
+     - high
+     - CW with SWG from B to VSS, on with rh2 alone; values solved over all
+       four states.
+     - sparam, step 47/48 and step_min: RESULT_1
+   * - 2
+     - Bypass state: A = M = B = F0 carry every junction and off leg with no
+       inductor to absorb them; 0.5 pF gives step 15/16 of 16.3 deg.
+     - high
+     - Deltas targeted relative to the simulated bypass phase; the bypass
+       node is part of the chain solve (the fine shifter's F0 capacitor
+       absorbs it).
+     - sparam, step 15/16 and return loss per state: RESULT_2
+   * - 3
+     - AC-coupled ports: the banks' switching charge has no DC return; the
+       line steps to about -1 V and iq stays above 1 uA for microseconds.
+     - high
+     - 1.5 kohm rppd from RFIN and RFOUT to VSS (2 kohm settled at 200.3 ns
+       at slow_cold); settle runs with AC-coupled ports and settles the line.
+     - settle, settle_max_ns and iq_ua: RESULT_3
+   * - 4
+     - A register netlist without VDDL and VSS ports, or with .global VDD,
+       runs the 1.2 V logic from 3.3 V.
+     - high
+     - ctrl has VDDL and VSS ports, each cell's VDD on VDDL, no .global.
+     - tests/test_v2spice.py; settle at skew_cold (VDDL 1.08 V): RESULT_4
+   * - 5
+     - The MIM corners move every cap_cmim by 10% and not the inductors:
+       step_min -9.2 deg at +10%, step_max 17.6 deg at -10%.
+     - high
+     - An ltrim array across each inductor and a trim search in each RF
+       bench (revised by findings 14, 20 and 21).
+     - sparam at slow_cold and fast_hot with trim_code printed: RESULT_5
+   * - 6
+     - Settling budgeted per node: with the gate-channel coupling and rhigh
+       at 1.45x, the gate settles at 253 ns.
+     - high
+     - Gate R*C at most 10 ns, channel R*C at most 30 ns at 1.45x rhigh.
+     - settle at slow_cold: RESULT_6
+   * - 7
+     - Off bank switches at VDD 3.6 V see about 3.9 V gate-drain at 0 dBm.
+     - medium
+     - p1db prints the largest gate-drain and gate-source voltage at 0 dBm;
+       the datasheet states them against the device rating.
+     - p1db at fast_hot and skew_cold, vgd_max_v and vgs_max_v: RESULT_7
+   * - 8
+     - rhigh at slow_cold is 1.45x typical, not 1.25x.
+     - medium
+     - As finding 6.
+     - settle at slow_cold: as finding 6
+   * - 9
+     - Loss-sized quadrant switches hang 1.98 pF on the bypass node: chain
+       return loss 3.4 to 4.4 dB.
+     - high
+     - Switches sized from Ron*Coff, return loss judged on the chain.
+     - sparam, rl_min_db at every corner: RESULT_9
+   * - 10
+     - Block return losses of 17 and 14 dB move a boundary step by up to
+       3.2 deg; a model multiplying the blocks' S21 spends the 1.5 deg row.
+     - high
+     - Quadrant values solved with the fine shifter as the load; the model
+       cascades full two-ports.
+     - sparam boundary steps: RESULT_10; the model bench is not built
+       (pending)
+   * - 11
+     - At +5 dBm the line junctions at 0 V conduct near 0.4 V at 125 C.
+     - medium
+     - P1dB at least +3 dBm at fast_hot from the transient; line swing
+       printed.
+     - p1db at fast_hot, p1db_min_dbm and line_min_v: RESULT_11
+   * - 12
+     - S21 flatness (stretch) had no budget: 3.3 dB pp before bank loss.
+     - low
+     - A peak-to-peak line in the budget, quadrant loss spread evenly.
+     - sparam, s21_pp_db (stretch row): RESULT_12
+   * - 13
+     - Not faults, checked by the reviewers.
+     - --
+     - --
+     - decode_check in settle; no state shorts the line (s21_min_db)
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 14
+     - One shared 3-bit trim code cannot close fast_hot: at MIM 0.9 the top
+       code leaves step 47/48 near 13.5 deg on the transistors.
+     - high
+     - Six bits, C_t in proportion to 1/L per array, steps of at most 0.5%
+       of L_eff (with findings 20 and 21).
+     - nodal residual table in the design notes; sparam at every corner:
+       RESULT_14
+   * - 15
+     - A trim reference made of one state pair picks a failing code (code 2
+       at ss and MIM 1.1 gives step 31/32 of -0.8 deg).
+     - high
+     - The search uses the three boundary steps and keeps the code whose
+       largest distance from 5.625 deg is least.
+     - tests/test_trim.py; sparam at slow_cold: RESULT_15
+   * - 16
+     - The bank's MIM bottom plate on the switch node cuts each bit's swing
+       and raises every boundary step by about 1.2 deg.
+     - high
+     - Bottom plate on the line node in the schematic and the layout alike,
+       also in ltrim.
+     - sparam on the extracted core against the schematic: RESULT_16
+   * - 17
+     - When every bank bit turns on the line dips about 0.36 V, so an on
+       quadrant switch sees about 4.0 V at VDD 3.6 V.
+     - medium
+     - settle prints the largest gate-source and gate-drain voltage of every
+       hv switch over the whole record; the datasheet states it.
+     - settle at fast_hot and skew_cold, vgd_max_v and vgs_max_v: RESULT_17
+   * - 18
+     - CI at 2,362 to 2,654 s, the planted fault's rerun of the function
+       bench taking 506 to 819 s.
+     - low
+     - The crossed-drive fault is aimed at the decode check of the settle
+       bench.
+     - the time that ``.ci/run`` prints: RESULT_18
+   * - 19
+     - Not faults, checked by the reviewers.
+     - --
+     - --
+     - settle lists every gate, channel, inner and line node
+   * - 20
+     - The arrays' own C_t is 0.9x at bcs, so the top code gives +9.8%
+       against the +11.5% needed; 2.8 deg residual at the end stop.
+     - high
+     - Top code at least +12% with the arrays at MIM 0.9, bottom code at
+       least -11% at MIM 1.1.
+     - nodal residual table; sparam at fast_hot: RESULT_20
+   * - 21
+     - A uniform L_eff scale moves step 47/48 by 0.02 deg per 1%, leaving a
+       1.5 deg floor.
+     - high
+     - Fine arrays at about 1.24x the quadrant arrays' relative tuning; six
+       bits.
+     - nodal residual table; step rows at every corner: RESULT_21
+   * - 22
+     - Scattered common-centroid units load the switch nodes with 6 to
+       21 fF and raise the boundary steps by about 2.7 deg.
+     - high
+     - Each leg's units in one block beside its switch; common centroid at
+       the level of the legs with a dummy ring.
+     - extracted switch-node capacitance; sparam on the extracted core:
+       RESULT_22
+   * - 23
+     - Six probes of six states at 0.86 s each are 56% of the measurement;
+       a plain bisection on a V-shaped objective fails; the longest bench
+       started last.
+     - medium
+     - Successive approximation on the signed errors, probes at 2.4 GHz
+       alone, states set by altering the drivers (no reset per state); the
+       function bench listed first.
+     - the search time each RF bench prints against its measurement:
+       RESULT_23
+   * - 24
+     - The top trim codes cost S21 at fast_hot: about -9.4 dB against the
+       -10 dB row.
+     - medium
+     - The trim's loss budgeted at the top code on the nodal model.
+     - nodal table (S21 at the top code, ff, 125 C); sparam at fast_hot:
+       RESULT_24
+   * - 25
+     - Not faults, checked by the reviewers.
+     - --
+     - --
+     - --
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 1
+     - A trim searched again at each corner's temperature and supply hides
+       the code's drift over temperature.
+     - high
+     - Search at 27 C, 3.3 V and 1.2 V with the corner's process, resistor,
+       MIM and mismatch draw; freeze the code; measure at the corner's own
+       temperature and supplies, in the same simulator session.
+     - sparam, p1db and function print trim_code; sparam's draw check
+       probes the frozen code again after the measurement: RESULT_C1
+   * - 2
+     - No row detects crossed control bits between the logic and the level
+       shifters.
+     - high
+     - settle compares every level shifter output with the decode table
+       after each strobe (row decode_check); the planted crossed-drive fault
+       is aimed at it.
+     - settle, decode_errors at every corner: RESULT_C2
+   * - 3
+     - Setup and hold of word and trim to strobe were undefined.
+     - medium
+     - 2.0 ns setup and hold in the port table; the function bench drives
+       exactly these; the flow is to use them as input delays.
+     - function, port_setup_ns and port_hold_ns per word: RESULT_C3; the
+       flow is not built (pending)
