@@ -1,6 +1,10 @@
 * rfstates: the RF path between 50 ohm ports, each shifter input driven by a kit inverter
 XDUT RFIN RFOUT q4 q3 q2 q1 q0 b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 VDD VDDL 0 rfpath
 VDD VDD 0 {vdd}
+* The extraction leaves metal pieces tied to ground only through 1e15 ohm. The
+* direct Newton step then found a false operating point in one slow_cold sample
+* (32.7 V on a bank gate drive); 1 Tohm from every node removes it.
+.option rshunt=1e12
 VDDL VDDL 0 {vddl}
 
 * PORTS
