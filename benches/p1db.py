@@ -17,10 +17,11 @@ from dumshift.stress import largest_voltages  # noqa: E402
 from dumshift.tone import read_wrdata  # noqa: E402
 
 WORDS = (15, 31, 47, 63)
-POWERS_DBM = (-10, 0, 6, 10, 13, 16, 18, 20)
+POWERS_DBM = (-10, 0, 8, 11, 14, 17, 20)
 STRESS_DBM = 0                 # device voltages for the datasheet at this power
-# 24 periods from the operating point; 5 ps steps, 1/83 period
+# 24 periods from the operating point, steps of at most 10 ps (1/42 period)
 STOP_NS = 10
+STEP_PS = 10
 
 PORTS = {"RFIN": "rfin", "RFOUT": "rfout", "VSS": "0"}
 INSIDE = "xdut."
@@ -42,7 +43,7 @@ def sweep(session, env, code, run_dir, words=WORDS, stop_ns=STOP_NS):
     for word in words:
         rfbench.set_state(session, word, code, vddl)
         for index, pin in enumerate(POWERS_DBM):
-            session.run([f"alter @vp1[sin] = [ 0 {source_peak(pin):.6g} {F0_HZ:.6g} ]", f"tran 5p {stop_ns}n 0 5p",
+            session.run([f"alter @vp1[sin] = [ 0 {source_peak(pin):.6g} {F0_HZ:.6g} ]", f"tran {STEP_PS}p {stop_ns}n 0 {STEP_PS}p",
                          f"wrdata p1db_w{word:02d}_p{index:02d}.data v(rfout)"])
             points.append(f"{word} {index:02d} {pin}")
             if pin == STRESS_DBM:
