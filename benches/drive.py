@@ -9,7 +9,7 @@ EDGE_NS = 0.2
 HIGH = "{vddl}"
 
 # settle: word and trim 5 ns ahead of each strobe, held to the next set-up
-SETTLE_START_NS, SETTLE_PERIOD_NS, SETTLE_SETUP_NS = 700, 400, 5
+SETTLE_START_NS, SETTLE_PERIOD_NS, SETTLE_SETUP_NS = 700, 300, 5
 SETTLE_WORDS = (15, 16, 15, 31, 32, 31, 47, 48, 47, 63, 0)
 SETTLE_TRIMS = (31, 32, 63, 0, 32, 32, 32, 32, 32, 32, 32)
 RESET_WORD, RESET_TRIM = 0, 32

@@ -1,17 +1,17 @@
 settle: whole-circuit settling, idle current and decode check of dumshift
-* Strobes 400 ns apart from 700 ns; word and trim set up 5 ns ahead:
+* Strobes 300 ns apart from 700 ns; word and trim set up 5 ns ahead:
 *   k  strobe   word  trim   what moves
 *   1   700 ns   15    31    fine 0 -> 15, every trim bit
-*   2  1100 ns   16    32    boundary 15 -> 16, every bank and trim bit
-*   3  1500 ns   15    63    back 16 -> 15, trim bits 0 to 4 on
-*   4  1900 ns   31     0    bypass -> left-handed at fine 15, every trim bit off
-*   5  2300 ns   32    32    boundary 31 -> 32
-*   6  2700 ns   31    32    back 32 -> 31
-*   7  3100 ns   47    32    left -> two right-handed at fine 15
-*   8  3500 ns   48    32    boundary 47 -> 48
-*   9  3900 ns   47    32    back 48 -> 47
-*  10  4300 ns   63    32    two -> one right-handed at fine 15
-*  11  4700 ns    0    32    63 -> 0, every bank bit on
+*   2  1000 ns   16    32    boundary 15 -> 16, every bank and trim bit
+*   3  1300 ns   15    63    back 16 -> 15, trim bits 0 to 4 on
+*   4  1600 ns   31     0    bypass -> left-handed at fine 15, every trim bit off
+*   5  1900 ns   32    32    boundary 31 -> 32
+*   6  2200 ns   31    32    back 32 -> 31
+*   7  2500 ns   47    32    left -> two right-handed at fine 15
+*   8  2800 ns   48    32    boundary 47 -> 48
+*   9  3100 ns   47    32    back 48 -> 47
+*  10  3400 ns   63    32    two -> one right-handed at fine 15
+*  11  3700 ns    0    32    63 -> 0, every bank bit on
 .include $ROOT/build/ctrl/dumshift_ctrl.spice
 .include $ROOT/cells/dumshift.spice
 .include $ROOT/cells/rfpath.spice
@@ -119,7 +119,7 @@ set wr_vecnames
 option numdgt=7
 * 0.1 ns print step; steps held to 0.5 ns at most so that no late excursion
 * between two points is missed at the 2% band
-tran 0.1n 5400n 0 0.5n
+tran 0.1n 4400n 0 0.5n
 wrdata settle.data all
 .endc
 .end
