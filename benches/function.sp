@@ -21,14 +21,14 @@ XDUT rfin rfout VDD VDDL 0 word5 word4 word3 word2 word1 word0
 + trim5 trim4 trim3 trim2 trim1 trim0 strobe rst_n dumshift
 
 * the tone from 50 ohm, and the 50 ohm load (ports at 0 V DC); the tone is
-* gated by v(gate), 1 from 240 ns after each strobe to just after its window
+* gated by v(gate), 1 from 247 ns after each strobe to just after its window
 BS src 0 V = {vpk} * sin(2 * 3.14159265358979 * 2.4e9 * time) * v(gate)
 VGATE gate 0 pwl(0 0
-+ 340n 0 342n 1 356.5n 1 357n 0
-+ 610n 0 612n 1 626.5n 1 627n 0
-+ 880n 0 882n 1 896.5n 1 897n 0
-+ 1150n 0 1152n 1 1166.5n 1 1167n 0
-+ 1420n 0 1422n 1 1437n 1)
++ 345n 0 347n 1 355.5n 1 356n 0
++ 615n 0 617n 1 625.5n 1 626n 0
++ 885n 0 887n 1 895.5n 1 896n 0
++ 1155n 0 1157n 1 1165.5n 1 1166n 0
++ 1425n 0 1427n 1 1436n 1)
 * truncation error: a tighter factor than the default 7, so that the tone
 * itself keeps the step near 5 ps through the bursts
 .option trtol=1
@@ -77,7 +77,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-tran 10p 1437n 0 0.5n
+tran 10p 1436n 0 1n
 set tranplot = $curplot
 * the logic threshold at the ports: VDDL/2
 let half = v(vddl)[length(v(vddl)) - 1] / 2
@@ -142,9 +142,9 @@ while k < 5
   set sus = "$&setup_ns"
   set hos = "$&hold_ns"
   echo "$ks $wds" >> function_words.txt
-  * the settled window: 250 ns to 256 ns after the strobe (14 whole periods)
+  * the settled window: 250 ns to 255 ns after the strobe (12 whole periods)
   let t0 = ts + 250n
-  let t1 = ts + 256n
+  let t1 = ts + 255n
   compose cut-tstart values $&t0
   compose cut-tstop values $&t1
   cutout src rfout

@@ -1,127 +1,195 @@
 # dumshift design notes
 
-Each design failure met while building the IP: what failed, its cause, its
-fix. Figures name the run that made them.
+These notes keep the reasoning behind the element values and every design
+failure met on the way, with its cause and fix. Each figure names the run that
+made it.
 
-## The joint solve
+## The trim
 
-The element values of the quadrant selector and the fine shifter come from
-one solve over all 64 states at 2.4 GHz (`design/solve.py` on the nodal model
-`design/chain.py`), as the architecture asks (section "Blocks"; design review,
-findings 1, 2, 9 and 10). Each sg13_hv switch in the model is the kit
-transistor's own two-port admittance at 2.4 GHz, per 100 um, in three bias
-states (`design/switch_y.sp`, run by `design/char_switch.py`): on (14.1 ohm per
-100 um), off at 0 V DC (34.7 fF per 100 um to ground from a shunt switch's
-drain) and off cross-biased with the channel at VDD (24.5 fF per 100 um: the
-reverse-biased junctions are smaller). Ron*Coff is 0.49 ps at 0 V and 0.35 ps
-cross-biased.
+The kit moves every cap_cmim by about 10% at its cap corners and leaves the
+lumped inductors where they are, so without a trim the quadrant boundary
+steps move by 15 to 25 deg. The first cut's three-bit trim, one array shape
+for all four inductors, could not cancel it (design review, findings 14, 20
+and 21). The trim is now one cell, ltrim, with a size parameter:
 
-What the solve found (nodal model, typical corner, trim code 4): steps 5.17
-to 6.11 deg, RMS error 0.40 deg, return loss 13.5 dB, worst S21 -8.04 dB,
-after rounding the values to the cells'. The fixed capacitor at F0 went to
-its lower bound (72 fF): the quadrant selector's off legs and junctions on
-B = F0 supply the rest of the section's end capacitance in every state, which
-is the bypass-node problem of findings 2 and 9 turned into part of the design.
+- six binary bits, trim[5:0], reset to the mid code 32;
+- per bit a cap_cmim, an sg13_hv switch and a cap_cmim, cross-biased like a
+  bank bit, top plates on the switch and bottom plates on the line;
+- bit n is 12 fF x size x 2^n of plate and 3 um x size x 2^n of switch,
+  built from two-finger devices of at most 50 um, because the kit's
+  substrate loss per micron grows with the fingers of one device;
+- the size is in proportion to 1/L of the inductor across it, so that one
+  code moves w^2 L C_t alike in L1 and L2: sizes 0.992 (L1), 0.872 (L2) and
+  1.66 (Lf1, Lf2), the fine arrays at 1.22 to 1.26 times the quadrant
+  arrays' relative tuning.
 
-On the transistors (sparam bench at tt in the sign-off run, with the 1.5 kohm
-line returns) the same values give steps 2.22 to 8.74 deg and RMS 2.08 deg:
-the boundary steps 15/16 (2.2 deg) and 47/48 (8.7 deg) move most.
-The nodal model's switches are small-signal at one bias and leave out the
-level shifters' and bias resistors' loading and the rhigh's own capacitance;
-closing that gap (a solve on the transistors' own per-state S-parameters) is
-work for the corners issue.
+The reach, on the nodal model with the tt switch table (`make design`,
+design/trim_table.md): the quadrant arrays give +12.0% of the typical L_eff
+at the top code with the arrays at MIM 0.9 and -12.6% at the bottom code at
+MIM 1.1. The code step is 0.45% of L_eff at MIM 0.9 and at the codes the
+search picks, but 0.53% at the top codes at MIM 1.0 and 0.62% at MIM 1.1,
+because L/(1 - x) stretches the top of a binary array. The fine arrays step
+0.55 to 0.57% by design. One code moves the boundary steps by about -0.56,
+-0.72 and -0.08 deg, so quantisation on step 31/32 stays within about
++/-0.37 deg.
+
+Residual on the nodal model at the code the search rule picks, cell values
+rounded (design/trim_table.md):
+
+| switches | MIM | code | 15/16 | 31/32 | 47/48 | worst distance |
+|---|---|---|---|---|---|---|
+| tt | 0.9 | 60 | 6.24 | 5.12 | 5.99 | 0.61 |
+| tt | 1.0 | 32 | 5.66 | 5.33 | 5.48 | 0.29 |
+| tt | 1.1 | 9 | 5.30 | 5.92 | 4.97 | 0.65 |
+| ss | 0.9 | 60 | 5.99 | 4.72 | 6.21 | 0.91 |
+| ss | 1.0 | 31 | 6.02 | 5.58 | 5.81 | 0.40 |
+| ss | 1.1 | 8 | 5.74 | 6.07 | 5.30 | 0.44 |
+
+Every boundary step is within 1.5 deg of 5.625 deg. At the top code with
+the ff switch table at 125 C and 3.6 V, MIM 0.9, fast_hot's rhigh and rppd,
+the worst S21 on the model is -9.11 dB, above the -9.3 dB budget of finding
+24.
+
+### The search
+
+The code is found as a production test would find it: at 27 C, VDD 3.3 V
+and VDDL 1.2 V with the corner's process, resistor and MIM models and the
+sample's own mismatch draw, from the three boundary steps at 2.4 GHz
+(python/dumshift/trim.py). It is a successive approximation in six probes on
+the signed errors, keeping the probed code whose largest distance from
+5.625 deg is least. Each RF bench runs it in one ngspice session (pipe
+mode), then returns the session to the corner's own temperature and supplies
+and measures with the code frozen. Because the session keeps its circuit,
+the mismatch draw is the same; the sparam bench probes the frozen code
+again after the measurement and prints the difference, 0 deg in every run
+so far.
+
+Each state is set by altering the driver sources, with no `reset`: one
+state costs about 0.35 s, nearly all of it the operating point of the
+extracted core (6,283 equations), whatever the number of frequency points.
+The search's 36 states therefore cost 45 to 65% of the 64-state measurement
+(sparam at slow_cold and tt), not the half that finding 23 asks for; it is on
+the pending list.
+
+## The element values
+
+The joint solve (design/solve.py on the nodal model design/chain.py) finds
+L1, L2, Lf, CX, CY, CZ, CW and the fine shifter's fixed caps at trim code 32,
+MIM 1.0, with the tt switch table, holding the bank capacitors and all
+switch widths at the drawn core's. Its targets are the budgets with margin,
+the three boundary steps at 5.625 deg, and the fast_hot top-code loss.
+
+The values were checked on the transistors with `design/onchip.py`: the RF
+path with the extracted core, the level shifters and the trim at code 32,
+in the eight states that set the quadrant deltas and the fine span. It
+runs a Newton step on finite differences if they are off; at tt none was
+needed:
+
+| figure | at fine code 0 | at fine code 15 | budget |
+|---|---|---|---|
+| delta bypass to +90 | 90.14 | 89.67 | 90 +/- 1 |
+| delta bypass to +180 | 179.71 | 180.32 | 180 +/- 1 |
+| delta bypass to +270 | 269.66 | 270.43 | 270 +/- 1 |
+
+Boundary steps 5.76, 5.67 and 4.96 deg (5.625 +/- 1.5), fine spans 83.9 to
+85.2 deg per quadrant (84.4 +/- 1.5).
+
+## The drawn core
+
+finecore is drawn by `layout/finecore.py` from the kit's PCells, with
+explicit wires (`make layout`). Four quarters, one a tap, are mirrored about
+the core's centre: every bit has one leg in each, the F0 legs NW, the F2
+legs NE and the two F1 legs, which are electrically alike, SW and SE, so
+every bit's centroid is the centre. Each leg's units form
+one block beside its switch, with one ring of dummy units around the array.
+The core is 216 um x 346 um. `signoff run signoff/finecore.toml`: zero DRC
+errors, LVS match (235 devices, 10 ports), 2,274 fF of extracted wiring.
+
+Extracted switch-node capacitance (`make switch-nodes`), the same in every
+leg, fF:
+
+| bit | node | to line | to ground | across the switch | to gate | total |
+|---|---|---|---|---|---|---|
+| 3 | tap side | 16.3 | 15.4 | 19.8 | 9.6 | 61.1 |
+| 3 | ground side | 0.7 | 28.0 | 19.8 | 8.2 | 60.4 |
+| 2 | tap side | 8.5 | 7.0 | 9.9 | 4.1 | 32.1 |
+| 2 | ground side | 0.4 | 14.2 | 9.9 | 4.8 | 33.0 |
+| 1 | tap side | 4.9 | 3.8 | 5.0 | 2.5 | 17.9 |
+| 1 | ground side | 0.0 | 8.6 | 5.0 | 2.1 | 17.5 |
+| 0 | tap side | 2.7 | 2.8 | 2.5 | 1.3 | 10.1 |
+| 0 | ground side | 0.0 | 6.3 | 2.5 | 1.1 | 10.7 |
+
+Most of it is the switch's own drain-source strips, about 0.062 fF per
+micron of width, which no layout removes; the joint solve takes the
+switches' admittances at their drawn geometry.
 
 ## Failures
 
 1. **Trim level shifters shorted input to output (rfpath).** The mismatch
-   samples of the first sparam run gave steps from -63 to +72 deg while the
-   nominal run was clean; within a sample, some states sat about 65 deg off.
-   Cause: SPICE names are case-insensitive, and the rfpath subcircuit had
-   both the trim logic ports t2..t0 and the level shifters' outputs T2..T0,
-   so each trim shifter's input was tied to its own output; which state the
-   operating point found depended on gmin stepping. Fix: the shifters'
-   outputs are TG2..TG0 and TGB2..TGB0. The settle bench now compares every
-   level shifter's output with the decode table after each strobe
-   (decode_errors), which would catch such a short.
-2. **wrs2p wrote no Touchstone file.** ngspice 45's `sp` analysis makes no
-   `Rbase` vector, which `wrs2p` needs. Fix: `let Rbase = 50` before each
-   `wrs2p`.
-3. **The p1db sweep began at -18 dBm instead of -10 dBm.** `compose powers
-   values -10 -6 -2 ...` is read by ngspice as one expression, -10-6-2 = -18.
-   Fix: each negative value in parentheses.
-4. **Level shifter settling at slow_cold.** With 4 um / 2 um output buffers
-   OUT rose to within 2% in 9.71 ns against the 10 ns budget (block bench
-   `benches/blocks/lvlshift_tb.sp`, slow_cold). Cause: the buffer PMOS
-   (about 1.26 kohm) charging 1 pF and 100 kohm. Fix: 8 um / 4 um buffers,
-   6.3 ns.
-5. **Level shifter current with VDD up and VDDL down.** With only PMOS
-   cross-coupling, both pull-downs off left the losing latch node near
-   VDD - |Vtp| and both buffers conducting: 75 to 227 uA per shifter until
-   VDDL arrived (block bench, four corners). Fix: two weak cross-coupled hv
-   NMOS keepers (0.15 um / 4 um) and the pull-downs widened from 2 um to
-   3 um to keep 2.7x margin at skew_cold; the VDD-only current is now about
-   0.1 nA (block bench at tt, slow_cold and skew_cold: 0.12 to 0.16 nA;
-   `make lvlshift-tb`).
-6. **Synthesis left the register's outputs undriven.** Yosys treated the
-   kit cells as black boxes with no port directions, and `check -assert`
-   failed. Fix: `read_liberty -lib` before synthesis. Four useless buffers on
-   the fine path came from the inverter that `dfflibmap` adds cancelling the
-   decode's inversion; `opt` between `dfflibmap` and `abc` removes them
-   (28 cells to 24).
-
-7. **The function bench took about an hour.** With the 2.4 GHz tone on for
-   the whole run and the step held to 10 ps, the first 380 ns took 16 min.
-   Fix: the bench's source sends a burst, on 10 ns before each measured
-   window (2 ns ramp) and off after it, with `.option trtol=1`; the deck
-   refuses to write a window whose largest step is over 10 ps (6.5 to
-   8.4 ps measured). 9 min 56 s at tt.
-8. **The function bench's port timing was not what it stated.** Driven by a
-   kit inverter, strobe (12 clock pins) lagged 154 ps, so the ports saw
-   2.07 to 2.11 ns of setup and 1.89 ns of hold against the stated 2.0 ns.
-   Fix: word, trim and strobe come from PWL sources through 1 kohm: setup
-   2.012 to 2.023 ns, hold 1.970 to 1.976 ns at the ports (the deck prints
-   them per word); the settle bench keeps the inverter drivers. The first
-   estimate of these times counted whole 0.5 ns steps across the edges;
-   each step is now weighted by its overlap with the span.
-
-9. **Settling at slow_cold: 200.3 ns against 200 ns** (sign-off run, settle
-   at slow_cold). The worst nodes were the channel nodes of trim bit 2 of
-   the fine shifter's arrays after strobe 31 -> 32 (trim 0 -> 4, every bank
-   bit on), and the line nodes. Cause: the line's return (2 kohm rppd at
-   each port, with the application's 10 pF coupling capacitors on the line)
-   has a 55 ns time constant, and every channel node rides on the line
-   through its MIM capacitor; trim bit 2's own bias (28 kohm x 1.45 into
-   0.53 pF) added to it. Fix: rppd 1.5 kohm (0.14 dB each; settle at
-   slow_cold 194.4 ns), then trim bit 2's bias 14 kohm (176.96 ns, worst node
-   now bank bit 3's channel after the first strobe; `signoff sim
-   signoff/dumshift.toml settle --corner slow_cold`).
-
-## Margins seen at the typical corner
-
-- The line nodes set the settling time (settle at tt: 151 ns, F0, F1, M,
-  RFIN, RFOUT after 31 -> 32, when every bank bit turns on): the line dips
-  to -0.36 V about 30 ns after the strobe and returns with a time constant
-  of about 55 ns, over the architecture's 30 ns budget for the line's return
-  (2 kohm rppd at each port). The bank complement drive GB3 feeds eight
-  11 kohm channel resistors and lags about 20 ns (rising) to 50 ns (falling).
-  The 200 ns row holds at tt; slow_cold (rhigh 1.45x) is the corner to watch.
-
-## Choices a review may ask about
-
-- The quadrant switches take no complement drive (`quadsw` has no gb ports,
-  unlike the architecture's port list): their channels sit on the 0 V line
-  and its 0 V inner nodes, so they cannot be cross-biased; the complement
-  outputs of the five quadrant level shifters are left unloaded.
-- `rfpath` is a level between the top and the blocks: the RF path with its
-  level shifters, without the register, so that the RF benches drive the
-  shifters' inputs through kit inverters while the whole-circuit benches use
-  the top with its register.
+   samples of the first sparam run gave steps from -63 to +72 deg. Cause:
+   SPICE names are case-insensitive, and rfpath had both the ports t2..t0
+   and the shifter outputs T2..T0. Fix: the outputs are TG and TGB.
+2. **wrs2p wrote no Touchstone file.** ngspice 45's `sp` makes no `Rbase`
+   vector. Fix: `let Rbase = 50` before each `wrs2p`.
+3. **The p1db sweep began at -18 dBm.** `compose powers values -10 -6 -2`
+   is one expression to ngspice. Fix: the sweep now lives in the bench's
+   Python, which sets each power itself.
+4. **Level shifter settling at slow_cold.** 4 um / 2 um output buffers
+   settled in 9.71 ns against the 10 ns budget. Fix: 8 um / 4 um, 6.3 ns.
+5. **Level shifter current with VDD up and VDDL down.** 75 to 227 uA per
+   shifter until VDDL arrived. Fix: weak cross-coupled hv NMOS keepers,
+   drawn 0.3 um / 8 um (the kit's least hv width at the first cut's 0.15/4
+   ratio), and 3 um pull-downs.
+6. **Synthesis left the register's outputs undriven.** Fix:
+   `read_liberty -lib` before synthesis.
+7. **The function bench took about an hour.** Fix: the tone is a burst
+   around each measured window, with `.option trtol=1`.
+8. **The function bench's port timing was not what it stated.** Fix: word,
+   trim and strobe from PWL sources through 1 kohm.
+9. **Settling at slow_cold: 200.3 ns.** Cause: the line's return, 2 kohm
+   rppd with the application's 10 pF coupling, and trim bit 2's bias. Fix:
+   1.5 kohm line returns.
+10. **The nodal model's switch did not scale with width.** The first cut's
+    quadrant deltas were 86.4, 87.7 and 93.3 deg on the transistors against
+    90 on the model. Cause: the kit's hv NMOS puts one substrate resistance
+    of about 0.002 ng/W behind all the junctions of a device, so a switch
+    of many fingers does not scale from a 100 um one (on-state junction
+    susceptance 0.41 mS per 100 um at 100 um, 0.05 mS at 740 um). Fix: each
+    switch is characterised at its own width (design/char_switch.py).
+11. **The rhigh's own capacitance weakened the small trim bits.** The LSB's
+    weight fell to 0.58. Cause: a 600 kohm channel rhigh puts about 10 fF
+    on a 12 fF node. Fix: each bias resistor solves R (C + k R) = tau, and
+    the small bits' plates are enlarged for what does not scale.
+12. **The small trim bits' gates missed their time budget.** The 20 kohm x
+    (100 um / W) rule gave the LSB 11 ns at 1.45x rhigh. Fix: every gate
+    rhigh from the same rule at 4.5 ns.
+13. **The first trim missed the fast_hot S21 budget.** -9.57 dB at the top
+    code. Cause: 5 um fingers carry a lossy substrate shunt, and their off
+    drain-source capacitance cut each bit's weight. Fix: two-finger
+    devices at 3 um per 12 fF, and the fast_hot loss as a solve target.
+14. **The solve left the boundary steps apart.** 1.45 deg residual at MIM
+    0.9. Fix: the three boundary steps as solve targets.
+15. **rhigh is about 9.5% above the cells' first figures.** The kit's rhigh
+    at 0.5 um width is 3238 ohm/um (it applies xw = -0.04 um), not
+    2957 ohm/um. Fix: the model uses drawn lengths.
+16. **Level shifter DRC and LVS in the drawn core.** The PCells draw their
+    active area in pieces, and F0's exit went to F2's strap. Fix: merged
+    extents, and the right strap.
+17. **The tap capacitors had their top plate on the tap** (finding 16).
+    Fix: flipped in the schematic and drawn so.
+18. **The extraction named the symmetric legs' nets by place.** The
+    benches probe every switch node by its schematic name. Fix: a text
+    label on every probed net in the top cell; the bank nets read
+    xba_n0aa in the flat netlist.
+19. **The sparam session ran out of memory.** ngspice kept every analysis
+    as a plot, about 97 MB each with the extracted core. Fix: `destroy all`
+    after each analysis.
+20. **A false operating point in one mismatch sample.** At slow_cold,
+    sample 5, the search found code 32 and the step rows failed (-14.1
+    deg). Cause: the direct Newton step converged to 32.7 V on a bank gate
+    drive; the extraction leaves metal pieces tied to ground only through
+    1e15 ohm. Fix: `.option rshunt=1e12` in the RF benches' fixture.
 
 ## CI time
 
-`.ci/run` on a clean clone with an empty HOME, 8 cores: 2654 s (44 min),
-over the specification's 30-minute aim. The sign-off run's spec check took
-1814 s (the sparam bench's 36 runs of 64 states, the p1db sweeps and the
-10-minute function bench at four corners) and the planted fault's rerun of
-the function bench at tt 819 s. Shortening the function bench (fewer
-words in one run, or its fault aimed at a shorter row) is the first saving.
+CI_TIME_NOTE
