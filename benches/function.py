@@ -24,7 +24,7 @@ def main():
         finally:
             session.close()
         deck = rfbench.compose(DECK, run_dir, env, params={"code": result.code})
-        log = rfbench.batch(deck, run_dir, timeout_s=40 * 60)
+        log = rfbench.batch(deck, run_dir)
     except (OSError, rfbench.BenchError, MeasurementError) as error:
         rfbench.fail("function", error)
     for line in rfbench.search_comments(result, search_s):

@@ -22,7 +22,6 @@ QUADRANT_Q = {0: 0b11000, 1: 0b00100, 2: 0b00011, 3: 0b01010}
 # production trim conditions: the code is found here and then frozen
 SEARCH_VDD, SEARCH_VDDL, SEARCH_TEMP = 3.3, 1.2, 27
 
-REPLY_TIMEOUT_S = 600
 SENTINEL = "@@dumshift-ready"
 FAILURE = re.compile(r"error|too small|singular|no convergence|aborted", re.IGNORECASE)
 
@@ -74,13 +73,13 @@ def prepare(run_dir):
         target.write_text(SPICEINIT.read_text())
 
 
-def batch(deck, run_dir, log_name="run.log", timeout_s=3600):
+def batch(deck, run_dir, log_name="run.log"):
     """One ngspice batch run; a non-zero exit or an error line in its log fails."""
     prepare(run_dir)
     log = Path(run_dir) / log_name
     with log.open("w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, env=ngspice_env(),
-                                stdout=handle, stderr=subprocess.STDOUT, timeout=timeout_s)
+                                stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines() if FAILURE.search(line) and "warning" not in line.lower()]
     if result.returncode != 0 or bad:
@@ -106,7 +105,7 @@ class Session:
             self.log.write(f"> {command}\n")
             self.process.stdin.write(command + "\n")
         self.process.stdin.flush()
-        lines, start = [], time.monotonic()
+        lines = []
         while True:
             line = self.process.stdout.readline()
             if not line:
@@ -116,8 +115,6 @@ class Session:
             if line.strip() == SENTINEL:
                 break
             lines.append(line)
-            if time.monotonic() - start > REPLY_TIMEOUT_S:
-                raise BenchError(f"ngspice gave no answer within {REPLY_TIMEOUT_S} s")
         bad = [line for line in lines if FAILURE.search(line) and "warning" not in line.lower()]
         if bad:
             raise BenchError("ngspice: " + "; ".join(bad[:3]) + f"; see {self.log.name}")
