@@ -9,9 +9,9 @@ Severity is *high* where a row of the specification fails without the fix,
 documentation or the flow is at stake.
 
 Unless a row says otherwise, results are from the sign-off run
-``signoff run signoff/dumshift.toml`` on the schematic (transistor level, the
-core not yet extracted) of this revision, each RF figure at the trim code
-that the bench's own search found at 27 C.
+``signoff run signoff/dumshift.toml`` of this revision, with the drawn core
+extracted and the other blocks at transistor level from their schematics,
+each RF figure at the trim code that the bench's own search found at 27 C.
 
 Review of the plan
 ------------------
@@ -46,13 +46,13 @@ Review of the plan
      - high
      - 1.5 kohm rppd from RFIN and RFOUT to VSS (2 kohm settled at 200.3 ns
        at slow_cold); settle runs with AC-coupled ports and settles the line.
-     - settle, settle_max_ns and iq_ua: settle with 10 pF coupling into 50 ohm: 123.9 ns at tt, 173.8 ns at slow_cold; idle current 0.0069 uA at tt: met
+     - settle, settle_max_ns and iq_ua: settle with 10 pF coupling into 50 ohm: 123.3 ns at tt, 173.8 ns at slow_cold; idle current 0.0069 uA at tt: met
    * - 4
      - A register netlist without VDDL and VSS ports, or with .global VDD,
        runs the 1.2 V logic from 3.3 V.
      - high
      - ctrl has VDDL and VSS ports, each cell's VDD on VDDL, no .global.
-     - tests/test_v2spice.py; settle at skew_cold (VDDL 1.08 V): 155.8 ns, 0 decode errors, 0.0020 uA idle at skew_cold: met
+     - tests/test_v2spice.py; settle at skew_cold (VDDL 1.08 V): 155.1 ns, 0 decode errors, 0.0020 uA idle at skew_cold: met
    * - 5
      - The MIM corners move every cap_cmim by 10% and not the inductors:
        step_min -9.2 deg at +10%, step_max 17.6 deg at -10%.
@@ -141,7 +141,7 @@ Review of the first cut
      - high
      - Bottom plate on the line node in the schematic and the layout alike,
        also in ltrim.
-     - sparam on the extracted core against the schematic: bottom plates on the line in finebank, ltrim and quadsw; the schematic-against-extracted comparison of the boundary steps is not run yet (pending)
+     - sparam on the extracted core against the schematic: bottom plates on the line in finebank, ltrim and quadsw; at tt the extracted core's boundary steps (5.76, 5.67, 4.96 deg) lie within 0.33 deg of the schematic core's (5.46, 5.42, 5.29 deg): met
    * - 17
      - When every bank bit turns on the line dips about 0.36 V, so an on
        quadrant switch sees about 4.0 V at VDD 3.6 V.
@@ -155,7 +155,7 @@ Review of the first cut
      - low
      - The crossed-drive fault is aimed at the decode check of the settle
        bench.
-     - the time that ``.ci/run`` prints: CI_TIME
+     - the time that ``.ci/run`` prints: 3,366 s on a clean clone, the fault 850 s of it; not met (design notes, CI time)
    * - 19
      - Not faults, checked by the reviewers.
      - --
@@ -182,7 +182,7 @@ Review of the first cut
      - Each leg's units in one block beside its switch; common centroid at
        the level of the legs with a dummy ring.
      - extracted switch-node capacitance; sparam on the extracted core:
-       switch-node capacitance 10 to 61 fF (design notes); the schematic comparison is not run yet (pending)
+       switch-node capacitance 10 to 61 fF (design notes); boundary steps within 0.33 deg of the schematic core's at tt: met
    * - 23
      - Six probes of six states at 0.86 s each are 56% of the measurement;
        a plain bisection on a V-shaped objective fails; the longest bench
@@ -192,7 +192,7 @@ Review of the first cut
        alone, states set by altering the drivers (no reset per state); the
        function bench listed first.
      - the search time each RF bench prints against its measurement:
-       the search costs 45 to 68% of the measurement, over its half (pending); the function bench is listed first
+       the search costs 39 to 129% of the measurement in wall-clock time in the sign-off run, over its half (pending); the function bench is listed first
    * - 24
      - The top trim codes cost S21 at fast_hot: about -9.4 dB against the
        -10 dB row.

@@ -33,7 +33,40 @@ Selector" (Cook and Rogers).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the sign-off run of this revision
+(`signoff run signoff/dumshift.toml`, as `make test` and CI run it): the
+drawn core extracted (capacitance only) and the other blocks at transistor
+level from their schematics with estimated wire loads, each RF figure at the
+trim code that the bench's own search found at 27 C. The step rows hold 8
+fixed-seed mismatch samples a corner; their range is given.
+
+| figure (bench) | limit | tt | slow_cold | fast_hot | skew_cold |
+|---|---|---|---|---|---|
+| trim code found (sparam, p1db, function) | | 32 | 10 | 59 | 32 |
+| least step, deg, 8 samples (sparam) | >= 0 | 4.92 to 4.99 | 4.91 to 4.98 | 4.91 to 4.99 | 4.46 to 4.54 |
+| largest step, deg, 8 samples (sparam) | <= 11.25 | 6.03 | 6.04 to 6.05 | 7.17 to 7.31 | 6.04 to 6.05 |
+| RMS phase error, deg (sparam) | <= 5 (stretch 3) | 0.34 | 0.58 | 0.85 | 0.54 |
+| least return loss, dB (sparam) | > 9 | 13.71 | 13.25 | 12.90 | 13.42 |
+| worst S21, dB (sparam) | >= -10 | -7.34 | -6.49 | -8.68 | -6.82 |
+| S21 peak to peak, dB (sparam) | stretch <= 3 | 2.73 | 2.44 | 3.06 | 2.71 |
+| input P1dB, least of 4 words, dBm (p1db) | >= 0 | 12.09 | 13.46 | 10.57 | 12.23 |
+| settling after the strobe, ns (settle) | <= 200 | 123.3 | 173.8 | 92.9 | 155.1 |
+| static current, uA (settle) | <= 1 at tt | 0.0069 | 0.0010 | 1.31 | 0.0020 |
+| level shifter outputs against the decode (settle) | 0 | 0 | 0 | 0 | 0 |
+| phase error of 5 words through the register, deg (function) | <= 11.25 | 0.64 | 0.90 | 1.23 | 1.08 |
+| largest hv gate-drain / gate-source voltage at 0 dBm, V (p1db) | for the datasheet | 3.56 / 3.56 | 3.25 / 3.25 | 3.87 / 3.86 | 3.87 / 3.86 |
+| largest hv gate-drain / gate-source voltage over the strobes, V (settle) | for the datasheet | 3.60 / 3.60 | 3.26 / 3.26 | 3.93 / 3.93 | 3.90 / 3.90 |
+
+Every row of the specification built so far is met at every corner and
+sample. The S21 flatness stretch row is missed at fast_hot (3.06 dB). The
+static current at fast_hot (1.31 uA, mostly the register's leakage at
+125 C) is not a row: the specification sets that limit at typical. The
+drawn core alone (`signoff run signoff/finecore.toml`) is DRC clean, matches
+its schematic, and holds each fine step within 5.625 +/- 2 deg at every
+corner. At tt the boundary steps of the extracted core (5.76, 5.67 and
+4.96 deg) lie within 0.33 deg of the schematic core's (5.46, 5.42 and
+5.29 deg; `signoff sim signoff/dumshift.toml sparam --corner tt --schematic
+--samples 0`).
 
 ![phase error, S21 and return loss per code at tt](doc/sparam_tt.png)
 

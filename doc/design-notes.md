@@ -68,8 +68,9 @@ Each state is set by altering the driver sources, with no `reset`: one
 state costs about 0.35 s, nearly all of it the operating point of the
 extracted core (6,283 equations), whatever the number of frequency points.
 The search's 36 states therefore cost 45 to 65% of the 64-state measurement
-(sparam at slow_cold and tt), not the half that finding 23 asks for; it is on
-the pending list.
+in single runs (sparam at slow_cold and tt) and 39 to 129% in the sign-off
+run, where eight runs share the machine and the wall-clock ratio is noisy;
+not the half that finding 23 asks for. It is on the pending list.
 
 ## The element values
 
@@ -122,6 +123,42 @@ leg, fF:
 Most of it is the switch's own drain-source strips, about 0.062 fF per
 micron of width, which no layout removes; the joint solve takes the
 switches' admittances at their drawn geometry.
+
+## Open: the bank switches as the kit's multi-finger devices
+
+Magic extracts each gate finger of a bank switch as a device of its own,
+and signoff simulates the extracted core so. The kit's PSP model, however,
+puts one substrate network behind all the fingers of one device (failure
+10), and the bank switches are drawn as one PCell of up to 64 fingers. We
+joined each extracted switch's fingers back into one device of the
+schematic's ng, with every wiring capacitance kept, and ran
+`signoff run signoff/finecore.toml` on it: the core-alone step 7/8 at
+fast_hot fell to 3.34 deg against the row's 3.625 deg (4.09 deg with the
+extraction's one-finger devices), because bit 3 loses weight to its
+device's substrate network, and S21 fell by about 0.3 dB. Simulation was
+2.2 times faster. The sign-off keeps the extraction as signoff makes it;
+the bank switches are to be split into devices of at most 50 um, as the
+trim's are, and the comparison run again. It is on the pending list.
+
+## Crossings
+
+Each block's shortest bench at the crossings of the specification's ranges,
+once, outside CI (`make crossings`: `signoff sim benches/offline.toml sparam`
+and `settle` at each crossing, nominal, extracted core; the level shifter's
+block bench at its two supply crossings):
+
+| crossing | trim code | steps, deg | RMS, deg | least RL, dB | worst S21, dB | settling, ns | decode errors |
+|---|---|---|---|---|---|---|---|
+| ss, -40 C, 3.6 V / 1.32 V, rhigh and MIM wcs | 10 | 4.44 to 6.09 | 0.68 | 13.2 | -6.38 | 170.3 | 0 |
+| ff, 125 C, 3.0 V / 1.08 V, rhigh and MIM bcs | 59 | 5.29 to 8.44 | 1.31 | 13.1 | -9.07 | 97.6 | 0 |
+| ff, 27 C, MIM wcs | 9 | 4.54 to 6.09 | 0.54 | 13.2 | -6.62 | 128.6 | 0 |
+| ss, 27 C, MIM bcs | 61 | 4.74 to 6.23 | 0.35 | 12.5 | -8.38 | 122.5 | 0 |
+
+Every row holds at every crossing. The level shifter flips and powers up
+cleanly at ss, -40 C, 3.6 V / 1.32 V (5.65 ns to 2%) and at ff, 125 C,
+3.0 V / 1.08 V (8.35 ns), with no DC path (`make lvlshift-tb` with those
+corners). The idle current at ff and 125 C is 1.1 uA, mostly the register's
+leakage; the specification sets the static current at typical alone.
 
 ## Failures
 
@@ -190,6 +227,30 @@ switches' admittances at their drawn geometry.
     drive; the extraction leaves metal pieces tied to ground only through
     1e15 ohm. Fix: `.option rshunt=1e12` in the RF benches' fixture.
 
+21. **The long P1dB record stopped after 600 s.** The session waited at
+    most 600 s for each ngspice answer, and a 100 ns transient of the
+    extracted chain takes longer. Cause: a wall-clock limit of the bench's
+    own on top of signoff's bench time-out. Fix: the bench sets none; the
+    time-out is signoff's alone.
+22. **The function bench overran its 30 minutes at slow_cold.** With the
+    extracted core the whole circuit takes 14 min at tt and over 30 min at
+    slow_cold on a loaded machine. Fix: the tone bursts are 10.5 ns instead
+    of 17 ns (a 12-period window, 3 ns of full tone ahead of it), the
+    largest step between bursts 1 ns, and the time-out 60 minutes;
+    slow_cold then took 24.4 min with three other runs beside it
+    (phase error 0.90 deg).
+
 ## CI time
 
-CI_TIME_NOTE
+`.ci/run` on a clean clone with an empty HOME, 8 cores: green, 3,366 s in
+all (pytest 6 s, the drawn core's sign-off about 1 min, the spec check of
+signoff/dumshift.toml 2,474 s, the crossed-drive fault's four settle reruns
+850 s). Two single-thread runs of our own (the crossings and the long P1dB
+record) shared the machine during the first half of it. That is far over
+the 30-minute aim. The extracted core is the cause: it holds 560 one-finger
+transistors and 6,283 equations against the schematic's 64 devices, so the
+whole-circuit function bench takes 14 min at tt and about 27 min at
+slow_cold, and a p1db corner 10 to 14 min. Joining the fingers (the open
+item above) made simulation 2.2 times faster; it waits on the bank switches
+being split. The fault's reruns of the 4.4 us settle record are the next
+saving.
