@@ -173,9 +173,4 @@ def leff(l, size, code, ysw, mim=1.0):
     net = Net(F0, mim)
     net.ind("P", "N", l)
     trim_array(net, "P", "N", "T", size, code, ysw)
-    Y = net.matrix()
-    i, j = net.nodes["P"], net.nodes["N"]
-    inner = [k for k in range(len(Y)) if k not in (i, j)]
-    Yr = Y[np.ix_([i, j], [i, j])] - Y[np.ix_([i, j], inner)] @ np.linalg.solve(
-        Y[np.ix_(inner, inner)], Y[np.ix_(inner, [i, j])])
-    return -1.0 / (W0 * (-Yr[0, 1]).imag)
+    return -1.0 / (W0 * (-net.reduced("P", "N")[0, 1]).imag)

@@ -75,12 +75,7 @@ def transfer(size):
         cell = float(next(l for l in out.splitlines() if l.startswith("imag")).split("=")[1]) / W0
         net = Net()
         trim_array(net, "P", "N", "T", size, code, ysw)
-        Y = net.matrix()
-        i, j = net.nodes["P"], net.nodes["N"]
-        inner = [k for k in range(len(Y)) if k not in (i, j)]
-        Yr = Y[np.ix_([i, j], [i, j])] - Y[np.ix_([i, j], inner)] @ np.linalg.solve(
-            Y[np.ix_(inner, inner)], Y[np.ix_(inner, [i, j])])
-        rows.append((code, cell, (-Yr[0, 1]).imag / W0))
+        rows.append((code, cell, (-net.reduced("P", "N")[0, 1]).imag / W0))
     return rows
 
 

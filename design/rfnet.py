@@ -135,6 +135,14 @@ class Net:
                 Y[ib, ia] -= y
         return Y
 
+    def reduced(self, p1, p2):
+        """2x2 admittance between p1 and p2 with every inner node reduced."""
+        Y = self.matrix()
+        i, j = self.nodes[p1], self.nodes[p2]
+        inner = [k for k in range(len(Y)) if k not in (i, j)]
+        return Y[np.ix_([i, j], [i, j])] - Y[np.ix_([i, j], inner)] @ np.linalg.solve(
+            Y[np.ix_(inner, inner)], Y[np.ix_(inner, [i, j])])
+
     def sparams(self, p1, p2):
         """S of the two-port between p1 and p2 (50 ohm), inner nodes reduced."""
         Y = self.matrix()
