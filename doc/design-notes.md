@@ -160,6 +160,15 @@ cleanly at ss, -40 C, 3.6 V / 1.32 V (5.65 ns to 2%) and at ff, 125 C,
 corners). The idle current at ff and 125 C is 1.1 uA, mostly the register's
 leakage; the specification sets the static current at typical alone.
 
+## The P1dB window
+
+The p1db bench takes each power's fundamental from the last 10 periods of a
+10 ns transient. The inner nodes X, Y and Z return through about 14 ns of
+R*C, so once, outside CI, the worst word at the worst corner ran with 100 ns
+at each power (`make p1db-long`, word 47 at fast_hot, 10 ps steps): P1dB
+10.50 dBm against 10.57 dBm from the 10 ns window of the sign-off run. The
+10 ns window is in steady state to within 0.07 dB.
+
 ## Failures
 
 1. **Trim level shifters shorted input to output (rfpath).** The mismatch
