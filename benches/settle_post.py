@@ -20,8 +20,7 @@ IQ_NS = 200.0            # the idle current is averaged over the last 200 ns
 MAX_STEP_NS = 0.5        # the deck's largest transient step; a coarser record is refused
 WORST_LISTED = 5         # per-node worst settling times printed as comments
 
-# decode table of word[5:4]: q = {byp1, byp2, lh, rh, rh2}
-QUADRANT_Q = {0: 0b11000, 1: 0b00100, 2: 0b00011, 3: 0b01010}
+QUADRANT_Q = rfbench.QUADRANT_Q
 RESET_WORD, RESET_TRIM = 0, 32
 TRIM_BITS = 6
 INSIDE = "xdut.xrf."
@@ -38,20 +37,10 @@ def fail(message):
 
 
 def settled_nodes():
-    """Every switch gate, bank and trim bias node, quadsw's inner nodes and the line nodes."""
-    nodes = [f"xdut.xrf.xq.{name}" for name in ("ga", "gb", "gg", "gxb", "gxg", "gzg", "gyg", "gwg")]
-    for bank in ("xba", "xbb"):
-        for bit in range(4):
-            for tap in "ab":
-                nodes.append(f"xdut.xrf.xf.{bank}_ng{bit}{tap}")
-                nodes += [f"xdut.xrf.xf.{bank}_n{bit}{tap}a", f"xdut.xrf.xf.{bank}_n{bit}{tap}b"]
-    for array in range(1, 5):
-        for bit in range(TRIM_BITS):
-            nodes += [f"xdut.xrf.xt{array}.g{bit}", f"xdut.xrf.xt{array}.n{bit}a",
-                      f"xdut.xrf.xt{array}.n{bit}b"]
-    nodes += [f"xdut.xrf.xq.{name}" for name in ("x", "y", "z", "w")]
-    nodes += ["rfin", "xdut.xrf.m", "xdut.xrf.f0", "xdut.xrf.f1", "rfout"]
-    return nodes
+    """Every switch gate and channel node, quadsw's inner nodes and the line nodes."""
+    switches = rfbench.hv_switches(INSIDE, PORTS)
+    nodes = {node for _, *triple in switches for node in triple if node != "0"}
+    return sorted(nodes | set(rfbench.line_nodes(INSIDE, PORTS)))
 
 
 def expected_outputs(word, trim):
