@@ -11,13 +11,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from dumshift import F0_HZ, runfolder, trim  # noqa: E402
+from dumshift.word import FINE_BITS, QUADRANT_Q, fine_b, quadrant_q  # noqa: E402,F401
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELL = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-
-# q = {byp1, byp2, lh, rh, rh2} per word[5:4]
-QUADRANT_Q = {0: 0b11000, 1: 0b00100, 2: 0b00011, 3: 0b01010}
 
 # production trim conditions: the code is found here and then frozen
 SEARCH_VDD, SEARCH_VDDL, SEARCH_TEMP = 3.3, 1.2, 27
@@ -133,9 +131,9 @@ class Session:
 
 def levels(word, code):
     """Logic level at each shifter input: {source suffix: 0 or 1}."""
-    q, b = QUADRANT_Q[word >> 4], ~word & 0xF
+    q, b = quadrant_q(word), fine_b(word)
     out = {f"q{bit}": (q >> bit) & 1 for bit in range(5)}
-    out.update({f"b{bit}": (b >> bit) & 1 for bit in range(4)})
+    out.update({f"b{bit}": (b >> bit) & 1 for bit in range(FINE_BITS)})
     out.update({f"t{bit}": (code >> bit) & 1 for bit in range(6)})
     return out
 
@@ -214,7 +212,7 @@ def hv_switches(inside, ports):
              ("swg", "xq.gwg", "xq.w", "VSS")]
     # the drawn core's netlist is flat: its bank nets are named xba_n0aa
     for bank in ("xba", "xbb"):
-        for bit in range(4):
+        for bit in range(FINE_BITS):
             for tap in "ab":
                 cell = f"xf.{bank}_"
                 table.append((f"{bank}{bit}{tap}", f"{cell}ng{bit}{tap}", f"{cell}n{bit}{tap}a",

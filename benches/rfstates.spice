@@ -1,5 +1,5 @@
 * rfstates: the RF path between 50 ohm ports, each shifter input driven by a kit inverter
-XDUT RFIN RFOUT q4 q3 q2 q1 q0 b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 VDD VDDL 0 rfpath
+XDUT RFIN RFOUT q4 q3 q2 q1 q0 b4 b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 VDD VDDL 0 rfpath
 VDD VDD 0 {vdd}
 * The extraction leaves metal pieces tied to ground only through 1e15 ohm. The
 * direct Newton step then found a false operating point in one slow_cold sample
@@ -24,6 +24,8 @@ VIq1 iq1 0 0
 XIq1 q1 iq1 VDDL 0 sg13g2_inv_1
 VIq0 iq0 0 0
 XIq0 q0 iq0 VDDL 0 sg13g2_inv_1
+VIb4 ib4 0 0
+XIb4 b4 ib4 VDDL 0 sg13g2_inv_1
 VIb3 ib3 0 0
 XIb3 b3 ib3 VDDL 0 sg13g2_inv_1
 VIb2 ib2 0 0

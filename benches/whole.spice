@@ -5,7 +5,7 @@ VDD VDD 0 pwl(0 0 120n 0 220n {vdd})
 * the drivers' own supply, ramped as VDDL (kept out of the idle current)
 VDRV VDRV 0 pwl(0 0 100n {vddl})
 
-XDUT rfin rfout VDD VDDL 0 word5 word4 word3 word2 word1 word0
+XDUT rfin rfout VDD VDDL 0 word6 word5 word4 word3 word2 word1 word0
 + trim5 trim4 trim3 trim2 trim1 trim0 strobe rst_n dumshift
 
 * the application's AC coupling: 10 pF into a 50 ohm port at each side
@@ -15,6 +15,7 @@ CCO rfout pout 10p
 RPO pout 0 50
 
 * logic drivers: a kit inverter per input, fed its complement
+XDw6 word6 iw6 VDRV 0 sg13g2_inv_1
 XDw5 word5 iw5 VDRV 0 sg13g2_inv_1
 XDw4 word4 iw4 VDRV 0 sg13g2_inv_1
 XDw3 word3 iw3 VDRV 0 sg13g2_inv_1

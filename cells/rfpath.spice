@@ -1,5 +1,5 @@
 * rfpath: the RF path of dumshift with its level shifters, all but the register
-.subckt rfpath RFIN RFOUT q4 q3 q2 q1 q0 b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 VDD VDDL VSS
+.subckt rfpath RFIN RFOUT q4 q3 q2 q1 q0 b4 b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 VDD VDDL VSS
 
 * QUADRANT DRIVE
 * The quadrant switches sit on the 0 V line, so they take no complement drive.
@@ -29,7 +29,7 @@ XLF1 F0 F1 inductor l=2.351n
 XLF2 F1 RFOUT inductor l=2.351n
 XT3 F0 F1 TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim size=1.66
 XT4 F1 RFOUT TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim size=1.66
-XF F0 F1 RFOUT b3 b2 b1 b0 VDD VDDL VSS finecore
+XF F0 F1 RFOUT b4 b3 b2 b1 b0 VDD VDDL VSS finecore
 
 * LINE RETURNS
 * 1.5 kohm, 0.14 dB each: the banks' switching charge leaves the line within

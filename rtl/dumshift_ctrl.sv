@@ -1,12 +1,12 @@
-// State register and decode of the phase shifter's control word, on VDDL.
+// State register and decode of the phase shifter's 7-bit control word, on VDDL.
 
 module dumshift_ctrl (
     input  logic       strobe,  // rising edge latches word and trim
     input  logic       rst_n,   // asynchronous, active low
-    input  logic [5:0] word,    // [5:4] quadrant, [3:0] fine code
+    input  logic [6:0] word,    // [6:5] quadrant, [4:0] fine code; 6-bit use holds word[0] low
     input  logic [5:0] trim,    // inductor trim code
     output logic [4:0] q,       // {byp1, byp2, lh, rh, rh2}
-    output logic [3:0] b,       // fine bank bits, 1 = bit on
+    output logic [4:0] b,       // fine bank bits, 1 = bit on
     output logic [5:0] t        // trim bits to the ltrim arrays
 );
 
@@ -19,18 +19,18 @@ module dumshift_ctrl (
   localparam logic [4:0] Q_RIGHT1 = 5'b01010;  // 11, -90 deg: SB, SXG, SZG
 
   logic [4:0] q_next;
-  logic [3:0] b_next;
+  logic [4:0] b_next;
 
   // DECODE
   always_comb begin
-    unique case (word[5:4])
+    unique case (word[6:5])
       2'b00:   q_next = Q_BYPASS;
       2'b01:   q_next = Q_LEFT;
       2'b10:   q_next = Q_RIGHT2;
       default: q_next = Q_RIGHT1;
     endcase
-    // fine code 15 is the least capacitance
-    b_next = ~word[3:0];
+    // fine code 31 is the least capacitance
+    b_next = ~word[4:0];
   end
 
   // REGISTER
@@ -39,7 +39,7 @@ module dumshift_ctrl (
   always_ff @(posedge strobe or negedge rst_n) begin
     if (!rst_n) begin
       q <= Q_BYPASS;
-      b <= 4'b1111;
+      b <= 5'b11111;
       t <= TRIM_MID;
     end else begin
       q <= q_next;

@@ -6,7 +6,7 @@ import pytest
 from dumshift import LSB_DEG, MeasurementError
 from dumshift.trim import PROBE_WORDS, best_probe, boundary_steps, read_probe, search, worst_distance
 
-WORDS = (15, 16, 31, 32, 47, 48)
+WORDS = PROBE_WORDS
 SLOPE = (0.35, 0.48, 0.20)          # deg per code, each step falling
 
 

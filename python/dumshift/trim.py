@@ -1,8 +1,8 @@
-"""The trim code, found from the quadrant boundary steps at 2.4 GHz.
+"""The trim code, found from the quadrant boundary steps of the 7-bit word.
 
 Conventions (the architecture, section Trim): the boundary step k/k+1 is
 phase(S21[k+1]) - phase(S21[k]) in (-180, 180] deg, taken on the word pairs
-15/16, 31/32 and 47/48; every boundary step falls as the trim code rises.
+31/32, 63/64 and 95/96; every boundary step falls as the trim code rises.
 
 Search: successive approximation from the top bit down. Code|bit is probed;
 with e = steps - LSB_DEG, g = max(e) + min(e) > 0 means the steps are still
@@ -23,13 +23,13 @@ from . import LSB_DEG, N_STATES, MeasurementError
 from .phase import wrap_deg
 
 BITS = 6
-PROBE_WORDS = (15, 16, 31, 32, 47, 48)
-PAIRS = tuple(zip(PROBE_WORDS[0::2], PROBE_WORDS[1::2]))     # (15, 16), (31, 32), (47, 48)
+PROBE_WORDS = (31, 32, 63, 64, 95, 96)
+PAIRS = tuple(zip(PROBE_WORDS[0::2], PROBE_WORDS[1::2]))     # (31, 32), (63, 64), (95, 96)
 TIE_DEG = 1e-9          # worst distances this close are equal (rounding of the phase arithmetic)
 
 
 def boundary_steps(s21):
-    """Steps 15/16, 31/32 and 47/48 (deg) from a mapping word -> complex S21."""
+    """Steps 31/32, 63/64 and 95/96 (deg) from a mapping word -> complex S21."""
     missing = [word for word in PROBE_WORDS if word not in s21]
     if missing:
         raise MeasurementError(f"S21 of word(s) {missing} missing: the boundary steps need {list(PROBE_WORDS)}")
@@ -52,7 +52,7 @@ def worst_distance(steps):
 class TrimCode:
     """The trim code kept and the probes that found it."""
     code: int
-    steps_deg: np.ndarray       # boundary steps 15/16, 31/32, 47/48 at the code
+    steps_deg: np.ndarray       # boundary steps 31/32, 63/64, 95/96 at the code
     worst_deg: float            # largest |step - LSB_DEG| at the code
     probes: list                # (code, steps_deg) in probe order
 
