@@ -207,9 +207,9 @@ def hv_switches(inside, ports):
         return ports[name] if name in ports else inside + name
 
     table = [("sa", "xq.ga", "RFIN", "m"), ("sb", "xq.gb", "m", "f0"), ("sg", "xq.gg", "m", "VSS"),
-             ("sxb", "xq.gxb", "xq.x", "f0"), ("sxg", "xq.gxg", "xq.x", "VSS"),
-             ("szg", "xq.gzg", "xq.z", "VSS"), ("syg", "xq.gyg", "xq.y", "VSS"),
-             ("swg", "xq.gwg", "xq.w", "VSS")]
+             ("sxb", "xq.gxb", "x", "f0"), ("sxg", "xq.gxg", "x", "VSS"),
+             ("szg", "xq.gzg", "z", "VSS"), ("syg", "xq.gyg", "y", "VSS"),
+             ("swg", "xq.gwg", "w", "VSS")]
     # the drawn core's netlist is flat: its bank nets are named xba_n0aa
     for bank in ("xba", "xbb"):
         for bit in range(FINE_BITS):

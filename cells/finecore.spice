@@ -8,11 +8,11 @@ XLS0 b0 G0 GB0 VDD VDDL VSS lvlshift
 XBA F0 F1 G4 G3 G2 G1 G0 GB4 GB3 GB2 GB1 GB0 VSS finebank
 XBB F1 F2 G4 G3 G2 G1 G0 GB4 GB3 GB2 GB1 GB0 VSS finebank
 * FIXED LINE CAPS
-* F0 64 fF only: the quadrant selector's parasitics on B = F0 make up the rest
+* F0 10 fF only: the quadrant selector's and trim arrays' parasitics on B = F0 make up the rest
 * of the section's end capacitance in every quadrant state.
-XCF0 F0 VSS cap_cmim w=6.50u l=6.50u
-* F1 1.07 pF: the middle node (2C) less both banks' off legs
-XCF1 F1 VSS cap_cmim w=26.61u l=26.61u
-* F2 0.41 pF: the output end (C) less bank B's off legs
-XCF2 F2 VSS cap_cmim w=16.55u l=16.55u
+XCF0 F0 VSS cap_cmim w=2.55u l=2.55u
+* F1 0.72 pF: the middle node (2C) less both banks' off legs and the trim arrays' plates
+XCF1 F1 VSS cap_cmim w=21.89u l=21.89u
+* F2 0.22 pF: the output end (C) less bank B's off legs and a trim array's plates
+XCF2 F2 VSS cap_cmim w=12.18u l=12.18u
 .ends finecore

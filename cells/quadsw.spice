@@ -1,8 +1,9 @@
 * quadsw: the switch network of the ambidextrous quadrant selector
 * Switches are sg13_hv NMOS at the least length, 0.45 um, for the least
 * Ron*Coff; widths from Ron*Coff so that the bypass node stays light.
-* Every switch sits at 0 V DC; gates go to 0 or VDD through rhigh.
-.subckt quadsw A M B G4 G3 G2 G1 G0 VSS
+* Every switch sits at 0 V DC; gates go to 0 or VDD through rhigh. The inner
+* nodes X, Y, Z, W are ports for the estimated layout loads (cells/loads.spice).
+.subckt quadsw A M B X Y Z W G4 G3 G2 G1 G0 VSS
 * SA: bypasses L1 (A-M). 100 um, 14 ohm: in bypass it is in series with SB;
 * wider would add its junctions to the bypass node.
 XMSA A GA M VSS sg13_hv_nmos w=100u l=0.45u ng=20 ad=17p as=18.7p pd=106.8u ps=117.5u
@@ -34,16 +35,16 @@ XRGYG G0 GYG VSS rhigh w=0.5u l=0.81u
 XMSWG W GWG VSS VSS sg13_hv_nmos w=120u l=0.45u ng=24 ad=20.4p as=22.1p pd=128.2u ps=138.8u
 XRGWG G0 GWG VSS rhigh w=0.5u l=5.53u
 * SHUNT AND SERIES CAPS
-* From the joint solve over all 64 states; top plates on the inner nodes,
+* From the joint solve over all 128 states; top plates on the inner nodes,
 * bottom plates (Metal5) on the line.
-* CX 1.29 pF: series C of the left-handed section, input shunt C of the right-handed ones
-XCX X A cap_cmim w=29.24u l=29.24u
-* CY 1.97 pF: the middle shunt, 2C less the M-node parasitics and trim arrays
-XCY Y M cap_cmim w=36.21u l=36.21u
-* CZ 1.41 pF: output shunt in both right-handed states, with the fine shifter's F0 load
-XCZ Z B cap_cmim w=30.65u l=30.65u
-* CW 0.15 pF: about the M-node parasitics (design review, finding 1)
-XCW W B cap_cmim w=9.98u l=9.98u
+* CX 1.36 pF: series C of the left-handed section, input shunt C of the right-handed ones
+XCX X A cap_cmim w=30.08u l=30.08u
+* CY 2.06 pF: the middle shunt, 2C less the M-node parasitics and trim arrays
+XCY Y M cap_cmim w=36.99u l=36.99u
+* CZ 1.39 pF: output shunt in both right-handed states, with the fine shifter's F0 load
+XCZ Z B cap_cmim w=30.33u l=30.33u
+* CW 0.13 pF: about the M-node parasitics (design review, finding 1)
+XCW W B cap_cmim w=9.26u l=9.26u
 * INNER NODE RETURNS
 * R*C of each node about 14 ns
 * (X 10 k x 1.4 pF, Y 6.8 k x 2.1 pF, Z 10 k x 1.4 pF, W 20 k x 0.18 pF), under

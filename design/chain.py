@@ -1,6 +1,7 @@
 """The dumshift RF chain on the nodal model (design/rfnet.py): the quadrant
-selector, the fine shifter and the four trim arrays, in every one of the 64
-states, with each switch's own admittance.
+selector, the fine shifter and the four trim arrays, in every one of the 128
+states, with each switch's own admittance, and the estimated loads that the
+selector's and the trim arrays' layout will add (cells/loads.spice).
 
 Node names follow the architecture (section "Block diagram"): A = RFIN, M,
 B = F0, F1, F2 = RFOUT; X, Y, Z, W are the inner nodes of the shunt legs.
@@ -13,7 +14,7 @@ from rfnet import F0, RHIGH_CEND, Net, cmim_side, rhigh_bias, rhigh_length, swit
 
 W0 = 2 * math.pi * F0
 
-# Decode of word[5:4] (architecture, "Quadrant selector states"):
+# Decode of word[6:5] (architecture, "Quadrant selector states"):
 # q = (byp1, byp2, lh, rh, rh2)
 QUAD = {0: (1, 1, 0, 0, 0), 1: (0, 0, 1, 0, 0), 2: (0, 0, 0, 1, 1), 3: (0, 1, 0, 1, 0)}
 
@@ -28,6 +29,16 @@ QUAD = {0: (1, 1, 0, 0, 0), 1: (0, 0, 1, 0, 0), 2: (0, 0, 0, 1, 1), 3: (0, 1, 0,
 # transfer stays binary.
 TRIM_BITS = 6
 TRIM_MID = 32
+STATES = 128
+LSB = 2.8125
+
+# estimated layout loads (design review, finding 31): the drawn core's
+# drain-source strips and wiring per um of switch width, and cap_cmim's
+# bottom plate (Metal5) to the substrate
+STRIP_ACROSS = 0.063e-15   # F/um, drain to source
+STRIP_GROUND = 0.047e-15   # F/um, to VSS, half on each side
+PLATE_AREA = 7e-6          # F/m^2
+PLATE_EDGE = 28e-12        # F/m
 TRIM_CAP = 12e-15          # F
 TRIM_WIDTH = 3.0           # um
 TRIM_TAU = 10e-9           # channel node
@@ -59,7 +70,12 @@ def trim_leg(size, k):
     return cmim_side(plate), width, r, gate_on, gate_off
 
 
-def trim_array(net, p, n, tag, size, code, ysw):
+def bottom_plate(side):
+    """A square cap_cmim's bottom plate to the substrate."""
+    return PLATE_AREA * side ** 2 + PLATE_EDGE * 4 * side
+
+
+def trim_array(net, p, n, tag, size, code, ysw, loads=True):
     """ltrim: per bit a cap_cmim - switch - cap_cmim stack from p to n,
     bottom plates on p and n, cross-biased; the channel rhigh returns to the
     complement drive, an RF ground."""
@@ -69,6 +85,9 @@ def trim_array(net, p, n, tag, size, code, ysw):
         a, b = f"{tag}t{k}a", f"{tag}t{k}b"
         net.mim_side(a, p, side)
         net.mim_side(b, n, side)
+        if loads:
+            net.cap(p, "gnd", bottom_plate(side))
+            net.cap(n, "gnd", bottom_plate(side))
         switch(net, a, b, width, "trim_on" if on else "trim_offv", ysw)
         net.rhigh(a, "gnd", rch)
         net.rhigh(b, "gnd", rch)
@@ -77,23 +96,41 @@ def trim_array(net, p, n, tag, size, code, ysw):
 
 
 def bank_tap(net, tap, tag, d, bits, ysw):
-    """One tap of a finebank: per bit, cap_cmim Cn, switch, cap_cmim Cn to VSS,
-    each Cn 2^n units."""
-    for k in range(4):
+    """One tap of a finebank: per bit, cap_cmim Cn, switch, cap_cmim Cn to VSS.
+    Bit 0 is one plate of side bank_sides[0] and one switch of bank_w0 um;
+    bit n > 0 is 2^(n-1) unit plates and 2^(n-1) switch devices of 40 um."""
+    for k in range(5):
         on = (bits >> k) & 1
         a, b = f"{tag}b{k}a", f"{tag}b{k}b"
-        net.mim_side(tap, a, d["bank_unit"], 2 ** k)
-        net.mim_side(b, "gnd", d["bank_unit"], 2 ** k)
-        switch(net, a, b, d["wn"][k], "on" if on else "offv", ysw)
+        side, count = (d["bank_half"], 1) if k == 0 else (d["bank_unit"], 2 ** (k - 1))
+        net.mim_side(tap, a, side, count)
+        net.mim_side(b, "gnd", side, count)
+        if k == 0:
+            switch(net, a, b, d["bank_w0"], "on" if on else "offv", ysw)
+        else:
+            for _ in range(count):
+                switch(net, a, b, 40.0, "on" if on else "offv", ysw)
         net.rhigh(a, "gnd", d["rbank"][k])
         net.rhigh(b, "gnd", d["rbank"][k])
 
 
-def build(d, word, ysw, f=F0, trim=TRIM_MID, mim=1.0, rhigh=1.0):
+def selector_loads(net, d):
+    """The estimated strips, wiring and bottom plates of the quadrant selector."""
+    for a, b, width in (("A", "M", d["w_sa"]), ("M", "F0", d["w_sb"]), ("M", "gnd", d["w_sg"]),
+                        ("X", "F0", d["w_sxb"]), ("X", "gnd", d["w_sxg"]), ("Z", "gnd", d["w_szg"]),
+                        ("Y", "gnd", d["w_syg"]), ("W", "gnd", d["w_swg"])):
+        net.cap(a, b, STRIP_ACROSS * width)
+        net.cap(a, "gnd", STRIP_GROUND * width / 2)
+        net.cap(b, "gnd", STRIP_GROUND * width / 2)
+    for line, c in (("A", "cx"), ("M", "cy"), ("F0", "cz"), ("F0", "cw")):
+        net.cap(line, "gnd", bottom_plate(cmim_side(d[c])))
+
+
+def build(d, word, ysw, f=F0, trim=TRIM_MID, mim=1.0, rhigh=1.0, loads=True):
     """One state. mim scales every cap_cmim's plate, rhigh every rhigh."""
     net = Net(f, mim, rhigh)
-    byp1, byp2, lh, rh, rh2 = QUAD[word >> 4]
-    bits = (~word) & 0xF          # b = ~word[3:0]: fine code 15 is the least capacitance
+    byp1, byp2, lh, rh, rh2 = QUAD[word >> 5]
+    bits = (~word) & 0x1F         # b = ~word[4:0]: fine code 31 is the least capacitance
     st = lambda g: "on" if g else "offz"
     # line returns: rppd to VSS at both ports
     net.res("A", "gnd", d["rret"])
@@ -101,8 +138,8 @@ def build(d, word, ysw, f=F0, trim=TRIM_MID, mim=1.0, rhigh=1.0):
     # quadrant selector
     net.ind("A", "M", d["l1"])
     net.ind("M", "F0", d["l2"])
-    trim_array(net, "A", "M", "T1", d["size_l1"], trim, ysw)
-    trim_array(net, "M", "F0", "T2", d["size_l2"], trim, ysw)
+    trim_array(net, "A", "M", "T1", d["size_l1"], trim, ysw, loads)
+    trim_array(net, "M", "F0", "T2", d["size_l2"], trim, ysw, loads)
     switch(net, "A", "M", d["w_sa"], st(byp1), ysw)
     switch(net, "M", "F0", d["w_sb"], st(byp2), ysw)
     switch(net, "M", "gnd", d["w_sg"], st(lh), ysw)
@@ -117,14 +154,16 @@ def build(d, word, ysw, f=F0, trim=TRIM_MID, mim=1.0, rhigh=1.0):
     net.mim_cap("F0", "W", d["cw"])
     for x in "XYZW":
         net.rhigh(x, "gnd", d["rbias"][x])
+    if loads:
+        selector_loads(net, d)
     # estimated wire and plate loads on the line nodes
     for x in ("A", "M", "F0", "F1", "F2"):
         net.cap(x, "gnd", d["cwire"])
     # fine shifter
     net.ind("F0", "F1", d["lf"])
     net.ind("F1", "F2", d["lf"])
-    trim_array(net, "F0", "F1", "T3", d["size_lf1"], trim, ysw)
-    trim_array(net, "F1", "F2", "T4", d["size_lf2"], trim, ysw)
+    trim_array(net, "F0", "F1", "T3", d["size_lf1"], trim, ysw, loads)
+    trim_array(net, "F1", "F2", "T4", d["size_lf2"], trim, ysw, loads)
     net.mim_cap("F0", "gnd", d["cf0"])
     net.mim_cap("F1", "gnd", d["cf1"])
     net.mim_cap("F2", "gnd", d["cf2"])
@@ -135,9 +174,9 @@ def build(d, word, ysw, f=F0, trim=TRIM_MID, mim=1.0, rhigh=1.0):
     return net
 
 
-def sweep(d, ysw, f=F0, trim=TRIM_MID, mim=1.0, rhigh=1.0, words=range(64)):
-    """S-parameters of the given states (all 64 by default), shape (n, 2, 2)."""
-    return np.array([build(d, w, ysw, f, trim, mim, rhigh).sparams("A", "F2") for w in words])
+def sweep(d, ysw, f=F0, trim=TRIM_MID, mim=1.0, rhigh=1.0, words=range(STATES), loads=True):
+    """S-parameters of the given states (all 128 by default), shape (n, 2, 2)."""
+    return np.array([build(d, w, ysw, f, trim, mim, rhigh, loads).sparams("A", "F2") for w in words])
 
 
 def figures(S):
@@ -146,16 +185,20 @@ def figures(S):
     steps = np.diff(ph)
     steps = (steps + 180) % 360 - 180
     rel = np.concatenate([[0], np.cumsum(steps)])
-    err = rel - 5.625 * np.arange(64)
+    err = rel - LSB * np.arange(rel.size)
     err -= err.mean()
+    even = rel[0::2] - 2 * LSB * np.arange(rel[0::2].size)
+    even -= even.mean()
     s21 = 20 * np.log10(np.abs(S[:, 1, 0]))
     rl = -20 * np.log10(np.maximum(np.abs(S[:, 0, 0]), np.abs(S[:, 1, 1])))
+    starts = rel[::32]
     return dict(step_min=steps.min(), step_max=steps.max(), rms=math.sqrt((err ** 2).mean()),
+                rms6=math.sqrt((even ** 2).mean()), deltas=np.diff(starts),
                 rl_min=rl.min(), s21_min=s21.min(), s21_pp=s21.max() - s21.min(),
                 steps=steps, err=err, s21=s21, rl=rl)
 
 
-BOUNDARY = (15, 31, 47)   # steps 15/16, 31/32, 47/48
+BOUNDARY = (31, 63, 95)   # steps 31/32, 63/64, 95/96
 
 
 def boundary_steps(d, ysw, trim, mim=1.0):

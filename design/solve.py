@@ -1,22 +1,27 @@
 """The joint solve of the RF element values (architecture, section "Blocks"):
 the quadrant caps, the inductors and the fine shifter's fixed caps are found
-together over all 64 states at 2.4 GHz on the nodal model, with every
+together over all 128 states at 2.4 GHz on the nodal model, with every
 switch's own admittance, the fine shifter as the quadrant selector's load,
-and the trim at its mid code 32, MIM 1.0, on the typical corner's switches.
-Its targets are the budgets of the architecture, with margin: steps 1.5 to
-9.75 deg, return loss 14 dB, worst S21 -7.5 dB; the three quadrant boundary
-steps at 5.625 deg, so that the trim's residual at the MIM corners is spread
-evenly about the typical; and the worst S21 at the top code at fast_hot at
--9.1 dB (design review, finding 24).
+the selector's and the trim arrays' estimated layout loads, and the trim at
+its mid code 32, MIM 1.0, on the typical corner's switches. Its targets are
+the budgets of the architecture, with margin: every step 1.81 to 3.81 deg
+(each half step 2.81 +/- 1.0), return loss 14 dB, worst S21 -7.5 dB, S21
+flatness 2.6 dB; the three quadrant boundary steps at 2.8125 deg, so that
+the deltas' spread is nil and the trim's residual at the MIM corners is
+spread evenly about the typical; and the worst S21 at the top code at
+fast_hot at -9.1 dB (design review, finding 24).
 
-The switch widths and the bank capacitors (bit n is 2^n units of 10.33 um)
-are held at the cells' values (the core is drawn with them). Each ltrim
+The switch widths and the bank capacitors (bit n > 0 is 2^(n-1) units of
+10.33 um, bit 0 one plate of 7.30 um) are held at the cells' values (the
+core is drawn with them). Each ltrim
 array's size follows its inductor (architecture, section "Trim"): size =
 lsize / L across L1 and L2, so that w^2 L C_t, the relative change of L_eff,
 is the same for both, and TRIM_RATIO times that across Lf1 and Lf2, which
 gives the fine sections about 1.24 times the quadrant sections' relative
 tuning on the same code. lsize is the least that takes the quadrant arrays'
-top code to TRIM_TOP above the typical L_eff with the arrays at MIM 0.9.
+top code to TRIM_TOP above the typical L_eff with the arrays at MIM 0.9, and
+their bottom code to TRIM_BOTTOM below it at MIM 1.1 (towards the channel
+trim's range, design review, finding 35).
 
 usage: python3 design/solve.py [start.json] > design/solved.json
 The cells carry the rounded values, each with its reason.
@@ -33,6 +38,9 @@ from chain import BOUNDARY, TRIM_MID, figures, leff, sweep
 from rfnet import HERE, load_switch_y, rhigh_r
 
 TRIM_TOP = 0.1205   # +12% and margin for the rounding of the sizes
+# -14% and margin: the channel trim's -17% at MIM 1.1 needs arrays so large
+# that the fine section's fixed caps reach their floor (design notes, Trim range)
+TRIM_BOTTOM = -0.1405
 TRIM_RATIO = 1.20   # fine arrays' size x L over the quadrant arrays'
 
 # fast_hot at the top code: MIM 0.9 (bcs), rhigh and rppd at bcs and 125 C (kit cards)
@@ -45,11 +53,10 @@ FIXED = dict(
     rret=1.5e3, cwire=20e-15,
     rbias={x: rhigh_r(l * 1e-6)
            for x, l in (("X", 3.27), ("Y", 2.19), ("Z", 3.27), ("W", 6.66))},
-    w_sa=100.0, w_sb=240.0, w_sg=170.0, w_sxb=190.0,
-    w_sxg=320.0, w_szg=590.0, w_syg=740.0, w_swg=120.0,
-    bank_unit=10.33e-6,
-    wn=[40.0, 80.0, 160.0, 320.0],
-    rbank=[rhigh_r(l * 1e-6) for l in (13.42, 13.42, 7.33, 3.61)])
+    w_sa=100.0, w_sb=240.0, w_sg=170.0, w_sxb=190.0, w_sxg=320.0, w_szg=590.0, w_syg=740.0, w_swg=120.0,
+    bank_unit=10.33e-6, bank_half=7.30e-6, bank_w0=20.0,
+    wn=[20.0, 40.0],        # the banks' switch devices
+    rbank=[rhigh_r(l * 1e-6) for l in (13.42, 13.42, 13.42, 7.33, 3.61)])
 
 # Free values, with their lower and upper bounds.
 FREE = [("l1", 1.8e-9, 4.2e-9), ("l2", 1.8e-9, 4.2e-9), ("lf", 1.5e-9, 4.2e-9),
@@ -60,13 +67,22 @@ FREE = [("l1", 1.8e-9, 4.2e-9), ("l2", 1.8e-9, 4.2e-9), ("lf", 1.5e-9, 4.2e-9),
 
 def trim_lsize(ysw, l=3e-9):
     """The least size x L (H) whose top code reaches TRIM_TOP above the
-    typical L_eff with the array at MIM 0.9, by bisection."""
-    lo, hi = 1e-9, 6e-9
-    while hi - lo > 1e-12:
-        mid = (lo + hi) / 2
-        top = leff(l, mid / l, 63, ysw, 0.9) / leff(l, mid / l, TRIM_MID, ysw) - 1
-        lo, hi = (mid, hi) if top < TRIM_TOP else (lo, mid)
-    return hi
+    typical L_eff with the array at MIM 0.9 and whose bottom code reaches
+    TRIM_BOTTOM below it at MIM 1.1, by bisection on each."""
+    def reach_top(size):
+        return leff(l, size / l, 63, ysw, 0.9) / leff(l, size / l, TRIM_MID, ysw) - 1 >= TRIM_TOP
+
+    def reach_bottom(size):
+        return leff(l, size / l, 0, ysw, 1.1) / leff(l, size / l, TRIM_MID, ysw) - 1 <= TRIM_BOTTOM
+
+    sizes = []
+    for enough in (reach_top, reach_bottom):
+        lo, hi = 1e-9, 12e-9
+        while hi - lo > 1e-12:
+            mid = (lo + hi) / 2
+            lo, hi = (lo, mid) if enough(mid) else (mid, hi)
+        sizes.append(hi)
+    return max(sizes)
 
 
 def trim_sizes(d, lsize):
@@ -94,12 +110,13 @@ def residuals(x, ysw, yhot, lsize):
     d = unpack(x, lsize)
     f = figures(sweep(d, ysw))
     r = list(f["err"])
-    r += list(3 * (f["steps"][list(BOUNDARY)] - 5.625))
-    r += list(5 * np.maximum(0, 1.5 - f["steps"]))
-    r += list(5 * np.maximum(0, f["steps"] - 9.75))
+    r += list(3 * (f["steps"][list(BOUNDARY)] - 2.8125))
+    r += list(5 * np.maximum(0, 1.81 - f["steps"]))
+    r += list(5 * np.maximum(0, f["steps"] - 3.81))
     r += list(3 * np.maximum(0, 14.0 - f["rl"]))
     r += list(3 * np.maximum(0, -7.5 - f["s21"]))
     r += list(0.3 * (-f["s21"] - 5.0))
+    r.append(5 * max(0.0, f["s21_pp"] - 2.6))
     r += list(HOT_WEIGHT * np.maximum(0, HOT_S21 - fast_hot(d, yhot)["s21"]))
     return np.array(r)
 
@@ -122,17 +139,18 @@ def main():
     lsize = trim_lsize(ysw)
     d = solve(ysw, yhot, json.load(open(sys.argv[1])) if len(sys.argv) > 1 else {}, lsize)
     out = {"_generated": "generated by design/solve.py (make design) on the typical "
-                         "corner's switch admittances, trim code 32, MIM 1.0, with the "
-                         "fast_hot top code's loss as a target; the cells carry these "
-                         "values rounded; do not edit"}
+                         "corner's switch admittances, trim code 32, MIM 1.0, 128 states with "
+                         "the estimated layout loads, with the fast_hot top code's loss as a "
+                         "target; the cells carry these values rounded; do not edit"}
     out.update({name: d[name] for name, _, _ in FREE})
     out.update({k: d[k] for k in ("size_l1", "size_l2", "size_lf1", "size_lf2")})
     f = figures(sweep(d, ysw))
     print(json.dumps(out, indent=1))
-    sys.stderr.write("size x L %.3f nH; step %.2f..%.2f rms %.2f rl %.1f s21 %.2f pp %.2f; "
-                     "fast_hot top code s21 %.2f\n" % (
-                         lsize * 1e9, f["step_min"], f["step_max"], f["rms"], f["rl_min"],
-                         f["s21_min"], f["s21_pp"], fast_hot(d, yhot)["s21_min"]))
+    sys.stderr.write("size x L %.3f nH; step %.2f..%.2f rms %.2f (6-bit %.2f) rl %.1f s21 %.2f pp %.2f; "
+                     "deltas %s; fast_hot top code s21 %.2f\n" % (
+                         lsize * 1e9, f["step_min"], f["step_max"], f["rms"], f["rms6"], f["rl_min"],
+                         f["s21_min"], f["s21_pp"], " ".join("%.2f" % v for v in f["deltas"]),
+                         fast_hot(d, yhot)["s21_min"]))
 
 
 if __name__ == "__main__":

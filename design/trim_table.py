@@ -4,7 +4,7 @@
 The element values are design/solved.json rounded as the cells write them.
 For each MIM factor and switch table the code is picked as the trim search
 picks it: the code whose largest distance of the three boundary steps
-(15/16, 31/32, 47/48) from 5.625 deg is least, by an exhaustive scan.
+(31/32, 63/64, 95/96) from 2.8125 deg is least, by an exhaustive scan.
 
 usage: python3 design/trim_table.py [solved.json]
 """
@@ -14,7 +14,7 @@ import sys
 
 import numpy as np
 
-from chain import TRIM_BITS, TRIM_MID, boundary_steps, figures, leff, sweep, trim_leg
+from chain import LSB, TRIM_BITS, TRIM_MID, boundary_steps, figures, leff, sweep, trim_leg
 from rfnet import HERE, cmim_c, cmim_side, load_switch_y
 from solve import FAST_HOT, FIXED, FREE, fast_hot
 
@@ -43,7 +43,7 @@ def pick(d, ysw, mim):
     best = None
     for code in CODES:
         steps = boundary_steps(d, ysw, code, mim)
-        dist = np.abs(steps - 5.625).max()
+        dist = np.abs(steps - LSB).max()
         if best is None or dist < best[2]:
             best = (code, steps, dist)
     return best
@@ -107,10 +107,10 @@ def main():
     print("Residual (the search's code; boundary steps in deg; the all-state "
           "figures at that code)")
     print()
-    print("| switches | MIM | code | 15/16 | 31/32 | 47/48 | worst distance "
-          "| per code 15/16, 31/32, 47/48 | L_eff per code L1, Lf1 | step_min | step_max "
-          "| RMS error | least RL | worst S21 |")
-    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+    print("| switches | MIM | code | 31/32 | 63/64 | 95/96 | worst distance "
+          "| per code 31/32, 63/64, 95/96 | L_eff per code L1, Lf1 | step_min | step_max "
+          "| RMS error | deltas | least RL | worst S21 |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
     worst = 0.0
     for t in TABLES:
         for mim in MIMS:
@@ -126,6 +126,7 @@ def main():
                   f"| {dist:.2f} | {slope[0]:+.2f}, {slope[1]:+.2f}, {slope[2]:+.2f} "
                   f"| {100 * grain[0]:.2f}%, {100 * grain[1]:.2f}% "
                   f"| {f['step_min']:.2f} | {f['step_max']:.2f} | {f['rms']:.2f} "
+                  f"| {' '.join(f'{v:.2f}' for v in f['deltas'])} "
                   f"| {f['rl_min']:.1f} dB | {f['s21_min']:.2f} dB |")
     print()
     fh = FAST_HOT

@@ -52,25 +52,26 @@ def test_sparam_post_on_the_known_delay_line(tmp_path):
     for name, value in want.items():
         assert figures[name] == pytest.approx(value, abs=2e-6), name
     states = [line for line in result.stdout.splitlines() if line.startswith("# state ")]
-    assert len(states) == 64
-    assert re.fullmatch(r"# state 16 phase_deg=183\.0000 s21_db=-3\.8000 rl_in_db=18\.4000 rl_out_db=12\.9000", states[16])
+    assert len(states) == 128
+    assert re.fullmatch(r"# state 032 phase_deg=183\.0000 s21_db=-4\.6000 rl_in_db=16\.8000 rl_out_db=13\.7000",
+                        states[32])
 
 
 def test_sparam_post_missing_state_file(tmp_path):
     shutil.copytree(CASES / "delay", tmp_path / "run")
-    (tmp_path / "run" / "state_63.s2p").unlink()
-    assert failed(*run_post("sparam", tmp_path / "run"), "state_63.s2p")
+    (tmp_path / "run" / "state_127.s2p").unlink()
+    assert failed(*run_post("sparam", tmp_path / "run"), "state_127.s2p")
 
 
 def test_sparam_post_missing_2g4_point(tmp_path):
     shutil.copytree(CASES / "delay", tmp_path / "run")
-    shutil.copy(CASES / "no_2g4.s2p", tmp_path / "run" / "state_37.s2p")
+    shutil.copy(CASES / "no_2g4.s2p", tmp_path / "run" / "state_037.s2p")
     assert failed(*run_post("sparam", tmp_path / "run"), "no frequency point")
 
 
 def test_sparam_post_unreadable_file(tmp_path):
     shutil.copytree(CASES / "delay", tmp_path / "run")
-    (tmp_path / "run" / "state_05.s2p").write_text("garbage\n")
+    (tmp_path / "run" / "state_005.s2p").write_text("garbage\n")
     result, figures = run_post("sparam", tmp_path / "run")
     assert result.returncode != 0 and figures == {}
 

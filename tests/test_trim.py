@@ -48,11 +48,11 @@ def test_boundary_steps_across_the_wrap_in_either_order():
     s21 = states(phase)
     s21[0] = 1.0                                            # other words are ignored
     np.testing.assert_allclose(boundary_steps(s21), [6.0, -4.0, 180.0], atol=1e-9)
-    del s21[47]
+    del s21[95]
     with pytest.raises(MeasurementError):
         boundary_steps(s21)
     with pytest.raises(MeasurementError):
-        boundary_steps({**states(phase), 32: 0j})
+        boundary_steps({**states(phase), 64: 0j})
 
 
 def test_search_finds_the_known_code():
@@ -61,7 +61,7 @@ def test_search_finds_the_known_code():
     assert bench.best() == 37
     assert trim.code == 37
     assert [code for code, _ in trim.probes] == bench.codes == [32, 48, 40, 36, 38, 37]
-    np.testing.assert_allclose(trim.steps_deg, [4.225, 7.065, 7.025], atol=1e-9)
+    np.testing.assert_allclose(trim.steps_deg, [1.4125, 4.2525, 4.2125], atol=1e-9)
     assert trim.worst_deg == pytest.approx(1.44, abs=1e-9)
 
 
@@ -111,26 +111,26 @@ def test_six_probes_never_repeated():
 
 def test_search_fails_on_a_missing_state():
     with pytest.raises(MeasurementError):
-        search(lambda code: {word: 1.0 for word in WORDS if word != 31})
+        search(lambda code: {word: 1.0 for word in WORDS if word != 63})
 
 
 def test_read_probe(tmp_path):
     path = tmp_path / "probe.txt"
-    path.write_text("# word re im\n\n48 0.1 -0.2\n47\t-0.3 0.4\n32 1e-1 0\n31 0 -1\n16 -0.5 -0.5\n15 0.25 0.75\n")
+    path.write_text("# word re im\n\n96 0.1 -0.2\n95\t-0.3 0.4\n64 1e-1 0\n63 0 -1\n32 -0.5 -0.5\n31 0.25 0.75\n")
     s21 = read_probe(path)
-    assert s21 == {48: 0.1 - 0.2j, 47: -0.3 + 0.4j, 32: 0.1, 31: -1j, 16: -0.5 - 0.5j, 15: 0.25 + 0.75j}
+    assert s21 == {96: 0.1 - 0.2j, 95: -0.3 + 0.4j, 64: 0.1, 63: -1j, 32: -0.5 - 0.5j, 31: 0.25 + 0.75j}
 
 
 @pytest.mark.parametrize("text", [
-    "15 1 0\n16 1 0\n31 1 0\n32 1 0\n47 1 0\n",                 # 48 missing
-    "15 1 0\n16 1 0\n31 1 0\n32 1 0\n47 1 0\n48 1\n",           # a field short
-    "15 1 0\n16 1 0\n31 1 0\n32 1 0\n47 1 0\n48 1 0 0\n",       # a field over
-    "15 1 0\n16 1 0\n31 1 0\n32 1 0\n47 1 0\n48 1 O\n",         # letter O
-    "15 1 0\n16 1 0\n31 1 0\n32 1 0\n47 1 0\n48.0 1 0\n",
-    "15 1 0\n16 1 0\n31 1 0\n32 1 0\n47 1 0\n64 1 0\n48 1 0\n",
-    "15 1 0\n16 1 0\n31 1 0\n32 1 0\n47 1 0\n48 nan 0\n",
-    "15 1 0\n16 1 0\n31 1 0\n32 1 0\n47 1 0\n48 1 inf\n",
-    "15 1 0\n16 1 0\n31 1 0\n32 1 0\n47 1 0\n48 1 0\n16 1 0\n",  # 16 repeated
+    "31 1 0\n32 1 0\n63 1 0\n64 1 0\n95 1 0\n",               # 96 missing
+    "31 1 0\n32 1 0\n63 1 0\n64 1 0\n95 1 0\n96 1\n",         # a field short
+    "31 1 0\n32 1 0\n63 1 0\n64 1 0\n95 1 0\n96 1 0 0\n",     # a field over
+    "31 1 0\n32 1 0\n63 1 0\n64 1 0\n95 1 0\n96 1 O\n",       # letter O
+    "31 1 0\n32 1 0\n63 1 0\n64 1 0\n95 1 0\n96.0 1 0\n",
+    "31 1 0\n32 1 0\n63 1 0\n64 1 0\n95 1 0\n128 1 0\n96 1 0\n",
+    "31 1 0\n32 1 0\n63 1 0\n64 1 0\n95 1 0\n96 nan 0\n",
+    "31 1 0\n32 1 0\n63 1 0\n64 1 0\n95 1 0\n96 1 inf\n",
+    "31 1 0\n32 1 0\n63 1 0\n64 1 0\n95 1 0\n96 1 0\n32 1 0\n", # 32 repeated
 ])
 def test_read_probe_rejects_a_bad_file(tmp_path, text):
     path = tmp_path / "probe.txt"

@@ -97,3 +97,18 @@ def match_figures(s):
         s21_min_db=float(s21.min()),
         s21_pp_db=float(s21.max() - s21.min()),
     )
+
+
+def quadrant_deltas(phase_deg, fine_codes=32):
+    """Phase from each quadrant's first word to the next quadrant's (deg): three values.
+
+    phase_deg is the unwrapped phase in word order, fine_codes words a
+    quadrant. The boundary step into quadrant q is its delta less the fine
+    span of quadrant q-1, so the deltas' spread is what one trim code cannot
+    take out of the boundary steps.
+    """
+    phase = np.asarray(phase_deg, dtype=float)
+    if phase.ndim != 1 or phase.size != 4 * fine_codes or not np.all(np.isfinite(phase)):
+        raise MeasurementError(f"the quadrant deltas need {4 * fine_codes} finite phases in word order")
+    starts = phase[::fine_codes]
+    return np.diff(starts)

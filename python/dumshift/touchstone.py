@@ -55,14 +55,14 @@ def s_at(network, f_hz, tol_hz=FREQ_TOL_HZ):
 
 
 def state_path(folder, code):
-    """The file of state `code` in a bench's run folder: state_NN.s2p."""
-    return Path(folder) / f"state_{code:02d}.s2p"
+    """The file of state `code` in a bench's run folder: state_NNN.s2p."""
+    return Path(folder) / f"state_{code:03d}.s2p"
 
 
 def read_states(folder, f_hz, n_states=N_STATES, tol_hz=FREQ_TOL_HZ):
     """S matrices of states 0..n_states-1 at f_hz, shape (n_states, 2, 2).
 
-    Reads state_00.s2p .. state_63.s2p from folder. Raises FileNotFoundError
+    Reads state_000.s2p .. state_127.s2p from folder. Raises FileNotFoundError
     naming every missing file before reading any, and MeasurementError for a
     file that cannot give S at f_hz.
     """

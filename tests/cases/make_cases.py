@@ -5,12 +5,12 @@
 
 Every file it writes says so in its first line. It writes:
 
-- delay/state_00.s2p .. state_63.s2p: a known lossy delay line per state, in
-  the format that ngspice's wrs2p writes (Touchstone 1, RI, 50 ohm), at five
-  frequencies around 2.4 GHz. At 2.4 GHz the phase of code k is
-  DELAY_PHI0_DEG + k * 5.625 deg, plus DELAY_JUMP_DEG for codes at and above
-  DELAY_JUMP_CODE (one non-uniform step, on a quadrant boundary); the
-  wrapped phase crosses +-180 deg between codes 15 and 16. Loss, S11 and
+- delay/state_000.s2p .. state_127.s2p: a known lossy delay line per state,
+  in the format that ngspice's wrs2p writes (Touchstone 1, RI, 50 ohm), at
+  five frequencies around 2.4 GHz. At 2.4 GHz the phase of code k is
+  DELAY_PHI0_DEG + k * 2.8125 deg, plus DELAY_JUMP_DEG for codes at and
+  above DELAY_JUMP_CODE (one non-uniform step, on a quadrant boundary); the
+  wrapped phase crosses +-180 deg between codes 30 and 31. Loss, S11 and
   S22 are set per state (delay_expected() gives every figure in closed form).
 - no_2g4.s2p: state 0 on a sweep that straddles 2.4 GHz without holding it.
 - p1db/: an ideal limiter (hard clipper, voltage gain P1DB_GAIN below its
@@ -37,18 +37,20 @@ F0 = 2.4e9
 LSB = 5.625
 N_STATES = 64
 
-# ---- the delay line
+# ---- the delay line, 7 bits
+DELAY_LSB = 2.8125
+DELAY_STATES = 128
 DELAY_FREQS = (2.2e9, 2.3e9, 2.4e9, 2.5e9, 2.7e9)
 NO_2G4_FREQS = (2.2e9, 2.35e9, 2.45e9, 2.7e9)
-DELAY_PHI0_DEG = 93.0       # phase of code 0 at 2.4 GHz: code 15 at 177.375, code 16 wraps to -177.0
-DELAY_JUMP_CODE = 48        # codes 48..63 lead by DELAY_JUMP_DEG more: step 47 -> 48 is 8.625 deg
+DELAY_PHI0_DEG = 93.0       # phase of code 0 at 2.4 GHz: code 30 at 177.375, code 31 wraps to -179.81
+DELAY_JUMP_CODE = 96        # codes 96..127 lead by DELAY_JUMP_DEG more: step 95 -> 96 is 5.8125 deg
 DELAY_JUMP_DEG = 3.0
 DELAY_TURNS = 3             # whole turns of delay added so that every delay is positive
 
 
 def delay_phase_deg(code):
     """Phase of S21 at 2.4 GHz of a code, unwrapped (code order)."""
-    return DELAY_PHI0_DEG + code * LSB + (DELAY_JUMP_DEG if code >= DELAY_JUMP_CODE else 0.0)
+    return DELAY_PHI0_DEG + code * DELAY_LSB + (DELAY_JUMP_DEG if code >= DELAY_JUMP_CODE else 0.0)
 
 
 def delay_tau(code):
@@ -79,18 +81,28 @@ def delay_s(code, f):
 
 def delay_expected():
     """Every figure of the delay set at 2.4 GHz, in closed form."""
-    p = (N_STATES - DELAY_JUMP_CODE) / N_STATES          # share of codes with the extra lead
+    # error e_k = JUMP for a share p of the codes, 0 elsewhere: RMS about the mean = JUMP*sqrt(p(1-p));
+    # the share is the same on the even words
+    p = (DELAY_STATES - DELAY_JUMP_CODE) / DELAY_STATES
+    rms = DELAY_JUMP_DEG * math.sqrt(p * (1 - p))
+    states = range(DELAY_STATES)
     return {
-        "step_min_deg": LSB,
-        "step_max_deg": LSB + DELAY_JUMP_DEG,
-        "step_15_16_deg": LSB,
-        "step_31_32_deg": LSB,
-        "step_47_48_deg": LSB + DELAY_JUMP_DEG,
-        # error e_k = JUMP for a share p of the codes, 0 elsewhere: RMS about the mean = JUMP*sqrt(p(1-p))
-        "rms_err_deg": DELAY_JUMP_DEG * math.sqrt(p * (1 - p)),
-        "rl_min_db": min(min(map(delay_rl_in_db, range(N_STATES))), min(map(delay_rl_out_db, range(N_STATES)))),
-        "s21_min_db": -delay_loss_db(N_STATES - 1),
-        "s21_pp_db": delay_loss_db(N_STATES - 1) - delay_loss_db(0),
+        "step_min_deg": 2 * DELAY_LSB,
+        "step_max_deg": 2 * DELAY_LSB + DELAY_JUMP_DEG,
+        "rms_err_deg": rms,
+        "step7_min_deg": DELAY_LSB,
+        "step7_max_deg": DELAY_LSB + DELAY_JUMP_DEG,
+        "rms7_err_deg": rms,
+        "step_31_32_deg": DELAY_LSB,
+        "step_63_64_deg": DELAY_LSB,
+        "step_95_96_deg": DELAY_LSB + DELAY_JUMP_DEG,
+        "delta_1_deg": 32 * DELAY_LSB,
+        "delta_2_deg": 32 * DELAY_LSB,
+        "delta_3_deg": 32 * DELAY_LSB + DELAY_JUMP_DEG,
+        "delta_spread_deg": DELAY_JUMP_DEG,
+        "rl_min_db": min(min(map(delay_rl_in_db, states)), min(map(delay_rl_out_db, states))),
+        "s21_min_db": -delay_loss_db(DELAY_STATES - 1),
+        "s21_pp_db": delay_loss_db(DELAY_STATES - 1) - delay_loss_db(0),
     }
 
 
@@ -204,11 +216,13 @@ def write_all(root):
 
     delay = root / "delay"
     delay.mkdir(parents=True, exist_ok=True)
-    for code in range(N_STATES):
-        write_touchstone(delay / f"state_{code:02d}.s2p",
-                         f"known lossy delay line, state {code:02d}",
+    for stale in delay.glob("state_*.s2p"):
+        stale.unlink()
+    for code in range(DELAY_STATES):
+        write_touchstone(delay / f"state_{code:03d}.s2p",
+                         f"known lossy delay line, state {code:03d}",
                          DELAY_FREQS, lambda f, code=code: delay_s(code, f))
-    write_touchstone(root / "no_2g4.s2p", "delay line state 00 on a sweep without 2.4 GHz",
+    write_touchstone(root / "no_2g4.s2p", "delay line state 000 on a sweep without 2.4 GHz",
                      NO_2G4_FREQS, lambda f: delay_s(0, f))
 
     p1db = root / "p1db"

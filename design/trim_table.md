@@ -4,41 +4,41 @@ Cell values (cap_cmim square, 1.5 fF/um^2 of plate and 40 aF/um of edge)
 
 | value | as the cells write it |
 |---|---|
-| L1 | 3.281 nH |
-| L2 | 3.733 nH |
-| LF | 2.351 nH |
-| CX | 1.287 pF, 29.24 um square |
-| CY | 1.973 pF, 36.21 um square |
-| CZ | 1.414 pF, 30.65 um square |
-| CW | 0.151 pF, 9.98 um square |
-| CF0 | 0.064 pF, 6.50 um square |
-| CF1 | 1.066 pF, 26.61 um square |
-| CF2 | 0.414 pF, 16.55 um square |
-| ltrim across L1 | size 0.992: plates 3.30, 4.27, 5.74, 7.98, 11.24, 15.89 um; switches 2.98 to 95.2 um |
-| ltrim across L2 | size 0.872: plates 3.15, 4.06, 5.42, 7.49, 10.54, 14.90 um; switches 2.62 to 83.7 um |
-| ltrim across Lf1, Lf2 | size 1.66: plates 3.98, 5.30, 7.32, 10.28, 14.53, 20.57 um; switches 4.98 to 159.4 um |
+| L1 | 3.175 nH |
+| L2 | 3.501 nH |
+| LF | 2.175 nH |
+| CX | 1.362 pF, 30.08 um square |
+| CY | 2.058 pF, 36.99 um square |
+| CZ | 1.385 pF, 30.33 um square |
+| CW | 0.130 pF, 9.26 um square |
+| CF0 | 0.010 pF, 2.55 um square |
+| CF1 | 0.722 pF, 21.89 um square |
+| CF2 | 0.224 pF, 12.18 um square |
+| ltrim across L1 | size 1.15: plates 3.48, 4.53, 6.15, 8.58, 12.10, 17.11 um; switches 3.45 to 110.4 um |
+| ltrim across L2 | size 1.04: plates 3.35, 4.35, 5.87, 8.17, 11.51, 16.27 um; switches 3.12 to 99.8 um |
+| ltrim across Lf1, Lf2 | size 2.01: plates 4.29, 5.78, 8.03, 11.31, 15.99, 22.63 um; switches 6.03 to 193.0 um |
 
 Trim reach (tt switches; L_eff relative to code 32 at MIM 1.0; step = largest change of L_eff between adjacent codes)
 
 | array | size | code 0 | code 63 | code 63 at MIM 0.9 | code 0 at MIM 1.1 | step at MIM 0.9 | step at MIM 1.0 | step at MIM 1.1 |
 |---|---|---|---|---|---|---|---|---|
-| L1 | 0.992 | -12.6% | +16.2% | +12.0% | -12.6% | 0.45% | 0.53% | 0.62% |
-| L2 | 0.872 | -12.6% | +16.2% | +12.0% | -12.6% | 0.45% | 0.52% | 0.62% |
-| Lf1, Lf2 | 1.66 | -15.1% | +20.8% | +15.3% | -15.1% | 0.57% | 0.67% | 0.80% |
+| L1 | 1.15 | -14.1% | +19.0% | +14.0% | -14.1% | 0.52% | 0.61% | 0.73% |
+| L2 | 1.04 | -14.1% | +18.9% | +14.0% | -14.1% | 0.52% | 0.61% | 0.72% |
+| Lf1, Lf2 | 2.01 | -16.9% | +24.6% | +18.0% | -16.9% | 0.66% | 0.80% | 0.95% |
 
-Fine arrays' relative tuning over L1's, ln(L_eff/L_eff at code 32), codes 0 to 63 at MIM 1.0: 1.22 to 1.26
+Fine arrays' relative tuning over L1's, ln(L_eff/L_eff at code 32), codes 0 to 63 at MIM 1.0: 1.22 to 1.27
 
 Residual (the search's code; boundary steps in deg; the all-state figures at that code)
 
-| switches | MIM | code | 15/16 | 31/32 | 47/48 | worst distance | per code 15/16, 31/32, 47/48 | L_eff per code L1, Lf1 | step_min | step_max | RMS error | least RL | worst S21 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.9 | 60 | 6.24 | 5.12 | 5.99 | 0.61 | -0.55, -0.71, -0.08 | 0.44%, 0.56% | 4.66 | 6.33 | 0.58 | 12.6 dB | -8.29 dB |
-| tt | 1.0 | 32 | 5.66 | 5.33 | 5.48 | 0.29 | -0.56, -0.72, -0.08 | 0.46%, 0.56% | 4.74 | 6.43 | 0.53 | 13.9 dB | -7.53 dB |
-| tt | 1.1 | 9 | 5.30 | 5.92 | 4.97 | 0.65 | -0.56, -0.72, -0.07 | 0.46%, 0.55% | 4.77 | 6.49 | 0.64 | 13.4 dB | -7.08 dB |
-| ss | 0.9 | 60 | 5.99 | 4.72 | 6.21 | 0.91 | -0.56, -0.73, -0.09 | 0.44%, 0.56% | 4.69 | 6.29 | 0.70 | 12.4 dB | -8.04 dB |
-| ss | 1.0 | 31 | 6.02 | 5.58 | 5.81 | 0.40 | -0.54, -0.74, -0.08 | 0.43%, 0.54% | 4.74 | 6.37 | 0.61 | 13.9 dB | -7.24 dB |
-| ss | 1.1 | 8 | 5.74 | 6.07 | 5.30 | 0.44 | -0.57, -0.72, -0.07 | 0.47%, 0.56% | 4.77 | 6.43 | 0.67 | 13.3 dB | -6.66 dB |
+| switches | MIM | code | 31/32 | 63/64 | 95/96 | worst distance | per code 31/32, 63/64, 95/96 | L_eff per code L1, Lf1 | step_min | step_max | RMS error | deltas | least RL | worst S21 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.9 | 58 | 3.66 | 1.79 | 3.44 | 1.03 | -0.64, -0.86, -0.07 | 0.50%, 0.65% | 1.79 | 3.66 | 0.60 | 90.59 88.86 90.14 | 11.0 dB | -8.25 dB |
+| tt | 1.0 | 33 | 3.30 | 2.14 | 2.63 | 0.68 | -0.64, -0.87, -0.06 | 0.52%, 0.64% | 2.14 | 3.30 | 0.53 | 90.54 89.60 89.77 | 12.2 dB | -7.49 dB |
+| tt | 1.1 | 12 | 3.32 | 3.22 | 1.96 | 0.85 | -0.64, -0.86, -0.06 | 0.54%, 0.65% | 1.96 | 3.37 | 0.79 | 90.62 90.57 89.14 | 13.5 dB | -6.90 dB |
+| ss | 0.9 | 57 | 4.05 | 2.35 | 3.92 | 1.24 | -0.66, -0.87, -0.07 | 0.51%, 0.65% | 2.35 | 4.05 | 0.78 | 90.31 88.70 89.91 | 10.8 dB | -7.89 dB |
+| ss | 1.0 | 32 | 3.74 | 2.59 | 3.10 | 0.93 | -0.64, -0.86, -0.06 | 0.52%, 0.65% | 2.59 | 3.74 | 0.63 | 90.33 89.34 89.55 | 11.9 dB | -7.15 dB |
+| ss | 1.1 | 12 | 3.18 | 2.73 | 2.37 | 0.44 | -0.64, -0.87, -0.06 | 0.54%, 0.65% | 2.37 | 3.34 | 0.64 | 90.24 89.77 89.29 | 13.0 dB | -6.63 dB |
 
-Fast_hot at the top code (63): ff switches at 125 C and 3.6 V, MIM 0.9, rhigh x0.596, rppd x0.918: worst S21 -9.11 dB (state 32), least RL 12.6 dB; with typical rhigh and rppd, worst S21 -9.00 dB
+Fast_hot at the top code (63): ff switches at 125 C and 3.6 V, MIM 0.9, rhigh x0.596, rppd x0.918: worst S21 -9.36 dB (state 64), least RL 11.5 dB; with typical rhigh and rppd, worst S21 -9.23 dB
 
-Worst boundary-step distance over the table: 0.91 deg
+Worst boundary-step distance over the table: 1.24 deg
