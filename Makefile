@@ -105,14 +105,16 @@ test: deps ctrl core
 	$(SIGNOFF) run $(CONFIG)
 
 # The joint solve on the nodal model with each switch's own kit admittance,
-# its trim residual table, the trim cell against the model, and the check of
-# the solved values on the transistors (extracted core, mid trim code).
-design: build/extracted/finecore.spice
+# the estimated layout loads it writes into cells/loads.spice, its trim
+# residual table, the trim cell against the model, and the check of the
+# solved values on the transistors (extracted core, mid trim code).
+design: build/merged/finecore.spice
 	cd design && $(PYTHON) char_switch.py tt 27 3.3 && $(PYTHON) char_switch.py ss -40 3.0 \
 	    && $(PYTHON) char_switch.py ff 125 3.6
 	cd design && $(PYTHON) solve.py solved.json > solved.new && mv solved.new solved.json
+	cd design && $(PYTHON) loads.py > ../cells/loads.spice
 	cd design && $(PYTHON) trim_table.py > trim_table.md
-	cd design && $(PYTHON) char_trim.py 0.992 0.872 1.66 > char_trim.md
+	cd design && $(PYTHON) char_trim.py 1.15 1.04 2.01 > char_trim.md
 	$(PYTHON) design/onchip.py --iterations 0
 
 # The level shifter alone at the four corners (benches/blocks/lvlshift_tb.sp,

@@ -1,10 +1,11 @@
 """The quadrant and fine values solved again on the transistors' own S-parameters.
 
-The RF path (extracted core, kit switches, level shifters, trim at its mid
-code) is simulated at tt in the eight states that set the quadrant deltas and
-the fine span (words 0, 15, 16, 31, 32, 47, 48, 63); a Newton step on
-finite differences moves the quadrant values until every delta is within
-90 +/- 1 deg and every boundary step within 5.625 +/- 1.5 deg.
+The RF path (extracted core, kit switches, level shifters, the estimated
+layout loads, trim at its mid code) is simulated at tt in the eight states
+that set the quadrant deltas and the fine span (words 0, 31, 32, 63, 64, 95,
+96, 127); a Newton step on finite differences moves the quadrant values and
+the fine inductors towards deltas of 90 deg, boundary steps of 2.8125 deg and
+fine spans of 87.19 deg. The drawn core's own values are held.
 
 usage: python3 design/onchip.py [--iterations N]   (after make layout and signoff extract)
 """
@@ -26,14 +27,15 @@ sys.path.insert(0, str(ROOT / "python"))
 
 import rfbench  # noqa: E402
 
-WORDS = (0, 15, 16, 31, 32, 47, 48, 63)
+WORDS = (0, 31, 32, 63, 64, 95, 96, 127)
+SPAN = 31 * 2.8125
 MID_CODE = 32
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 HEADER = [f".lib {KIT}/cornerMOSlv.lib mos_tt", f".lib {KIT}/cornerMOShv.lib mos_tt",
           f".lib {KIT}/cornerRES.lib res_typ", f".lib {KIT}/cornerCAP.lib cap_typ",
           f".lib {KIT}/cornerHBT.lib hbt_typ", f".lib {KIT}/cornerDIO.lib dio_tt",
           ".option reltol=1e-4 method=gear", ".temp 27", ".param vdd=3.3", ".param vddl=1.2",
-          f".include {ROOT}/cells/inductor.spice"]
+          f".include {ROOT}/cells/inductor.spice", f".include {ROOT}/cells/loads.spice"]
 
 # cap_cmim: 1.5 fF/um^2 of plate, 40 aF/um of edge
 CAREA, CEDGE = 1.5e-15, 40e-18
@@ -50,13 +52,10 @@ def cap_of(side):
 # quadrant values: instance, cell, kind
 KNOBS = (("XCX", "quadsw", "cap"), ("XCY", "quadsw", "cap"), ("XCZ", "quadsw", "cap"),
          ("XCW", "quadsw", "cap"), ("XL1", "rfpath", "l"), ("XL2", "rfpath", "l"),
-         ("XLF[12]", "rfpath", "l"), ("UNIT", "finecore", "unit"))
-UNIT = re.compile(r"cap_cmim l=10\.33u w=10\.33u")
+         ("XLF[12]", "rfpath", "l"))
 
 
 def read_value(text, instance, kind):
-    if kind == "unit":
-        return 10.33
     line = re.search(rf"^{instance} .*$", text, re.M).group(0)
     if kind == "cap":
         return cap_of(float(re.search(r"\bw=([\d.]+)u", line).group(1)))
@@ -64,9 +63,6 @@ def read_value(text, instance, kind):
 
 
 def write_value(text, instance, kind, value):
-    if kind == "unit":
-        return UNIT.sub(f"cap_cmim l={value:.3f}u w={value:.3f}u", text)
-
     def edit(match):
         line = match.group(0)
         if kind == "cap":
@@ -77,12 +73,12 @@ def write_value(text, instance, kind, value):
 
 
 def figures(phase):
-    """Quadrant deltas at fine codes 0 and 15, and the boundary steps, from unwrapped phases."""
+    """Quadrant deltas at fine codes 0 and 31, the boundary steps and the fine spans, from unwrapped phases."""
     p = dict(zip(WORDS, phase))
     wrap = lambda x: (x + 180) % 360 - 180
-    deltas = [wrap(p[16 * q + c] - p[c] - 90 * q) + 90 * q for q in (1, 2, 3) for c in (0, 15)]
-    steps = [wrap(p[k + 1] - p[k]) for k in (15, 31, 47)]
-    spans = [wrap(p[16 * q + 15] - p[16 * q] - 84.375) + 84.375 for q in range(4)]
+    deltas = [wrap(p[32 * q + c] - p[c] - 90 * q) + 90 * q for q in (1, 2, 3) for c in (0, 31)]
+    steps = [wrap(p[k + 1] - p[k]) for k in (31, 63, 95)]
+    spans = [wrap(p[32 * q + 31] - p[32 * q] - SPAN) + SPAN for q in range(4)]
     return np.array(deltas), np.array(steps), np.array(spans)
 
 
@@ -104,7 +100,7 @@ def simulate(texts, work):
 
 
 def residual(deltas, steps, spans):
-    return np.concatenate([deltas - np.repeat([90, 180, 270], 2), 2 * (steps - 5.625), spans - 84.375])
+    return np.concatenate([deltas - np.repeat([90, 180, 270], 2), 2 * (steps - 2.8125), spans - SPAN])
 
 
 def main():
@@ -113,7 +109,7 @@ def main():
     parser.add_argument("--write", action="store_true", help="write the solved values into the cells")
     args = parser.parse_args()
     texts = {cell: (ROOT / f"cells/{cell}.spice").read_text() for cell in ("quadsw", "rfpath")}
-    texts["finecore"] = (ROOT / "build/extracted/finecore.spice").read_text()
+    texts["finecore"] = (ROOT / "build/merged/finecore.spice").read_text()
     x = np.array([read_value(texts[cell], inst, kind) for inst, cell, kind in KNOBS])
     work = Path(tempfile.mkdtemp(prefix="onchip"))
 
@@ -130,7 +126,7 @@ def main():
         print(f"iteration {iteration}: deltas " + " ".join(f"{d:.2f}" for d in deltas)
               + "; steps " + " ".join(f"{s:.2f}" for s in steps)
               + "; spans " + " ".join(f"{s:.2f}" for s in spans), flush=True)
-        scale = {"cap": 1e12, "l": 1e9, "unit": 1}
+        scale = {"cap": 1e12, "l": 1e9}
         print("  values " + " ".join(f"{inst}={v * scale[kind]:.4f}"
                                      for (inst, _, kind), v in zip(KNOBS, x)), flush=True)
         if iteration == args.iterations:
