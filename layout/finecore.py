@@ -1,11 +1,18 @@
 """finecore drawn from the kit's PCells, with explicit wires.
 
 Four quarters, one a tap, mirrored about the core's centre, each holding one
-leg of every bit: the cross-quad of the architecture, section Drawn core.
+leg of every bit: the cross-quad of the architecture, section Drawn blocks.
+Every size is read from the schematic (cells/finebank.spice, finecore.spice,
+lvlshift.spice), so that the schematic stays the one source of the sizes:
+plate sides, switch devices and rhigh lengths of each bit, the fixed line
+caps, and each level shifter's subcircuit with all its devices.
 """
 
+import itertools
 import os
+import re
 import sys
+from pathlib import Path
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
@@ -13,29 +20,122 @@ sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
 
-# ---- sizes (um); the schematic carries the same values -------------------
-UNIT = 10.33            # unit cap_cmim side, bit 0's capacitor (0.16 pF)
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+# ---- the schematic ---------------------------------------------------------
+def number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def subcircuits(path):
+    """The subcircuits of a SPICE file: name -> (ports, devices); a device is (name, nets, model, values)."""
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    cells, devices = {}, None
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            devices = []
+            cells[words[1]] = (words[2:], devices)
+        elif words[0].lower() == ".ends":
+            devices = None
+        elif devices is not None and words[0][0] in "Xx":
+            nets = [word for word in words[1:] if "=" not in word]
+            values = {k.lower(): number(v) for k, v in (word.split("=", 1) for word in words[1:] if "=" in word)}
+            devices.append((words[0], nets[:-1], nets[-1], values))
+        elif devices is not None:
+            raise ValueError(f"{path}: line not read: {line}")
+    return cells
+
+
+def um(value):
+    return round(value * 1e6, 4)
+
+
+def bank_bits(devices):
+    """Each bit's sizes, from leg A, checked against leg B."""
+    named = {name.upper(): (nets, model, values) for name, nets, model, values in devices}
+    bits = {}
+    for bit in sorted({int(m.group(1)) for m in map(re.compile(r"XM(\d)A$").match, named) if m}):
+        legs = []
+        for leg in "AB":
+            tap = [named[n][2] for n in named if re.fullmatch(rf"XC{bit}{leg}1[A-Z]", n)]
+            ground = [named[n][2] for n in named if re.fullmatch(rf"XC{bit}{leg}2[A-Z]", n)]
+            sides = {(um(v["w"]), um(v["l"])) for v in tap + ground}
+            if len(sides) != 1 or len(tap) != len(ground) or len(set(next(iter(sides)))) != 1:
+                raise ValueError(f"bit {bit} leg {leg}: plates {sides}, {len(tap)} and {len(ground)}")
+            switch = named[f"XM{bit}{leg}"][2]
+            gate = named[f"XRG{bit}{leg}"][2]
+            bias = {um(named[f"XR{side}{bit}{leg}"][2]["l"]) for side in "AB"}
+            widths = {um(named[f"XR{name}{bit}{leg}"][2]["w"]) for name in "GAB"}
+            if len(bias) != 1 or len(widths) != 1:
+                raise ValueError(f"bit {bit} leg {leg}: bias rhigh {bias}, widths {widths}")
+            ng = int(switch["ng"])
+            legs.append({"units": len(tap), "side": next(iter(sides))[0], "devices": int(switch.get("m", 1)),
+                         "fingers": ng, "finger": um(switch["w"]) / ng, "l": um(switch["l"]),
+                         "gate_l": um(gate["l"]), "bias_l": bias.pop(), "r_w": widths.pop()})
+        if legs[0] != legs[1]:
+            raise ValueError(f"bit {bit}: legs A and B differ: {legs}")
+        bits[bit] = legs[0]
+    return bits
+
+
+BANK = subcircuits(CELLS / "finebank.spice")["finebank"][1]
+CORE = subcircuits(CELLS / "finecore.spice")["finecore"][1]
+SHIFTERS = subcircuits(CELLS / "lvlshift.spice")
+BITS = bank_bits(BANK)
+FIXED = {}              # line caps, square side
+CORE_SHIFTER = {}       # bit: subcircuit of its level shifter
+for _name, _nets, _model, _values in CORE:
+    if _model == "cap_cmim":
+        if um(_values["w"]) != um(_values["l"]) or _nets[1] != "VSS":
+            raise ValueError(f"{_name}: a fixed line cap is square, bottom plate on VSS")
+        FIXED[_nets[0]] = um(_values["w"])
+    elif _model.startswith("lvlshift"):
+        CORE_SHIFTER[int(re.fullmatch(r"b(\d)", _nets[0]).group(1))] = _model
+
+# ---- floor plan ----------------------------------------------------------
+# Units of one capacitor of a leg, as the quarter places them: bit 4 in two
+# rows of four, bit 3 in one row, bits 2, 1, 0 sharing one row.
+PLAN = {4: 8, 3: 4, 2: 2, 1: 1, 0: 1}
+if {bit: b["units"] for bit, b in BITS.items()} != PLAN:
+    raise ValueError(f"the floor plan holds {PLAN} units a capacitor, the schematic has "
+                     f"{ {bit: b['units'] for bit, b in BITS.items()} }")
+if sorted(CORE_SHIFTER) != sorted(BITS) or sorted(FIXED) != ["F0", "F1", "F2"]:
+    raise ValueError(f"finecore: shifters {CORE_SHIFTER}, fixed caps {FIXED}")
+UNIT = BITS[1]["side"]  # unit cap_cmim side
+HALF = BITS[0]["side"]  # the least bit's plate side
+FINGER = BITS[1]["finger"]
+L_HV = BITS[1]["l"]
+R_W = BITS[1]["r_w"]
+for _bit, _b in BITS.items():
+    if (_b["finger"], _b["l"], _b["r_w"]) != (FINGER, L_HV, R_W) or _b["side"] > UNIT or \
+            (_bit > 0 and _b["side"] != UNIT):
+        raise ValueError(f"bit {_bit}: {_b} does not fit the floor plan's unit slots and channels")
+
 GAP = 2.0               # between unit plates: Metal5 0.8, TopMetal1 1.8 apart
-BITS = {                # bit: units per capacitor, switch devices, gate R l, channel R l
-    3: (8, 8, 2.01, 3.61),
-    2: (4, 4, 4.12, 7.33),
-    1: (2, 2, 8.35, 13.42),
-    0: (1, 1, 16.8, 13.42),
-}
-FIXED = {"F0": 6.50, "F1": 26.61, "F2": 16.55}   # line caps, square side
-FINGER = 5.0            # switch finger width (w / ng of every bit)
-FINGERS = 8             # fingers of one 40 um switch device; the kit puts one substrate network behind each
 DEVICE_GAP = 0.5        # active to active between the devices of one switch
-L_HV = 0.45
-R_W = 0.5               # rhigh width
 INNER = 26.0            # core axis to the inner unit column
 ACTIVE = 3.45           # lower plates' MIM edge to the switch's active area
 CHANNEL = ACTIVE + FINGER + 3.85    # unit plate to unit plate across a switch
 TIE = 0.55              # height of the substrate ties and their ground line, under the lower bar
 STRAP = 3.0             # tap strap width (Metal5)
+TIER = 1.35             # rhigh pitch across a channel
 BUS_PITCH = 0.6         # gate and bias lines (Metal3), axis outwards
-BUS = ["G3", "GB3", "G2", "GB2", "G1", "GB1", "G0", "GB0"]
-VSS_STRAP = 8.5         # Metal5 over the bus, axis to its edge
+BUS = [f"{gate}{bit}" for bit in sorted(BITS, reverse=True) for gate in ("G", "GB")]
+VSS_STRAP = 1.0 + BUS_PITCH * (len(BUS) - 1) + 0.15 + 1.05 + 2.1    # Metal5 over the bus, axis to its edge
 
 P = UNIT + GAP
 LAYERS = {
@@ -86,9 +186,31 @@ def stack(cell, bottom, top, x1, y1, x2, y2, **counts):
     place(cell, "via_stack", (x1 + x2) / 2, (y1 + y2) / 2, **params)
 
 
+def shapes_of(child, layer):
+    """The merged shapes of one layer of a kit cell, as boxes in um."""
+    region = db.Region(child.begin_shapes_rec(layout.layer(*LAYERS[layer])))
+    return [polygon.bbox().to_dtype(layout.dbu) for polygon in region.merged().each()]
+
+
+def switch_device(bit):
+    """The PCell of one device of a bit's switch, its active length and its strips' and gates' x."""
+    b = BITS[bit]
+    child = pcell("nmosHV", w=b["finger"] * b["fingers"] * 1e-6, l=b["l"] * 1e-6, ng=b["fingers"])
+    active = max(shapes_of(child, "Activ"), key=lambda box: box.area())
+    strips = sorted(box.left - active.left for box in shapes_of(child, "Metal1"))
+    gates = sorted(box.left - active.left for box in shapes_of(child, "GatPoly") if box.height() > b["finger"])
+    if len(strips) != b["fingers"] + 1 or len(gates) != b["fingers"]:
+        raise ValueError(f"bit {bit}: the PCell drew {len(strips)} strips and {len(gates)} gates")
+    return child, active.width(), strips, gates
+
+
+def switch_length(bit):
+    return BITS[bit]["devices"] * (switch_device(bit)[1] + DEVICE_GAP) - DEVICE_GAP
+
+
 # ---- one quarter: one leg of every bit on one tap, drawn as the NW quarter ----
-# Rows outwards from the centre: band 1/0 (ground caps, switches, tap caps),
-# band 2 (tap caps, switch, ground caps), band 3 (ground caps, switch, tap caps):
+# Rows outwards from the centre: band 2/1/0 (ground caps, switches, tap caps),
+# band 3 (tap caps, switch, ground caps), band 4 (ground caps, switch, tap caps):
 # tap plates meet tap plates, ground plates ground plates, and Metal5 of one
 # net is one piece per row.
 def column_x(col):
@@ -100,16 +222,18 @@ X_OUT = column_x(3)
 TAP_STRAP = (X_OUT - 1.25 - STRAP, X_OUT - 1.25)
 
 
-def unit(cell, x, y):
-    place(cell, "cmim", x, y, w=UNIT * 1e-6, l=UNIT * 1e-6)
+def unit(cell, x, y, side=UNIT):
+    place(cell, "cmim", x, y, w=side * 1e-6, l=side * 1e-6)
 
 
-def plates(cell, cols, y0, rows):
-    """The units of one capacitor in one block under one TopMetal1 plate; returns its box."""
+def plates(cell, cols, y0, rows, side=UNIT):
+    """The units of one capacitor in one block under one TopMetal1 plate; returns its box.
+    A plate smaller than the unit sits in the middle of its column."""
+    inset = (UNIT - side) / 2
     for col in cols:
         for row in range(rows):
-            unit(cell, column_x(col), y0 + row * P)
-    box = (column_x(max(cols)), y0, column_x(min(cols)) + UNIT, y0 + rows * P - GAP)
+            unit(cell, column_x(col) + inset, y0 + inset + row * P, side)
+    box = (column_x(max(cols)) + inset, y0 + inset, column_x(min(cols)) + UNIT - inset, y0 + rows * P - GAP - inset)
     rect(cell, "TopMetal1", box[0] - 0.1, box[1] - 0.1, box[2] + 0.1, box[3] + 0.1)
     rect(cell, "Metal5", box[0] - 0.6, box[1] - 0.6, box[2] + 0.6, box[3] + 0.6)
     return box
@@ -145,59 +269,79 @@ def to_bus(cell, x, y, name):
     stack(cell, "Metal2", "Metal3", bx, y, bx, y, vn_columns=1, vn_rows=1)
 
 
-def leg(cell, bit, x0, yb, lower, upper, detour, ends_up=False):
-    """Switch of one leg in the channel above yb (the lower plates' MIM edge), with its rhigh and bus stubs.
-    The switch is a row of devices of FINGERS fingers, each with its substrate tie under it.
-    Even strips go down to the lower bar, odd ones up, or the other way with ends_up: the even strips
-    hold each device's end diffusions, whose junctions belong on the ground side.
-    lower, upper: the plates' boxes.
-    detour: the leg's stubs pass another leg, at heights clear of that leg's bars.
-    Returns points on the Metal1 of the gate, the lower bar and the upper bar."""
-    units, devices, gate_l, bias_l = BITS[bit]
-    active = yb + ACTIVE
-    top = active + FINGER
-    low, high = (yb + 1.25, active - 0.5), (top + 0.9, top + 2.6)       # bars
+def over_bus(cell, x, y, name):
+    """Metal4 from a terminal at (x, y) to its bus line, over Metal2 that another terminal takes on the same height."""
+    bx = bus_x(name)
+    stack(cell, "Metal1", "Metal4", x, y, x, y, vn_columns=1, vn_rows=1)
+    for layer in ("Metal2", "Metal3"):
+        rect(cell, layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)          # least areas
+    rect(cell, "Metal4", x - 0.15, y - 0.15, bx + 0.15, y + 0.15)
+    stack(cell, "Metal3", "Metal4", bx, y, bx, y, vn_columns=1, vn_rows=1)
+
+
+def switch(cell, bit, x0, yb, lower, upper, ends_up, low, bar_end):
+    """Switch of one leg in the channel above yb (the lower plates' MIM edge): a row of devices, each with its
+    substrate tie under it. Even strips go down to the lower bar, odd ones up, or the other way with ends_up:
+    the even strips hold each device's end diffusions, whose junctions belong on the ground side.
+    lower, upper: the plates' boxes; low: the height of the lane of resistors under the lower bar;
+    bar_end: how far right the bars reach (None: to the end of the switch).
+    Returns the switch's right end, the gate contact's height and the two bars' heights."""
+    child, device, strips, gates = switch_device(bit)
+    b = BITS[bit]
+    active = yb + ACTIVE + low
+    top = active + b["finger"]
+    lows, highs = (yb + 1.25 + low, active - 0.5), (top + 0.9, top + 2.6)       # bars
     comb = (top + 0.25, top + 0.55)
-    device = FINGERS * 0.83 + 0.28         # active length of one device
-    starts = [x0 + k * (device + DEVICE_GAP) for k in range(devices)]
+    starts = [x0 + k * (device + DEVICE_GAP) for k in range(b["devices"])]
     end = starts[-1] + device
-    rx = end + 1.5
+    bar_end = end if bar_end is None else bar_end
     ty = yb + TIE
     for sx0 in starts:
-        place(cell, "nmosHV", sx0, active, w=FINGERS * FINGER * 1e-6, l=L_HV * 1e-6, ng=FINGERS)
-        for strip in range(FINGERS + 1):
-            sx = sx0 + 0.07 + 0.83 * strip
-            if (strip % 2 == 0) != ends_up:
-                rect(cell, "Metal1", sx, low[1], sx + 0.16, active)
+        place(cell, "nmosHV", sx0, active, w=b["fingers"] * b["finger"] * 1e-6, l=b["l"] * 1e-6, ng=b["fingers"])
+        for index, strip in enumerate(strips):
+            sx = sx0 + strip
+            if (index % 2 == 0) != ends_up:
+                rect(cell, "Metal1", sx, lows[1], sx + 0.16, active)
             else:
-                rect(cell, "Metal1", sx, top, sx + 0.16, high[0])
-        for finger in range(FINGERS):
-            px = sx0 + 0.34 + 0.83 * finger
-            rect(cell, "GatPoly", px, top + 0.15, px + L_HV, comb[1])
+                rect(cell, "Metal1", sx, top, sx + 0.16, highs[0])
+        for gate in gates:
+            rect(cell, "GatPoly", sx0 + gate, top + 0.15, sx0 + gate + b["l"], comb[1])
         place(cell, "ptap1", sx0 + 0.02, ty - 0.25, w=(device - 0.04) * 1e-6, l=0.5e-6)     # its substrate tie
     # the ties' ground line on Metal1, far below the bars' TopMetal1
     rect(cell, "Metal1", x0, ty - 0.2, -VSS_STRAP + 1.5, ty + 0.2)
-    rect(cell, "Metal1", x0 + (0.9 if ends_up else 0.07), low[0], rx - 0.2, low[1])
-    rect(cell, "Metal1", x0 + (0.07 if ends_up else 0.9), high[0], rx - 0.2, high[1])
-    rect(cell, "GatPoly", x0 + 0.34, comb[0], end + 0.65, comb[1])
-    rect(cell, "ThickGateOx", x0 - 0.27, low[1] - 0.02, end + 0.27, top + 0.85)
+    rect(cell, "Metal1", x0 + (0.9 if ends_up else 0.07), lows[0], bar_end, lows[1])
+    rect(cell, "Metal1", x0 + (0.07 if ends_up else 0.9), highs[0], bar_end, highs[1])
+    rect(cell, "GatPoly", x0 + gates[0], comb[0], end + 0.65, comb[1])
+    rect(cell, "ThickGateOx", x0 - 0.27, lows[1] - 0.02, end + 0.27, top + 0.85)
     gate_y = (comb[0] + comb[1]) / 2
     stack(cell, "GatPoly", "Metal1", end + 0.5, gate_y, end + 0.5, gate_y, vn_columns=1, vn_rows=1)
-    rect(cell, "Metal1", end + 0.37, gate_y - 0.08, rx - 0.2, gate_y + 0.08)
     # the bars up to TopMetal1, a via stack every 6 um, under plates reaching down or up
     count = max(1, round((end - x0 - 2.0) / 6.0) + 1)
     xs = [x0 + 1.1 + k * (end - x0 - 2.2) / (count - 1) for k in range(count)] if count > 1 else [(x0 + end) / 2]
-    for bar, box in ((low, lower), (high, upper)):
+    for bar, box in ((lows, lower), (highs, upper)):
         centre = (bar[0] + bar[1]) / 2
         for cx in xs:
             stack(cell, "Metal1", "TopMetal1", cx - 1.0, bar[0], cx + 1.0, bar[1],
                   vn_columns=4, vn_rows=2, vt1_columns=2, vt1_rows=1)
         rect(cell, "TopMetal1", xs[0] - 1.05, centre - 0.82, xs[-1] + 1.05, centre + 0.82)
-        near = box[1] if bar is high else box[3]
+        near = box[1] if bar is highs else box[3]
         rect(cell, "TopMetal1", max(box[0] - 0.1, xs[0] - 1.05), near, min(box[2] + 0.1, xs[-1] + 1.05), centre)
-    # rhigh along the channel: upper bias, gate, lower bias; on to the bus
+    return end, gate_y, lows, highs
+
+
+def leg(cell, bit, x0, yb, lower, upper, ends_up=False, detour=False):
+    """A switch with its three rhigh beside it in the channel (upper bias, gate, lower bias), on to the bus.
+    detour: the leg's stubs pass another leg, at heights clear of that leg's bars.
+    Returns points on the Metal1 of the gate, the lower bar and the upper bar."""
+    b = BITS[bit]
+    rx = x0 + switch_length(bit) + 1.5
+    end, gate_y, low, high = switch(cell, bit, x0, yb, lower, upper, ends_up, 0.0, rx - 0.2)
+    rect(cell, "Metal1", end + 0.37, gate_y - 0.08, rx - 0.2, gate_y + 0.08)
     heights = (sum(high) / 2, gate_y, sum(low) / 2)
-    ends = [rhigh(cell, rx, y, length) for y, length in zip(heights, (bias_l, gate_l, bias_l))]
+    ends = [rhigh(cell, rx, y, length) for y, length in zip(heights, (b["bias_l"], b["gate_l"], b["bias_l"]))]
+    if max(ends) + 0.3 > -1.0 + BUS_PITCH:
+        raise ValueError(f"bit {bit}: its rhigh reach {max(ends):.2f} um, past the bus")
+    active = yb + ACTIVE
     ways = (active + 3.05, active + 2.05, active + 1.05)
     for tx, ty, name, way in zip(ends, heights, (f"GB{bit}", f"G{bit}", f"GB{bit}"), ways):
         stack(cell, "Metal1", "Metal2", tx, ty, tx, ty, vn_columns=1, vn_rows=1)
@@ -207,6 +351,81 @@ def leg(cell, bit, x0, yb, lower, upper, detour, ends_up=False):
         to_bus(cell, tx, ty, name)
     mid = (x0 + 0.9 + rx - 0.2) / 2
     return {"gate": (end + 0.9, gate_y), "lower": (mid, sum(low) / 2), "upper": (mid, sum(high) / 2)}
+
+
+# ---- lanes: a channel too short for its legs' rhigh holds them in tiers ------
+# above the upper bar (upper bias, gate) and under the lower bar (lower bias).
+# Each rhigh starts at a riser from its bar or gate contact and runs right; a
+# tier holds at most two, the left one taken to its bus line on Metal4 over
+# the right one's Metal2.
+def lane_plan(legs):
+    """legs: (bit, x0) in the channel. Returns each lane's tiers, nearest the bars first: lists of
+    (riser x, length, bus net, bit, name), and the leg's risers for the collision check."""
+    wanted = {"upper": [], "lower": []}
+    for bit, x0 in legs:
+        end = x0 + switch_length(bit)
+        b = BITS[bit]
+        wanted["upper"].append((end - 0.2, b["bias_l"], f"GB{bit}", bit, "upper"))
+        wanted["upper"].append((end + 0.5, b["gate_l"], f"G{bit}", bit, "gate"))
+        wanted["lower"].append((end - 0.2, b["bias_l"], f"GB{bit}", bit, "lower"))
+    plan = {}
+    for lane, items in wanted.items():
+        tiers = []
+        for item in sorted(items, key=lambda item: -item[1]):
+            span = (item[0] - 0.7, item[0] + item[1] + 0.56 + 0.7)
+            for tier in tiers:
+                if len(tier) < 2 and all(span[1] < other[0] - 0.7 or span[0] > other[0] + other[1] + 1.26
+                                         for other in tier):
+                    tier.append(item)
+                    break
+            else:
+                tiers.append([item])
+        for tier in tiers:
+            tier.sort()
+        plan[lane] = best_order(tiers)
+    return plan
+
+
+def pads(tier):
+    """The Metal1 pads of a tier's rhigh (near and far terminals), as x."""
+    return [x for riser, length, *_ in tier for x in (riser, riser + length + 0.56)]
+
+
+def best_order(tiers):
+    """An order of the tiers in which no riser crosses a pad of a tier that it passes."""
+    for order in itertools.permutations(tiers):
+        if all(abs(riser - pad) > 0.65 for k, tier in enumerate(order) for riser, *_ in tier
+               for nearer in order[:k] for pad in pads(nearer)):
+            return list(order)
+    raise ValueError(f"no order of the tiers {tiers} keeps the risers off the pads")
+
+
+def lane_legs(cell, legs, yb, boxes, plan):
+    """The switches of one channel with their rhigh in lanes; returns the legs' probe points."""
+    low = TIER * len(plan["lower"])
+    points = {}
+    for bit, x0 in legs:
+        lower, upper = boxes[bit]
+        end, gate_y, lows, highs = switch(cell, bit, x0, yb, lower, upper, False, low, None)
+        points[bit] = {"gate": (end + 0.5, gate_y + 0.5), "lower": ((x0 + end) / 2, sum(lows) / 2),
+                       "upper": ((x0 + end) / 2, sum(highs) / 2), "from": {"upper": highs[1], "gate": gate_y,
+                                                                           "lower": lows[0]}}
+    top = yb + ACTIVE + low + FINGER
+    for lane, tiers in plan.items():
+        for k, tier in enumerate(tiers):
+            y = top + 3.1 + TIER * k if lane == "upper" else yb + 0.75 + low - TIER * k
+            for index, (riser, length, net, bit, name) in enumerate(tier):
+                start = points[bit]["from"][name]
+                rect(cell, "Metal1", riser - 0.13, min(start, y), riser + 0.13, max(start, y))
+                far = rhigh(cell, riser + 0.28, y, length)
+                if far + 0.3 > -1.0 + BUS_PITCH:
+                    raise ValueError(f"bit {bit}: its {name} rhigh reaches {far:.2f} um, past the bus")
+                if index == 0 and len(tier) == 2:
+                    over_bus(cell, far, y, net)
+                else:
+                    stack(cell, "Metal1", "Metal2", far, y, far, y, vn_columns=1, vn_rows=1)
+                    to_bus(cell, far, y, net)
+    return points
 
 
 def probes(bit, points, tap_below):
@@ -219,24 +438,30 @@ def probes(bit, points, tap_below):
 
 def quarter():
     cell = layout.create_cell("finecore_quarter")
+    # band 2/1/0: bit 2 outer (columns 3, 2), bit 0 (half plate) in column 1, bit 1 innermost
+    half_x = column_x(1) + UNIT / 2 - switch_length(0) / 2
+    small = [(2, X_OUT + 0.5), (0, half_x), (1, column_x(0) + 0.33)]
+    for (bit, x0), (_, x1) in zip(small, small[1:]):
+        if x0 + switch_length(bit) + 1.2 > x1:
+            raise ValueError(f"bit {bit}'s switch runs into the next one")
+    plan = lane_plan(small)
+    small_channel = CHANNEL + TIER * (len(plan["lower"]) + len(plan["upper"]))
     rows = [GAP / 2]
-    for step in (CHANNEL, GAP, CHANNEL, GAP, GAP, CHANNEL, GAP):
+    for step in (small_channel, GAP, CHANNEL, GAP, GAP, CHANNEL, GAP):
         rows.append(rows[-1] + UNIT + step)
     a, b, c, d, e, f, g, h = rows
     all_cols = (0, 1, 2, 3)
-    # band 1/0: bit 1 outer, bit 0 inner, a dummy between them on each side
-    b1_low, b0_low = plates(cell, (2, 3), a, 1), plates(cell, (0,), a, 1)
-    b1_up, b0_up = plates(cell, (2, 3), b, 1), plates(cell, (0,), b, 1)
-    tie(cell, column_x(1), a, 0, 1)
-    tie(cell, column_x(1), b, 0, -1)
-    nets = probes(1, leg(cell, 1, X_OUT + 0.5, a + UNIT, b1_low, b1_up, True), False)
-    nets += probes(0, leg(cell, 0, column_x(0) + 0.33, a + UNIT, b0_low, b0_up, False), False)
-    # band 2
-    b2_low, b2_up = plates(cell, all_cols, c, 1), plates(cell, all_cols, d, 1)
-    nets += probes(2, leg(cell, 2, X_OUT + 0.5, c + UNIT, b2_low, b2_up, False, True), True)
+    boxes = {2: (plates(cell, (2, 3), a, 1), plates(cell, (2, 3), b, 1)),
+             0: (plates(cell, (1,), a, 1, HALF), plates(cell, (1,), b, 1, HALF)),
+             1: (plates(cell, (0,), a, 1), plates(cell, (0,), b, 1))}
+    points = lane_legs(cell, small, a + UNIT, boxes, plan)
+    nets = [net for bit, _ in small for net in probes(bit, points[bit], False)]
     # band 3
-    b3_low, b3_up = plates(cell, all_cols, e, 2), plates(cell, all_cols, g, 2)
-    nets += probes(3, leg(cell, 3, X_OUT + 0.5, f + UNIT, b3_low, b3_up, False), False)
+    b3_low, b3_up = plates(cell, all_cols, c, 1), plates(cell, all_cols, d, 1)
+    nets += probes(3, leg(cell, 3, X_OUT + 0.5, c + UNIT, b3_low, b3_up, True), True)
+    # band 4
+    b4_low, b4_up = plates(cell, all_cols, e, 2), plates(cell, all_cols, g, 2)
+    nets += probes(4, leg(cell, 4, X_OUT + 0.5, f + UNIT, b4_low, b4_up), False)
     # Metal5: tap rows to the tap strap, ground rows to the ground strap
     top = h + UNIT + 0.6
     for y, net in ((a, "vss"), (b, "tap"), (c, "tap"), (d, "vss"), (e, "vss"), (f, "vss"), (g, "tap"), (h, "tap")):
@@ -252,45 +477,46 @@ def quarter():
         stack(cell, "Metal1", "Metal5", -VSS_STRAP + 0.1, y - 0.4, -VSS_STRAP + 2.1, y + 0.4, vn_columns=4, vn_rows=2)
     return cell, h + UNIT, nets
 
-
 # ---- level shifter: NMOS row over a VSS rail, PMOS row under a VDD rail ------
 # Between the rows, one Metal2 track a net; NMOS terminals reach it on Metal1,
-# PMOS terminals on Metal3, so that the two rows may overlap freely.
-TRACKS = {"IN": 5.8, "INB": 6.4, "X": 7.0, "Y": 7.6, "OUT": 8.2, "OUTB": 8.8}
+# PMOS terminals on Metal3, so that the two rows may overlap freely. Every
+# device is its schematic's, in the schematic's order; a variant with wider
+# output buffers is drawn the same way, only longer.
+TRACKS = ("IN", "INB", "X", "Y", "OUT", "OUTB")
+TRACK_Y = dict(zip(TRACKS, (5.8, 6.4, 7.0, 7.6, 8.2, 8.8)))
 NMOS_Y, PMOS_Y, PAD_Y, RAIL = 1.6, 10.6, 9.6, (13.4, 14.2)
-SHIFTER = [  # kit cell, w, l, ng, source side, gate, drain; in row order
-    ("nmos", 0.5, 0.13, 1, "VSS", "IN", "INB"),
-    ("nmosHV", 3.0, 0.45, 1, "VSS", "IN", "X"),
-    ("nmosHV", 3.0, 0.45, 1, "VSS", "INB", "Y"),
-    ("nmosHV", 0.3, 8.0, 1, "VSS", "Y", "X"),
-    ("nmosHV", 0.3, 8.0, 1, "VSS", "X", "Y"),
-    ("nmosHV", 4.0, 0.45, 2, "VSS", "X", "OUT"),
-    ("nmosHV", 4.0, 0.45, 2, "VSS", "Y", "OUTB"),
-    ("pmos", 1.0, 0.3, 1, "VDDL", "IN", "INB"),
-    ("pmosHV", 0.3, 0.8, 1, "VDD", "Y", "X"),
-    ("pmosHV", 0.3, 0.8, 1, "VDD", "X", "Y"),
-    ("pmosHV", 8.0, 0.45, 4, "VDD", "X", "OUT"),
-    ("pmosHV", 8.0, 0.45, 4, "VDD", "Y", "OUTB"),
-]
-SHIFTER_WIDTH = 36.0
+KIT_CELL = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
+SHIFTER_PORTS = ["IN", "OUT", "OUTB", "VDD", "VDDL", "VSS"]
 
 
-def shapes_of(child, layer):
-    """The merged shapes of one layer of a kit cell, as boxes in um."""
-    region = db.Region(child.begin_shapes_rec(layout.layer(*LAYERS[layer])))
-    return [polygon.bbox().to_dtype(layout.dbu) for polygon in region.merged().each()]
+def shifter_devices(name):
+    """kit cell, w, l, ng, source, gate, drain of each device of a level shifter subcircuit, in its order."""
+    ports, devices = SHIFTERS[name]
+    if ports != SHIFTER_PORTS:
+        raise ValueError(f"{name}: ports {ports}, the drawn cell has {SHIFTER_PORTS}")
+    table = []
+    for device, (drain, gate, source, bulk), model, values in devices:
+        kind = KIT_CELL[model]
+        rail = {"nmos": "VSS", "nmosHV": "VSS", "pmos": "VDDL", "pmosHV": "VDD"}[kind]
+        if source != rail or bulk != rail or gate not in TRACKS or drain not in TRACKS or values.get("m", 1) != 1:
+            raise ValueError(f"{name}/{device}: the drawn cell puts source and bulk on {rail}, gate and drain "
+                             f"on the tracks {TRACKS}, one device an instance")
+        table.append((kind, um(values["w"]), um(values["l"]), int(values.get("ng", 1)), source, gate, drain))
+    return table
 
 
 def track(reach, name, x):
     reach.setdefault(name, []).append(x)
 
 
-def level_shifter():
-    cell = layout.create_cell("finecore_lvlshift")
+def level_shifter(name):
+    """One level shifter subcircuit drawn; returns the cell, the x of its two output exits and its width."""
+    cell = layout.create_cell(f"finecore_{name}")
     reach = {}
     x = {"n": 1.2, "p": 1.2}
     hv_n, hv_p = [], []
-    for kind, w, l, ng, source, gate, drain in SHIFTER:
+    p_left = None
+    for kind, w, l, ng, source, gate, drain in shifter_devices(name):
         row = "p" if kind.startswith("p") else "n"
         if kind == "pmosHV" and not hv_p:
             x["p"] += 2.6                      # apart from the VDDL well
@@ -322,44 +548,45 @@ def level_shifter():
         if kind.endswith("HV"):
             (hv_p if row == "p" else hv_n).append(active)
         x[row] = right + 1.25
+    width = max(x["n"] + 1.7, x["p"] + 1.2)     # the exits clear of the last PMOS's Metal3
     # thick oxide over each hv row, wells, rails and ties
     left, right_n = hv_n[0].left, hv_n[-1].right
     rect(cell, "ThickGateOx", left - 0.6, NMOS_Y - 0.6, right_n + 1.0, NMOS_Y + 4.0)
     p_left = hv_p[0].left
-    rect(cell, "NWell", p_left - 0.9, PMOS_Y - 0.9, SHIFTER_WIDTH - 0.2, RAIL[1] + 0.9)
-    rect(cell, "ThickGateOx", p_left - 0.9, PMOS_Y - 0.9, SHIFTER_WIDTH - 0.2, RAIL[1] + 0.9)
+    rect(cell, "NWell", p_left - 0.9, PMOS_Y - 0.9, width - 0.2, RAIL[1] + 0.9)
+    rect(cell, "ThickGateOx", p_left - 0.9, PMOS_Y - 0.9, width - 0.2, RAIL[1] + 0.9)
     lv_p = 1.2
     rect(cell, "NWell", lv_p - 0.5, PMOS_Y - 0.5, p_left - 2.6, RAIL[1] + 0.5)
-    place(cell, "ptap1", 0.3, 0.15, w=(SHIFTER_WIDTH - 0.6) * 1e-6, l=0.5e-6)
-    rect(cell, "Metal1", 0, 0, SHIFTER_WIDTH, 0.8)
+    place(cell, "ptap1", 0.3, 0.15, w=(width - 0.6) * 1e-6, l=0.5e-6)
+    rect(cell, "Metal1", 0, 0, width, 0.8)
     place(cell, "ntap1", lv_p - 0.2, RAIL[0] - 0.1, w=(p_left - 2.6 - 0.4 - lv_p + 0.2 - 0.2) * 1e-6, l=1e-6)
     rect(cell, "Metal1", lv_p - 0.2, RAIL[0], p_left - 3.3, RAIL[1])
-    place(cell, "ntap1", p_left - 0.2, RAIL[0] - 0.1, w=(SHIFTER_WIDTH - 1.2 - p_left) * 1e-6, l=1e-6)
-    rect(cell, "Metal1", p_left - 0.4, RAIL[0], SHIFTER_WIDTH - 0.8, RAIL[1])
-    for vx in (p_left + 1.0, (p_left + SHIFTER_WIDTH) / 2, SHIFTER_WIDTH - 2.0):
+    place(cell, "ntap1", p_left - 0.2, RAIL[0] - 0.1, w=(width - 1.2 - p_left) * 1e-6, l=1e-6)
+    rect(cell, "Metal1", p_left - 0.4, RAIL[0], width - 0.8, RAIL[1])
+    for vx in (p_left + 1.0, (p_left + width) / 2, width - 2.0):
         stack(cell, "Metal1", "Metal4", vx - 0.8, RAIL[0], vx + 0.8, RAIL[1], vn_columns=3, vn_rows=1)
     vx = (lv_p + p_left - 3.3) / 2
     stack(cell, "Metal1", "Metal2", vx - 0.4, RAIL[0], vx + 0.4, RAIL[1], vn_columns=2, vn_rows=1)
     rect(cell, "Metal2", vx - 0.3, RAIL[0] + 0.2, vx + 0.3, RAIL[1] + 1.8)
     # the tracks, the input from the top edge, the outputs to the bottom edge
     track(reach, "IN", 0.4)
-    exits = {"OUT": SHIFTER_WIDTH - 1.6, "OUTB": SHIFTER_WIDTH - 1.0}
-    for name, ex in exits.items():
-        track(reach, name, ex)
-    for name, xs in reach.items():
-        ty = TRACKS[name]
+    exits = {"OUT": width - 1.6, "OUTB": width - 1.0}
+    for net, ex in exits.items():
+        track(reach, net, ex)
+    for net, xs in reach.items():
+        ty = TRACK_Y[net]
         rect(cell, "Metal2", min(xs) - 0.15, ty - 0.13, max(xs) + 0.15, ty + 0.13)
-    rect(cell, "Metal3", 0.3, TRACKS["IN"] - 0.15, 0.5, RAIL[1] + 3.0)
-    stack(cell, "Metal2", "Metal3", 0.4, TRACKS["IN"], 0.4, TRACKS["IN"], vn_columns=1, vn_rows=1)
-    for name, ex in exits.items():
-        rect(cell, "Metal3", ex - 0.1, -1.0, ex + 0.1, TRACKS[name] + 0.15)
-        stack(cell, "Metal2", "Metal3", ex, TRACKS[name], ex, TRACKS[name], vn_columns=1, vn_rows=1)
-    return cell, exits
+    rect(cell, "Metal3", 0.3, TRACK_Y["IN"] - 0.15, 0.5, RAIL[1] + 3.0)
+    stack(cell, "Metal2", "Metal3", 0.4, TRACK_Y["IN"], 0.4, TRACK_Y["IN"], vn_columns=1, vn_rows=1)
+    for net, ex in exits.items():
+        rect(cell, "Metal3", ex - 0.1, -1.0, ex + 0.1, TRACK_Y[net] + 0.15)
+        stack(cell, "Metal2", "Metal3", ex, TRACK_Y[net], ex, TRACK_Y[net], vn_columns=1, vn_rows=1)
+    return cell, exits, width
 
 
 def terminal(cell, row, tx, active, name, reach, gy=None):
     """A drain strip or a gate contact of one row, taken to the track of its net."""
-    ty = TRACKS[name]
+    ty = TRACK_Y[name]
     track(reach, name, tx)
     if row == "n":
         start = gy if gy is not None else active.top - 0.1
@@ -428,7 +655,6 @@ def line_cap(cell, name, x, y):
     stack(cell, "TopMetal1", "TopMetal2", x, y, x + side, y + side, vt2_columns=count, vt2_rows=count)
     return x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6
 
-
 def main():
     top = layout.create_cell("finecore")
     part, mim_top, nets = quarter()
@@ -463,15 +689,31 @@ def main():
         rect(top, "TopMetal2", sx - 2.5, bar[0], sx + 2.5, low + 6.5)
     rect(top, "TopMetal2", ports["F1"][0][0] - 2.5, bar[0], ports["F1"][1][0] + 2.5, bar[1])
     label(top, "TopMetal2", "F1", -cap / 2 - 0.5, box[1] + 0.6 - 0.5, cap / 2 + 0.5, bar[1])
-    # level shifters over the ring; their outputs down to the bus lines on Metal2
-    shifter, exits = level_shifter()
+    # level shifters in one row over the ring, their outputs down to the bus lines
+    # on Metal2, clear of the bus's risers at the axis
+    drawn = {}
+    for bit in sorted(CORE_SHIFTER, reverse=True):
+        name = CORE_SHIFTER[bit]
+        if name not in drawn:
+            drawn[name] = level_shifter(name)
+    order = sorted(CORE_SHIFTER, reverse=True)
+    widths = [drawn[CORE_SHIFTER[bit]][2] for bit in order]
+    row = sum(widths) + 2.0 * (len(order) - 1)
+    outputs = [[sum(widths[:k]) + 2.0 * k + ex for ex in drawn[CORE_SHIFTER[bit]][1].values()]
+               for k, bit in enumerate(order)]
+    shift = next(s for s in (0.5 * k for k in range(80))
+                 if all(abs(ex - row / 2 + s) > VSS_STRAP for exits in outputs for ex in exits))
+    xs = [sum(widths[:k]) + 2.0 * k - row / 2 + shift for k in range(len(order))]
     base = edge_y + 1.4 + len(BUS) * BUS_PITCH + 1.5
     lines = {name: edge_y + 1.4 + BUS_PITCH * k for k, name in enumerate(BUS)}
     reach = {name: [bus_x(name), -bus_x(name)] for name in BUS}
-    for bit, x0 in zip((3, 2, 1, 0), (-80.0, -42.0, 6.0, 44.0)):
+    for bit, x0 in zip(order, xs):
+        shifter, exits, width = drawn[CORE_SHIFTER[bit]]
         top.insert(db.DCellInstArray(shifter.cell_index(), db.DTrans(db.DVector(x0, base))))
         for net, name in (("OUT", f"G{bit}"), ("OUTB", f"GB{bit}")):
             ex = x0 + exits[net]
+            if abs(ex) < VSS_STRAP:
+                raise ValueError(f"the exit of {name} at {ex:.2f} um meets the bus's risers")
             rect(top, "Metal3", ex - 0.1, lines[name] - 0.1, ex + 0.1, base)
             reach[name].append(ex)
         label(top, "Metal3", f"b{bit}", x0 + 0.3, base + RAIL[1] + 2.4, x0 + 0.5, base + RAIL[1] + 3.0)
@@ -484,15 +726,21 @@ def main():
         for x in (bus_x(name), -bus_x(name)):
             rect(top, "Metal3", x - 0.15, q_top - 0.1, x + 0.15, y + 0.1)
     # rails: VSS down to the ring, VDD on Metal4, VDDL on Metal2
-    rect(top, "Metal1", -84.0, base, 84.0, base + 0.8)
+    left, right = xs[0], xs[-1] + widths[-1]
+    drop = min(edge_x, right + 2.0) - 2.0
+    rect(top, "Metal1", min(left, -drop - 2.0), base, max(right, drop + 2.0), base + 0.8)
     for side in (1, -1):
-        rect(top, "Metal1", side * 82.0, edge_y - 1.8, side * 84.0, base + 0.8)
-        stack(top, "Metal1", "Metal5", side * 82.0, edge_y - 1.8, side * 84.0, edge_y - 0.3, vn_columns=4, vn_rows=3)
-    label(top, "Metal4", "VDD", -80.0, base + RAIL[0], 80.0, base + RAIL[1])
-    label(top, "Metal2", "VDDL", -80.0, base + RAIL[1] + 1.3, 80.0, base + RAIL[1] + 1.8)
+        rect(top, "Metal1", side * drop, edge_y - 1.8, side * (drop + 2.0), base + 0.8)
+        stack(top, "Metal1", "Metal5", side * drop, edge_y - 1.8, side * (drop + 2.0), edge_y - 0.3,
+              vn_columns=4, vn_rows=3)
+    label(top, "Metal4", "VDD", left + 2.0, base + RAIL[0], right - 2.0, base + RAIL[1])
+    label(top, "Metal2", "VDDL", left + 2.0, base + RAIL[1] + 1.3, right - 2.0, base + RAIL[1] + 1.8)
     label(top, "Metal5", "VSS", -VSS_STRAP, edge_y - 1.5, VSS_STRAP, edge_y - 0.3)
     os.makedirs("build/layout", exist_ok=True)
     layout.write("build/layout/finecore.gds")
+    box = top.dbbox()
+    print(f"finecore: {box.width():.1f} um x {box.height():.1f} um, {box.area():.0f} um2; "
+          f"shifters {', '.join(f'b{bit} {CORE_SHIFTER[bit]}' for bit in order)}")
     if "--png" in sys.argv:
         picture(sys.argv[sys.argv.index("--png") + 1])
 
