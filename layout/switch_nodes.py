@@ -9,6 +9,7 @@ import sys
 from collections import defaultdict
 
 GROUND = {"VSS", "VDD", "VDDL"}
+UNIT_SIDE = 10e-6       # a unit plate's side is more than this, the least bit's less
 LINES = {"F0", "F1", "F2"}
 # quarters of the drawn core, for nets that the extraction names by place
 QUARTER = {(-1, 1): "F0, bank A", (1, 1): "F2, bank B", (-1, -1): "F1, bank B", (1, -1): "F1, bank A"}
@@ -31,7 +32,8 @@ def read(path):
             caps[a][b] = caps[a].get(b, 0.0) + farads
             caps[b][a] = caps[b].get(a, 0.0) + farads
         elif "cap_cmim" in words:
-            plates[words[1]].append(words[2])
+            side = next(value(word[2:]) for word in words if word.startswith("w="))
+            plates[words[1]].append((words[2], side))
         elif "sg13_hv_nmos" in words and words[4] == "VSS":
             switches[words[1]].add(words[3])
             switches[words[3]].add(words[1])
@@ -42,8 +44,8 @@ def read(path):
 
 def leg_name(node, plates, switches):
     """The line node of a switch node's leg and, where the extraction names the net, its bank."""
-    bottom = set(plates[node])
-    line = (bottom & LINES) or {net for other in switches[node] for net in plates[other]} & LINES
+    bottom = {net for net, _ in plates[node]}
+    line = (bottom & LINES) or {net for other in switches[node] for net, _ in plates[other]} & LINES
     match = re.match(r"xb([ab])_n\d[ab]", node) or next(
         (re.match(r"xb([ab])_n\d[ab]", other) for other in switches[node] if other.startswith("xb")), None)
     if match:
@@ -55,6 +57,18 @@ def leg_name(node, plates, switches):
     return min(line)
 
 
+def bit_of(node, plates):
+    """The bit of a switch node: from its name where the extraction keeps the schematic's, else from its
+    plates: 2^(bit - 1) units of the largest side, or one smaller plate for bit 0."""
+    match = re.match(r"xb[ab]_n(\d)[ab][ab]$", node)
+    if match:
+        return int(match.group(1))
+    sides = [side for _, side in plates[node]]
+    if max(sides) < UNIT_SIDE:
+        return 0
+    return len(sides).bit_length()
+
+
 def main(path="build/extracted/finecore.spice"):
     caps, plates, switches, gates = read(path)
     nodes = [node for node in switches if plates.get(node) and node not in GROUND | LINES]
@@ -63,8 +77,8 @@ def main(path="build/extracted/finecore.spice"):
     rows = []
     for node in nodes:
         units = len(plates[node])
-        bit = units.bit_length() - 1
-        side = "ground" if "VSS" in plates[node] else "tap"
+        bit = bit_of(node, plates)
+        side = "ground" if "VSS" in {net for net, _ in plates[node]} else "tap"
         to = caps[node]
         line = sum(farads for net, farads in to.items() if net in LINES)
         ground = sum(farads for net, farads in to.items() if net in GROUND or re.fullmatch(r"gb?\d", net))
