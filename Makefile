@@ -64,7 +64,8 @@ PYTHON_EXE ?= python3
 
 layout: build/layout/finecore.gds
 
-build/layout/finecore.gds: layout/finecore.py
+# The script takes every size from the schematic, so the schematic's cells are its sources too.
+build/layout/finecore.gds: layout/finecore.py cells/finecore.spice cells/finebank.spice cells/lvlshift.spice
 	$(PYTHON_EXE) layout/finecore.py
 
 # The core as the RF benches simulate it: Magic's extraction (signoff extract)
