@@ -14,6 +14,7 @@ import numpy as np  # noqa: E402
 
 import rfbench  # noqa: E402
 from dumshift import F0_HZ, N_STATES, MeasurementError, blocks, model  # noqa: E402
+from dumshift.word import FINE_BITS, FINE_CODES, fine_b, quadrant_q  # noqa: E402
 from dumshift.touchstone import read_network  # noqa: E402
 
 ROOT = rfbench.ROOT
@@ -25,16 +26,31 @@ SWEEP = f"sp lin {GRID[0]} {GRID[1]:.6g} {GRID[2]:.6g} 0"
 COMMAND = "signoff sim signoff/dumshift.toml model --corner {corner}"
 
 # the other block's controls stay at word 0's; a sound block does not see them
-QUADRANT_WORDS = (0, 16, 32, 48)
-FINE_WORDS = tuple(range(16))
+QUADRANT_WORDS = tuple(quadrant << FINE_BITS for quadrant in range(4))
+FINE_WORDS = tuple(range(FINE_CODES))
 
 
 def quadrant_pattern(word):
-    return format(rfbench.QUADRANT_Q[word >> 4], "05b")
+    return format(quadrant_q(word), "05b")
 
 
 def fine_pattern(word):
-    return format(~word & 0xF, "04b")
+    return format(fine_b(word), f"0{FINE_BITS}b")
+
+
+def subcircuit_text(text, name):
+    """The first definition of subcircuit name in a netlist, as written; None if there is none."""
+    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    return match.group(0) if match else None
+
+
+def core_view(env):
+    """'schematic' or 'extracted': the finecore that the bench's netlist defines first (ngspice keeps it)."""
+    used = subcircuit_text(Path(env["netlist"]).read_text(), "finecore")
+    if used is None:
+        raise rfbench.BenchError(f"{env['netlist']}: no finecore")
+    return "schematic" if used == subcircuit_text((ROOT / "cells/finecore.spice").read_text(), "finecore") \
+        else "extracted"
 
 
 def fixture_deck(run_dir, env, name, title):
@@ -125,11 +141,12 @@ def main():
         block_list = simulate_blocks(run_dir, env, result.code)
         timing["blocks"] = time.monotonic() - start
         params = run_dir / "params.txt"
+        view = core_view(env)
         model.write_params(params, [
             f"Written by the model bench (benches/model.py) at corner {env['corner']}: "
-            + COMMAND.format(corner=env["corner"]),
+            + COMMAND.format(corner=env["corner"]) + (" --schematic" if view == "schematic" else ""),
             f"{env['temp']} C, VDD {env['vdd']} V, VDDL {env['vddl']} V; blocks cut from rfpath at F0, "
-            "finecore extracted; trim code from the bench's own search at 27 C"], result.code, block_list)
+            f"finecore {view}; trim code from the bench's own search at 27 C"], result.code, block_list)
 
         start = time.monotonic()
         model_s21 = run_model(run_dir, params)
@@ -141,12 +158,12 @@ def main():
 
     for line in rfbench.search_comments(result, timing["search"]):
         print(line)
-    print(f"# chain at {env['temp']} C, {env['vdd']} V, {env['vddl']} V, 64 states at 2.4 GHz: "
+    print(f"# chain at {env['temp']} C, {env['vdd']} V, {env['vddl']} V, {N_STATES} states at 2.4 GHz: "
           f"{timing['chain']:.1f} s; blocks {GRID[0]} points each: {timing['blocks']:.1f} s; "
           f"model in Icarus: {timing['model']:.1f} s")
     chain_deg = np.degrees(np.angle(chain))
     for word in range(N_STATES):
-        print(f"# state {word:02d} chain_deg={chain_deg[word]:.4f} model_minus_chain_deg="
+        print(f"# state {word:03d} chain_deg={chain_deg[word]:.4f} model_minus_chain_deg="
               f"{figure.difference_deg[word]:.5f} s21_product_minus_chain_deg={product.difference_deg[word]:.4f}")
     print(f"# the blocks' S21 alone, multiplied, would differ by up to {product.max_deg:.3f} deg "
           f"(state {product.worst_state})")

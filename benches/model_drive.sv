@@ -14,13 +14,14 @@ module model_drive;
   localparam real SWEEP_STEP_HZ = 5.0e6;
   localparam int SWEEP_POINTS = 101;
   localparam real PI = 3.14159265358979;
+  localparam int STATES = 128;
 
   logic       strobe = 0;
   logic       rst_n = 0;
-  logic [5:0] word = 0;
+  logic [6:0] word = 0;
   logic [5:0] trim = 0;
   logic [4:0] q;
-  logic [3:0] b;
+  logic [4:0] b;
   logic [5:0] t;
 
   dumshift_model #(.PARAMS(`MODEL_PARAMS)) model (
@@ -45,7 +46,7 @@ module model_drive;
     bit sweep;
     sweep = $test$plusargs("sweep");
     #10 rst_n = 1;
-    for (int state = 0; state < 64; state++) begin
+    for (int state = 0; state < STATES; state++) begin
       #5 word = state;
       trim = model.params_trim();
       #5 strobe = 1;
@@ -55,7 +56,7 @@ module model_drive;
       else
         print_gain(state, CARRIER_HZ);
     end
-    $display("model done 64 words");
+    $display("model done %0d words", STATES);
     $finish;
   end
 

@@ -5,10 +5,10 @@ module dumshift_model #(
 ) (
     input  logic       strobe,
     input  logic       rst_n,
-    input  logic [5:0] word,
+    input  logic [6:0] word,
     input  logic [5:0] trim,
     output logic [4:0] q,
-    output logic [3:0] b,
+    output logic [4:0] b,
     output logic [5:0] t
 );
 
@@ -28,7 +28,7 @@ module dumshift_model #(
   localparam real GRID_TOLERANCE_HZ = 1.0;
   localparam int MAX_POINTS = 201;
   localparam int QUADRANT_STATES = 4;
-  localparam int FINE_CODES = 16;
+  localparam int FINE_CODES = 32;
   localparam int RETURNS_ROW = 0;
   localparam int ROWS = 1 + QUADRANT_STATES + FINE_CODES;
 
@@ -127,7 +127,7 @@ module dumshift_model #(
   twoport_t   block_s       [0:ROWS-1][0:MAX_POINTS-1];
   int         block_points  [0:ROWS-1];
   logic [4:0] quadrant_q    [0:QUADRANT_STATES-1];
-  logic [3:0] fine_b        [0:FINE_CODES-1];
+  logic [4:0] fine_b        [0:FINE_CODES-1];
   int         quadrant_rows = 0;
   int         fine_rows = 0;
   int         trim_code = -1;
@@ -141,7 +141,7 @@ module dumshift_model #(
     return -1;
   endfunction
 
-  function automatic int fine_row(input logic [3:0] pattern);
+  function automatic int fine_row(input logic [4:0] pattern);
     for (int k = 0; k < fine_rows; k++) if (fine_b[k] === pattern) return 1 + QUADRANT_STATES + k;
     return -1;
   endfunction
@@ -180,7 +180,7 @@ module dumshift_model #(
     string key;
     logic [8*1024-1:0] rest;  // a vector, not a string, for $fgets in Icarus 12
     logic [4:0] pattern_q;
-    logic [3:0] pattern_b;
+    logic [4:0] pattern_b;
     int row;
     fd = $fopen(PARAMS, "r");
     if (fd == 0) $fatal(1, "cannot open the parameter file %s", PARAMS);
@@ -208,7 +208,7 @@ module dumshift_model #(
         end
         read_point(fd, row);
       end else if (key == "fine") begin
-        pattern_b = read_pattern(fd, "fine", 4);
+        pattern_b = read_pattern(fd, "fine", 5);
         row = fine_row(pattern_b);
         if (row < 0) begin
           if (fine_rows == FINE_CODES) $fatal(1, "%s: more than %0d fine codes", PARAMS, FINE_CODES);

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from dumshift import MeasurementError
-from dumshift.model import Block, ModelOutput, agreement, band_record, read_model_output, write_params
+from dumshift.model import Block, ModelOutput, agreement, band_record, even_words, read_model_output, write_params
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "model"
@@ -17,7 +17,7 @@ PROBE = CASES / "probe.sv"
 Z0 = 50.0
 GRID = np.linspace(2.2e9, 2.7e9, 51)
 
-# the architecture's quadrant decode: q = {byp1, byp2, lh, rh, rh2} per word[5:4]
+# the architecture's quadrant decode: q = {byp1, byp2, lh, rh, rh2} per word[6:5]
 QUADRANT_Q = ("11000", "00100", "00011", "01010")
 RETURN_G = 1 / 1500
 
@@ -35,7 +35,7 @@ def quadrant_y(state, f):
 def fine_y(code, f):
     """Pi section loaded by a bank: the bank's C grows as the code falls."""
     w = 2 * np.pi * f
-    c_bank = 0.5e-12 + 0.06e-12 * (15 - code)
+    c_bank = 0.5e-12 + 0.03e-12 * (31 - code)
     y = 1 / (1j * w * 3.3e-9 + 2.0)
     return np.array([[y + 1j * w * c_bank, -y], [-y, y + 1j * w * (c_bank + 0.1e-12)]])
 
@@ -49,8 +49,8 @@ def s_of_y(y):
 def chain_s21(word, f):
     """S21 of the whole chain, three nodes (RFIN, F0, RFOUT), reduced to its ports."""
     y = np.zeros((3, 3), dtype=complex)
-    y[:2, :2] += quadrant_y(word >> 4, f)
-    y[1:, 1:] += fine_y(word & 0xF, f)
+    y[:2, :2] += quadrant_y(word >> 5, f)
+    y[1:, 1:] += fine_y(word & 0x1F, f)
     y[0, 0] += RETURN_G
     y[2, 2] += RETURN_G
     ports, inner = [0, 2], [1]
@@ -63,8 +63,8 @@ def known_blocks(freqs=GRID):
     blocks = [Block("returns", "", freqs, np.array([s_of_y(np.diag([RETURN_G, RETURN_G])) for _ in freqs]))]
     for state, pattern in enumerate(QUADRANT_Q):
         blocks.append(Block("quadrant", pattern, freqs, np.array([s_of_y(quadrant_y(state, f)) for f in freqs])))
-    for code in range(16):
-        blocks.append(Block("fine", format(~code & 0xF, "04b"), freqs,
+    for code in range(32):
+        blocks.append(Block("fine", format(~code & 0x1F, "05b"), freqs,
                             np.array([s_of_y(fine_y(code, f)) for f in freqs])))
     return blocks
 
@@ -88,12 +88,12 @@ def test_the_model_cascades_full_two_ports(tmp_path):
     result = run_icarus(tmp_path, write_known(tmp_path / "params.txt"))
     assert result.returncode == 0, result.stdout + result.stderr
     output = read_model_output(result.stdout)
-    want = np.array([chain_s21(word, 2.4e9) for word in range(64)])
+    want = np.array([chain_s21(word, 2.4e9) for word in range(128)])
     np.testing.assert_allclose(output.s21[0], want, rtol=1e-7, atol=1e-10)
     # the blocks reflect enough that their S21 alone, multiplied, would miss by over 0.5 deg
     blocks = {(b.key, b.pattern): b.s[20, 1, 0] for b in known_blocks()}
-    product = [blocks[("quadrant", QUADRANT_Q[w >> 4])] * blocks[("fine", format(~w & 0xF, "04b"))]
-               for w in range(64)]
+    product = [blocks[("quadrant", QUADRANT_Q[w >> 5])] * blocks[("fine", format(~w & 0x1F, "05b"))]
+               for w in range(128)]
     assert agreement(np.array(product), want).max_deg > 0.5
 
 
@@ -102,7 +102,7 @@ def test_between_grid_points_the_model_interpolates(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     output = read_model_output(result.stdout)
     assert output.freqs_hz.size == 101 and output.freqs_hz[0] == 2.2e9 and output.freqs_hz[-1] == 2.7e9
-    want = np.array([[chain_s21(word, f) for word in range(64)] for f in output.freqs_hz])
+    want = np.array([[chain_s21(word, f) for word in range(128)] for f in output.freqs_hz])
     on_grid = np.isin(np.round(output.freqs_hz), np.round(GRID))
     np.testing.assert_allclose(output.s21[on_grid], want[on_grid], rtol=1e-7, atol=1e-10)
     phase_error = np.abs(np.degrees(np.angle(output.s21[~on_grid] / want[~on_grid])))
@@ -140,13 +140,13 @@ def test_a_missing_parameter_file_is_fatal(tmp_path):
 
 def test_a_missing_fine_code_is_fatal(tmp_path):
     params = write_known(tmp_path / "params.txt", blocks=known_blocks()[:-1])
-    fatal(run_icarus(tmp_path, params), "4 quadrant states and 15 fine codes")
+    fatal(run_icarus(tmp_path, params), "4 quadrant states and 31 fine codes")
 
 
 def test_a_short_row_is_fatal(tmp_path):
     params = write_known(tmp_path / "params.txt")
     lines = params.read_text().splitlines()
-    params.write_text("\n".join(line for line in lines if not line.startswith("fine 0000 2.7")) + "\n")
+    params.write_text("\n".join(line for line in lines if not line.startswith("fine 00000 2.7")) + "\n")
     fatal(run_icarus(tmp_path, params), "holds 50 of the grid's 51 points")
 
 
@@ -157,7 +157,8 @@ def test_a_garbled_row_is_fatal(tmp_path):
     fatal(run_icarus(tmp_path, params), "a row without a frequency and eight parts")
 
 
-@pytest.mark.parametrize("old, new", [("quadrant 00100 ", "quadrant 0100 "), ("fine 0110 ", "fine 01x0 ")])
+@pytest.mark.parametrize("old, new", [("quadrant 00100 ", "quadrant 0100 "), ("fine 00110 ", "fine 001x0 "),
+                                      ("fine 00110 ", "fine 0110 ")])
 def test_a_drive_pattern_of_the_wrong_form_is_fatal(tmp_path, old, new):
     params = write_known(tmp_path / "params.txt")
     params.write_text(params.read_text().replace(old, new, 1))
@@ -177,7 +178,7 @@ def test_the_parameter_file_names_its_writer_first(tmp_path):
     lines = write_known(tmp_path / "params.txt").read_text().splitlines()
     assert lines[0] == "# Generated by tests/test_model.py: lumped blocks of known chain gain"
     assert "trim 32" in lines and "grid 51 2.200000000e+09 1.000000000e+07" in lines
-    assert sum(line.startswith("fine ") for line in lines) == 16 * 51
+    assert sum(line.startswith("fine ") for line in lines) == 32 * 51
 
 
 def test_blocks_on_other_grids_are_refused(tmp_path):
@@ -203,27 +204,28 @@ def test_a_drive_pattern_of_the_wrong_width_is_refused(tmp_path):
 
 # ---- the driver's output
 
-def driver_text(words=range(64), freqs=(2.4e9,), done=True):
+def driver_text(words=range(128), freqs=(2.4e9,), done=True):
     lines = [f"model word {w} freq_hz {f:.9e} s21 {0.5 * np.cos(w):.12e} {0.5 * np.sin(w):.12e} "
              f"phase_deg {np.degrees(w):.6f}" for w in words for f in freqs]
-    return "\n".join(["VCD info: nothing", *lines] + (["model done 64 words"] if done else [])) + "\n"
+    return "\n".join(["VCD info: nothing", *lines] + (["model done 128 words"] if done else [])) + "\n"
 
 
 def test_the_driver_output_is_read_in_word_order():
     output = read_model_output(driver_text(freqs=(2.2e9, 2.4e9)))
-    assert output.s21.shape == (2, 64)
+    assert output.s21.shape == (2, 128)
     np.testing.assert_allclose(output.freqs_hz, [2.2e9, 2.4e9])
     np.testing.assert_allclose(output.s21[1, 5], 0.5 * np.exp(5j), rtol=1e-11)
+    np.testing.assert_allclose(output.s21[0, 127], 0.5 * np.exp(127j), rtol=1e-11)
 
 
 @pytest.mark.parametrize("text, words", [
     (driver_text(done=False), "ends before its end line"),
-    (driver_text(words=[w for w in range(64) if w != 17]), "words [17]"),
+    (driver_text(words=[w for w in range(128) if w != 97]), "words [97]"),
     (driver_text().replace("model word 3 freq_hz", "model word 3 freq", 1), "not a model output line"),
     (driver_text().replace("model word 9 freq_hz 2.400000000e+09", "model word 9 freq_hz 2.3e+09", 1),
      "other frequencies"),
     (driver_text() + "model word 1 freq_hz 2.4e9 s21 1 0 phase_deg 0\n", "after its end line"),
-    (driver_text().replace("model word 2 ", "model word 70 ", 1), "outside 0..63"),
+    (driver_text().replace("model word 2 ", "model word 130 ", 1), "outside 0..127"),
 ])
 def test_garbled_driver_output_fails(text, words):
     with pytest.raises(MeasurementError, match=words.replace("[", r"\[").replace("]", r"\]")):
@@ -233,41 +235,78 @@ def test_garbled_driver_output_fails(text, words):
 # ---- the agreement figure
 
 def test_agreement_takes_the_largest_difference_whatever_its_sign():
-    chain = np.exp(1j * np.radians(5.625 * np.arange(64) + 170.0))
-    shift = np.zeros(64)
-    shift[10], shift[40] = 0.9, -1.2
+    chain = np.exp(1j * np.radians(2.8125 * np.arange(128) + 170.0))
+    shift = np.zeros(128)
+    shift[10], shift[101] = 0.9, -1.2
     model = chain * np.exp(1j * np.radians(shift))
     figure = agreement(model, chain)
-    assert figure.max_deg == pytest.approx(1.2, abs=1e-9) and figure.worst_state == 40
-    shift[10], shift[40] = -0.9, 1.2
+    assert figure.max_deg == pytest.approx(1.2, abs=1e-9) and figure.worst_state == 101
+    shift[10], shift[101] = -1.2, 0.9
     figure = agreement(chain * np.exp(1j * np.radians(shift)), chain)
-    assert figure.max_deg == pytest.approx(1.2, abs=1e-9) and figure.difference_deg[40] > 0
+    assert figure.max_deg == pytest.approx(1.2, abs=1e-9) and figure.worst_state == 10
+    assert figure.difference_deg[10] < 0
 
 
 def test_agreement_across_the_wrap():
-    chain = np.full(64, np.exp(1j * np.radians(179.5)), dtype=complex)
-    model = np.full(64, np.exp(1j * np.radians(-179.7)), dtype=complex)
+    chain = np.full(128, np.exp(1j * np.radians(179.5)), dtype=complex)
+    model = np.full(128, np.exp(1j * np.radians(-179.7)), dtype=complex)
     assert agreement(model, chain).max_deg == pytest.approx(0.8, abs=1e-9)
 
 
 def test_agreement_refuses_missing_states_and_zero_gain():
     with pytest.raises(MeasurementError):
-        agreement(np.ones(63), np.ones(64))
-    bad = np.ones(64, dtype=complex)
+        agreement(np.ones(127), np.ones(128))
+    with pytest.raises(MeasurementError):
+        agreement(np.ones(64), np.ones(64))
+    bad = np.ones(128, dtype=complex)
     bad[3] = 0
     with pytest.raises(MeasurementError):
-        agreement(np.ones(64), bad)
+        agreement(np.ones(128), bad)
 
 
 # ---- the band record
 
 def test_band_record_removes_each_frequency_offset():
-    steps = 5.625 * np.arange(64)
-    error = np.zeros((2, 64))
+    steps = 2.8125 * np.arange(128)
+    error = np.zeros((2, 128))
     error[1, 33] = 2.0
     phase = np.array([steps + 40.0, steps * 1.01 - 80.0]) + error
     gain = np.array([[0.5], [0.25]]) * np.exp(1j * np.radians(phase))
     record = band_record(ModelOutput(np.array([2.2e9, 2.7e9]), gain))
     assert record.worst_err_deg[0] == pytest.approx(0.0, abs=1e-9)
     np.testing.assert_allclose(record.error_deg[1], phase[1] - steps - np.mean(phase[1] - steps), atol=1e-9)
-    np.testing.assert_allclose(record.s21_db, [[-6.0206] * 64, [-12.0412] * 64], atol=1e-4)
+    np.testing.assert_allclose(record.s21_db, [[-6.0206] * 128, [-12.0412] * 128], atol=1e-4)
+    np.testing.assert_allclose(record.step_min_deg, [2.8125, 2.8125 * 1.01 - 2.0], atol=1e-9)
+    np.testing.assert_allclose(record.step_max_deg, [2.8125, 2.8125 * 1.01 + 2.0], atol=1e-9)
+
+
+def test_the_six_bit_record_takes_the_even_words():
+    # odd words half a step off: the 7-bit record sees them, the 6-bit one must not
+    steps = 2.8125 * np.arange(128)
+    steps[1::2] += 1.0
+    gain = np.exp(1j * np.radians(steps + 15.0))[np.newaxis, :]
+    output = ModelOutput(np.array([2.4e9]), gain)
+    six = band_record(even_words(output), bits=6)
+    assert six.error_deg.shape == (1, 64)
+    assert six.worst_err_deg[0] == pytest.approx(0.0, abs=1e-9)
+    assert six.step_min_deg[0] == pytest.approx(5.625, abs=1e-9)
+    seven = band_record(output)
+    assert seven.worst_err_deg[0] == pytest.approx(0.5, abs=1e-9)
+    assert seven.step_min_deg[0] == pytest.approx(1.8125, abs=1e-9)
+    assert seven.step_max_deg[0] == pytest.approx(3.8125, abs=1e-9)
+
+
+def test_a_record_of_the_wrong_width_fails():
+    gain = np.ones((1, 64), dtype=complex)
+    with pytest.raises(MeasurementError, match="128"):
+        band_record(ModelOutput(np.array([2.4e9]), gain))
+    with pytest.raises(MeasurementError, match="128"):
+        even_words(ModelOutput(np.array([2.4e9]), gain))
+    with pytest.raises(MeasurementError, match="64"):
+        band_record(ModelOutput(np.array([2.4e9]), np.ones((1, 128), dtype=complex)), bits=6)
+
+
+@pytest.mark.parametrize("code", [-1, 64])
+def test_a_trim_code_outside_six_bits_is_refused(tmp_path, code):
+    with pytest.raises(MeasurementError, match="outside 0..63"):
+        write_known(tmp_path / "params.txt", trim_code=code)

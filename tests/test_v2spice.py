@@ -118,3 +118,27 @@ def test_faults_exit_nonzero(tmp_path, case, message):
     assert proc.returncode != 0
     assert message in proc.stderr
     assert not out.exists()
+
+
+def bits(name, n):
+    return ["%s%d" % (name, k) for k in range(n - 1, -1, -1)]
+
+
+def test_the_register_netlist_fits_the_top_cell(tmp_path):
+    # the synthesised register (make ctrl) against its instance in the top cell
+    netlist = ROOT / "build" / "ctrl" / "dumshift_ctrl.v"
+    assert netlist.is_file(), "no synthesised register: run make ctrl"
+    out = tmp_path / "dumshift_ctrl.spice"
+    proc = subprocess.run(
+        [sys.executable, str(SCRIPT), "--top", "dumshift_ctrl", "--lib", str(KIT_SPICE), "-o", str(out),
+         str(netlist)], capture_output=True, text=True, timeout=60)
+    assert proc.returncode == 0, proc.stderr
+    ports = next(line.split()[2:] for line in out.read_text().splitlines() if line.lower().startswith(".subckt"))
+    top = re.sub(r"\n\+", " ", (ROOT / "cells" / "dumshift.spice").read_text())
+    instance = next(line.split() for line in top.splitlines() if line.startswith("XCTRL "))
+    assert instance[-1] == "dumshift_ctrl"
+    assert ports == instance[1:-1]
+    assert ports == (["strobe", "rst_n"] + bits("word", 7) + bits("trim", 6) + bits("q", 5) + bits("b", 5)
+                     + bits("t", 6) + ["VDDL", "VSS"])
+    flops = [line for line in out.read_text().splitlines() if line.startswith("X") and "sg13g2_dfrbpq" in line]
+    assert len(flops) == 16

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Runs the logic bench and the reset test in Icarus, on the RTL and on the synthesised netlist."""
 
+import argparse
 import os
 import re
 import shutil
@@ -13,6 +14,7 @@ BENCH = ROOT / "benches" / "logic"
 RTL = ROOT / "rtl" / "dumshift_ctrl.sv"
 NETLIST = ROOT / "build" / "ctrl" / "dumshift_ctrl.v"
 MODEL = ROOT / "model" / "dumshift_model.sv"
+PARAMS = ROOT / "model" / "params_tt.txt"
 CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
 SHOWN_LINES = 40
 
@@ -37,8 +39,10 @@ def sources(bench, view):
     return files
 
 
-def compile_run(bench, view, out, tools):
+def compile_run(bench, view, out, tools, params):
     files = sources(bench, view)
+    if bench == "logic":
+        files.append(params)
     missing = [str(f) for f in files if not f.is_file()]
     if missing:
         raise BenchError(f"{view} {bench}_tb: missing {', '.join(missing)}")
@@ -48,9 +52,12 @@ def compile_run(bench, view, out, tools):
     image = out / f"{bench}_{view}.vvp"
     compiler, runtime = tools
     command = [compiler, "-g2012", "-o", str(image), "-s", f"{bench}_tb"]
+    if bench == "logic":
+        command.append(f'-DMODEL_PARAMS="{params}"')
     if view == "gates":
         command.append("-gno-specify")
-    compiled = subprocess.run(command + [str(f) for f in files], cwd=ROOT, capture_output=True, text=True)
+    verilog = [str(f) for f in files if f.suffix in (".sv", ".v")]
+    compiled = subprocess.run(command + verilog, cwd=ROOT, capture_output=True, text=True)
     messages = (compiled.stdout + compiled.stderr).splitlines()
     kit_sorry = sum(1 for line in messages if KIT_SORRY.search(line))
     for line in messages:
@@ -115,6 +122,10 @@ def icarus():
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", type=Path, default=PARAMS,
+                        help="the model's parameter file (default: the committed one at tt)")
+    params = parser.parse_args().params.resolve()
     try:
         tools = icarus()
     except BenchError as error:
@@ -128,7 +139,7 @@ def main():
         counts = []
         for view in ("rtl", "gates"):
             try:
-                counts.append(compile_run(bench, view, out, tools))
+                counts.append(compile_run(bench, view, out, tools, params))
             except BenchError as error:
                 print(f"logic: {error}", file=sys.stderr)
                 status = 1

@@ -2,6 +2,12 @@
 
 `timescale 1ns/10ps
 
+// Icarus cannot pass a string parameter on to a string parameter, so the
+// parameter file is a macro (logic.py may name another).
+`ifndef MODEL_PARAMS
+`define MODEL_PARAMS "model/params_tt.txt"
+`endif
+
 module logic_tb;
 
   // PORT TIMING
@@ -14,32 +20,35 @@ module logic_tb;
   localparam real SETTLE_NS      = 0.1;   // checks after each input change
 
   // PHASE LIMITS
-  localparam real FREQ_HZ       = 2.4e9;
-  localparam real LSB_DEG       = 5.625;
-  localparam real STEP_MIN_DEG  = 0.0;    // step rows
-  localparam real STEP_MAX_DEG  = 11.25;
-  localparam real RMS_MAX_DEG   = 5.0;    // RMS error row
-  localparam real ERROR_MAX_DEG = 11.25;  // function rows, offset removed
+  // 7 bits: every word; 6 bits: the even words (word[0] low)
+  localparam real FREQ_HZ        = 2.4e9;
+  localparam real LSB7_DEG       = 2.8125;
+  localparam real STEP7_MAX_DEG  = 5.625;   // step7 rows
+  localparam real RMS7_MAX_DEG   = 2.5;     // rms7 row
+  localparam real LSB6_DEG       = 5.625;
+  localparam real STEP6_MAX_DEG  = 11.25;   // step rows
+  localparam real RMS6_MAX_DEG   = 5.0;     // RMS error row
+  localparam real STEP_MIN_DEG   = 0.0;
+  localparam real ERROR_MAX_DEG  = 11.25;   // function rows, offset removed
+  localparam int  STATES         = 128;
 
   localparam logic [5:0] TRIM_RESET = 6'd32;
 
   logic       strobe;
   logic       rst_n;
-  logic [5:0] word;
+  logic [6:0] word;
   logic [5:0] trim;
   wire  [4:0] q;
-  wire  [3:0] b;
+  wire  [4:0] b;
   wire  [5:0] t;
 
-  // Icarus cannot pass a string parameter on to a string parameter, so the
-  // parameter file is named here as a literal.
-  dumshift_model #(.PARAMS("model/params_tt.txt")) dut (
+  dumshift_model #(.PARAMS(`MODEL_PARAMS)) dut (
       .strobe(strobe), .rst_n(rst_n), .word(word), .trim(trim), .q(q), .b(b), .t(t));
 
   int checks;
   int failures;
   logic [4:0] expect_q;
-  logic [3:0] expect_b;
+  logic [4:0] expect_b;
   logic [5:0] expect_t;
 
   // STATE TABLE
@@ -57,9 +66,9 @@ module logic_tb;
     return 0;
   endfunction
 
-  task automatic expect_state(input logic [5:0] code, input logic [5:0] trim_code);
-    expect_q = quadrant_drive(code[5:4]);
-    expect_b = ~code[3:0];
+  task automatic expect_state(input logic [6:0] code, input logic [5:0] trim_code);
+    expect_q = quadrant_drive(code[6:5]);
+    expect_b = ~code[4:0];
     expect_t = trim_code;
   endtask
 
@@ -82,7 +91,7 @@ module logic_tb;
   // both ends of the window. The state is checked just before the edge,
   // just after it, after the hold, after the falling edge and at the end of
   // the period. A strobe while rst_n is low must load nothing.
-  task automatic load(input logic [5:0] code, input logic [5:0] trim_code,
+  task automatic load(input logic [6:0] code, input logic [5:0] trim_code,
                       input real setup_ns, input real hold_ns, input string name);
     string label;
     label = $sformatf("%s, word %0d trim %0d", name, code, trim_code);
@@ -114,7 +123,7 @@ module logic_tb;
 
   task automatic reset_low(input string name);
     rst_n = 0;
-    expect_state(6'd0, TRIM_RESET);
+    expect_state(7'd0, TRIM_RESET);
     #(SETTLE_NS);
     check_outputs({name, ", rst_n low"});
   endtask
@@ -126,8 +135,8 @@ module logic_tb;
   endtask
 
   // MODEL PHASE
-  real s21_re[64];
-  real s21_im[64];
+  real s21_re[STATES];
+  real s21_im[STATES];
 
   function automatic real wrap_deg(input real angle);
     real wrapped;
@@ -135,10 +144,11 @@ module logic_tb;
     return (wrapped > 180.0) ? wrapped - 360.0 : wrapped;
   endfunction
 
-  // Phase in code order, each step taken in (-180, 180], against ideal
-  // steps of LSB_DEG with the mean offset removed.
-  task automatic check_phase();
-    real phase[64];
+  // Phase in code order over every stride-th word, each step taken in
+  // (-180, 180], against ideal steps of lsb_deg with the mean offset removed.
+  task automatic check_phase(input string name, input int stride, input real lsb_deg,
+                             input real step_max_deg, input real rms_max_deg);
+    real phase[STATES];
     real offset;
     real error;
     real magnitude;
@@ -148,10 +158,59 @@ module logic_tb;
     real step_high;
     real error_largest;
     real rms;
-    bit defined;
+    int n;
+    int w;
 
+    n = STATES / stride;
+    for (int k = 0; k < n; k++) begin
+      w = stride * k;
+      if (k == 0)
+        phase[0] = $atan2(s21_im[0], s21_re[0]) * 180.0 / 3.14159265358979;
+      else
+        phase[k] = phase[k - 1]
+                 + wrap_deg($atan2(s21_im[w], s21_re[w]) * 180.0 / 3.14159265358979 - phase[k - 1]);
+    end
+
+    step_low = 360.0;
+    step_high = -360.0;
+    for (int k = 0; k < n - 1; k++) begin
+      step = phase[k + 1] - phase[k];
+      if (step < step_low) step_low = step;
+      if (step > step_high) step_high = step;
+      checks++;
+      if (step < STEP_MIN_DEG || step > step_max_deg)
+        fail($sformatf("model %s, step word %0d to %0d: %.3f deg, outside %.4g to %.4g deg",
+                       name, stride * k, stride * (k + 1), step, STEP_MIN_DEG, step_max_deg));
+    end
+
+    offset = 0.0;
+    for (int k = 0; k < n; k++) offset += phase[k] - lsb_deg * k;
+    offset /= n;
+    square_sum = 0.0;
+    error_largest = 0.0;
+    for (int k = 0; k < n; k++) begin
+      error = phase[k] - lsb_deg * k - offset;
+      square_sum += error ** 2;
+      magnitude = (error < 0.0) ? -error : error;
+      if (magnitude > error_largest) error_largest = magnitude;
+      checks++;
+      if (magnitude > ERROR_MAX_DEG)
+        fail($sformatf("model %s, word %0d: phase error %.3f deg, beyond %.4g deg",
+                       name, stride * k, error, ERROR_MAX_DEG));
+    end
+    rms = $sqrt(square_sum / n);
+    checks++;
+    if (!(rms <= rms_max_deg))
+      fail($sformatf("model %s: RMS phase error %.3f deg, above %.4g deg", name, rms, rms_max_deg));
+    $display("NOTE model %s at %.2f GHz, trim %0d, %0d states: steps %.3f to %.3f deg, RMS error %.3f deg, largest %.3f deg",
+             name, FREQ_HZ / 1e9, dut.params_trim(), n, step_low, step_high, rms, error_largest);
+  endtask
+
+  // Both figures only when every word has a phase.
+  task automatic check_model();
+    bit defined;
     defined = 1;
-    for (int k = 0; k < 64; k++) begin
+    for (int k = 0; k < STATES; k++) begin
       checks++;
       if (!($sqrt(s21_re[k] ** 2 + s21_im[k] ** 2) > 0.0)) begin
         fail($sformatf("model, word %0d: S21 %g%+gj has no phase", k, s21_re[k], s21_im[k]));
@@ -159,44 +218,8 @@ module logic_tb;
       end
     end
     if (defined) begin
-      phase[0] = $atan2(s21_im[0], s21_re[0]) * 180.0 / 3.14159265358979;
-      for (int k = 1; k < 64; k++)
-        phase[k] = phase[k - 1]
-                 + wrap_deg($atan2(s21_im[k], s21_re[k]) * 180.0 / 3.14159265358979 - phase[k - 1]);
-
-      step_low = 360.0;
-      step_high = -360.0;
-      for (int k = 0; k < 63; k++) begin
-        step = phase[k + 1] - phase[k];
-        if (step < step_low) step_low = step;
-        if (step > step_high) step_high = step;
-        checks++;
-        if (step < STEP_MIN_DEG || step > STEP_MAX_DEG)
-          fail($sformatf("model, step %0d to %0d: %.3f deg, outside %.2f to %.2f deg",
-                         k, k + 1, step, STEP_MIN_DEG, STEP_MAX_DEG));
-      end
-
-      offset = 0.0;
-      for (int k = 0; k < 64; k++) offset += phase[k] - LSB_DEG * k;
-      offset /= 64.0;
-      square_sum = 0.0;
-      error_largest = 0.0;
-      for (int k = 0; k < 64; k++) begin
-        error = phase[k] - LSB_DEG * k - offset;
-        square_sum += error ** 2;
-        magnitude = (error < 0.0) ? -error : error;
-        if (magnitude > error_largest) error_largest = magnitude;
-        checks++;
-        if (magnitude > ERROR_MAX_DEG)
-          fail($sformatf("model, word %0d: phase error %.3f deg, beyond %.2f deg",
-                         k, error, ERROR_MAX_DEG));
-      end
-      rms = $sqrt(square_sum / 64.0);
-      checks++;
-      if (!(rms <= RMS_MAX_DEG))
-        fail($sformatf("model: RMS phase error %.3f deg, above %.2f deg", rms, RMS_MAX_DEG));
-      $display("NOTE model at %.2f GHz, trim %0d: steps %.3f to %.3f deg, RMS error %.3f deg, largest %.3f deg",
-               FREQ_HZ / 1e9, dut.params_trim(), step_low, step_high, rms, error_largest);
+      check_phase("7-bit", 1, LSB7_DEG, STEP7_MAX_DEG, RMS7_MAX_DEG);
+      check_phase("6-bit", 2, LSB6_DEG, STEP6_MAX_DEG, RMS6_MAX_DEG);
     end
   endtask
 
@@ -213,13 +236,13 @@ module logic_tb;
     checks = 0;
     failures = 0;
     strobe = 1'bx;
-    word = 6'bx;
+    word = 7'bx;
     trim = 6'bx;
 
     // Power-up: rst_n falls with the inputs still undriven.
     #1 reset_low("power-up");
     strobe = 0;
-    word = 6'd0;
+    word = 7'd0;
     trim = 6'd0;
     #(PERIOD_NS);
     check_outputs("power-up, in reset");
@@ -232,8 +255,8 @@ module logic_tb;
     // model stops on a trim code or drive pattern that it holds no block
     // for, so such a state is counted here and its S21 is not asked for.
     model_trim = dut.params_trim();
-    for (int k = 0; k < 64; k++) begin
-      load(k, model_trim, SETUP_NS, HOLD_NS, "model sweep");
+    for (int k = 0; k < STATES; k++) begin
+      load(7'(k), model_trim, SETUP_NS, HOLD_NS, "model sweep");
       if (t === model_trim && !$isunknown(b) && table_drive(q)) begin
         s21_re[k] = dut.s21_re(FREQ_HZ);
         s21_im[k] = dut.s21_im(FREQ_HZ);
@@ -244,46 +267,48 @@ module logic_tb;
         s21_im[k] = 0.0;
       end
     end
-    check_phase();
+    check_model();
 
-    // Every trim code against the words in falling order.
+    // Every trim code against the words in falling order, odd and even.
     for (int k = 0; k < 64; k++)
-      load(63 - k, k, SETUP_NS, HOLD_NS, "trim sweep");
+      load(7'(127 - 2 * k), 6'(k), SETUP_NS, HOLD_NS, "trim sweep");
+    for (int k = 0; k < 64; k++)
+      load(7'(126 - 2 * k), 6'(63 - k), SETUP_NS, HOLD_NS, "trim sweep");
 
     // Trim ends, mid code, walking one and walking zero.
     for (int i = 14; i >= 0; i--)
-      load(6'(7 * i + 5), TRIM_CODES[6 * i +: 6], SETUP_NS, HOLD_NS, "trim codes");
+      load(7'(9 * i + 1), TRIM_CODES[6 * i +: 6], SETUP_NS, HOLD_NS, "trim codes");
 
     // The RTL and the kit's cell models carry no timing (every specify
     // delay and timing check limit is 0), so a word just outside the window
     // is latched as the value present at the edge. These cases show that
     // nothing samples the inputs away from the rising edge; setup and hold
     // margins belong to the flow's slack rows.
-    load(6'd22, 6'd45, OUTSIDE_NS, HOLD_NS, "setup just outside");
-    load(6'd41, 6'd18, SETUP_NS, OUTSIDE_NS, "hold just outside");
-    load(6'd7, 6'd56, OUTSIDE_NS, OUTSIDE_NS, "setup and hold just outside");
+    load(7'd45, 6'd45, OUTSIDE_NS, HOLD_NS, "setup just outside");
+    load(7'd82, 6'd18, SETUP_NS, OUTSIDE_NS, "hold just outside");
+    load(7'd15, 6'd56, OUTSIDE_NS, OUTSIDE_NS, "setup and hold just outside");
 
     // Reset between strobes, a strobe during reset, then a load.
-    load(6'd45, 6'd17, SETUP_NS, HOLD_NS, "before reset");
+    load(7'd91, 6'd17, SETUP_NS, HOLD_NS, "before reset");
     #(PERIOD_NS / 2) reset_low("between strobes");
-    load(6'd54, 6'd9, SETUP_NS, HOLD_NS, "strobe in reset");
+    load(7'd109, 6'd9, SETUP_NS, HOLD_NS, "strobe in reset");
     reset_high("between strobes");
-    load(6'd27, 6'd40, SETUP_NS, HOLD_NS, "after reset");
+    load(7'd55, 6'd40, SETUP_NS, HOLD_NS, "after reset");
 
     // Reset while strobe is high, released before it falls: no rising edge,
     // so no load.
-    word = 6'd58;
+    word = 7'd117;
     trim = 6'd3;
     #(EDGE_NS) strobe = 1;
-    expect_state(6'd58, 6'd3);
+    expect_state(7'd117, 6'd3);
     #(SETTLE_NS) check_outputs("strobe high, before reset");
-    #(HOLD_NS) word = 6'd12;
+    #(HOLD_NS) word = 7'd24;
     trim = 6'd60;
     reset_low("strobe high");
     #(HOLD_NS) reset_high("strobe high");
     #(STROBE_HIGH_NS) strobe = 0;
     #(SETTLE_NS) check_outputs("strobe high, after the falling edge");
-    #(PERIOD_NS) load(6'd33, 6'd50, SETUP_NS, HOLD_NS, "after reset with strobe high");
+    #(PERIOD_NS) load(7'd67, 6'd50, SETUP_NS, HOLD_NS, "after reset with strobe high");
 
     $display("logic_tb done: %0d checks, %0d failed", checks, failures);
     $finish;

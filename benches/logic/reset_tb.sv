@@ -14,10 +14,10 @@ module reset_tb;
 
   logic       strobe;
   logic       rst_n;
-  logic [5:0] word;
+  logic [6:0] word;
   logic [5:0] trim;
   wire  [4:0] q;
-  wire  [3:0] b;
+  wire  [4:0] b;
   wire  [5:0] t;
 
   dumshift_ctrl dut (
@@ -51,10 +51,10 @@ module reset_tb;
 
   // LOAD THROUGH STROBE
   // The inputs are unknown everywhere outside the setup and hold window.
-  task automatic load(input logic [5:0] code, input logic [5:0] trim_code, input string name);
+  task automatic load(input logic [6:0] code, input logic [5:0] trim_code, input string name);
     string label;
     label = $sformatf("%s, word %0d trim %0d", name, code, trim_code);
-    word = 6'bx;
+    word = 7'bx;
     trim = 6'bx;
     #(EDGE_NS - SETUP_NS);
     word = code;
@@ -66,7 +66,7 @@ module reset_tb;
     #(SETTLE_NS);
     observe({label, ", after the edge"});
     #(HOLD_NS - SETTLE_NS);
-    word = 6'bx;
+    word = 7'bx;
     trim = 6'bx;
     #(SETTLE_NS);
     observe({label, ", after the hold"});
@@ -78,8 +78,8 @@ module reset_tb;
   endtask
 
   // twelve words and trim codes, first in the top bits
-  localparam logic [71:0] WORDS = {6'd21, 6'd42, 6'd63, 6'd15, 6'd16, 6'd31,
-                                   6'd32, 6'd47, 6'd48, 6'd0, 6'd5, 6'd58};
+  localparam logic [83:0] WORDS = {7'd42, 7'd85, 7'd127, 7'd31, 7'd32, 7'd63,
+                                   7'd64, 7'd95, 7'd96, 7'd0, 7'd11, 7'd117};
   localparam logic [71:0] TRIMS = {6'd0, 6'd63, 6'd1, 6'd62, 6'd32, 6'd31,
                                    6'd33, 6'd16, 6'd47, 6'd8, 6'd55, 6'd32};
 
@@ -90,7 +90,7 @@ module reset_tb;
     unknowns = 0;
     strobe = 1'bx;
     rst_n = 1'bx;
-    word = 6'bx;
+    word = 7'bx;
     trim = 6'bx;
 
     // Power-up: rst_n falls while strobe and the data are still unknown.
@@ -110,21 +110,21 @@ module reset_tb;
     #(SETTLE_NS) observe("rst_n released, data unknown");
     #(PERIOD_NS) observe("no strobe yet");
 
-    for (int i = 11; i >= 0; i--) load(WORDS[6 * i +: 6], TRIMS[6 * i +: 6], "sequence");
+    for (int i = 11; i >= 0; i--) load(WORDS[7 * i +: 7], TRIMS[6 * i +: 6], "sequence");
 
     // Reset in the middle of the sequence, with a strobe of unknown data in it.
     #(PERIOD_NS / 2) rst_n = 0;
     #(SETTLE_NS) observe("rst_n low between strobes");
-    load(6'bx, 6'bx, "strobe in reset");
+    load(7'bx, 6'bx, "strobe in reset");
     rst_n = 1;
     #(SETTLE_NS) observe("rst_n released between strobes");
-    for (int i = 7; i >= 4; i--) load(WORDS[6 * i +: 6], TRIMS[6 * i +: 6], "after reset");
+    for (int i = 7; i >= 4; i--) load(WORDS[7 * i +: 7], TRIMS[6 * i +: 6], "after reset");
 
     // Reset while strobe is high, released before it falls.
-    word = 6'd45;
+    word = 7'd91;
     trim = 6'd22;
     #(EDGE_NS) strobe = 1;
-    #(HOLD_NS) word = 6'bx;
+    #(HOLD_NS) word = 7'bx;
     trim = 6'bx;
     rst_n = 0;
     #(SETTLE_NS) observe("rst_n low, strobe high");
@@ -132,7 +132,7 @@ module reset_tb;
     #(SETTLE_NS) observe("rst_n released, strobe high");
     #(STROBE_HIGH_NS) strobe = 0;
     #(SETTLE_NS) observe("strobe falls after reset");
-    load(6'd26, 6'd41, "after reset with strobe high");
+    load(7'd53, 6'd41, "after reset with strobe high");
 
     #(PERIOD_NS) observe("end");
     $display("reset_tb done: %0d observations, %0d unknown", observations, unknowns);

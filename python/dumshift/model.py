@@ -6,11 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import LSB_DEG, N_STATES, MeasurementError
+from . import LSB6_DEG, LSB_DEG, N_STATES, N_STATES6, MeasurementError
 from .phase import db20, fit_phase, wrap_deg
 
 BLOCK_KEYS = ("returns", "quadrant", "fine")
-PATTERN_BITS = {"returns": 0, "quadrant": 5, "fine": 4}
+PATTERN_BITS = {"returns": 0, "quadrant": 5, "fine": 5}
+TRIM_CODES = 64
 GRID_TOL_HZ = 1.0
 
 OUTPUT_LINE = re.compile(r"^model word (\d+) freq_hz (\S+) s21 (\S+) (\S+) phase_deg (\S+)$")
@@ -45,8 +46,8 @@ def write_params(path, comments, trim_code, blocks):
     """
     if not comments:
         raise ValueError("the first comment line must name the writer")
-    if not 0 <= trim_code < N_STATES:
-        raise MeasurementError(f"trim code {trim_code} outside 0..{N_STATES - 1}")
+    if not 0 <= trim_code < TRIM_CODES:
+        raise MeasurementError(f"trim code {trim_code} outside 0..{TRIM_CODES - 1}")
     if not blocks:
         raise MeasurementError("no blocks")
     grid = uniform_grid(blocks[0].freqs_hz)
@@ -74,13 +75,13 @@ def write_params(path, comments, trim_code, blocks):
 
 @dataclass
 class ModelOutput:
-    """The model's S21 per state, shape (frequencies, 64), on the driver's frequencies."""
+    """The model's S21 per state, shape (frequencies, 128), on the driver's frequencies."""
     freqs_hz: np.ndarray
     s21: np.ndarray
 
 
 def read_model_output(text):
-    """The driver's lines: every word 0..63 at the same frequencies, then its end line."""
+    """The driver's lines: every word 0..127 at the same frequencies, then its end line."""
     rows = {}
     done = False
     for number, line in enumerate(text.splitlines(), 1):
@@ -144,17 +145,31 @@ def agreement(model_s21, chain_s21):
 class BandRecord:
     """Phase error (offset removed at each frequency) and S21 across the band."""
     freqs_hz: np.ndarray
-    error_deg: np.ndarray           # (frequencies, 64)
+    error_deg: np.ndarray           # (frequencies, states)
     rms_err_deg: np.ndarray         # per frequency
     worst_err_deg: np.ndarray       # largest |error| per frequency
-    s21_db: np.ndarray              # (frequencies, 64)
+    step_min_deg: np.ndarray        # per frequency
+    step_max_deg: np.ndarray        # per frequency
+    s21_db: np.ndarray              # (frequencies, states)
 
 
-def band_record(output, lsb_deg=LSB_DEG):
-    """The model's phase error against ideal steps and its S21, frequency by frequency."""
+def even_words(output):
+    """The 6-bit use: the even words (word[0] low) as states 0..63."""
     s21 = np.asarray(output.s21, dtype=complex)
-    if s21.ndim != 2 or s21.shape[1] != N_STATES or s21.shape[0] < 1:
+    if s21.ndim != 2 or s21.shape[1] != N_STATES:
         raise MeasurementError(f"S21 of shape (frequencies, {N_STATES}) expected, got {s21.shape}")
+    return ModelOutput(np.asarray(output.freqs_hz, dtype=float), s21[:, 0::2])
+
+
+def band_record(output, bits=7):
+    """The model's phase error against ideal steps and its S21, frequency by frequency.
+
+    bits is 7 (all 128 states, 2.8125 deg steps) or 6 (even_words, 5.625 deg).
+    """
+    states, lsb_deg = {7: (N_STATES, LSB_DEG), 6: (N_STATES6, LSB6_DEG)}[bits]
+    s21 = np.asarray(output.s21, dtype=complex)
+    if s21.ndim != 2 or s21.shape[1] != states or s21.shape[0] < 1:
+        raise MeasurementError(f"S21 of shape (frequencies, {states}) expected, got {s21.shape}")
     fits = [fit_phase(row, lsb_deg) for row in s21]
     error = np.array([fit.error_deg for fit in fits])
     return BandRecord(
@@ -162,5 +177,7 @@ def band_record(output, lsb_deg=LSB_DEG):
         error_deg=error,
         rms_err_deg=np.array([fit.rms_err_deg for fit in fits]),
         worst_err_deg=np.max(np.abs(error), axis=1),
+        step_min_deg=np.array([fit.step_min_deg for fit in fits]),
+        step_max_deg=np.array([fit.step_max_deg for fit in fits]),
         s21_db=db20(s21),
     )

@@ -6,10 +6,10 @@ module probe;
 
   logic       strobe = 0;
   logic       rst_n = 0;
-  logic [5:0] word = 6'd5;
+  logic [6:0] word = 7'd5;
   logic [5:0] trim = 0;
   logic [4:0] q;
-  logic [3:0] b;
+  logic [4:0] b;
   logic [5:0] t;
 
   dumshift_model #(.PARAMS(`MODEL_PARAMS)) model (
