@@ -56,8 +56,9 @@ plots: deps
 
 # The logic bench around the model and the reset test, in Icarus, on the RTL
 # and on the synthesised netlist with the kit's cell models.
+MODEL_PARAMS ?= model/params_tt.txt
 logic: $(CTRL_DIR)/dumshift_ctrl.v
-	$(PYTHON) benches/logic/logic.py
+	$(PYTHON) benches/logic/logic.py --params $(MODEL_PARAMS)
 
 # DRAWN CORE
 PYTHON_EXE ?= python3
@@ -155,6 +156,6 @@ model-params: deps ctrl core
 
 model-records: deps
 	@mkdir -p build/model
-	iverilog -g2012 -o build/model/records.vvp $(MODEL_SOURCES)
+	iverilog -g2012 -o build/model/records.vvp -DMODEL_PARAMS='"$(MODEL_PARAMS)"' $(MODEL_SOURCES)
 	vvp -n build/model/records.vvp +sweep > build/model/records.txt
-	$(PYTHON) scripts/model_records.py build/model/records.txt model/params_tt.txt
+	$(PYTHON) scripts/model_records.py build/model/records.txt $(MODEL_PARAMS)

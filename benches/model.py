@@ -38,19 +38,24 @@ def fine_pattern(word):
     return format(fine_b(word), f"0{FINE_BITS}b")
 
 
-def subcircuit_text(text, name):
-    """The first definition of subcircuit name in a netlist, as written; None if there is none."""
+def subcircuit_statements(text, name):
+    """The first definition of subcircuit name in a netlist as its statements, comments and .ends
+    left out; None if there is none."""
     match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    return match.group(0) if match else None
+    if match is None:
+        return None
+    joined = re.sub(r"\n\+", " ", match.group(0))
+    return [line.split() for line in joined.splitlines()
+            if line.strip() and not line.startswith("*") and not line.lower().startswith(".ends")]
 
 
 def core_view(env):
     """'schematic' or 'extracted': the finecore that the bench's netlist defines first (ngspice keeps it)."""
-    used = subcircuit_text(Path(env["netlist"]).read_text(), "finecore")
+    used = subcircuit_statements(Path(env["netlist"]).read_text(), "finecore")
     if used is None:
         raise rfbench.BenchError(f"{env['netlist']}: no finecore")
-    return "schematic" if used == subcircuit_text((ROOT / "cells/finecore.spice").read_text(), "finecore") \
-        else "extracted"
+    schematic = subcircuit_statements((ROOT / "cells/finecore.spice").read_text(), "finecore")
+    return "schematic" if used == schematic else "extracted"
 
 
 def fixture_deck(run_dir, env, name, title):
