@@ -1,8 +1,8 @@
 * finecore: the drawn core, two banks with their level shifters and the fixed line caps
 .subckt finecore F0 F1 F2 b4 b3 b2 b1 b0 VDD VDDL VSS
-XLS4 b4 G4 GB4 VDD VDDL VSS lvlshift
-XLS3 b3 G3 GB3 VDD VDDL VSS lvlshift
-XLS2 b2 G2 GB2 VDD VDDL VSS lvlshift
+XLS4 b4 G4 GB4 VDD VDDL VSS lvlshift_x8
+XLS3 b3 G3 GB3 VDD VDDL VSS lvlshift_x4
+XLS2 b2 G2 GB2 VDD VDDL VSS lvlshift_x2
 XLS1 b1 G1 GB1 VDD VDDL VSS lvlshift
 XLS0 b0 G0 GB0 VDD VDDL VSS lvlshift
 XBA F0 F1 G4 G3 G2 G1 G0 GB4 GB3 GB2 GB1 GB0 VSS finebank

@@ -42,12 +42,13 @@ XMPY Y X VDD VDD sg13_hv_pmos w=0.3u l=0.8u ng=1
 + ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * OUTPUT BUFFERS
-* Each drives 1 pF (rhigh into switch gates and bias nodes) plus 100 kohm.
-* PMOS 8u: at slow_cold 4u left the rising output 2% short until 9.7 ns;
-* 8u brings it to 6.4 ns and halves the 1.2% drop into 100 kohm.
-* NMOS 4u (half the PMOS, for even edges): the falling output waits on the
-* slow rise of the latch node, so a wider NMOS than this buys little.
-* Fingers of 2u on both, so the pair lays out as one row.
+* Quadrant G4 to G2 (SA, SB, SG and SXB: at most 0.85 pF of gates through
+* 9 to 22 kohm), fine bits 1 and 0 (eight 44 kohm channel returns) and the
+* trim's bits 3 to 0: 23 ns to 2% at most, slow_cold, GB1.
+* PMOS 8u: at slow_cold 4u left the rising output 2% short until 9.7 ns into
+* 1 pF; 8u brings it to 6.4 ns. NMOS 4u, half the PMOS, for even edges: the
+* falling output waits on the slow rise of the latch node, so a wider NMOS
+* than this buys little. Fingers of 2u on both, so the pair lays out as one row.
 XMPO OUT X VDD VDD sg13_hv_pmos w=8u l=0.45u ng=4
 + ad=1.52p as=2.12p pd=9.52u ps=14.12u
 XMNO OUT X VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2
@@ -58,3 +59,138 @@ XMNOB OUTB Y VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2
 + ad=0.76p as=1.36p pd=4.76u ps=9.36u
 
 .ends lvlshift
+
+* lvlshift_x2: lvlshift with twice the output buffer fingers
+.subckt lvlshift_x2 IN OUT OUTB VDD VDDL VSS
+
+* INPUT INVERTER, VDDL
+* Input inverter, pull-downs, keepers and latch as in lvlshift.
+XMNI INB IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMPI INB IN VDDL VDDL sg13_lv_pmos w=1u l=0.3u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* PULL-DOWNS
+XMNX X IN VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
++ ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMNY Y INB VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
++ ad=1.02p as=1.02p pd=6.68u ps=6.68u
+
+* KEEPERS
+XMKX X Y VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMKY Y X VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* LATCH
+XMPX X Y VDD VDD sg13_hv_pmos w=0.3u l=0.8u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMPY Y X VDD VDD sg13_hv_pmos w=0.3u l=0.8u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* OUTPUT BUFFERS
+* Twice lvlshift's fingers. Quadrant G1 and G0 (SXG and SZG, or SYG and SWG:
+* about 2 pF of gates through 2.9 to 18 kohm), fine bit 2 (eight 44 kohm
+* channel returns, 5.5 kohm into about 3 pF) and the trim's bit 4. At
+* slow_cold lvlshift left GB2 2% short until 45 ns; this takes 26 ns.
+XMPO OUT X VDD VDD sg13_hv_pmos w=16u l=0.45u ng=8
++ ad=3.04p as=3.64p pd=19.04u ps=23.64u
+XMNO OUT X VSS VSS sg13_hv_nmos w=8u l=0.45u ng=4
++ ad=1.52p as=2.12p pd=9.52u ps=14.12u
+XMPOB OUTB Y VDD VDD sg13_hv_pmos w=16u l=0.45u ng=8
++ ad=3.04p as=3.64p pd=19.04u ps=23.64u
+XMNOB OUTB Y VSS VSS sg13_hv_nmos w=8u l=0.45u ng=4
++ ad=1.52p as=2.12p pd=9.52u ps=14.12u
+
+.ends lvlshift_x2
+
+* lvlshift_x4: lvlshift with four times the output buffer fingers
+.subckt lvlshift_x4 IN OUT OUTB VDD VDDL VSS
+
+* INPUT INVERTER, VDDL
+* Input inverter, pull-downs, keepers and latch as in lvlshift.
+XMNI INB IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMPI INB IN VDDL VDDL sg13_lv_pmos w=1u l=0.3u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* PULL-DOWNS
+XMNX X IN VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
++ ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMNY Y INB VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
++ ad=1.02p as=1.02p pd=6.68u ps=6.68u
+
+* KEEPERS
+XMKX X Y VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMKY Y X VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* LATCH
+XMPX X Y VDD VDD sg13_hv_pmos w=0.3u l=0.8u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMPY Y X VDD VDD sg13_hv_pmos w=0.3u l=0.8u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* OUTPUT BUFFERS
+* Four times lvlshift's fingers. Fine bit 3 (eight 24 kohm channel returns,
+* 3 kohm into about 7 pF) and the trim's bit 5 (eight channel returns of the
+* four arrays, about 2 kohm into 5 pF). At slow_cold lvlshift left GB3 2%
+* short until 73 ns; this takes 28 ns. The rising channel return is the slow
+* edge, so the PMOS sets the time.
+XMPO OUT X VDD VDD sg13_hv_pmos w=32u l=0.45u ng=16
++ ad=6.08p as=6.68p pd=38.08u ps=42.68u
+XMNO OUT X VSS VSS sg13_hv_nmos w=16u l=0.45u ng=8
++ ad=3.04p as=3.64p pd=19.04u ps=23.64u
+XMPOB OUTB Y VDD VDD sg13_hv_pmos w=32u l=0.45u ng=16
++ ad=6.08p as=6.68p pd=38.08u ps=42.68u
+XMNOB OUTB Y VSS VSS sg13_hv_nmos w=16u l=0.45u ng=8
++ ad=3.04p as=3.64p pd=19.04u ps=23.64u
+
+.ends lvlshift_x4
+
+* lvlshift_x8: lvlshift with eight times the output buffer fingers
+.subckt lvlshift_x8 IN OUT OUTB VDD VDDL VSS
+
+* INPUT INVERTER, VDDL
+* Input inverter, pull-downs, keepers and latch as in lvlshift.
+XMNI INB IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMPI INB IN VDDL VDDL sg13_lv_pmos w=1u l=0.3u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* PULL-DOWNS
+XMNX X IN VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
++ ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMNY Y INB VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
++ ad=1.02p as=1.02p pd=6.68u ps=6.68u
+
+* KEEPERS
+XMKX X Y VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMKY Y X VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* LATCH
+XMPX X Y VDD VDD sg13_hv_pmos w=0.3u l=0.8u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMPY Y X VDD VDD sg13_hv_pmos w=0.3u l=0.8u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* OUTPUT BUFFERS
+* Eight times lvlshift's fingers. Fine bit 4: GB4 drives eight 12 kohm
+* channel returns of both banks, 1.5 kohm into about 14 pF, and G4 3 pF of
+* gates through four 6.8 kohm. At slow_cold GB4 reaches 2% in 111 ns with
+* lvlshift, 48 ns with four times its fingers and 30 ns with eight. More
+* fingers load the weak latch PMOS: eight times already delays G4 to 20 ns,
+* against 14 ns with four times.
+XMPO OUT X VDD VDD sg13_hv_pmos w=64u l=0.45u ng=32
++ ad=12.16p as=12.76p pd=76.16u ps=80.76u
+XMNO OUT X VSS VSS sg13_hv_nmos w=32u l=0.45u ng=16
++ ad=6.08p as=6.68p pd=38.08u ps=42.68u
+XMPOB OUTB Y VDD VDD sg13_hv_pmos w=64u l=0.45u ng=32
++ ad=12.16p as=12.76p pd=76.16u ps=80.76u
+XMNOB OUTB Y VSS VSS sg13_hv_nmos w=32u l=0.45u ng=16
++ ad=6.08p as=6.68p pd=38.08u ps=42.68u
+
+.ends lvlshift_x8

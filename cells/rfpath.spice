@@ -6,12 +6,12 @@
 XLQ4 q4 G4 NC4 VDD VDDL VSS lvlshift
 XLQ3 q3 G3 NC3 VDD VDDL VSS lvlshift
 XLQ2 q2 G2 NC2 VDD VDDL VSS lvlshift
-XLQ1 q1 G1 NC1 VDD VDDL VSS lvlshift
-XLQ0 q0 G0 NC0 VDD VDDL VSS lvlshift
+XLQ1 q1 G1 NC1 VDD VDDL VSS lvlshift_x2
+XLQ0 q0 G0 NC0 VDD VDDL VSS lvlshift_x2
 
 * TRIM DRIVE
-XLT5 t5 TG5 TGB5 VDD VDDL VSS lvlshift
-XLT4 t4 TG4 TGB4 VDD VDDL VSS lvlshift
+XLT5 t5 TG5 TGB5 VDD VDDL VSS lvlshift_x4
+XLT4 t4 TG4 TGB4 VDD VDDL VSS lvlshift_x2
 XLT3 t3 TG3 TGB3 VDD VDDL VSS lvlshift
 XLT2 t2 TG2 TGB2 VDD VDDL VSS lvlshift
 XLT1 t1 TG1 TGB1 VDD VDDL VSS lvlshift
