@@ -115,18 +115,36 @@ design: build/extracted/finecore.spice
 	cd design && $(PYTHON) char_trim.py 0.992 0.872 1.66 > char_trim.md
 	$(PYTHON) design/onchip.py --iterations 0
 
-# The level shifter alone at the four corners (benches/blocks/lvlshift_tb.sp,
-# a designer's block bench outside the sign-off run).
-LS_CORNERS = tt:3.3:1.2:27 ss:3.0:1.08:-40 ff:3.6:1.32:125 sf:3.6:1.08:-40
+# The level shifters into their real next stages at the four corners
+# (benches/blocks/lvlshift_tb.sp, a designer's block bench outside the sign-off
+# run): the 2% time of every output, the worst of each variant, the static
+# current and the power-up order. A corner is process:vdd:vddl:temp[:res:cap],
+# res and cap typ when left out. It fails on an ngspice error, a missing
+# figure, a variant over the architecture's 40 ns, a stuck output or a wrong
+# power-up state.
+LS_CORNERS = tt:3.3:1.2:27:typ:typ ss:3.0:1.08:-40:wcs:wcs ff:3.6:1.32:125:bcs:bcs sf:3.6:1.08:-40:wcs:typ
+LS_LIMIT_NS = 40
 lvlshift-tb:
 	@mkdir -p build/lvlshift
 	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/lvlshift/
 	@for c in $(LS_CORNERS); do \
 	  set -- $$(echo $$c | tr : ' '); \
+	  name=$$1_$$2_$$3_$$4; \
 	  sed -e "s/^.param vdd=3.3 vddl=1.2/.param vdd=$$2 vddl=$$3/" -e "s/^.temp 27/.temp $$4/" \
-	      -e "s/mos_tt/mos_$$1/g" -e "s|../../cells/|$(CURDIR)/cells/|" \
-	      benches/blocks/lvlshift_tb.sp > build/lvlshift/tb_$$1.sp; \
-	  echo "== $$1"; (cd build/lvlshift && PDK=ihp-sg13g2 ngspice -b tb_$$1.sp 2>&1 | grep -E '^[a-z_]+ = ') || exit 1; \
+	      -e "s/mos_tt/mos_$$1/g" -e "s/res_typ/res_$${5:-typ}/" -e "s/cap_typ/cap_$${6:-typ}/" \
+	      -e "s|../../cells/|$(CURDIR)/cells/|" benches/blocks/lvlshift_tb.sp > build/lvlshift/tb_$$name.sp; \
+	  echo "== $$c"; \
+	  (cd build/lvlshift && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 ngspice -b tb_$$name.sp > tb_$$name.log 2>&1) \
+	      || { echo "lvlshift-tb: ngspice failed, build/lvlshift/tb_$$name.log"; exit 1; }; \
+	  if grep -q -i -E '^error|error:' build/lvlshift/tb_$$name.log; then \
+	      grep -i -E '^error|error:' build/lvlshift/tb_$$name.log | head -3; exit 1; fi; \
+	  grep -E '^2% time|^[a-z_0-9]+ = ' build/lvlshift/tb_$$name.log; \
+	  awk -v limit=$(LS_LIMIT_NS) ' \
+	      /^settle_x[0-9]+_ns = / { n++; if ($$3 + 0 > limit) bad = bad " " $$1 } \
+	      /^(stuck|pwrup_err) = / { n++; if ($$3 + 0 != 0) bad = bad " " $$1 } \
+	      END { if (n != 6) { print "lvlshift-tb: " n " of 6 judged figures printed"; exit 1 } \
+	            if (bad != "") { print "lvlshift-tb: failed:" bad; exit 1 } }' \
+	      build/lvlshift/tb_$$name.log || exit 1; \
 	done
 
 # RECORDS OUTSIDE CI
