@@ -1,10 +1,10 @@
 * decode drive: complements into the kit inverters, written by benches/drive.py
-VIw5 iw5 0 pwl(0 {vddl}
+VIw6 iw6 0 pwl(0 {vddl}
 + 594.9n {vddl} 595.1n 0
 + 644.9n 0 645.1n {vddl}
 + 694.9n {vddl} 695.1n 0
 + 894.9n 0 895.1n {vddl})
-VIw4 iw4 0 pwl(0 {vddl}
+VIw5 iw5 0 pwl(0 {vddl}
 + 444.9n {vddl} 445.1n 0
 + 494.9n 0 495.1n {vddl}
 + 544.9n {vddl} 545.1n 0
@@ -14,6 +14,15 @@ VIw4 iw4 0 pwl(0 {vddl}
 + 744.9n {vddl} 745.1n 0
 + 794.9n 0 795.1n {vddl}
 + 844.9n {vddl} 845.1n 0
++ 894.9n 0 895.1n {vddl})
+VIw4 iw4 0 pwl(0 {vddl}
++ 394.9n {vddl} 395.1n 0
++ 444.9n 0 445.1n {vddl}
++ 494.9n {vddl} 495.1n 0
++ 594.9n 0 595.1n {vddl}
++ 644.9n {vddl} 645.1n 0
++ 744.9n 0 745.1n {vddl}
++ 794.9n {vddl} 795.1n 0
 + 894.9n 0 895.1n {vddl})
 VIw3 iw3 0 pwl(0 {vddl}
 + 394.9n {vddl} 395.1n 0
@@ -50,7 +59,8 @@ VIw0 iw0 0 pwl(0 {vddl}
 + 644.9n {vddl} 645.1n 0
 + 744.9n 0 745.1n {vddl}
 + 794.9n {vddl} 795.1n 0
-+ 894.9n 0 895.1n {vddl})
++ 894.9n 0 895.1n {vddl}
++ 944.9n {vddl} 945.1n 0)
 VIt5 it5 0 pwl(0 0
 + 394.9n 0 395.1n {vddl}
 + 444.9n {vddl} 445.1n 0
@@ -103,4 +113,6 @@ VIst ist 0 pwl(0 {vddl}
 + 849.9n {vddl} 850.1n 0
 + 859.9n 0 860.1n {vddl}
 + 899.9n {vddl} 900.1n 0
-+ 909.9n 0 910.1n {vddl})
++ 909.9n 0 910.1n {vddl}
++ 949.9n {vddl} 950.1n 0
++ 959.9n 0 960.1n {vddl})

@@ -34,9 +34,8 @@ def main():
         columns = read_data(run_dir / "decode.data")
         t = columns["time"]
         vdd, vddl = need(columns, "vdd"), need(columns, "vddl")
-        word_ports = [f"word{bit}" for bit in range(5, -1, -1)]
-        trim_ports = [f"trim{bit}" for bit in range(settle_post.TRIM_BITS - 1, -1, -1)]
-        for name in ["strobe", "rst_n"] + word_ports + trim_ports + list(expected_outputs(0, 0)):
+        ports = ["strobe", "rst_n"] + settle_post.WORD_PORTS + settle_post.TRIM_PORTS
+        for name in ports + list(expected_outputs(0, 0)):
             need(columns, name)
 
         t_reset, edges = settle_post.reset_and_strobes(columns, vddl)
@@ -54,7 +53,7 @@ def main():
         for k, (start, read, (word, trim)) in enumerate(zip(starts, reads, states)):
             wrong = settle_post.wrong_outputs(columns, vdd, read, word, trim)
             decode_errors += len(wrong)
-            line = (f"# k{k} {'reset' if k == 0 else 'strobe'} {start * 1e9:.1f} ns word {word:02d} trim {trim} "
+            line = (f"# k{k} {'reset' if k == 0 else 'strobe'} {start * 1e9:.1f} ns word {word:03d} trim {trim} "
                     f"read at {read * 1e9:.1f} ns decode_errors={len(wrong)}")
             comments.append(line + (" wrong: " + " ".join(wrong) if wrong else ""))
     except (OSError, BenchError, KeyError, MeasurementError) as error:

@@ -10,9 +10,10 @@ HIGH = "{vddl}"
 
 # settle: word and trim 5 ns ahead of each strobe, held to the next set-up
 SETTLE_START_NS, SETTLE_PERIOD_NS, SETTLE_SETUP_NS = 700, 300, 5
-SETTLE_WORDS = (15, 16, 15, 31, 32, 31, 47, 48, 47, 63, 0)
-SETTLE_TRIMS = (31, 32, 63, 0, 32, 32, 32, 32, 32, 32, 32)
+SETTLE_WORDS = (31, 32, 31, 63, 64, 63, 95, 96, 95, 127, 0, 1)
+SETTLE_TRIMS = (31, 32, 63, 0, 32, 32, 32, 32, 32, 32, 32, 32)
 RESET_WORD, RESET_TRIM = 0, 32
+WORD_BITS, TRIM_BITS = 7, 6
 
 # decode: the settle sequence, strobes 50 ns apart once the supplies are up
 DECODE_START_NS, DECODE_PERIOD_NS = 400, 50
@@ -20,7 +21,7 @@ DECODE_START_NS, DECODE_PERIOD_NS = 400, 50
 # function: the word 2.0 ns ahead of each strobe and 2.0 ns after it,
 # its complement from 10 ns ahead and again after the hold
 FUNCTION_START_NS, FUNCTION_PERIOD_NS = 100, 270
-FUNCTION_WORDS = (0, 21, 42, 63, 15)
+FUNCTION_WORDS = (0, 43, 85, 127, 30)
 FUNCTION_SETUP_NS, FUNCTION_HOLD_NS, FUNCTION_LEAD_NS = 2.0, 2.0, 10.0
 
 STROBE_HIGH_NS = 10
@@ -45,10 +46,10 @@ def pwl(name, node, start, changes):
 def settle(start=SETTLE_START_NS, period=SETTLE_PERIOD_NS, bench="settle"):
     strobes = [start + period * k for k in range(len(SETTLE_WORDS))]
     out = [f"* {bench} drive: complements into the kit inverters, written by benches/drive.py"]
-    for bit in range(5, -1, -1):
+    for bit in range(WORD_BITS - 1, -1, -1):
         changes = [(t - SETTLE_SETUP_NS, level(not (word >> bit) & 1)) for t, word in zip(strobes, SETTLE_WORDS)]
         out += pwl(f"VIw{bit}", f"iw{bit}", level(not (RESET_WORD >> bit) & 1), changes)
-    for bit in range(5, -1, -1):
+    for bit in range(TRIM_BITS - 1, -1, -1):
         changes = [(t - SETTLE_SETUP_NS, level(not (trim >> bit) & 1)) for t, trim in zip(strobes, SETTLE_TRIMS)]
         out += pwl(f"VIt{bit}", f"it{bit}", level(not (RESET_TRIM >> bit) & 1), changes)
     changes = []
@@ -61,7 +62,7 @@ def settle(start=SETTLE_START_NS, period=SETTLE_PERIOD_NS, bench="settle"):
 def function():
     strobes = [FUNCTION_START_NS + FUNCTION_PERIOD_NS * k for k in range(len(FUNCTION_WORDS))]
     out = ["* function drive: word ports through 1 kohm, written by benches/drive.py"]
-    for bit in range(5, -1, -1):
+    for bit in range(WORD_BITS - 1, -1, -1):
         changes = []
         for t, word in zip(strobes, FUNCTION_WORDS):
             value = (word >> bit) & 1

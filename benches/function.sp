@@ -17,7 +17,7 @@ function: the whole dumshift steering a 2.4 GHz tone, words loaded through the r
 VDDL VDDL 0 pwl(0 0 20n {vddl})
 VDD VDD 0 pwl(0 0 30n 0 50n {vdd})
 
-XDUT rfin rfout VDD VDDL 0 word5 word4 word3 word2 word1 word0
+XDUT rfin rfout VDD VDDL 0 word6 word5 word4 word3 word2 word1 word0
 + trim5 trim4 trim3 trim2 trim1 trim0 strobe rst_n dumshift
 
 * the tone from 50 ohm, and the 50 ohm load (ports at 0 V DC); the tone is
@@ -40,6 +40,7 @@ RL rfout 0 50
 * data pin), so the timing at the ports is the PWL timing at every corner
 RDst dst strobe 1k
 RDrs drs rst_n 1k
+RDw6 dw6 word6 1k
 RDw5 dw5 word5 1k
 RDw4 dw4 word4 1k
 RDw3 dw3 word3 1k
@@ -69,7 +70,7 @@ VDt1 dt1 0 pwl(0 {vddl*(1-tb1)} 97.9n {vddl*(1-tb1)} 98.1n {vddl*tb1} 101.9n {vd
 VDt0 dt0 0 pwl(0 {vddl*(1-tb0)} 97.9n {vddl*(1-tb0)} 98.1n {vddl*tb0} 101.9n {vddl*tb0} 102.1n {vddl*(1-tb0)} 270n {vddl*(1-tb0)}) r=0
 
 .save v(src) v(rfout) v(strobe) v(VDDL)
-.save v(word5) v(word4) v(word3) v(word2) v(word1) v(word0)
+.save v(word6) v(word5) v(word4) v(word3) v(word2) v(word1) v(word0)
 .save v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 .control
@@ -90,8 +91,8 @@ let ta = time[0,n-2]
 let tb = time[1,n-1]
 let st_lo = (v(strobe)[0,n-2] + v(strobe)[1,n-1]) lt 2 * half
 compose strobes values 100n 370n 640n 910n 1180n
-compose words values 0 21 42 63 15
-compose weights values 32 16 8 4 2 1 32 16 8 4 2 1
+compose words values 0 43 85 127 30
+compose weights values 64 32 16 8 4 2 1 32 16 8 4 2 1
 let code = 32
 echo "# index word" > function_words.txt
 let k = 0
@@ -119,9 +120,9 @@ while k < 5
   let setup = 1
   let hold = 1
   let j = 0
-  foreach port word5 word4 word3 word2 word1 word0 trim5 trim4 trim3 trim2 trim1 trim0
+  foreach port word6 word5 word4 word3 word2 word1 word0 trim5 trim4 trim3 trim2 trim1 trim0
     let val = wd
-    if j > 5
+    if j > 6
       let val = code
     end
     * the port's level during set-up and hold (it rises at ts - 2 ns if 1)

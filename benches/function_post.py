@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 import numpy as np  # noqa: E402
 
-from dumshift import F0_HZ, LSB_DEG, MeasurementError  # noqa: E402
+from dumshift import F0_HZ, LSB_DEG, N_STATES, MeasurementError  # noqa: E402
 from dumshift import runfolder  # noqa: E402
 from dumshift.phase import wrap_deg  # noqa: E402
 from dumshift.tone import fundamental, read_wrdata  # noqa: E402
@@ -29,7 +29,7 @@ def read_words(path):
             index, word = int(fields[0]), int(fields[1])
         except ValueError as error:
             raise MeasurementError(f"{path}, line {number}: {line!r}: {error}") from error
-        if not (index >= 0 and 0 <= word <= 63):
+        if not (index >= 0 and 0 <= word < N_STATES):
             raise MeasurementError(f"{path}, line {number}: {line!r}: out of range")
         words.append((index, word))
     if len(words) < 2:
@@ -81,7 +81,7 @@ def main():
     if not np.isfinite(worst):
         fail("non-finite phase error")
     for (index, word, phase, ratio, periods), error in zip(rows, errors):
-        print(f"# k{index} word {word:02d} phase_deg={phase:.4f} ideal_deg={wrap_deg(word * LSB_DEG):.4f} "
+        print(f"# k{index} word {word:03d} phase_deg={phase:.4f} ideal_deg={wrap_deg(word * LSB_DEG):.4f} "
               f"err_deg={error:.4f} gain_db={20 * np.log10(ratio):.4f} periods={periods}")
     print(f"# offset_deg={offset:.4f}: common offset removed")
     print(f"phase_err_max_deg = {worst:.6f}")

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""p1db: trim search, then a transient power sweep at the four quadrant states with fine code 15."""
+"""p1db: trim search, then a transient power sweep at the four quadrant states with 6-bit fine code 15."""
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -16,7 +17,7 @@ from dumshift import F0_HZ, MeasurementError  # noqa: E402
 from dumshift.stress import largest_voltages  # noqa: E402
 from dumshift.tone import read_wrdata  # noqa: E402
 
-WORDS = (15, 31, 47, 63)
+WORDS = (30, 62, 94, 126)       # 7-bit fine code 30, the 6-bit fine code 15
 POWERS_DBM = (-10, 0, 8, 11, 14, 17, 20)
 STRESS_DBM = 0                 # device voltages for the datasheet at this power
 # 24 periods from the operating point, steps of at most 10 ps (1/42 period)
@@ -32,13 +33,22 @@ def source_peak(pin_dbm):
     return 2 * math.sqrt(2 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
 
 
+def spice_names(nodes, netlist):
+    """{node: its name in the run}: the drawn core's extracted netlist is flat (xf.xba_n0aa),
+    its schematic keeps the bank instances (xf.xba.n0aa)."""
+    text = Path(netlist).read_text(errors="replace")
+    hierarchical = re.search(r"^\s*\.subckt\s+finebank\s", text, re.IGNORECASE | re.MULTILINE) is not None
+    return {n: re.sub(r"\.xf\.(xb[ab])_", r".xf.\1.", n) if hierarchical else n for n in nodes}
+
+
 def sweep(session, env, code, run_dir, words=WORDS, stop_ns=STOP_NS):
     vddl = float(env["vddl"])
     switches = rfbench.hv_switches(INSIDE, PORTS)
     nodes = sorted({n for _, *triple in switches for n in triple if n != "0"}
                    | set(rfbench.line_nodes(INSIDE, PORTS)))
+    names = spice_names(nodes, env["netlist"])
     session.run(["set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-                 "save v(rfout) " + " ".join(f"v({n})" for n in nodes)])
+                 "save v(rfout) " + " ".join(f"v({names[n]})" for n in nodes)])
     points, stress = ["# word index pin_dbm"], {}
     for word in words:
         rfbench.set_state(session, word, code, vddl)
@@ -48,8 +58,9 @@ def sweep(session, env, code, run_dir, words=WORDS, stop_ns=STOP_NS):
             points.append(f"{word} {index:02d} {pin}")
             if pin == STRESS_DBM:
                 name = f"stress_w{word:02d}.data"
-                session.run([f"wrdata {name} " + " ".join(f"v({n})" for n in nodes)])
-                columns = dict(zip(["time"] + nodes, read_wrdata(run_dir / name, ["time"] + [f"v({n})" for n in nodes])))
+                session.run([f"wrdata {name} " + " ".join(f"v({names[n]})" for n in nodes)])
+                vectors = ["time"] + [f"v({names[n]})" for n in nodes]
+                columns = dict(zip(["time"] + nodes, read_wrdata(run_dir / name, vectors)))
                 columns["0"] = np.zeros_like(columns["time"])
                 worst = largest_voltages(columns, switches)
                 line_min = min(float(np.min(columns[n])) for n in rfbench.line_nodes(INSIDE, PORTS))

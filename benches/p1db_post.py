@@ -8,12 +8,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 import numpy as np  # noqa: E402
 
-from dumshift import F0_HZ, Z0_OHM, MeasurementError  # noqa: E402
+from dumshift import F0_HZ, N_STATES, Z0_OHM, MeasurementError  # noqa: E402
 from dumshift import runfolder  # noqa: E402
 from dumshift.compression import dbm_from_peak, input_p1db  # noqa: E402
 from dumshift.tone import fundamental, read_wrdata  # noqa: E402
 
-REQUIRED_WORDS = (15, 31, 47, 63)   # the four quadrant states with fine code 15
+REQUIRED_WORDS = (30, 62, 94, 126)  # the four quadrant states with 6-bit fine code 15
 PERIODS = 10                        # fundamental over the last 10 periods of each point
 MAX_STEP_PERIODS = 1.0 / 20.0       # largest transient step accepted, in periods (see dumshift.tone)
 
@@ -30,7 +30,7 @@ def read_points(path):
             word, index, pin = int(fields[0]), int(fields[1]), float(fields[2])
         except ValueError as error:
             raise MeasurementError(f"{path}, line {number}: {line!r}: {error}") from error
-        if not (0 <= word <= 63 and index >= 0 and np.isfinite(pin)):
+        if not (0 <= word < N_STATES and index >= 0 and np.isfinite(pin)):
             raise MeasurementError(f"{path}, line {number}: {line!r}: out of range")
         points.append((word, index, fields[1], pin))
     return points

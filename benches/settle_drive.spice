@@ -1,10 +1,10 @@
 * settle drive: complements into the kit inverters, written by benches/drive.py
-VIw5 iw5 0 pwl(0 {vddl}
+VIw6 iw6 0 pwl(0 {vddl}
 + 1894.9n {vddl} 1895.1n 0
 + 2194.9n 0 2195.1n {vddl}
 + 2494.9n {vddl} 2495.1n 0
 + 3694.9n 0 3695.1n {vddl})
-VIw4 iw4 0 pwl(0 {vddl}
+VIw5 iw5 0 pwl(0 {vddl}
 + 994.9n {vddl} 995.1n 0
 + 1294.9n 0 1295.1n {vddl}
 + 1594.9n {vddl} 1595.1n 0
@@ -14,6 +14,15 @@ VIw4 iw4 0 pwl(0 {vddl}
 + 2794.9n {vddl} 2795.1n 0
 + 3094.9n 0 3095.1n {vddl}
 + 3394.9n {vddl} 3395.1n 0
++ 3694.9n 0 3695.1n {vddl})
+VIw4 iw4 0 pwl(0 {vddl}
++ 694.9n {vddl} 695.1n 0
++ 994.9n 0 995.1n {vddl}
++ 1294.9n {vddl} 1295.1n 0
++ 1894.9n 0 1895.1n {vddl}
++ 2194.9n {vddl} 2195.1n 0
++ 2794.9n 0 2795.1n {vddl}
++ 3094.9n {vddl} 3095.1n 0
 + 3694.9n 0 3695.1n {vddl})
 VIw3 iw3 0 pwl(0 {vddl}
 + 694.9n {vddl} 695.1n 0
@@ -50,7 +59,8 @@ VIw0 iw0 0 pwl(0 {vddl}
 + 2194.9n {vddl} 2195.1n 0
 + 2794.9n 0 2795.1n {vddl}
 + 3094.9n {vddl} 3095.1n 0
-+ 3694.9n 0 3695.1n {vddl})
++ 3694.9n 0 3695.1n {vddl}
++ 3994.9n {vddl} 3995.1n 0)
 VIt5 it5 0 pwl(0 0
 + 694.9n 0 695.1n {vddl}
 + 994.9n {vddl} 995.1n 0
@@ -103,4 +113,6 @@ VIst ist 0 pwl(0 {vddl}
 + 3399.9n {vddl} 3400.1n 0
 + 3409.9n 0 3410.1n {vddl}
 + 3699.9n {vddl} 3700.1n 0
-+ 3709.9n 0 3710.1n {vddl})
++ 3709.9n 0 3710.1n {vddl}
++ 3999.9n {vddl} 4000.1n 0
++ 4009.9n 0 4010.1n {vddl})

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Post script of the settle bench: settling after each strobe, idle current, decode check, device voltages."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -12,6 +13,7 @@ import numpy as np  # noqa: E402
 import rfbench  # noqa: E402
 from dumshift import MeasurementError, runfolder  # noqa: E402
 from dumshift.stress import largest_voltages  # noqa: E402
+from dumshift.word import FINE_BITS, fine_b, quadrant_q  # noqa: E402
 
 BAND_FRACTION = 0.02     # settling band: 2% of VDD (the architecture, section Budgets)
 GUARD_NS = 10.0          # a window ends this long before the next strobe (the next set-up is 5 ns)
@@ -20,12 +22,13 @@ IQ_NS = 200.0            # the idle current is averaged over the last 200 ns
 MAX_STEP_NS = 0.5        # the deck's largest transient step; a coarser record is refused
 WORST_LISTED = 5         # per-node worst settling times printed as comments
 
-QUADRANT_Q = rfbench.QUADRANT_Q
 RESET_WORD, RESET_TRIM = 0, 32
-TRIM_BITS = 6
+WORD_BITS, TRIM_BITS = 7, 6
 INSIDE = "xdut.xrf."
 PORTS = {"RFIN": "rfin", "RFOUT": "rfout", "VSS": "0"}
-BOUNDARIES = ((15, 16), (16, 15), (31, 32), (32, 31), (47, 48), (48, 47), (63, 0))
+BOUNDARIES = ((31, 32), (32, 31), (63, 64), (64, 63), (95, 96), (96, 95), (127, 0))
+WORD_PORTS = [f"word{bit}" for bit in range(WORD_BITS - 1, -1, -1)]
+TRIM_PORTS = [f"trim{bit}" for bit in range(TRIM_BITS - 1, -1, -1)]
 
 
 class BenchError(Exception):
@@ -45,12 +48,11 @@ def settled_nodes():
 
 def expected_outputs(word, trim):
     """{level shifter output node: 1 if it must sit at VDD} for a loaded word and trim."""
-    q = QUADRANT_Q[word >> 4]
-    b = ~word & 0xF
+    q, b = quadrant_q(word), fine_b(word)
     out = {}
     for bit in range(5):
         out[f"xdut.xrf.g{bit}"] = (q >> bit) & 1
-    for bit in range(4):
+    for bit in range(FINE_BITS):
         out[f"xdut.xrf.xf.g{bit}"] = (b >> bit) & 1
         out[f"xdut.xrf.xf.gb{bit}"] = 1 - ((b >> bit) & 1)
     for bit in range(TRIM_BITS):
@@ -60,12 +62,13 @@ def expected_outputs(word, trim):
 
 
 def normal(name):
+    """A vector's name as the post uses it; the fine banks' schematic nodes (xf.xba.n0aa) as the flat core's."""
     name = name.strip().lower()
     if name.startswith("v(") and name.endswith(")"):
         name = name[2:-1]
     if name.startswith("i(") and name.endswith(")"):
         name = name[2:-1] + "#branch"
-    return name
+    return re.sub(r"\.xf\.(xb[ab])\.", r".xf.\1_", name)
 
 
 def read_data(path):
@@ -133,15 +136,17 @@ def bits_at(columns, names, when, threshold):
 
 
 def check_coverage(states):
-    """The sequence (reset state first) must move every control both ways."""
+    """The sequence (reset state first) must move every control both ways, and word[0] alone once."""
     missing = []
     pairs = list(zip(states[:-1], states[1:]))
     words = [(a[0], b[0]) for a, b in pairs]
     for boundary in BOUNDARIES:
         if boundary not in words:
             missing.append(f"word {boundary[0]} -> {boundary[1]}")
-    for label, width, get in (("q", 5, lambda s: QUADRANT_Q[s[0] >> 4]),
-                              ("b", 4, lambda s: ~s[0] & 0xF),
+    if not any(a[0] ^ b[0] == 1 and a[1] == b[1] for a, b in pairs):
+        missing.append("word[0] alone")
+    for label, width, get in (("q", 5, lambda s: quadrant_q(s[0])),
+                              ("b", FINE_BITS, lambda s: fine_b(s[0])),
                               ("t", TRIM_BITS, lambda s: s[1])):
         for bit in range(width):
             moves = {((get(a) >> bit) & 1, (get(b) >> bit) & 1) for a, b in pairs}
@@ -166,13 +171,11 @@ def reset_and_strobes(columns, vddl):
 def loaded_states(columns, vddl, edges):
     """(word, trim) after reset, then one per strobe read at its edge; the sequence must move every control."""
     t = columns["time"]
-    word_ports = [f"word{bit}" for bit in range(5, -1, -1)]
-    trim_ports = [f"trim{bit}" for bit in range(TRIM_BITS - 1, -1, -1)]
     states = [(RESET_WORD, RESET_TRIM)]
     for edge in edges:
         threshold = float(np.interp(edge, t, vddl)) / 2
-        states.append((bits_at(columns, word_ports, edge, threshold),
-                       bits_at(columns, trim_ports, edge, threshold)))
+        states.append((bits_at(columns, WORD_PORTS, edge, threshold),
+                       bits_at(columns, TRIM_PORTS, edge, threshold)))
     check_coverage(states)
     return states
 
@@ -192,9 +195,7 @@ def main():
         t = columns["time"]
         vdd, vddl = need(columns, "vdd"), need(columns, "vddl")
         idd, iddl = need(columns, "vdd#branch"), need(columns, "vddl#branch")
-        word_ports = [f"word{bit}" for bit in range(5, -1, -1)]
-        trim_ports = [f"trim{bit}" for bit in range(TRIM_BITS - 1, -1, -1)]
-        for name in ["strobe", "rst_n"] + word_ports + trim_ports:
+        for name in ["strobe", "rst_n"] + WORD_PORTS + TRIM_PORTS:
             need(columns, name)
         nodes = settled_nodes()
         for name in nodes + list(expected_outputs(0, 0)):
@@ -222,9 +223,9 @@ def main():
             vdd_end = float(np.interp(end, t, vdd))
             errors = wrong_outputs(columns, vdd, end, word, trim)
             decode_errors += len(errors)
-            q = QUADRANT_Q[word >> 4]
-            line = (f"# k{k} {'reset' if k == 0 else 'strobe'} {start * 1e9:.1f} ns word {word:02d} "
-                    f"trim {trim} q={q:05b} b={~word & 0xF:04b} t={trim:06b} decode_errors={len(errors)}")
+            line = (f"# k{k} {'reset' if k == 0 else 'strobe'} {start * 1e9:.1f} ns word {word:03d} "
+                    f"trim {trim} q={quadrant_q(word):05b} b={fine_b(word):05b} t={trim:06b} "
+                    f"decode_errors={len(errors)}")
             if errors:
                 line += " wrong: " + " ".join(errors)
             if k > 0:

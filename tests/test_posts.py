@@ -100,8 +100,8 @@ def test_p1db_post_on_the_limiter(tmp_path):
 
 def test_p1db_post_missing_data_file(tmp_path):
     shutil.copytree(CASES / "p1db", tmp_path / "run")
-    (tmp_path / "run" / "p1db_w47_p03.data").unlink()
-    assert failed(*run_post("p1db", tmp_path / "run"), "p1db_w47_p03.data")
+    (tmp_path / "run" / "p1db_w94_p03.data").unlink()
+    assert failed(*run_post("p1db", tmp_path / "run"), "p1db_w94_p03.data")
 
 
 def test_p1db_post_missing_point_list(tmp_path):
@@ -121,13 +121,13 @@ def test_p1db_post_no_compression(tmp_path):
 def test_p1db_post_missing_word(tmp_path):
     shutil.copytree(CASES / "p1db", tmp_path / "run")
     points = tmp_path / "run" / "p1db_points.txt"
-    points.write_text("\n".join(line for line in points.read_text().splitlines() if not line.startswith("31 ")) + "\n")
-    assert failed(*run_post("p1db", tmp_path / "run"), "[31]")
+    points.write_text("\n".join(line for line in points.read_text().splitlines() if not line.startswith("62 ")) + "\n")
+    assert failed(*run_post("p1db", tmp_path / "run"), "[62]")
 
 
 def test_p1db_post_coarse_time_step(tmp_path):
     shutil.copytree(CASES / "p1db", tmp_path / "run")
-    path = tmp_path / "run" / "p1db_w15_p02.data"
+    path = tmp_path / "run" / "p1db_w30_p02.data"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:2] + lines[2::3]) + "\n")        # keep one sample in three
     assert failed(*run_post("p1db", tmp_path / "run"), "time step")

@@ -108,10 +108,10 @@ def write_touchstone(path, what, freqs, s_of_f):
 
 # ---- the limiter
 P1DB_GAIN = 0.5                                     # voltage gain below the clip level (-6.02 dB)
-P1DB_CLIP_V = {15: 0.15, 31: 0.12, 47: 0.16, 63: 0.105}   # clip level at the output, per word
+P1DB_CLIP_V = {30: 0.15, 62: 0.12, 94: 0.16, 126: 0.105}  # clip level at the output, per word
 P1DB_PIN_DBM = (-20.0, -14.0, -2.0, 0.0, 2.0, 4.0)  # available input power of each point
 P1DB_PERIODS = 10.5                                 # record length; the post uses the last 10
-P1DB_PHASE_DEG = {15: 10.0, 31: -70.0, 47: 135.0, 63: -160.0}
+P1DB_PHASE_DEG = {30: 10.0, 62: -70.0, 94: 135.0, 126: -160.0}
 STEPS_PER_PERIOD = 32                               # mean step T/32, jittered by 0.6 to 1.4: at most T/22.9
 Z0 = 50.0
 
@@ -183,9 +183,10 @@ def write_wrdata(path, what, names, columns):
 
 
 # ---- the function bench
-FUNCTION_WORDS = (0, 15, 16, 47, 63)
+FUNCTION_WORDS = (0, 43, 85, 127, 30)              # 7-bit words, odd ones among them
+FUNCTION_LSB = 2.8125                               # 7-bit step
 FUNCTION_ERR_DEG = (0.8, -1.5, 2.0, -0.4, 0.3)     # output phase error of each word before offset removal
-FUNCTION_OFFSET_DEG = 150.0                         # common offset: words 15 and up wrap past +-180
+FUNCTION_OFFSET_DEG = 150.0                         # common offset: words 4 and up wrap past +-180
 FUNCTION_SRC = (0.63, 20.0)                         # source amplitude (V) and phase (deg)
 FUNCTION_OUT_V = 0.1
 FUNCTION_PERIODS = 12.3
@@ -233,7 +234,7 @@ def write_all(root):
         t = jittered_time(rng, 60e-9 + 40e-9 * index, FUNCTION_PERIODS)
         w = 2 * np.pi * F0
         src = src_amp * np.cos(w * t + np.radians(src_deg)) + 0.002 * np.cos(2 * w * t)
-        out_deg = src_deg + word * LSB + FUNCTION_OFFSET_DEG + error
+        out_deg = src_deg + word * FUNCTION_LSB + FUNCTION_OFFSET_DEG + error
         out = (0.01 + FUNCTION_OUT_V * np.cos(w * t + np.radians(out_deg))
                + 0.004 * np.cos(3 * w * t + 0.5))
         write_wrdata(function / f"function_k{index}.data",
