@@ -36,7 +36,7 @@ def test_limiter_on_a_fine_sweep(word):
 
 
 def test_limiter_through_the_tone_fit_on_a_non_uniform_time_base():
-    word = 31
+    word = 62
     rng = np.random.default_rng(7)
     pins = np.concatenate(([-20.0, -14.0], np.arange(-3.0, 2.01, 0.5)))
     pouts = []
