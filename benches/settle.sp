@@ -37,7 +37,7 @@ settle: whole-circuit settling, idle current and decode check of dumshift
 .save v(xdut.xrf.tgb5) v(xdut.xrf.tgb4) v(xdut.xrf.tgb3) v(xdut.xrf.tgb2) v(xdut.xrf.tgb1) v(xdut.xrf.tgb0)
 * line nodes RFIN, M, F0 (= B), F1, RFOUT and quadsw's inner nodes X, Y, Z, W
 .save v(rfin) v(xdut.xrf.m) v(xdut.xrf.f0) v(xdut.xrf.f1) v(rfout)
-.save v(xdut.xrf.xq.x) v(xdut.xrf.xq.y) v(xdut.xrf.xq.z) v(xdut.xrf.xq.w)
+.save v(xdut.xrf.x) v(xdut.xrf.y) v(xdut.xrf.z) v(xdut.xrf.w)
 * quadsw switch gates (gate side of each gate rhigh)
 .save v(xdut.xrf.xq.ga) v(xdut.xrf.xq.gb) v(xdut.xrf.xq.gg) v(xdut.xrf.xq.gxb)
 .save v(xdut.xrf.xq.gxg) v(xdut.xrf.xq.gzg) v(xdut.xrf.xq.gyg) v(xdut.xrf.xq.gwg)

@@ -39,8 +39,9 @@ XRGWG G0 GWG VSS rhigh w=0.5u l=5.53u
 * bottom plates (Metal5) on the line.
 * CX 1.36 pF: series C of the left-handed section, input shunt C of the right-handed ones
 XCX X A cap_cmim w=30.08u l=30.08u
-* CY 2.06 pF: the middle shunt, 2C less the M-node parasitics and trim arrays
-XCY Y M cap_cmim w=36.99u l=36.99u
+* CY 2.00 pF: the middle shunt, 2C less the M-node parasitics and trim arrays; 2.6% under
+* the nodal solve's value to level the quadrant deltas on the extracted core
+XCY Y M cap_cmim w=36.51u l=36.51u
 * CZ 1.39 pF: output shunt in both right-handed states, with the fine shifter's F0 load
 XCZ Z B cap_cmim w=30.33u l=30.33u
 * CW 0.13 pF: about the M-node parasitics (design review, finding 1)

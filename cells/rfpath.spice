@@ -19,14 +19,14 @@ XLT0 t0 TG0 TGB0 VDD VDDL VSS lvlshift
 
 * QUADRANT SELECTOR
 XQ RFIN M F0 X Y Z W G4 G3 G2 G1 G0 VSS quadsw
-XL1 RFIN M inductor l=3.175n
-XL2 M F0 inductor l=3.501n
+XL1 RFIN M inductor l=3.261n
+XL2 M F0 inductor l=3.596n
 XT1 RFIN M TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim size=1.15
 XT2 M F0 TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim size=1.04
 
 * FINE SHIFTER
-XLF1 F0 F1 inductor l=2.175n
-XLF2 F1 RFOUT inductor l=2.175n
+XLF1 F0 F1 inductor l=2.234n
+XLF2 F1 RFOUT inductor l=2.234n
 XT3 F0 F1 TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim size=2.01
 XT4 F1 RFOUT TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim size=2.01
 XF F0 F1 RFOUT b4 b3 b2 b1 b0 VDD VDDL VSS finecore
@@ -44,5 +44,6 @@ CWA RFIN VSS 20f
 CWM M VSS 20f
 * the selector's strips and bottom plates and the trim arrays' bottom plates,
 * until those blocks are drawn
-XLOADS RFIN M F0 F1 RFOUT X Y Z W VSS rfpath_loads
+XQLOADS RFIN M F0 X Y Z W VSS selector_loads
+XFLOADS F0 F1 RFOUT VSS fine_loads
 .ends rfpath

@@ -61,7 +61,7 @@ def main():
            f"* cap_cmim bottom plates (Metal5): {PLATE_AREA * 1e6:.0f} aF/um^2 and {PLATE_EDGE * 1e12:.0f} aF/um of edge.",
            "* The extraction replaces them once the blocks are drawn.",
            "* Node names are the RF path's: RFIN = A, F0 = B, RFOUT = F2.",
-           ".subckt rfpath_loads RFIN M F0 F1 RFOUT X Y Z W VSS"]
+           ".subckt selector_loads RFIN M F0 X Y Z W VSS"]
     rename = {"A": "RFIN", "B": "F0"}
     ground = {}
 
@@ -80,12 +80,22 @@ def main():
         for name, side in caps:
             out.append(f"C{name[1:]}BP {rename.get(node, node)} VSS {fF(plate(side))}")
 
-    out.append("* TRIM ARRAYS' BOTTOM PLATES, each bit's two plates on the two line nodes")
-    for name, p, n, size in trim_instances(rfpath):
-        total = sum(plate(trim_leg(size, k)[0]) for k in range(TRIM_BITS))
-        out.append(f"C{name[1:]}P {p} VSS {fF(total)}")
-        out.append(f"C{name[1:]}N {n} VSS {fF(total)}")
-    out.append(".ends rfpath_loads")
+    trims = trim_instances(rfpath)
+    fine_nodes = {"F1", "RFOUT"}
+
+    def trim_plates(arrays):
+        out.append("* TRIM ARRAYS' BOTTOM PLATES, each bit's two plates on the two line nodes")
+        for name, p, n, size in arrays:
+            total = sum(plate(trim_leg(size, k)[0]) for k in range(TRIM_BITS))
+            out.append(f"C{name[1:]}P {p} VSS {fF(total)}")
+            out.append(f"C{name[1:]}N {n} VSS {fF(total)}")
+
+    trim_plates([t for t in trims if not {t[1], t[2]} & fine_nodes])
+    out.append(".ends selector_loads")
+    out.append("")
+    out.append(".subckt fine_loads F0 F1 RFOUT VSS")
+    trim_plates([t for t in trims if {t[1], t[2]} & fine_nodes])
+    out.append(".ends fine_loads")
     print("\n".join(out))
 
 

@@ -548,7 +548,7 @@ def level_shifter(name):
         if kind.endswith("HV"):
             (hv_p if row == "p" else hv_n).append(active)
         x[row] = right + 1.25
-    width = max(x["n"] + 1.7, x["p"] + 1.2)     # the exits clear of the last PMOS's Metal3
+    width = max(x["n"] + 1.7, x["p"] + 1.6)     # the exits clear of the last PMOS's gate contact
     # thick oxide over each hv row, wells, rails and ties
     left, right_n = hv_n[0].left, hv_n[-1].right
     rect(cell, "ThickGateOx", left - 0.6, NMOS_Y - 0.6, right_n + 1.0, NMOS_Y + 4.0)
