@@ -155,7 +155,7 @@ lvlshift-tb:
 # The crossings of the specification's ranges, each block's shortest bench:
 # the RF path (sparam), the whole circuit (settle), the level shifter (its
 # block bench). Results go in the design notes with these commands.
-CROSSINGS = slow_cold_high fast_hot_low mim_wcs_ff mim_bcs_ss
+CROSSINGS = slow_cold_high fast_hot_low slow_hot_low fast_cold_high mim_wcs_ff mim_bcs_ss
 comma := ,
 space := $(subst ,, )
 crossings: deps ctrl core

@@ -8,10 +8,13 @@ Severity is *high* where a row of the specification fails without the fix,
 *medium* where a budget or a margin fails, and *low* where only the
 documentation or the flow is at stake.
 
-Unless a row says otherwise, results are from the sign-off run
-``signoff run signoff/dumshift.toml`` of this revision, with the drawn core
-extracted and the other blocks at transistor level from their schematics,
-each RF figure at the trim code that the bench's own search found at 27 C.
+Results of findings 1 to 25 and of the second review's cases are those of
+the 6-bit build's sign-off run in CI (commit d94023f). Results of findings
+26 to 35 are from the sign-off run ``signoff run signoff/dumshift.toml`` of
+the 7-bit build (commit 9c07d8e), with the drawn five-bit core extracted and
+the other blocks at transistor level from their schematics with their
+estimated layout loads, each RF figure at the trim code that the bench's own
+search found at 27 C.
 
 Review of the plan
 ------------------
@@ -243,3 +246,118 @@ Second review of the plan
        exactly these; the flow is to use them as input delays.
      - function, port_setup_ns and port_hold_ns per word: 2.02 to 2.04 ns setup and 1.96 ns hold at the ports (tt);
        flow with 2.0 ns input delays at its slow and fast corners and a 5% derate: setup slack 1.29 ns, hold slack 1.81 ns, 0 routing violations: met
+
+Review of the 6-bit build and of the 7-bit plan
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 26
+     - Every on switch has VDD from gate to its 0 V channel; 3.56 V at tt
+       and 0 dBm, 3.93 V over the strobes at fast_hot, against the 3.3 V
+       VGS of the SG13G2 Process Specification, section 2.4.
+     - medium
+     - The specification's drive to the rails is kept (a clamped gate rail
+       costs static current and droops under the strobe's charge). The
+       datasheet states the process specification's figure and the kit IO
+       library's 3.0 to 3.6 V practice. The per-device figures at 0 dBm, at
+       the P1dB power and over the strobes are built by a later revision.
+     - p1db and settle print the largest VGS and VGD over every hv switch:
+       3.88 V at 0 dBm and 3.96 V over the strobes at fast_hot; open, on the
+       pending list
+   * - 27
+     - Code frozen at 27 C: the boundary steps drift up to +2.0 deg at
+       125 C and about -1 deg at -40 C, against the 7-bit steps' 2.8 deg of
+       room.
+     - high
+     - Drift printed by sparam at every corner (each boundary step at the
+       corner less its value at 27 C, same draw, code frozen) and by
+       ``make crossings`` at the process ends at both supplies. Narrower SA
+       and SB made it worse (+2.09 deg), wider ones bring it within 1.5 deg
+       but miss the flatness stretch row; the widths stay.
+     - sparam drift figures: +1.60 and +1.10 deg at fast_hot, -1.49 and
+       -1.46 deg at skew_cold, -0.72 and -0.93 deg at slow_cold; every 7-bit
+       step row met (1.31 to 4.65 deg over 32 samples); the +/-1.5 deg budget
+       missed by 0.10 deg at fast_hot, on the pending list
+   * - 28
+     - GB3 drives 1.5 kohm into 14 pF and settles in 110 ns at slow_cold;
+       the block bench loaded 1 pF and 100 kohm.
+     - medium
+     - Four variants of the level shifter, differing only in the output
+       buffers' fingers, each on its load (x8 on fine bit 4, x4 on fine bit
+       3 and trim bit 5, x2 on fine bit 2, quadrant G1 and G0 and trim bit
+       4). Channel returns of bits 3 and 4 shortened for their on-state
+       node. The block bench loads every shifter with its real next stage.
+     - ``make lvlshift-tb``: worst 2% times 23.8, 30.4, 20.6 and 18.8 ns at
+       tt, slow_cold, fast_hot and skew_cold, within 40 ns; settle 153 ns at
+       slow_cold, within the 180 ns budget: met
+   * - 29
+     - P1dB from an unsettled 10 ns record in a DC-coupled bench.
+     - medium
+     - The application's coupling, the ramped amplitude and the
+       settled-record check are built by a later revision; the words are
+       now 30, 62, 94 and 126.
+     - p1db: 10.4 dBm least, word 94 at fast_hot, from the 10 ns record;
+       not built, on the pending list
+   * - 30
+     - One 2% of VDD band for every node; nothing measures the RF
+       switching time.
+     - medium
+     - Built by a later revision (node classes, held-tone switching
+       time). The settle sequence now covers the 7-bit boundaries and a
+       strobe that moves word[0] alone.
+     - settle: 153 ns at slow_cold under the one band; not built, on the
+       pending list
+   * - 31
+     - The selector's drain-source strips and bottom plates, about 0.16 pF
+       across and 0.1 pF to ground, are in no schematic; drawn later, they
+       move the boundary steps by up to 1.5 deg.
+     - high
+     - Estimated strips (63 aF/um across, 47 aF/um to VSS) and bottom plates
+       of the selector and the trim arrays in cells/loads.spice, outside the
+       cells that LVS compares, in the 7-bit solve. Solving again on the
+       extracted selector is a later revision's.
+     - nodal model: the loads move the deltas by +1.6, -1.2 and +0.2 deg;
+       the solve with them gives deltas 90.54, 89.60 and 89.77 deg; sparam
+       with the loads at every corner: every row met
+   * - 32
+     - The selector's own row at -4.5 dB fails at fast_hot.
+     - low
+     - The row is set at -5.0 dB in the selector's own configuration, built
+       when the selector is drawn (a later revision).
+     - not built, on the pending list
+   * - 33
+     - Deltas of 91.5, 88.5 and 90.0 deg meet a per-delta budget but leave
+       no code that centres the boundary steps.
+     - high
+     - The spread of the three deltas at the found code is a solve target
+       and is printed; on the drawn core CY levels the two-right-handed
+       state.
+     - sparam delta_spread_deg: 0.77 deg at tt (budget 1.8), 1.47, 1.19 and
+       1.69 deg at slow_cold, fast_hot and skew_cold; boundary steps 1.36
+       to 4.60 deg: met
+   * - 34
+     - fast_hot finds code 58 of 63; the search runs near its end stop.
+     - medium
+     - The inductors centred on the trim range on the drawn core (2.7%
+       larger), so tt finds code 32.
+     - sparam trim_code: 32, 13, 55 and 32 at tt, slow_cold, fast_hot and
+       skew_cold: met at the locked corners; the crossings in the design
+       notes
+   * - 35
+     - One code found at 2.400 GHz leaves the upper ISM channels
+       non-monotonic.
+     - high
+     - The trim range is taken towards the channel trim's: +14.0% at the
+       top code at MIM 0.9 and -14.1% at the bottom code at MIM 1.1, where
+       -17% is needed; three attempts at -17% failed the match (design
+       notes). Searching at 2.442 and 2.4835 GHz is a later revision's.
+     - nodal model, design/trim_table.md; -17% open and the channel
+       measurement not built, both on the pending list

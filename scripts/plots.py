@@ -34,7 +34,7 @@ SIZE_IN, DPI = (8.0, 5.0), 100          # 800 x 500 px
 MAX_BYTES = 100_000
 RL_ROW_DB = 9.0
 # a recomputed figure must equal the one the bench printed, to its printed digits
-TOLERANCE = {"rms_err_deg": 2e-6, "p1db_min_dbm": 2e-6, "settle_max_ns": 2e-3}
+TOLERANCE = {"rms7_err_deg": 2e-6, "p1db_min_dbm": 2e-6, "settle_max_ns": 2e-3}
 
 
 class PlotError(Exception):
@@ -106,7 +106,7 @@ def sparam_runs(spec):
     for corner, folder in corner_folders(spec, "sparam"):
         s = read_states(folder, F0_HZ, N_STATES)
         fit = fit_phase(s[:, 1, 0])
-        agree("rms_err_deg", fit.rms_err_deg, printed(folder / "command.log", "rms_err_deg"), folder)
+        agree("rms7_err_deg", fit.rms_err_deg, printed(folder / "command.log", "rms7_err_deg"), folder)
         trim = int(printed(folder / "command.log", "trim_code"))
         runs.append((corner, trim, fit, match_figures(s), core_view(folder)))
     return runs
@@ -116,7 +116,7 @@ def plot_phase(runs, out):
     codes = np.arange(N_STATES)
     fig, (top, bottom) = plt.subplots(2, 1, figsize=SIZE_IN, sharex=True, height_ratios=(3, 2),
                                       layout="constrained")
-    top.plot(codes, LSB_DEG * codes, color="0.6", lw=3, label="ideal, 5.625 deg a code")
+    top.plot(codes, LSB_DEG * codes, color="0.6", lw=3, label="ideal, 2.8125 deg a word")
     for corner, trim, fit, _, _ in runs:
         top.plot(codes, fit.phase_deg - fit.offset_deg, ".-", ms=3, lw=0.8, color=COLOURS[corner],
                  label=f"{corner}, trim {trim}")
@@ -128,7 +128,7 @@ def plot_phase(runs, out):
     bottom.axhline(0, color="0.5", lw=0.6)
     bottom.set_ylabel("phase error (deg)")
     bottom.set_xlabel("word")
-    bottom.set_xticks(np.arange(0, N_STATES + 1, 8))
+    bottom.set_xticks(np.arange(0, N_STATES + 1, 16))
     for ax in (top, bottom):
         ax.grid(alpha=0.3)
         ax.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
@@ -150,7 +150,7 @@ def plot_match(runs, out):
     top.set_ylabel("S21 (dB)")
     bottom.set_ylabel("return loss, worse port (dB)")
     bottom.set_xlabel("word")
-    bottom.set_xticks(np.arange(0, N_STATES + 1, 8))
+    bottom.set_xticks(np.arange(0, N_STATES + 1, 16))
     for ax in (top, bottom):
         ax.grid(alpha=0.3)
         ax.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))

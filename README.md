@@ -1,78 +1,86 @@
 # dumshift
 
-dumshift is a 6-bit passive phase shifter for 2.4 GHz on IHP SG13G2, an IP
+dumshift is a 7-bit passive phase shifter for 2.4 GHz on IHP SG13G2, an IP
 block for the beam-steering transmit path of an industrial wireless
-sensor-hub chip. It covers 360 degrees in 64 states of 5.625 degrees with a
-50-ohm match in every state. An ambidextrous quadrant selector (bypass, +90,
-+180 and +270 degrees from two lumped inductors used as series elements in
-right-handed sections and as shunt elements in a left-handed one) is followed
-by a two-section lumped-line fine shifter loaded by two 4-bit cross-biased
-cap_cmim banks. A 6-bit switched-capacitor trim across each inductor cancels
-the kit's MIM spread, with its code found at 27 C as a production test would
-find it. The switches are sg13_hv NMOS, driven from a 1.2 V state register
-through 1.2-to-3.3 V level shifters. The technique is that of "A Highly
+sensor-hub chip. It covers 360 degrees in 128 states of 2.8125 degrees with
+a 50-ohm match in every state. An ambidextrous quadrant selector (bypass,
++90, +180 and +270 degrees from two lumped inductors used as series elements
+in right-handed sections and as shunt elements in a left-handed one) is
+followed by a two-section lumped-line fine shifter loaded by two 5-bit
+cross-biased cap_cmim banks. A 6-bit switched-capacitor trim across each
+inductor cancels the kit's MIM spread, with its code found at 27 C as a
+production test would find it. The switches are sg13_hv NMOS, driven from a
+1.2 V state register through 1.2-to-3.3 V level shifters sized for their
+loads. The same IP is the 6-bit shifter of the specification (64 states of
+5.625 degrees) with word[0] held low. The technique is that of "A Highly
 Compact 2.4GHz Passive 6-bit Phase Shifter with Ambidextrous Quadrant
 Selector" (Cook and Rogers).
 
 ```
- word[5:0] trim[5:0] strobe rst_n   (VDDL, 1.2 V logic)
+ word[6:0] trim[5:0] strobe rst_n   (VDDL, 1.2 V logic)
       |       |        |
   +---v-------v--------v---+ q[4:0] +------------+ gates (VDD, 3.3 V)
   | dumshift_ctrl: register|------->| lvlshift x5 |--------------+
   | and decode (stdcells)  | t[5:0] | lvlshift x6 |--> ltrim x4 (one across each inductor)
-  +------------------------+ b[3:0] +------------+                |
+  +------------------------+ b[4:0] +------------+                |
                     |                                             v
  RFIN -o--[ L1 ]--o M--[ L2 ]--o F0 --[ Lf1 ]-- F1 --[ Lf2 ]-- F2 -o RFOUT
        |          |            |      |              |            |
        +------ quadsw: SA SB SG SXB SXG SYG SZG SWG, CX CY CZ CW -+
-                                      +- finecore (drawn): 4 lvlshift,-+
+                                      +- finecore (drawn): 5 lvlshift,-+
                                          bank A (F0, F1), bank B (F1, F2)
  L1, L2, Lf1, Lf2: lumped inductor models, Q = 12, outside the drawn core.
- RFIN, RFOUT: 1.5 kohm rppd to VSS, the line's DC return.
+ RFIN, RFOUT: 1.5 kohm rppd to VSS inside, the line's DC return.
 ```
 
 ## Results
 
-Every figure below is from the sign-off run in CI of commit d94023f
+Every figure below is from the sign-off run of commit 9c07d8e
 (`signoff run signoff/dumshift.toml`, as `make test` runs it): the drawn
-core extracted (capacitance only) and the other blocks at transistor level
-from their schematics, each RF figure at the trim code that the bench's own
-search found at 27 C. The step rows hold 8 fixed-seed mismatch samples a
-corner; their range is given. The datasheet (`doc/datasheet.md`) has every
-row with its source, the device voltages and the model's records across
-the band.
+five-bit core extracted (capacitance only) and the other blocks at
+transistor level from their schematics with their estimated layout loads,
+each RF figure at the trim code that the bench's own search found at 27 C.
+The step rows hold 8 fixed-seed mismatch samples a corner; their range is
+given. The 6-bit rows are the even words of the same runs. The datasheet
+(`doc/datasheet.md`) has every row with its source, the device voltages
+and the model's records across the band.
 
 | figure (bench) | limit | tt | slow_cold | fast_hot | skew_cold |
 |---|---|---|---|---|---|
-| trim code found (sparam) | | 31 | 9 | 58 | 31 |
-| least step, deg, 8 samples (sparam) | >= 0 | 4.75 to 4.82 | 4.71 to 4.77 | 4.70 to 4.77 | 4.50 to 4.57 |
-| largest step, deg, 8 samples (sparam) | <= 11.25 | 6.03 to 6.10 | 6.03 | 7.42 to 7.55 | 6.03 |
-| RMS phase error, deg (sparam) | <= 5 (stretch 3) | 0.43 | 0.51 | 1.01 | 0.43 |
-| least return loss, dB (sparam) | >= 9 | 13.8 | 13.2 | 13.0 | 13.5 |
-| worst S21, dB (sparam) | >= -10 | -7.31 | -6.45 | -8.61 | -6.79 |
-| S21 peak to peak, dB (sparam) | stretch <= 3 | 2.71 | 2.41 | 3.02 | 2.69 |
-| input P1dB, least of 4 words, dBm (p1db) | >= 0 | 12.2 | 13.5 | 10.6 | 12.3 |
-| settling after the strobe, ns (settle) | <= 200 | 123 | 174 | 92.9 | 156 |
-| static current, uA (settle) | <= 1 at tt | 0.0069 | 0.0010 | 1.3 | 0.0020 |
+| trim code found (sparam) | | 32 | 13 | 55 | 32 |
+| 7-bit least step, deg, 8 samples (sparam) | >= 0 | 2.53 to 2.63 | 1.68 to 1.77 | 2.62 | 1.31 to 1.42 |
+| 7-bit largest step, deg, 8 samples (sparam) | <= 5.625 | 3.13 | 3.18 to 3.19 | 4.51 to 4.65 | 3.14 |
+| 7-bit RMS phase error, deg (sparam) | <= 2.5 (stretch 1.5) | 0.70 | 1.10 | 0.56 | 1.25 |
+| 6-bit least step, deg, 8 samples (sparam) | >= 0 | 5.28 to 5.29 | 4.71 to 4.81 | 5.28 | 4.45 to 4.56 |
+| 6-bit largest step, deg, 8 samples (sparam) | <= 11.25 | 6.02 to 6.04 | 6.11 to 6.12 | 7.50 to 7.65 | 6.04 to 6.05 |
+| 6-bit RMS phase error, deg (sparam) | <= 5 (stretch 3) | 0.71 | 1.10 | 0.58 | 1.25 |
+| least return loss, 128 states, dB (sparam) | >= 9 | 12.5 | 12.7 | 11.9 | 11.9 |
+| worst S21, 128 states, dB (sparam) | >= -10 | -7.58 | -6.71 | -8.94 | -7.04 |
+| S21 peak to peak, 128 states, dB (sparam) | stretch <= 3 | 2.73 | 2.49 | 2.98 | 2.69 |
+| input P1dB, least of words 30, 62, 94, 126, dBm (p1db) | >= 0 | 11.9 | 13.1 | 10.4 | 12.0 |
+| settling after the strobe, ns (settle) | <= 200 | 124 | 153 | 92.4 | 141 |
+| static current, uA (settle) | <= 1 at tt | 0.0074 | 0.00057 | 1.5 | 0.0020 |
 | level shifter outputs against the decode (decode) | 0 | 0 | 0 | 0 | 0 |
-| phase error of 5 words through the register, deg (function) | <= 11.25 | 0.66 | 0.69 | 1.26 | 0.85 |
-| model against the extracted chain, deg (model) | <= 1.5 | 0.0092 | 0.0059 | 0.030 | 0.0032 |
+| phase error of 5 words through the register, odd words among them, deg (function) | <= 11.25 | 1.36 | 1.73 | 0.79 | 2.15 |
+| model against the extracted chain, 128 states, deg (model) | <= 1.5 | 0.0052 | 0.0028 | 0.018 | 0.0018 |
 
 The logic's own rows hold once, with no analog corner: the logic bench
 around the model has 0 failures and the reset test 0 unknown outputs
-(logic), and the kit's stock OpenROAD flow routes the register with 0
-violations, 1.29 ns of setup and 1.81 ns of hold slack at its slow and
-fast corners with a 5% derate (flow).
+(logic), and the kit's stock OpenROAD flow routes the 7-bit register with 0
+violations, 1.51 ns of setup and 1.81 ns of hold slack at its slow and fast
+corners with a 5% derate (flow). The drawn core's own configuration
+(`signoff/finecore.toml`) ends SIGNOFF PASS with each half step of the 32
+fine codes between 1.96 and 3.45 deg at every corner (rows 1.81 to 3.81 deg) and the least bit within 0.35% of half of bit 1 (`signoff run signoff/finecore.toml`, finestep).
 
-Every row of the specification is met at every corner and sample, and both
-configurations end SIGNOFF PASS. The S21 flatness stretch row is missed at
-fast_hot (3.02 dB). The static current at fast_hot (1.3 uA, mostly the
-register's leakage at 125 C) is not a row: the specification sets that
-limit at typical. At tt the extracted core's boundary steps (6.07, 5.99 and
-4.79 deg) lie 0.73 to 1.53 deg from the schematic core's (6.80, 7.52 and
-3.67 deg; `signoff sim signoff/dumshift.toml sparam --corner tt --schematic
---samples 0`), because the schematic cannot carry the switches' own
-drain-source strips; that gap is on the pending list.
+Every row of the specification, the 7-bit rows included, is met at every
+corner and sample, and both configurations end SIGNOFF PASS. The quadrant
+boundary steps (2.64, 2.58 and 3.02 deg at tt) and their drift from 27 C
+with the code frozen (up to +1.60 deg at fast_hot and -1.49 deg at
+skew_cold) are printed by sparam. Several budgets of the plan are missed by
+small margins (the boundary-step drift, the 7-bit RMS budget of 1.2 deg,
+return loss 12 dB, flatness 2.8 dB), the trim range reaches -14.1% of the
+-17% that the channel trim needs, and the next revisions' items are not
+built: all are on the pending list with their figures.
 
 ![phase and phase error per word at every corner](doc/sparam_phase.png)
 
@@ -113,7 +121,7 @@ and extract it (`make core`) first; `.ci/run` runs `make test`. Other targets:
 
 | target | what it does |
 |---|---|
-| `make design` | the joint solve of the RF values on the nodal model, its trim table, and the check on the transistors |
+| `make design` | the joint solve of the RF values on the nodal model, the estimated layout loads, its trim table, and the check on the transistors |
 | `make switch-nodes` | the extracted capacitance of every switch node of the drawn core |
 | `make lvlshift-tb` | the level shifter's block bench at the four corners |
 | `make logic` | the logic bench around the model and the reset test, in Icarus, on the RTL and on the synthesised netlist |
@@ -121,7 +129,7 @@ and extract it (`make core`) first; `.ci/run` runs `make test`. Other targets:
 | `make model-params` | the model bench at tt, whose parameter file is committed as `model/params_tt.txt` |
 | `make model-records` | the model across 2.2 to 2.7 GHz in every state, into `doc/model_records.md` and its plot (outside CI) |
 | `make plots` | the datasheet's plots in doc/ from a sign-off run folder (RUN=..., default build/signoff/dumshift/spec) |
-| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (outside CI) |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, with the boundary steps' temperature drift (outside CI) |
 | `make p1db-long` | the P1dB sweep with 100 ns at each power, the worst word at fast_hot (outside CI) |
 
 ## Ports
@@ -132,21 +140,27 @@ and extract it (`make core`) first; `.ci/run` runs `make test`. Other targets:
 | VDD | analog supply | 3.0 to 3.6 V |
 | VDDL | logic supply | 1.08 to 1.32 V |
 | VSS | ground | 0 V |
-| word[5:0], trim[5:0] | logic inputs, VDDL | sampled at strobe's rising edge: set up at least 2.0 ns before it and held at least 2.0 ns after it |
-| strobe | logic input, VDDL | rising edge latches word and trim |
+| word[6:0] | logic input, VDDL | [6:5] quadrant, [4:0] fine code; 6-bit use: word[0] held low, the 6-bit word on word[6:1] |
+| trim[5:0] | logic input, VDDL | inductor trim code |
+| strobe | logic input, VDDL | rising edge latches word and trim: set up at least 2.0 ns before it and held at least 2.0 ns after it |
 | rst_n | logic input, VDDL | low (asynchronous): word 0 (bypass, every fine bit on) and the mid trim code 32 |
 
-word[5:4] selects the quadrant (00 bypass, 01 +90, 10 +180, 11 +270 degrees of
-phase advance relative to bypass), and word[3:0] the fine code; phase rises
+word[6:5] selects the quadrant (00 bypass, 01 +90, 10 +180, 11 +270 degrees of
+phase advance relative to bypass), and word[4:0] the fine code; phase rises
 with the word. The trim code is found once per die at 27 C, VDD 3.3 V and
-VDDL 1.2 V from the three quadrant boundary steps (words 15/16, 31/32 and
-47/48), then held: a higher code gives more phase lag on every section.
+VDDL 1.2 V from the three quadrant boundary steps of the 7-bit word (words
+31/32, 63/64 and 95/96, each aimed at 2.8125 degrees), then held: a higher
+code gives more phase lag on every section. The same code serves the 6-bit
+use.
 
 ## Layout of the repository
 
 - `cells/`: one block a file, hand-written SPICE with the reason for each
-  size: inductor (model), quadsw, finebank, ltrim, lvlshift, finecore (the
-  drawn core), rfpath (the RF path with its level shifters), dumshift (top).
+  size: inductor (model), quadsw, finebank, ltrim, lvlshift (four variants
+  that differ in their output buffers), finecore (the drawn core), rfpath
+  (the RF path with its level shifters), dumshift (top); loads.spice holds
+  the estimated layout loads of the blocks not yet drawn, generated by
+  `design/loads.py`.
 - `layout/`: the KLayout script that draws finecore from the kit's PCells,
   and the merge of its extraction's parallel fingers (`make core`).
 - `model/`: the real-number SystemVerilog model and its tt parameters.

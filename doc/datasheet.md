@@ -1,17 +1,21 @@
 # dumshift datasheet
 
-dumshift is a 6-bit passive phase shifter for 2.4 GHz on IHP SG13G2. It
-covers 360 degrees in 64 states of 5.625 degrees between 50-ohm ports, for
+dumshift is a 7-bit passive phase shifter for 2.4 GHz on IHP SG13G2. It
+covers 360 degrees in 128 states of 2.8125 degrees between 50-ohm ports, for
 the beam-steering transmit path. An ambidextrous quadrant selector (bypass,
 +90, +180 and +270 degrees of phase advance) is followed by a two-section
-lumped-line fine shifter loaded by two 4-bit cross-biased cap_cmim banks.
+lumped-line fine shifter loaded by two 5-bit cross-biased cap_cmim banks.
 A 6-bit trim across each of the four lumped inductors cancels the kit's MIM
 spread. The switches are sg13_hv NMOS, driven through 1.2-to-3.3 V level
-shifters from a state register on the 1.2 V logic supply.
+shifters, sized per load, from a state register on the 1.2 V logic supply.
+
+The same IP serves as a 6-bit shifter of 64 states of 5.625 degrees with
+word[0] held low: the 6-bit word drives word[6:1], and its figures are the
+even words of the 7-bit ones.
 
 The fine shifter's banks and their level shifters form the drawn core
-(finecore). The inductors are lumped models with a Q of 12 and stay outside
-the core.
+(finecore, 234 um x 357 um). The inductors are lumped models with a Q of 12
+and stay outside the core.
 
 ## Ports
 
@@ -21,7 +25,7 @@ the core.
 | VDD | supply | 3.0 to 3.6 V | level shifters and switch drive |
 | VDDL | supply | 1.08 to 1.32 V | state register and the level shifters' input stage |
 | VSS | ground | 0 V | |
-| word[5:0] | input | VDDL | [5:4] quadrant, [3:0] fine code |
+| word[6:0] | input | VDDL | [6:5] quadrant, [4:0] fine code; for 6-bit use hold word[0] low and drive the 6-bit word on word[6:1] |
 | trim[5:0] | input | VDDL | inductor trim code |
 | strobe | input | VDDL | rising edge latches word and trim |
 | rst_n | input | VDDL | low (asynchronous) loads word 0 and trim code 32 |
@@ -39,17 +43,18 @@ a strobe and never a decode glitch.
 
 ## States
 
-| word[5:4] | state | phase relative to bypass | switches on |
+| word[6:5] | state | phase relative to bypass | switches on |
 |---|---|---|---|
 | 00 | bypass | 0 deg | SA, SB |
 | 01 | left-handed section | +90 deg | SG, SXB |
 | 10 | two right-handed sections | +180 deg | SXG, SYG, SZG, SWG |
 | 11 | one right-handed section | +270 deg | SB, SXG, SZG |
 
-word[3:0] sets the fine code. The decode turns a bank bit on (more
-capacitance) where the word's bit is 0, so fine code 15 is the least
-capacitance and the phase advance rises with the whole word, 5.625 deg a
-step. After reset the shifter is in bypass with every bank bit on.
+word[4:0] sets the fine code. The decode turns a bank bit on (more
+capacitance) where the word's bit is 0, so fine code 31 is the least
+capacitance and the phase advance rises with the whole word, 2.8125 deg a
+step (5.625 deg a step of the 6-bit word). After reset the shifter is in
+bypass with every bank bit on.
 
 ## Operating conditions
 
@@ -71,23 +76,26 @@ The trim code is found once per die, as a production test would find it,
 and then held:
 
 1. Bring the die to 27 C with VDD at 3.3 V and VDDL at 1.2 V.
-2. Load code 32 and measure the three quadrant boundary steps at 2.4 GHz
-   (words 15 to 16, 31 to 32 and 47 to 48).
+2. Load code 32 and measure the three quadrant boundary steps of the 7-bit
+   word at 2.4 GHz (words 31 to 32, 63 to 64 and 95 to 96).
 3. Every step falls as the code rises, so the code is found by successive
    approximation on the signed errors in six probes: from the largest
-   positive and the largest negative distance from 5.625 deg, each probe
+   positive and the largest negative distance from 2.8125 deg, each probe
    sets the next bit. The code kept is the probed one whose largest
-   distance from 5.625 deg is least (`python/dumshift/trim.py`).
-4. Freeze the code and load it through trim[5:0] with every word.
+   distance from 2.8125 deg is least (`python/dumshift/trim.py`).
+4. Freeze the code and load it through trim[5:0] with every word. The same
+   code serves the 6-bit use.
 
 The RF benches run this procedure at each corner and mismatch sample, at
 27 C, 3.3 V and 1.2 V with the corner's process, resistor and MIM models,
-then measure at the corner's own temperature and supplies.
+then measure at the corner's own temperature and supplies. The arrays reach
++14.0% of the typical L_eff at the top code with the MIM at 0.9 and -14.1%
+at the bottom code with the MIM at 1.1 (nodal model, design/trim_table.md).
 
 ## Figures
 
 All figures below come from one sign-off run, `signoff run
-signoff/dumshift.toml` as CI runs it (`make test`). The drawn core is
+signoff/dumshift.toml` of commit 9c07d8e as CI runs it (`make test`). The drawn core is
 simulated as extracted (capacitance only, Magic, with its parallel fingers
 merged into instances with m=); the other blocks are
 their SPICE schematics at transistor level. Each RF figure is at the trim
@@ -95,47 +103,55 @@ code that its bench's own search found. The step rows hold 8 fixed-seed
 mismatch samples a corner.
 
 <!-- figures: begin -->
-<!-- generated by scripts/figures.py from the sign-off run in CI of commit d94023f; do not edit by hand -->
+<!-- generated by scripts/figures.py from the sign-off run; do not edit by hand -->
 
 | row | figure | limit | unit | tt | slow_cold | fast_hot | skew_cold | source |
 |---|---|---|---|---|---|---|---|---|
-| step_min | sparam.step_min_deg | >= 0 | deg | 4.75 to 4.82 (8 samples) | 4.71 to 4.77 (8 samples) | 4.7 to 4.77 (8 samples) | 4.5 to 4.57 (8 samples) | sparam, extracted core |
-| step_max | sparam.step_max_deg | <= 11.25 | deg | 6.03 to 6.1 (8 samples) | 6.03 (8 samples) | 7.42 to 7.55 (8 samples) | 6.03 (8 samples) | sparam, extracted core |
-| rms_error | sparam.rms_err_deg | <= 5 | deg | 0.428 | 0.506 | 1.01 | 0.429 | sparam, extracted core |
-| return_loss | sparam.rl_min_db | >= 9 | dB | 13.8 | 13.2 | 13 | 13.5 | sparam, extracted core |
-| s21_worst | sparam.s21_min_db | >= -10 | dB | -7.31 | -6.45 | -8.61 | -6.79 | sparam, extracted core |
-| p1db | p1db.p1db_min_dbm | >= 0 | dBm | 12.2 | 13.5 | 10.6 | 12.3 | p1db, extracted core |
-| settling | settle.settle_max_ns | <= 200 | ns | 123 | 174 | 92.9 | 156 | settle, extracted core, logic at transistor level |
-| static_current | settle.iq_ua | <= 1 | uA | 0.00691 |  |  |  | settle, extracted core, logic at transistor level |
-| function_tt | function.phase_err_max_deg | <= 11.25 | deg | 0.661 |  |  |  | function, extracted core, logic at transistor level |
-| function | function.phase_err_max_deg | <= 11.25 | deg | 0.661 | 0.693 | 1.26 | 0.853 | function, extracted core, logic at transistor level |
-| model_agreement | model.phase_agree_max_deg | <= 1.5 | deg | 0.00917 | 0.00589 | 0.0295 | 0.00318 | model, model against the extracted core |
+| step_min | sparam.step_min_deg | >= 0 | deg | 5.28 to 5.29 (8 samples) | 4.71 to 4.81 (8 samples) | 5.28 (8 samples) | 4.45 to 4.56 (8 samples) | sparam, extracted core |
+| step_max | sparam.step_max_deg | <= 11.25 | deg | 6.02 to 6.04 (8 samples) | 6.11 to 6.12 (8 samples) | 7.5 to 7.65 (8 samples) | 6.04 to 6.05 (8 samples) | sparam, extracted core |
+| rms_error | sparam.rms_err_deg | <= 5 | deg | 0.705 | 1.1 | 0.576 | 1.25 | sparam, extracted core |
+| return_loss | sparam.rl_min_db | >= 9 | dB | 12.5 | 12.7 | 11.9 | 11.9 | sparam, extracted core |
+| s21_worst | sparam.s21_min_db | >= -10 | dB | -7.58 | -6.71 | -8.94 | -7.04 | sparam, extracted core |
+| p1db | p1db.p1db_min_dbm | >= 0 | dBm | 11.9 | 13.1 | 10.4 | 12 | p1db, extracted core |
+| settling | settle.settle_max_ns | <= 200 | ns | 124 | 153 | 92.4 | 141 | settle, extracted core, logic at transistor level |
+| static_current | settle.iq_ua | <= 1 | uA | 0.00736 |  |  |  | settle, extracted core, logic at transistor level |
+| function_tt | function.phase_err_max_deg | <= 11.25 | deg | 1.36 |  |  |  | function, extracted core, logic at transistor level |
+| function | function.phase_err_max_deg | <= 11.25 | deg | 1.36 | 1.73 | 0.79 | 2.15 | function, extracted core, logic at transistor level |
+| model_agreement | model.phase_agree_max_deg | <= 1.5 | deg | 0.00523 | 0.00284 | 0.0181 | 0.00181 | model, model against the extracted core |
 | logic_bench | logic.failures | <= 0 |  | 0 |  |  |  | logic, RTL and synthesised netlist (Icarus) |
 | logic_reset | logic.unknown_outputs | <= 0 |  | 0 |  |  |  | logic, RTL and synthesised netlist (Icarus) |
-| flow_setup | flow.setup_slack_ns | >= 0 | ns | 1.29 |  |  |  | flow, routed logic (OpenROAD) |
+| flow_setup | flow.setup_slack_ns | >= 0 | ns | 1.51 |  |  |  | flow, routed logic (OpenROAD) |
 | flow_hold | flow.hold_slack_ns | >= 0 | ns | 1.81 |  |  |  | flow, routed logic (OpenROAD) |
 | flow_routing | flow.route_violations | <= 0 |  | 0 |  |  |  | flow, routed logic (OpenROAD) |
 | flow_derate | flow.derate_pct | >= 5 | % | 5 |  |  |  | flow, routed logic (OpenROAD) |
-| rms_error_stretch | sparam.rms_err_deg | <= 3 (stretch) | deg | 0.428 | 0.506 | 1.01 | 0.429 | sparam, extracted core |
-| s21_flatness_stretch | sparam.s21_pp_db | <= 3 (stretch) | dB | 2.71 | 2.41 | 3.02 | 2.69 | sparam, extracted core |
+| step7_min | sparam.step7_min_deg | >= 0 | deg | 2.53 to 2.63 (8 samples) | 1.68 to 1.77 (8 samples) | 2.62 (8 samples) | 1.31 to 1.42 (8 samples) | sparam, extracted core |
+| step7_max | sparam.step7_max_deg | <= 5.625 | deg | 3.13 (8 samples) | 3.18 to 3.19 (8 samples) | 4.51 to 4.65 (8 samples) | 3.14 (8 samples) | sparam, extracted core |
+| rms7_error | sparam.rms7_err_deg | <= 2.5 | deg | 0.7 | 1.1 | 0.559 | 1.25 | sparam, extracted core |
+| rms_error_stretch | sparam.rms_err_deg | <= 3 (stretch) | deg | 0.705 | 1.1 | 0.576 | 1.25 | sparam, extracted core |
+| s21_flatness_stretch | sparam.s21_pp_db | <= 3 (stretch) | dB | 2.73 | 2.49 | 2.98 | 2.69 | sparam, extracted core |
+| rms7_error_stretch | sparam.rms7_err_deg | <= 1.5 (stretch) | deg | 0.7 | 1.1 | 0.559 | 1.25 | sparam, extracted core |
 | decode_check | decode.decode_errors | <= 0 |  | 0 | 0 | 0 | 0 | decode, extracted core, logic at transistor level |
 
 | figure | unit | tt | slow_cold | fast_hot | skew_cold | bench |
 |---|---|---|---|---|---|---|
-| trim code found by the search |  | 31 | 9 | 58 | 31 | sparam |
-| boundary step 15/16, nominal draw | deg | 6.07 | 5.29 | 7.49 | 5.15 | sparam |
-| boundary step 31/32, nominal draw | deg | 5.99 | 5.71 | 6.6 | 4.82 | sparam |
-| boundary step 47/48, nominal draw | deg | 4.79 | 4.74 | 4.74 | 4.54 | sparam |
-| input P1dB, word 15 | dBm | 17.2 | 17.7 | 15.5 | 17.7 | p1db |
-| input P1dB, word 31 | dBm | 17.4 | 18 | 15.8 | 17.8 | p1db |
-| input P1dB, word 47 | dBm | 12.2 | 13.5 | 10.6 | 12.3 | p1db |
-| input P1dB, word 63 | dBm | 15.9 | 17.3 | 14.2 | 16.2 | p1db |
-| largest hv switch gate-drain voltage, RF at 0 dBm | V | 3.56 | 3.25 | 3.87 | 3.86 | p1db |
+| trim code found by the search |  | 32 | 13 | 55 | 32 | sparam |
+| boundary step 31/32, nominal draw | deg | 2.64 | 1.74 | 4.6 | 1.49 | sparam |
+| boundary step 63/64, nominal draw | deg | 2.58 | 1.94 | 3.66 | 1.36 | sparam |
+| boundary step 95/96, nominal draw | deg | 3.02 | 2.6 | 3.65 | 2.74 | sparam |
+| spread of the three quadrant deltas, nominal draw | deg | 0.769 | 1.47 | 1.19 | 1.69 | sparam |
+| drift of step 31/32 from 27 C, code frozen | deg | 0 | -0.718 | 1.6 | -1.49 | sparam |
+| drift of step 63/64 from 27 C, code frozen | deg | 0 | -0.93 | 1.1 | -1.46 | sparam |
+| drift of step 95/96 from 27 C, code frozen | deg | 0 | 0.167 | -0.0273 | -0.336 | sparam |
+| input P1dB, word 30 | dBm | 17.6 | 18 | 16.1 | 18.1 | p1db |
+| input P1dB, word 62 | dBm | 17.5 | 18.1 | 15.9 | 17.9 | p1db |
+| input P1dB, word 94 | dBm | 11.9 | 13.1 | 10.4 | 12 | p1db |
+| input P1dB, word 126 | dBm | 15.7 | 17 | 14.3 | 15.9 | p1db |
+| largest hv switch gate-drain voltage, RF at 0 dBm | V | 3.57 | 3.26 | 3.88 | 3.87 | p1db |
 | largest hv switch gate-source voltage, RF at 0 dBm | V | 3.56 | 3.25 | 3.86 | 3.86 | p1db |
-| lowest line-node voltage, RF at 0 dBm | V | -0.358 | -0.347 | -0.381 | -0.364 | p1db |
-| largest hv switch gate-drain voltage over the strobes | V | 3.6 | 3.26 | 3.93 | 3.9 | settle |
-| largest hv switch gate-source voltage over the strobes | V | 3.6 | 3.26 | 3.93 | 3.9 | settle |
-| static current | uA | 0.0069 | 0.001 | 1.3 | 0.002 | settle |
+| lowest line-node voltage, RF at 0 dBm | V | -0.365 | -0.353 | -0.387 | -0.372 | p1db |
+| largest hv switch gate-drain voltage over the strobes | V | 3.63 | 3.28 | 3.96 | 3.92 | settle |
+| largest hv switch gate-source voltage over the strobes | V | 3.63 | 3.28 | 3.96 | 3.92 | settle |
+| static current | uA | 0.0074 | 0.00057 | 1.5 | 0.002 | settle |
 <!-- figures: end -->
 
 The plots are made by `make plots` (`scripts/plots.py`) from the same
@@ -153,19 +169,20 @@ run's spec folder, extracted core:
 
 The rows hold at 2.4 GHz. Across the band the states' delays differ, so the
 phase error fans out away from the carrier. The real-number model with the
-tt parameter file of the model bench (trim code 31, extracted core; `make
+tt parameter file of the model bench (trim code 32, extracted core; `make
 model-records`, `doc/model_records.md`) gives:
 
-| frequency | worst phase error | RMS phase error | S21 |
-|---|---|---|---|
-| 2.2 GHz | 18.9 deg | 9.1 deg | -7.2 to -4.4 dB |
-| 2.4 GHz | 0.88 deg | 0.43 deg | -7.3 to -4.6 dB |
-| 2.7 GHz | 38.4 deg | 16.7 deg | -11.2 to -5.0 dB |
+| frequency | worst phase error | RMS phase error | least step | S21 |
+|---|---|---|---|---|
+| 2.200 GHz | 20.0 deg | 9.05 deg | 2.19 deg | -7.1 to -4.6 dB |
+| 2.400 GHz | 1.90 deg | 0.70 deg | 2.58 deg | -7.6 to -4.9 dB |
+| 2.485 GHz | 9.74 deg | 4.90 deg | -12.4 deg | -8.4 to -5.0 dB |
+| 2.700 GHz | 41.1 deg | 18.3 deg | -59.6 deg | -12.0 to -5.2 dB |
 
-The two-right-handed states (word[5:4] = 10) spread most. At 2.7 GHz the
-worst state's S21 is below the -10 dB that the specification sets at
-2.4 GHz. A beam-steering system that uses the band's edges must
-calibrate the word per channel.
+With one code found at 2.400 GHz the quadrants fan out across the ISM band:
+at 2.485 GHz the steps are no longer monotonic. The trim code is latched
+with every word, so a system that uses the band must load one code per
+channel group; the codes per channel are not yet characterised (Not met).
 
 ![the model's phase error across the band, every state, tt](model_phase_error.png)
 
@@ -175,71 +192,71 @@ calibrate the word per channel.
 whole IP. It holds the RTL's own register and decode, and returns the
 complex gain of the registered state from 2.2 to 2.7 GHz by cascading the
 full two-ports of the input line return, the quadrant selector in its
-state, the fine shifter at its code and the output line return, at the
-trim code of its parameter file. The model bench makes the parameter file
-from block simulations at each corner and compares the model's phase at
-2.4 GHz with the whole extracted chain in all 64 states (row
-model_agreement above). Multiplying the blocks' S21 alone would miss by 2.1
-to 4.0 deg in the same run (the model bench prints it), because the
-reflections between the blocks are only in the full two-ports.
+state, the fine shifter at its code (32 fine codes) and the output line
+return, at the trim code of its parameter file. The model bench makes the
+parameter file from block simulations at each corner and compares the
+model's phase at 2.4 GHz with the whole extracted chain in all 128 states
+(row model_agreement above).
 
 ## Logic
 
-The state register is synthesised to sg13g2_stdcell (27 cells, 15
+The state register is synthesised to sg13g2_stdcell (29 cells, 16
 flip-flops) and simulated at transistor level in the whole-circuit benches.
 Its own checks are in the figures above: the self-checking Icarus bench
-around the model (logic_bench), the reset test on the RTL and on the
+around the model, which checks the 7-bit decode and the model's 7-bit and
+6-bit phase (logic_bench), the reset test on the RTL and on the
 synthesised netlist (logic_reset), and the kit's stock OpenROAD flow with
-its slow and fast corners and a 5% derate (the flow rows). In the flow's
-own run (`make flow`), the worst paths need 0.71 ns of set-up and 0.19 ns
-of hold at the ports against the 2.0 ns that the timing table gives, with
-strobe timed at a 200 ns period.
+its slow and fast corners and a 5% derate (the flow rows), with strobe
+timed at a 200 ns period and the ports' 2.0 ns set-up and hold as input
+delays.
 
 ## Device voltages
 
-The kit's ngspice model card of the hv NMOS (PSP 103.6) states a
-maximum drain-source voltage of 3.3 V and carries safe-operating-area check
-limits of 3.0 V on gate-source, gate-drain and gate-bulk voltage, with the
-check itself switched off (SWSOA = 0). An on switch has its gate at VDD and
-its channel on the 0 V line, so it sees VDD from gate to source and drain,
-which is above 3.0 V at every supply but the lowest. The benches print the
-largest of these voltages over every hv switch:
+The SG13G2 Process Specification (section 2.4, HV-NMOS) states a VGS of
+3.3 V at most at 27 C for gate lengths of at least 0.6 um. The kit's own IO
+library runs its hv devices, most of them at 0.6 um, from a 3.0 to 3.6 V
+supply, the same range as this IP's. The kit's model card carries
+safe-operating-area check limits of 3.0 V with the check switched off. An
+on switch has its gate at VDD and its channel on the 0 V line, and an off
+bank or trim switch has its channel at VDD under a 0 V gate, so every
+switch sees VDD across its gate oxide, and the RF swing and the line's dip
+at a strobe come on top. The benches print the largest of these voltages
+over every hv switch:
 
 | case | tt | slow_cold | fast_hot | skew_cold | bench |
 |---|---|---|---|---|---|
-| gate-drain or gate-source, RF at 0 dBm | 3.56 V | 3.25 V | 3.87 V | 3.86 V | p1db |
-| gate-drain or gate-source, over the strobes | 3.60 V | 3.26 V | 3.93 V | 3.90 V | settle |
+| gate-drain, RF at 0 dBm | 3.57 V | 3.26 V | 3.88 V | 3.87 V | p1db |
+| gate-drain or gate-source, over the strobes | 3.63 V | 3.28 V | 3.96 V | 3.92 V | settle |
 
-They exceed the model card's 3.0 V check limits by up to 0.93 V and the
-3.6 V highest supply by up to 0.33 V: the RF swing and the line's dip as a
-bank's switching charge leaves through the line returns come on top of
-VDD. The kit's process specification, which holds the device's rating, was
-not read (it is a PDF, and this machine has no reader for it). Whether the
-switches are within their rating is therefore open, and it is on the
-pending list. The values are from the same sign-off run as the figures.
+Within the stated 3.3 V only VDD plus the RF peak at most 3.3 V qualifies
+(VDD 3.0 V at 0 dBm). The excess is on the pending list; the per-device
+figures at the P1dB power are not printed yet.
 
 ## Not met
 
-Every row of the specification is met at every corner and mismatch sample
-in the run above, and both sign-off configurations end SIGNOFF PASS. These
-items are not met or not known, and stand on the pending list:
+Every row of the specification, the 7-bit rows included, is met at every
+corner and mismatch sample in the run above, and both sign-off
+configurations end SIGNOFF PASS. These items are not met or not built, and
+stand on the pending list:
 
-- The S21 flatness stretch row is missed at fast_hot (3.02 dB against
-  3 dB). Stretch rows gate nothing.
-- The switches' largest gate voltages (3.93 V) against the device's rating
-  are not known (section Device voltages).
-- At tt the extracted core's boundary steps lie 0.73 to 1.53 deg from the
-  schematic core's, against the 0.5 deg that the plan sets. The schematic
-  cannot carry the switches' drain-source strips; every figure here is on
-  the extracted core.
-- The trim search costs 50 to 72% of the sparam measurement it precedes
-  in the run above (43 to 75% over two sign-off runs), against at most
-  half. The code step reaches 0.53 to 0.62% of L_eff at
-  the top codes at nominal and high MIM, against at most 0.5%, which the
-  search does not pick in the runs above.
-- The quadrant switches put 0.80 pF on the bypass node against a 0.5 pF
-  budget; the chain solve absorbs it and the return loss holds.
-- The line returns' R*C and the line junctions' peak current at 0 dBm are
-  not measured; the settling row and the line's lowest voltage stand in.
-- Across the band the phase error grows to 38 deg at 2.7 GHz (section
-  Across the band). The specification sets its rows at 2.4 GHz.
+- The switches' gate voltages exceed the process specification's 3.3 V
+  above VDD 3.0 V (section Device voltages).
+- With the code frozen at 27 C, step 31/32 moves +1.60 deg at fast_hot
+  against a +/-1.5 deg budget.
+- The 7-bit RMS phase error (1.25 deg at skew_cold), the least return loss
+  (11.9 dB) and the S21 flatness (2.98 dB at fast_hot) miss the plan's
+  budgets of 1.2 deg, 12 dB and 2.8 dB; the rows and stretch rows are met.
+- The trim reaches -14.1% of L_eff at its bottom code at MIM 1.1 against
+  the -17% that a per-channel trim across the ISM band needs, and its code
+  step is up to 0.73% (quadrant arrays) and 0.95% (fine arrays) against
+  0.5%.
+- The trim codes and figures at 2.442 and 2.4835 GHz, P1dB in the
+  application's coupling from a settled record, the settling by node class
+  and the RF switching time are not built yet.
+- The quadrant selector, the trim arrays and the level shifters outside the
+  core are simulated from their schematics with estimated layout loads; at
+  tt the schematic core's boundary steps differ from the extracted core's
+  by up to 1.9 deg.
+- The quadrant switches put about 0.80 pF on the bypass node against a
+  0.5 pF budget, and the line returns' R*C and the line junctions' current
+  are not measured.

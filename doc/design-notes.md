@@ -198,24 +198,29 @@ are the ones that miss. It stays on the pending list.
 
 Each block's shortest bench at the crossings of the specification's ranges,
 once, outside CI (`make crossings`: `signoff sim benches/offline.toml sparam`
-and `settle` at each crossing, nominal, extracted core; the level shifter's
-block bench at its two supply crossings):
+and `settle` at each crossing, nominal draw, extracted five-bit core, commit
+9c07d8e; the drift is each boundary step at the crossing less its value at
+27 C, code frozen):
 
-| crossing | trim code | steps, deg | RMS, deg | least RL, dB | worst S21, dB | settling, ns | decode errors |
-|---|---|---|---|---|---|---|---|
-| ss, -40 C, 3.6 V / 1.32 V, rhigh and MIM wcs | 9 | 4.33 to 6.08 | 0.58 | 13.1 | -6.33 | 170.4 | 0 |
-| ff, 125 C, 3.0 V / 1.08 V, rhigh and MIM bcs | 58 | 5.30 to 8.66 | 1.47 | 13.2 | -9.03 | 97.7 | 0 |
-| ff, 27 C, MIM wcs | 8 | 4.37 to 6.49 | 0.60 | 13.1 | -6.60 | 128.8 | 0 |
-| ss, 27 C, MIM bcs | 60 | 4.95 to 6.43 | 0.40 | 12.6 | -8.31 | 122.7 | 0 |
+| crossing | trim code | 7-bit steps, deg | 7-bit RMS, deg | drift 31/32, 63/64, 95/96, deg | least RL, dB | worst S21, dB | settling, ns | decode errors |
+|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, 3.6 V / 1.32 V, rhigh and MIM wcs | 13 | 1.07 to 3.21 | 1.23 | -1.39, -1.57, -0.28 | 12.6 | -6.59 | 147.3 | 0 |
+| ff, 125 C, 3.0 V / 1.08 V, rhigh and MIM bcs | 55 | 2.60 to 5.92 | 0.97 | +2.92, +2.59, +0.51 | 12.2 | -9.23 | 99.6 | 0 |
+| ss, 125 C, 3.0 V / 1.08 V, rhigh and MIM wcs | 13 | 2.61 to 6.42 | 1.68 | +2.57, +3.55, +0.23 | 12.7 | -8.64 | 149.9 | 0 |
+| ff, -40 C, 3.6 V / 1.32 V, rhigh and MIM bcs | 55 | 1.29 to 3.26 | 1.50 | -1.54, -1.27, -0.42 | 11.0 | -7.71 | 98.5 | 0 |
+| ff, 27 C, MIM wcs | 11 | 2.24 to 3.72 | 0.81 | 0, 0, 0 | 13.2 | -6.76 | 128.3 | 0 |
+| ss, 27 C, MIM bcs | 57 | 1.86 to 3.92 | 0.86 | 0, 0, 0 | 11.4 | -8.63 | 119.1 | 0 |
 
-These are from `make crossings` on the core with its switches split (one
-`signoff sim` of both benches at the four crossings, 3.4 minutes on 8
-cores). Every row holds at every crossing. The level shifter flips and powers up
-cleanly at ss, -40 C, 3.6 V / 1.32 V (5.65 ns to 2%) and at ff, 125 C,
-3.0 V / 1.08 V (8.35 ns), with no DC path (`make lvlshift-tb` with those
-corners; that cell has not changed since). The idle current at ff and
-125 C is 1.1 uA, mostly the register's leakage; the specification sets the
-static current at typical alone.
+Every 6-bit row holds at every crossing. The 7-bit largest-step row fails
+at both hot, low-supply crossings: 5.92 deg (ff) and 6.42 deg (ss) against
+5.625 deg, because steps 31/32 and 63/64 drift by 2.6 to 3.6 deg from 27 C
+with the code frozen. The on switches' Ron rises with temperature and with
+the lower gate drive of 3.0 V, and the search at 27 C and 3.3 V cannot see
+it. These cases are kept on the pending list (finding 27); the locked
+corners pair heat with the high supply. The idle current at ff and 125 C
+is 1.2 uA at 3.0 V, mostly the register's leakage; the specification sets
+the static current at typical alone. The level shifters are checked at
+every corner by their block bench (`make lvlshift-tb`).
 
 ## The P1dB window
 
@@ -375,6 +380,140 @@ So the inputs need 0.71 ns of setup and 0.19 ns of hold at the ports
 against the 2.0 ns that the ports table gives. One run takes about a
 minute on two threads.
 
+## Seven bits
+
+Each fine bank has a fifth bit, a new least bit of half the old bit 0's
+weight, so the fine code runs over 32 values and the shifter has 128 states
+of 2.8125 deg. The 6-bit shifter is the same IP with word[0] held low: its
+figures are the even words of the same runs. The span of fine codes 0 to 31
+is 31 half steps (87.19 deg), so the quadrant boundary steps (words 31/32,
+63/64 and 95/96) are 2.81 deg, and the trim search now aims them there.
+
+### The least bit
+
+- Bit 0 is one cap_cmim pair of 7.23 um and one 20 um switch (ng=4) per
+  leg; bits 1 to 4 are the old bits 0 to 3. The gate rhigh is doubled with
+  1/W; the channel returns are bit 1's.
+- The half-area plate of 7.30 um gave the drawn bit 0 a weight of +1.66 to
+  +2.00% over half of bit 1 (`signoff run signoff/finecore.toml`, finestep,
+  `lsb_weight_err_pct`, at the four corners). Cause: a small plate has
+  relatively more fringe from TopMetal1 to its Metal5 wiring (4.00 fF on
+  the ground side against half of bit 1's 2.58 fF). Fix: 7.23 um plates,
+  -0.19% at tt and -0.01% at fast_hot drawn; the schematic alone is then
+  1.2% light.
+- The drawn core's inner band had no room for bit 0's 33.7 um gate rhigh
+  beside its switch (95 um of resistors against 64.8 um of channel). Fix:
+  the small bits' rhigh in lanes above and below their switches.
+- The lane rhigh's via stacks left Metal2 and Metal3 pads under the least
+  area (12 M2.d and 12 M3.d errors, `signoff run signoff/finecore.toml
+  --only drc,lvs`). Fix: 0.4 um patches on both layers.
+- The script reads every size from the schematic files, so a schematic
+  change redraws the core; the GDS did not rebuild on a schematic change
+  until the cells were listed as its make sources.
+
+### The joint solve
+
+The nodal model (design/chain.py) now carries the five-bit banks, all 128
+states, and the layout loads the selector and the trim arrays will add when
+drawn (design review, finding 31): 63 aF/um of switch width across each
+selector switch and 47 aF/um to VSS, and the cap_cmim bottom plates of the
+selector and the trim arrays (7 aF/um^2 and 28 aF/um of edge). They sit in
+cells/loads.spice (design/loads.py), outside the cells that LVS compares;
+quadsw gained X, Y, Z and W as ports for them. On the 6-bit values the loads
+move the quadrant deltas from 90.14, 89.47 and 90.08 deg to 91.76, 88.26
+and 90.25 deg (nodal model, trim code 32), as the review predicted.
+
+The solve (`make design`) targets every step within 2.81 +/- 1.0 deg, the
+three boundary steps at 2.8125 deg, return loss 14 dB, worst S21 -7.5 dB,
+S21 flatness 2.6 dB and the fast_hot top code's S21 at -9.1 dB. Its figures
+on the nodal model (design/trim_table.md), tt switches, MIM 1.0, code 33:
+boundary steps 3.30, 2.14 and 2.63 deg, RMS 0.53 deg, deltas 90.54, 89.60
+and 89.77 deg, least RL 12.2 dB, worst S21 -7.49 dB; the worst boundary
+distance over the MIM corners is 1.24 deg; fast_hot's top code -9.36 dB.
+
+On the transistors with the schematic core (`signoff sim
+signoff/dumshift.toml sparam --corner tt --schematic --samples 0`) the same
+values found code 33 and gave 7-bit steps of 2.15 to 3.33 deg, RMS 0.55 deg
+and a delta spread of 0.83 deg.
+
+The drawn core then moved the deltas to 89.73, 87.75 and 91.08 deg (spread
+3.33 deg, tt, code 37): its wiring loads the two right-handed state's middle
+node differently from the schematic (finding 22). The transistor-level
+Newton of design/onchip.py over all seven quadrant values diverged
+(deltas 94, 189 and 274 deg by its third step). Cause: finite differences of
+the inductors swamp the small delta errors within its 15% step. Fix: CY
+alone, which acts on the two-right-handed state only, 2.06 to 2.00 pF:
+deltas 89.72, 89.43 and 89.41 deg (spread 0.31 deg). With the core drawn, tt
+found code 37 and fast_hot code 61, against the budget of 4 codes from
+either end (finding 34). Fix: all four inductors 2.7% larger, five codes of
+L_eff: codes 32, 13, 55 and 32 at tt, slow_cold, fast_hot and skew_cold
+(`signoff sim signoff/dumshift.toml sparam --corner tt,slow_cold,fast_hot,skew_cold
+--samples 0`).
+
+### The trim range
+
+The channel trim needs the quadrant arrays' bottom code at -17% of L_eff at
+MIM 1.1 with the top code still +12% at MIM 0.9 (finding 35). On the nodal
+model the arrays large enough for that put so much bottom-plate and
+off-switch capacitance on F0, F1 and F2 that the fixed line caps reach their
+floor and the sections can no longer be matched. Three attempts, each a
+full solve:
+
+| attempt | least RL, dB | RMS, deg | deltas, deg |
+|---|---|---|---|
+| -17%, fine arrays at 1.2 times the quadrant arrays' size x L | 10.0 | 2.53 | 92.5, 93.5, 88.8 |
+| -17%, fine arrays at 1.0 times | 10.9 | 1.45 | 91.9, 91.7, 88.5 |
+| -17%, SA 60 um and SB 160 um for a lighter bypass node | 11.0 | 3.73 | 94.4, 94.3, 90.0 |
+| -16%, as built otherwise | 10.6 | 1.62 | 91.6, 92.1, 89.0 |
+| -15% | 11.4 | 1.02 | 91.0, 91.0, 89.0 |
+| -14% (taken) | 12.4 | 0.67 | 90.7, 90.1, 89.4 |
+
+The arrays are sized for -14.1% (design/trim_table.md), and the -17% budget
+stays open. The code step is now 0.52 to 0.73% on the quadrant arrays and
+0.66 to 0.95% on the fine ones, against 0.5%: L/(1 - x) stretches the top
+of a binary array, and with 63 codes no binary array reaches -17% to +12%
+with its largest step under 0.65%, even with no fixed capacitance at all.
+
+### Temperature drift
+
+The boundary steps at the corner's temperature less their 27 C values with
+the code frozen (sparam's `drift_*` figures), transistors, schematic core,
+nominal draw:
+
+| SA, SB | fast_hot 31/32 | fast_hot 63/64 | skew_cold 31/32 | skew_cold 63/64 | S21 flatness at fast_hot |
+|---|---|---|---|---|---|
+| 100 um, 240 um (kept) | +1.64 | +1.20 | -1.53 | -1.56 | 2.85 dB |
+| 80 um, 200 um | +2.09 | +1.29 | -1.92 | -1.64 | 2.57 dB |
+| 120 um, 320 um | +1.28 | +1.13 | -1.23 | -1.50 | 3.14 dB |
+
+The drift follows the bypass switches' Ron, which rises with temperature,
+and not their junctions: narrower SA and SB, planned to lighten the bypass
+node, made it worse. Wider ones bring it within +/-1.5 deg at the locked
+corners but miss the flatness stretch row and the 12 dB return-loss budget,
+so the widths stay. On the drawn core the drift is +1.60 and +1.10 deg at
+fast_hot and -1.49 and -1.46 deg at skew_cold (the run above). The bypass
+node keeps about 0.80 pF.
+
+### Level shifters sized per load
+
+The shifter sized for 1 pF and 100 kohm drove GB4 (eight channel returns
+of both banks, about 1.5 kohm into 14 pF) to 2% in 110.6 ns at slow_cold,
+GB3 in 73 ns, GB2 in 45 ns and TGB5 in 47 ns (all sixteen shifters of the RF
+path into their real loads, mos_ss, 3.0 V, -40 C, wcs). Four times the
+buffer fingers everywhere left GB4 at 48 ns and slowed the small bits, as
+the larger buffer gates load the weak latch PMOS. Fix: four variants of
+the one cell that differ only in the output buffers' 2 um fingers (4/2,
+8/4, 16/8 and 32/16), each on the load it drives. The block bench (`make
+lvlshift-tb`) loads every shifter with its real next stage; the worst 2%
+times are 23.8, 30.4, 20.6 and 18.8 ns at tt, slow_cold, fast_hot and
+skew_cold, within 40 ns. The finecore's x8 shifter put its output exit
+0.06 um from its last PMOS's gate contact (M3.b, `signoff run
+signoff/finecore.toml`); the cell is now 0.4 um wider.
+
+The channel returns of bits 3 and 4 reached 30 ns at 1.45x rhigh with the
+on-state node's junctions and gate (20.7 ns at tt, 32 ns at slow_cold).
+Fix: 6.50 and 3.20 um (21.4 and 10.7 kohm), about 27 ns.
+
 ## Failures
 
 1. **Trim level shifters shorted input to output (rfpath).** The mismatch
@@ -459,6 +598,23 @@ minute on two threads.
     utilisation the 820 um^2 of cells gave a core 51.8 um wide, and the
     platform's TopMetal1 straps (13.6 um offset, 40 um in all) stopped the
     flow with PDN-0185. Fix: 20% utilisation, a core of about 62 um.
+24. **The first level shifter bench printed every time as 0.** `strcut`
+    is not an ngspice command. Fix: one loop per variant, the rail read
+    from the final state, and `make lvlshift-tb` failing on an error line
+    or a missing figure.
+25. **settle and p1db gave no value with the schematic core.** They named
+    the bank nodes only as the flat extraction does (`xba_n0aa`), while the
+    schematic keeps `xba.n0aa`. Fix: settle saves both forms and its post
+    reads either; p1db picks the form from the netlist.
+26. **signoff found no variant of the level shifter.** It takes only a
+    cell's own subcircuit from its file. Fix: each variant is a cell of the
+    configuration, from the same file.
+27. **The model bench could not cut the RF path.** One subcircuit of
+    estimated loads spanned both blocks. Fix: selector_loads and
+    fine_loads, one for each side of F0.
+28. **The model bench labelled a schematic run as extracted.** signoff
+    writes the netlist without comments, so the comparison with the
+    schematic's text never matched. Fix: the statements alone are compared.
 
 ## CI time
 

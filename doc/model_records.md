@@ -2,12 +2,13 @@
 
 # Model records at tt
 
-The real-number model with the tt parameter file of the model bench (trim code 31, the extracted core) gives every state's gain from 2.2 to 2.7 GHz in 5 MHz steps. The phase error is taken against ideal 5.625 deg steps, with the common offset removed at each frequency.
+The real-number model with the tt parameter file of the model bench (trim code 32, the extracted core) gives every state's gain from 2.2 to 2.7 GHz in 5 MHz steps. The phase error is taken against ideal 2.8125 deg steps over the 128 words and against 5.625 deg steps over the even words (the 6-bit use), with the common offset removed at each frequency.
 
-| frequency, GHz | worst phase error, deg | RMS phase error, deg | least S21, dB | greatest S21, dB |
-|---|---|---|---|---|
-| 2.2 | 18.87 | 9.12 | -7.22 | -4.41 |
-| 2.4 | 0.88 | 0.43 | -7.30 | -4.60 |
-| 2.7 | 38.43 | 16.67 | -11.22 | -4.99 |
+| frequency, GHz | worst error, deg | RMS error, deg | least step, deg | largest step, deg | 6-bit RMS error, deg | 6-bit least step, deg | least S21, dB | greatest S21, dB |
+|---|---|---|---|---|---|---|---|---|
+| 2.200 | 19.99 | 9.05 | 2.19 | 31.20 | 9.07 | 4.41 | -7.13 | -4.61 |
+| 2.400 | 1.90 | 0.70 | 2.58 | 3.13 | 0.70 | 5.29 | -7.58 | -4.86 |
+| 2.485 | 9.74 | 4.90 | -12.42 | 3.33 | 4.89 | -9.09 | -8.38 | -4.98 |
+| 2.700 | 41.13 | 18.31 | -59.57 | 4.05 | 18.33 | -55.67 | -11.96 | -5.16 |
 
-Across the band the worst phase error is 38.43 deg (state 32, 2.700 GHz), and S21 lies between -11.22 and -4.41 dB.
+Across the band the worst phase error is 41.13 deg (word 64, 2.700 GHz), and S21 lies between -11.96 and -4.61 dB.
