@@ -14,7 +14,7 @@ word[0] held low: the 6-bit word drives word[6:1], and its figures are the
 even words of the 7-bit ones.
 
 The fine shifter's banks and their level shifters form the drawn core
-(finecore, 234 um x 357 um). The inductors are lumped models with a Q of 12
+(finecore, 234.6 um x 357.0 um, 83,756 um^2). The inductors are lumped models with a Q of 12
 and stay outside the core.
 
 ## Ports
