@@ -683,3 +683,11 @@ The search still costs more than half of the measurement it precedes (78%
 of it in the sparam run at tt above), because each state's operating point
 is most of its cost in both and the search has 36 states against 64. It
 stays on the pending list.
+
+With seven bits, `.ci/run` on a clean clone with an empty HOME took 1,314 s
+at commit 1233110 (pytest 39 s, the drawn core's sign-off
+about 70 s, the spec check 978 s, the three faults 238 s), within the 30
+minutes but over the 15 aimed at. The 128 states double the sparam and
+model runs; the function bench at four corners is the longest. The search
+now costs 22 to 31% of the sparam measurement (the 36 runs of the sign-off
+run of 9c07d8e), within the half allowed, so that item is closed.
