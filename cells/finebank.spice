@@ -10,7 +10,7 @@
 * fingers of one device, and one 320 um device loses bit 4's weight to it.
 * Source (as, the devices' end diffusions) on the ground side, as drawn.
 .subckt finebank TA TB G4 G3 G2 G1 G0 GB4 GB3 GB2 GB1 GB0 VSS
-* bit 0: Cn = 0.08 pF as 1 half-area unit, switch 20 um (70 ohm on), channel bias 40 k
+* bit 0: Cn = 0.08 pF as 1 plate of about half a unit, switch 20 um (70 ohm on), channel bias 40 k
 * Plate of 7.23 um (78.4 fF of plate and 1.16 fF of edge against bit 1's
 * 160.1 and 1.65 fF) and a switch of half the width. The plate is 1.2% under
 * half of bit 1 in the schematic because a small plate's fringe to its wiring

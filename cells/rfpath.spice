@@ -19,6 +19,8 @@ XLT0 t0 TG0 TGB0 VDD VDDL VSS lvlshift
 
 * QUADRANT SELECTOR
 XQ RFIN M F0 X Y Z W G4 G3 G2 G1 G0 VSS quadsw
+* L1, L2, Lf1 and Lf2 are 2.7% over the nodal solve's values: five trim codes
+* of L_eff, so that the drawn core's tt search lands at the mid code 32
 XL1 RFIN M inductor l=3.261n
 XL2 M F0 inductor l=3.596n
 XT1 RFIN M TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim size=1.15
