@@ -143,13 +143,13 @@ def set_state(session, word, code, vddl):
     session.run([f"alter VI{name} dc = {vddl * (1 - level):.6g}" for name, level in levels(word, code).items()])
 
 
-def s21_at_carrier(session, words, code, vddl):
-    """S21 at 2.4 GHz of each word at one trim code: {word: complex}."""
+def s21_at_carrier(session, words, code, vddl, freq_hz=F0_HZ):
+    """S21 at one frequency (the 2.4 GHz carrier unless told) of each word at one trim code: {word: complex}."""
     out = {}
     for word in words:
         set_state(session, word, code, vddl)
         # each analysis leaves a plot behind; drop it, or memory grows by the state
-        lines = session.run([f"sp lin 1 {F0_HZ:.6g} {F0_HZ:.6g} 0", "print s_2_1", "destroy all"])
+        lines = session.run([f"sp lin 1 {freq_hz:.9g} {freq_hz:.9g} 0", "print s_2_1", "destroy all"])
         values = [line for line in lines if line.strip().lower().startswith("s_2_1")]
         if len(values) != 1:
             raise BenchError(f"word {word}, code {code}: no S21 printed")
@@ -167,17 +167,19 @@ def to_corner(session, env):
     session.run([f"alterparam vdd = {env['vdd']}", f"alterparam vddl = {env['vddl']}", "reset"])
 
 
-def search(session, env):
-    """Find the trim code at 27 C and nominal supplies, then return the session to the corner."""
+def search(session, env, freq_hz=F0_HZ):
+    """Find the trim code at 27 C and nominal supplies at a channel's frequency (2.4 GHz unless told),
+    then return the session to the corner."""
     start = time.monotonic()
     to_search_conditions(session)
-    result = trim.search(lambda code: s21_at_carrier(session, trim.PROBE_WORDS, code, SEARCH_VDDL))
+    result = trim.search(lambda code: s21_at_carrier(session, trim.PROBE_WORDS, code, SEARCH_VDDL, freq_hz))
     to_corner(session, env)
     return result, time.monotonic() - start
 
 
-def search_comments(result, seconds):
-    lines = [f"# trim search at {SEARCH_TEMP} C, {SEARCH_VDD} V, {SEARCH_VDDL} V: code {result.code}, "
+def search_comments(result, seconds, freq_hz=F0_HZ):
+    lines = [f"# trim search at {freq_hz / 1e9:.4f} GHz, {SEARCH_TEMP} C, {SEARCH_VDD} V, {SEARCH_VDDL} V: "
+             f"code {result.code}, "
              f"boundary steps " + " ".join(f"{s:.3f}" for s in result.steps_deg)
              + f" deg, worst distance {result.worst_deg:.3f} deg, {seconds:.1f} s"]
     for code, steps in result.probes:
