@@ -112,11 +112,12 @@ test: deps ctrl core
 # solved values on the transistors (extracted core, mid trim code).
 design: build/merged/finecore.spice
 	cd design && $(PYTHON) char_switch.py tt 27 3.3 && $(PYTHON) char_switch.py ss -40 3.0 \
-	    && $(PYTHON) char_switch.py ff 125 3.6
+	    && $(PYTHON) char_switch.py ff 125 3.6 && $(PYTHON) char_switch.py ss 27 3.3 ss27 \
+	    && $(PYTHON) char_switch.py ff 27 3.3 ff27 && $(PYTHON) char_switch.py sf 27 3.3 sf27
 	cd design && $(PYTHON) solve.py solved.json > solved.new && mv solved.new solved.json
 	cd design && $(PYTHON) loads.py > ../cells/loads.spice
 	cd design && $(PYTHON) trim_table.py > trim_table.md
-	cd design && $(PYTHON) char_trim.py 1.15 1.04 2.01 > char_trim.md
+	cd design && $(PYTHON) char_trim.py 1.36 1.23 2.35 > char_trim.md
 	$(PYTHON) design/onchip.py --iterations 0
 
 # The level shifters into their real next stages at the four corners

@@ -10,8 +10,8 @@ finestep: the 32 fine codes of the drawn core at 2.4 GHz
 VDD VDD 0 {vdd}
 VDDL VDDL 0 {vddl}
 XDUT F0 F1 F2 b4 b3 b2 b1 b0 VDD VDDL 0 finecore
-XLf1 F0 F1 inductor l=2.234n
-XLf2 F1 F2 inductor l=2.234n
+XLf1 F0 F1 inductor l=2.141n
+XLf2 F1 F2 inductor l=2.141n
 VP1 F0 0 dc 0 ac 1 portnum 1 z0 50
 VP2 F2 0 dc 0 ac 1 portnum 2 z0 50
 Vb4 b4 0 {vddl*s_b4}

@@ -37,15 +37,15 @@ XRGWG G0 GWG VSS rhigh w=0.5u l=5.53u
 * SHUNT AND SERIES CAPS
 * From the joint solve over all 128 states; top plates on the inner nodes,
 * bottom plates (Metal5) on the line.
-* CX 1.36 pF: series C of the left-handed section, input shunt C of the right-handed ones
-XCX X A cap_cmim w=30.08u l=30.08u
-* CY 2.00 pF: the middle shunt, 2C less the M-node parasitics and trim arrays; 2.6% under
+* CX 1.41 pF: series C of the left-handed section, input shunt C of the right-handed ones
+XCX X A cap_cmim w=30.58u l=30.58u
+* CY 2.03 pF: the middle shunt, 2C less the M-node parasitics and trim arrays; 2.6% under
 * the nodal solve's value to level the quadrant deltas on the extracted core
-XCY Y M cap_cmim w=36.51u l=36.51u
-* CZ 1.39 pF: output shunt in both right-handed states, with the fine shifter's F0 load
-XCZ Z B cap_cmim w=30.33u l=30.33u
-* CW 0.13 pF: about the M-node parasitics (design review, finding 1)
-XCW W B cap_cmim w=9.26u l=9.26u
+XCY Y M cap_cmim w=36.75u l=36.75u
+* CZ 1.37 pF: output shunt in both right-handed states, with the fine shifter's F0 load
+XCZ Z B cap_cmim w=30.13u l=30.13u
+* CW 0.15 pF: about the M-node parasitics (design review, finding 1)
+XCW W B cap_cmim w=9.93u l=9.93u
 * INNER NODE RETURNS
 * R*C of each node about 14 ns
 * (X 10 k x 1.4 pF, Y 6.8 k x 2.1 pF, Z 10 k x 1.4 pF, W 20 k x 0.18 pF), under

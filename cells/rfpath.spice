@@ -19,18 +19,19 @@ XLT0 t0 TG0 TGB0 VDD VDDL VSS lvlshift
 
 * QUADRANT SELECTOR
 XQ RFIN M F0 X Y Z W G4 G3 G2 G1 G0 VSS quadsw
-* L1, L2, Lf1 and Lf2 are 2.7% over the nodal solve's values: five trim codes
-* of L_eff, so that the drawn core's tt search lands at the mid code 32
-XL1 RFIN M inductor l=3.261n
-XL2 M F0 inductor l=3.596n
-XT1 RFIN M TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim size=1.15
-XT2 M F0 TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim size=1.04
+* L1, L2, Lf1 and Lf2 from the joint solve at code 30; on the drawn core the
+* searches sit about four codes above the nodal model's (tt at 34), which leaves
+* the table's offset and two codes at both ends of the range at every corner
+XL1 RFIN M inductor l=3.079n
+XL2 M F0 inductor l=3.409n
+XT1 RFIN M TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim size=1.36
+XT2 M F0 TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim size=1.23
 
 * FINE SHIFTER
-XLF1 F0 F1 inductor l=2.234n
-XLF2 F1 RFOUT inductor l=2.234n
-XT3 F0 F1 TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim size=2.01
-XT4 F1 RFOUT TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim size=2.01
+XLF1 F0 F1 inductor l=2.141n
+XLF2 F1 RFOUT inductor l=2.141n
+XT3 F0 F1 TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim size=2.35
+XT4 F1 RFOUT TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim size=2.35
 XF F0 F1 RFOUT b4 b3 b2 b1 b0 VDD VDDL VSS finecore
 
 * LINE RETURNS

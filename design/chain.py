@@ -29,6 +29,11 @@ QUAD = {0: (1, 1, 0, 0, 0), 1: (0, 0, 1, 0, 0), 2: (0, 0, 0, 1, 1), 3: (0, 1, 0,
 # transfer stays binary.
 TRIM_BITS = 6
 TRIM_MID = 32
+# the code the joint solve centres the typical corner at, 2.4 GHz, MIM 1.0:
+# above the mid code, so that the range is re-centred on its asymmetric need
+# (the band's top channel at MIM 1.1 wants more range below than MIM 0.9 at
+# 2.400 GHz wants above)
+TRIM_DESIGN = 30
 STATES = 128
 LSB = 2.8125
 
@@ -126,7 +131,7 @@ def selector_loads(net, d):
         net.cap(line, "gnd", bottom_plate(cmim_side(d[c])))
 
 
-def build(d, word, ysw, f=F0, trim=TRIM_MID, mim=1.0, rhigh=1.0, loads=True):
+def build(d, word, ysw, f=F0, trim=TRIM_DESIGN, mim=1.0, rhigh=1.0, loads=True):
     """One state. mim scales every cap_cmim's plate, rhigh every rhigh."""
     net = Net(f, mim, rhigh)
     byp1, byp2, lh, rh, rh2 = QUAD[word >> 5]
@@ -174,7 +179,7 @@ def build(d, word, ysw, f=F0, trim=TRIM_MID, mim=1.0, rhigh=1.0, loads=True):
     return net
 
 
-def sweep(d, ysw, f=F0, trim=TRIM_MID, mim=1.0, rhigh=1.0, words=range(STATES), loads=True):
+def sweep(d, ysw, f=F0, trim=TRIM_DESIGN, mim=1.0, rhigh=1.0, words=range(STATES), loads=True):
     """S-parameters of the given states (all 128 by default), shape (n, 2, 2)."""
     return np.array([build(d, w, ysw, f, trim, mim, rhigh, loads).sparams("A", "F2") for w in words])
 
@@ -201,9 +206,9 @@ def figures(S):
 BOUNDARY = (31, 63, 95)   # steps 31/32, 63/64, 95/96
 
 
-def boundary_steps(d, ysw, trim, mim=1.0):
+def boundary_steps(d, ysw, trim, mim=1.0, f=F0):
     """The three quadrant boundary steps, deg, from the six boundary states."""
-    S = sweep(d, ysw, trim=trim, mim=mim, words=[w + i for w in BOUNDARY for i in (0, 1)])
+    S = sweep(d, ysw, f=f, trim=trim, mim=mim, words=[w + i for w in BOUNDARY for i in (0, 1)])
     ph = np.degrees(np.angle(S[:, 1, 0]))
     steps = ph[1::2] - ph[0::2]
     return (steps + 180) % 360 - 180

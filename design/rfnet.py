@@ -160,7 +160,9 @@ def switch(net, d, s, width_um, state, ysw):
     ltrim's, its unit scaled."""
     table = ysw[state]
     if width_um in table:
-        net.two_port(d, s, table[width_um])
+        y = table[width_um]
     else:
         (unit, y), = table.items()
-        net.two_port(d, s, y * (width_um / unit))
+        y = y * (width_um / unit)
+    # characterised at 2.4 GHz: the susceptance scales with frequency, the conductance is held
+    net.two_port(d, s, y.real + 1j * y.imag * net.w / (2 * math.pi * F0))

@@ -14,13 +14,16 @@ import sys
 
 import numpy as np
 
-from chain import LSB, TRIM_BITS, TRIM_MID, boundary_steps, figures, leff, sweep, trim_leg
+from chain import LSB, TRIM_BITS, TRIM_DESIGN, boundary_steps, figures, leff, sweep, trim_leg
 from rfnet import HERE, cmim_c, cmim_side, load_switch_y
 from solve import FAST_HOT, FIXED, FREE, fast_hot
 
 CODES = range(2 ** TRIM_BITS)
 MIMS = (0.9, 1.0, 1.1)
 TABLES = ("tt", "ss")
+# the search's own conditions (27 C, 3.3 V) with each corner's process
+SEARCH_TABLES = ("tt", "ss27", "ff27", "sf27")
+CHANNELS_HZ = (2.400e9, 2.442e9, 2.4835e9)
 
 
 def cell_values(solved):
@@ -49,20 +52,47 @@ def pick(d, ysw, mim):
     return best
 
 
+def crossing(d, ysw, mim, f):
+    """The search's aim as a continuous code: where the largest and least
+    boundary-step errors balance, linear between codes, extrapolated past the
+    ends; and the largest move of a boundary step between the codes about it."""
+    g, steps = [], []
+    for code in CODES:
+        st = boundary_steps(d, ysw, code, mim, f)
+        steps.append(st)
+        e = st - LSB
+        g.append(e.max() + e.min())
+    g = np.array(g)
+    sign = np.flatnonzero(np.diff(np.sign(g)) != 0)
+    k = int(sign[0]) if sign.size else (0 if g[0] < 0 else len(g) - 2)
+    code = k + g[k] / (g[k] - g[k + 1])
+    return code, float(np.abs(steps[k + 1] - steps[k]).max())
+
+
+def channel_rows(d, tables):
+    """Per switch table, MIM and channel: the aimed code and the boundary steps' move per code."""
+    rows = []
+    for t in SEARCH_TABLES:
+        for mim in MIMS:
+            cells = [crossing(d, tables[t], mim, f) for f in CHANNELS_HZ]
+            rows.append((t, mim, cells))
+    return rows
+
+
 def reach(d, ysw):
-    """Relative L_eff against the typical (code 32, MIM 1.0) per array: range,
+    """Relative L_eff against the typical (TRIM_DESIGN, MIM 1.0) per array: range,
     largest code step at each MIM, and the fine arrays' tuning over L1's."""
     rows = []
     tune = {}
     for name, l, size in (("L1", d["l1"], d["size_l1"]), ("L2", d["l2"], d["size_l2"]),
                           ("Lf1, Lf2", d["lf"], d["size_lf1"])):
-        ref = leff(l, size, TRIM_MID, ysw)
+        ref = leff(l, size, TRIM_DESIGN, ysw)
         lm = {m: np.array([leff(l, size, c, ysw, m) for c in CODES]) / ref for m in MIMS}
         step = {m: np.diff(np.log(lm[m])).max() for m in MIMS}
         tune[name] = np.log(lm[1.0])
         rows.append((name, size, lm[1.0][0] - 1, lm[1.0][-1] - 1, lm[0.9][-1] - 1,
                      lm[1.1][0] - 1, step[0.9], step[1.0], step[1.1]))
-    away = np.arange(len(CODES)) != TRIM_MID
+    away = np.arange(len(CODES)) != TRIM_DESIGN
     ratio = tune["Lf1, Lf2"][away] / tune["L1"][away]
     return rows, ratio.min(), ratio.max()
 
@@ -90,7 +120,8 @@ def main():
         print(f"| {name} | size {d[key]:.3g}: plates {sides} um; switches "
               f"{legs[0][1]:.2f} to {legs[-1][1]:.1f} um |")
     print()
-    print("Trim reach (tt switches; L_eff relative to code 32 at MIM 1.0; step = largest "
+    print(f"Trim reach (tt switches; L_eff relative to code {TRIM_DESIGN}, where the solve centres the "
+          "typical corner, at MIM 1.0; step = largest "
           "change of L_eff between adjacent codes)")
     print()
     print("| array | size | code 0 | code 63 | code 63 at MIM 0.9 | code 0 at MIM 1.1 "
@@ -101,7 +132,7 @@ def main():
         print(f"| {name} | {size:.3g} | {100 * c0:+.1f}% | {100 * c63:+.1f}% | {100 * top:+.1f}% "
               f"| {100 * bottom:+.1f}% | {100 * s09:.2f}% | {100 * s10:.2f}% | {100 * s11:.2f}% |")
     print()
-    print(f"Fine arrays' relative tuning over L1's, ln(L_eff/L_eff at code 32), "
+    print(f"Fine arrays' relative tuning over L1's, ln(L_eff/L_eff at code {TRIM_DESIGN}), "
           f"codes 0 to 63 at MIM 1.0: {rlo:.2f} to {rhi:.2f}")
     print()
     print("Residual (the search's code; boundary steps in deg; the all-state "
@@ -139,6 +170,17 @@ def main():
           f"{f['rl_min']:.1f} dB; with typical rhigh and rppd, worst S21 {g['s21_min']:.2f} dB")
     print()
     print(f"Worst boundary-step distance over the table: {worst:.2f} deg")
+    print()
+    print("Channels (the search's conditions, 27 C and 3.3 V, with each process's switches; "
+          "the code the search aims at, as a continuous code, and the largest move of a "
+          "boundary step per code there, deg). The drawn core's searches sit about four "
+          "codes higher than this model's; the transistors' codes are the sparam bench's.")
+    print()
+    print("| switches | MIM | " + " | ".join(f"{f / 1e9:.4g} GHz" for f in CHANNELS_HZ) + " |")
+    print("|---|---|" + "---|" * len(CHANNELS_HZ))
+    for t, mim, cells in channel_rows(d, {**tables, **{x: load_switch_y(os.path.join(HERE, f"switch_y_{x}.json"))
+                                                    for x in SEARCH_TABLES if x not in tables}}):
+        print(f"| {t} | {mim:.1f} | " + " | ".join(f"{code:.1f}, {move:.2f}" for code, move in cells) + " |")
 
 
 if __name__ == "__main__":

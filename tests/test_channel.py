@@ -52,7 +52,9 @@ def test_bad_searched_codes_fail(searched):
 
 
 def test_the_band_edges_belong_to_the_outer_bands():
-    assert [temperature_offset(t) for t in (-40, -10, -9.5, 27, 69.5, 70, 125)] == [-2, -2, 0, 0, 0, 2, 2]
+    assert [temperature_offset(t) for t in (-40, 0, 0.5, 27, 49.5, 50, 89.5, 90, 125)] == [-1, -1, 0, 0, 0, 1, 1, 2, 2]
+    assert temperature_offset(27, edges=(-10.0, 70.0), offsets=(-2, 0, 2)) == 0
+    assert temperature_offset(-10, edges=(-10.0, 70.0), offsets=(-2, 0, 2)) == -2
     assert temperature_bands()[0][0] == -40.0 and temperature_bands()[-1][1] == 125.0
 
 
@@ -85,7 +87,7 @@ def test_a_bad_code_or_offset_fails(code27, offset):
 
 
 def test_code_in_use():
-    assert code_in_use(2.4835e9, {2.400e9: 13, 2.442e9: 6, 2.4835e9: 1}, -40) == 0
+    assert code_in_use(2.4835e9, {2.400e9: 13, 2.442e9: 6, 2.4835e9: 0}, -40) == 0
     assert code_in_use(2.400e9, {2.400e9: 62, 2.442e9: 55, 2.4835e9: 48}, 125) == 63
     assert code_in_use(2.421e9, SEARCHED, 27) == 35
     assert len(CHANNEL_SEARCH_HZ) == 3

@@ -20,8 +20,8 @@ FREQ_TOL_HZ = 1.0
 # TEMPERATURE TABLE
 # band edges (C) and one offset (codes) a band, coldest first; an edge belongs
 # to the band farther from 27 C
-TEMPERATURE_EDGES_C = (-10.0, 70.0)
-TEMPERATURE_OFFSETS = (-2, 0, +2)
+TEMPERATURE_EDGES_C = (0.0, 50.0, 90.0)
+TEMPERATURE_OFFSETS = (-1, 0, +1, +2)
 REFERENCE_C = 27.0
 
 

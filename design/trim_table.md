@@ -4,41 +4,58 @@ Cell values (cap_cmim square, 1.5 fF/um^2 of plate and 40 aF/um of edge)
 
 | value | as the cells write it |
 |---|---|
-| L1 | 3.175 nH |
-| L2 | 3.501 nH |
-| LF | 2.175 nH |
-| CX | 1.362 pF, 30.08 um square |
-| CY | 2.058 pF, 36.99 um square |
-| CZ | 1.385 pF, 30.33 um square |
-| CW | 0.130 pF, 9.26 um square |
-| CF0 | 0.010 pF, 2.55 um square |
-| CF1 | 0.722 pF, 21.89 um square |
-| CF2 | 0.224 pF, 12.18 um square |
-| ltrim across L1 | size 1.15: plates 3.48, 4.53, 6.15, 8.58, 12.10, 17.11 um; switches 3.45 to 110.4 um |
-| ltrim across L2 | size 1.04: plates 3.35, 4.35, 5.87, 8.17, 11.51, 16.27 um; switches 3.12 to 99.8 um |
-| ltrim across Lf1, Lf2 | size 2.01: plates 4.29, 5.78, 8.03, 11.31, 15.99, 22.63 um; switches 6.03 to 193.0 um |
+| L1 | 3.079 nH |
+| L2 | 3.409 nH |
+| LF | 2.141 nH |
+| CX | 1.408 pF, 30.58 um square |
+| CY | 2.085 pF, 37.23 um square |
+| CZ | 1.367 pF, 30.13 um square |
+| CW | 0.149 pF, 9.93 um square |
+| CF0 | 0.010 pF, 2.53 um square |
+| CF1 | 0.660 pF, 20.92 um square |
+| CF2 | 0.148 pF, 9.87 um square |
+| ltrim across L1 | size 1.36: plates 3.69, 4.86, 6.65, 9.32, 13.16, 18.61 um; switches 4.08 to 130.6 um |
+| ltrim across L2 | size 1.23: plates 3.56, 4.66, 6.35, 8.87, 12.51, 17.70 um; switches 3.69 to 118.1 um |
+| ltrim across Lf1, Lf2 | size 2.35: plates 4.57, 6.21, 8.67, 12.23, 17.30, 24.48 um; switches 7.05 to 225.6 um |
 
-Trim reach (tt switches; L_eff relative to code 32 at MIM 1.0; step = largest change of L_eff between adjacent codes)
+Trim reach (tt switches; L_eff relative to code 30, where the solve centres the typical corner, at MIM 1.0; step = largest change of L_eff between adjacent codes)
 
 | array | size | code 0 | code 63 | code 63 at MIM 0.9 | code 0 at MIM 1.1 | step at MIM 0.9 | step at MIM 1.0 | step at MIM 1.1 |
 |---|---|---|---|---|---|---|---|---|
-| L1 | 1.15 | -14.1% | +19.0% | +14.0% | -14.1% | 0.52% | 0.61% | 0.73% |
-| L2 | 1.04 | -14.1% | +18.9% | +14.0% | -14.1% | 0.52% | 0.61% | 0.72% |
-| Lf1, Lf2 | 2.01 | -16.9% | +24.6% | +18.0% | -16.9% | 0.66% | 0.80% | 0.95% |
+| L1 | 1.36 | -15.2% | +24.6% | +18.3% | -15.2% | 0.62% | 0.75% | 0.89% |
+| L2 | 1.23 | -15.2% | +24.6% | +18.3% | -15.2% | 0.63% | 0.75% | 0.89% |
+| Lf1, Lf2 | 2.35 | -18.3% | +32.7% | +24.0% | -18.3% | 0.82% | 0.99% | 1.19% |
 
-Fine arrays' relative tuning over L1's, ln(L_eff/L_eff at code 32), codes 0 to 63 at MIM 1.0: 1.22 to 1.27
+Fine arrays' relative tuning over L1's, ln(L_eff/L_eff at code 30), codes 0 to 63 at MIM 1.0: 1.23 to 1.29
 
 Residual (the search's code; boundary steps in deg; the all-state figures at that code)
 
 | switches | MIM | code | 31/32 | 63/64 | 95/96 | worst distance | per code 31/32, 63/64, 95/96 | L_eff per code L1, Lf1 | step_min | step_max | RMS error | deltas | least RL | worst S21 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.9 | 58 | 3.66 | 1.79 | 3.44 | 1.03 | -0.64, -0.86, -0.07 | 0.50%, 0.65% | 1.79 | 3.66 | 0.60 | 90.59 88.86 90.14 | 11.0 dB | -8.25 dB |
-| tt | 1.0 | 33 | 3.30 | 2.14 | 2.63 | 0.68 | -0.64, -0.87, -0.06 | 0.52%, 0.64% | 2.14 | 3.30 | 0.53 | 90.54 89.60 89.77 | 12.2 dB | -7.49 dB |
-| tt | 1.1 | 12 | 3.32 | 3.22 | 1.96 | 0.85 | -0.64, -0.86, -0.06 | 0.54%, 0.65% | 1.96 | 3.37 | 0.79 | 90.62 90.57 89.14 | 13.5 dB | -6.90 dB |
-| ss | 0.9 | 57 | 4.05 | 2.35 | 3.92 | 1.24 | -0.66, -0.87, -0.07 | 0.51%, 0.65% | 2.35 | 4.05 | 0.78 | 90.31 88.70 89.91 | 10.8 dB | -7.89 dB |
-| ss | 1.0 | 32 | 3.74 | 2.59 | 3.10 | 0.93 | -0.64, -0.86, -0.06 | 0.52%, 0.65% | 2.59 | 3.74 | 0.63 | 90.33 89.34 89.55 | 11.9 dB | -7.15 dB |
-| ss | 1.1 | 12 | 3.18 | 2.73 | 2.37 | 0.44 | -0.64, -0.87, -0.06 | 0.54%, 0.65% | 2.37 | 3.34 | 0.64 | 90.24 89.77 89.29 | 13.0 dB | -6.63 dB |
+| tt | 0.9 | 52 | 3.42 | 2.29 | 3.54 | 0.73 | -0.75, -1.01, -0.08 | 0.59%, 0.76% | 2.29 | 3.54 | 0.54 | 90.44 89.43 90.19 | 10.6 dB | -8.36 dB |
+| tt | 1.0 | 30 | 3.21 | 2.91 | 2.71 | 0.39 | -0.74, -1.01, -0.08 | 0.61%, 0.76% | 2.63 | 3.30 | 0.69 | 90.44 90.41 89.69 | 11.7 dB | -7.57 dB |
+| tt | 1.1 | 13 | 2.31 | 2.69 | 1.95 | 0.87 | -0.73, -1.01, -0.08 | 0.61%, 0.75% | 1.95 | 3.42 | 0.84 | 90.18 90.77 89.58 | 12.7 dB | -7.07 dB |
+| ss | 0.9 | 52 | 3.13 | 1.93 | 3.96 | 1.15 | -0.75, -1.02, -0.08 | 0.59%, 0.76% | 1.93 | 3.96 | 0.72 | 89.94 88.78 90.33 | 10.3 dB | -8.09 dB |
+| ss | 1.0 | 30 | 3.00 | 2.46 | 3.15 | 0.36 | -0.74, -1.02, -0.08 | 0.61%, 0.76% | 2.46 | 3.28 | 0.58 | 90.00 89.65 89.85 | 11.3 dB | -7.31 dB |
+| ss | 1.1 | 12 | 2.89 | 3.16 | 2.46 | 0.36 | -0.74, -1.02, -0.08 | 0.62%, 0.75% | 2.46 | 3.38 | 0.75 | 90.06 90.46 89.33 | 12.2 dB | -6.72 dB |
 
-Fast_hot at the top code (63): ff switches at 125 C and 3.6 V, MIM 0.9, rhigh x0.596, rppd x0.918: worst S21 -9.36 dB (state 64), least RL 11.5 dB; with typical rhigh and rppd, worst S21 -9.23 dB
+Fast_hot at the top code (59): ff switches at 125 C and 3.6 V, MIM 0.9, rhigh x0.596, rppd x0.918: worst S21 -9.84 dB (state 64), least RL 11.0 dB; with typical rhigh and rppd, worst S21 -9.70 dB
 
-Worst boundary-step distance over the table: 1.24 deg
+Worst boundary-step distance over the table: 1.15 deg
+
+Channels (the search's conditions, 27 C and 3.3 V, with each process's switches; the code the search aims at, as a continuous code, and the largest move of a boundary step per code there, deg). The drawn core's searches sit about four codes higher than this model's; the transistors' codes are the sparam bench's.
+
+| switches | MIM | 2.4 GHz | 2.442 GHz | 2.483 GHz |
+|---|---|---|---|---|
+| tt | 0.9 | 52.2, 1.01 | 45.0, 1.04 | 38.3, 1.02 |
+| tt | 1.0 | 30.2, 1.01 | 23.9, 1.02 | 17.9, 1.01 |
+| tt | 1.1 | 12.1, 1.01 | 6.3, 1.01 | 0.9, 1.00 |
+| ss27 | 0.9 | 53.0, 0.99 | 45.8, 1.03 | 39.0, 1.01 |
+| ss27 | 1.0 | 31.0, 1.04 | 24.6, 1.01 | 18.6, 1.02 |
+| ss27 | 1.1 | 12.8, 1.00 | 7.0, 1.00 | 1.8, 1.00 |
+| ff27 | 0.9 | 51.4, 1.04 | 44.2, 1.01 | 37.6, 1.03 |
+| ff27 | 1.0 | 29.2, 1.00 | 23.1, 1.02 | 17.2, 1.02 |
+| ff27 | 1.1 | 11.4, 0.97 | 5.6, 0.99 | 0.3, 1.01 |
+| sf27 | 0.9 | 52.6, 1.00 | 45.4, 1.03 | 38.7, 1.01 |
+| sf27 | 1.0 | 30.6, 1.00 | 24.3, 1.01 | 18.3, 1.02 |
+| sf27 | 1.1 | 12.4, 1.00 | 6.6, 1.00 | 1.3, 1.01 |
