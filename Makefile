@@ -167,16 +167,17 @@ p1db-long: deps ctrl core
 	$(SIGNOFF) sim benches/offline.toml p1db_long --corner fast_hot
 
 # THE MODEL
-# The committed parameter file is the model bench's own at tt; the records
-# sweep the model with it across the band, every state (outside CI).
-MODEL_SOURCES = rtl/dumshift_ctrl.sv model/dumshift_model.sv benches/model_drive.sv
+# The committed parameter file is the model bench's own at tt: the codes
+# searched at 2.400, 2.442 and 2.4835 GHz. The records take the bench's band
+# set (blocks at every code between the searched ones, benches/offline.toml)
+# and run the model across 2.2 to 2.7 GHz in every state, at the carrier's
+# code and at the channel codes (outside CI).
+BAND_PARAMS := build/signoff/offline.sim.model_band/spec/model_band/tt/params.txt
 
 model-params: deps ctrl core
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 	cp build/signoff/dumshift.sim.model/spec/model/tt/params.txt model/params_tt.txt
 
-model-records: deps
-	@mkdir -p build/model
-	iverilog -g2012 -o build/model/records.vvp -DMODEL_PARAMS='"$(MODEL_PARAMS)"' $(MODEL_SOURCES)
-	vvp -n build/model/records.vvp +sweep > build/model/records.txt
-	$(PYTHON) scripts/model_records.py build/model/records.txt $(MODEL_PARAMS)
+model-records: deps ctrl core
+	$(SIGNOFF) sim benches/offline.toml model_band --corner tt
+	$(PYTHON) scripts/model_records.py $(BAND_PARAMS)

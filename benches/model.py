@@ -1,9 +1,15 @@
 #!/usr/bin/env python3
-"""model: trim search, the chain at 2.4 GHz, its blocks across the band, and the SystemVerilog model against it."""
+"""model: trim search, the chain at 2.4 GHz, its blocks across the band, and the SystemVerilog model against it.
 
+At tt on the nominal draw it does the same at the two other searched
+channels, 2.442 and 2.4835 GHz, each at its own code. With --band (outside
+CI, benches/offline.toml) it also simulates the blocks at every code between
+the searched ones, for the band record (make model-records).
+"""
+
+import argparse
+import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -14,16 +20,17 @@ import numpy as np  # noqa: E402
 
 import rfbench  # noqa: E402
 from dumshift import F0_HZ, N_STATES, MeasurementError, blocks, model  # noqa: E402
+from dumshift.channel import CHANNEL_SEARCH_HZ  # noqa: E402
 from dumshift.word import FINE_BITS, FINE_CODES, fine_b, quadrant_q  # noqa: E402
 from dumshift.touchstone import read_network  # noqa: E402
 
 ROOT = rfbench.ROOT
 RFPATH = ROOT / "cells/rfpath.spice"
 STATES = ROOT / "benches/rfstates.spice"
-MODEL_SOURCES = [ROOT / "rtl/dumshift_ctrl.sv", ROOT / "model/dumshift_model.sv", ROOT / "benches/model_drive.sv"]
 GRID = (51, 2.2e9, 2.7e9)       # 10 MHz apart, 2.4 GHz on a point
 SWEEP = f"sp lin {GRID[0]} {GRID[1]:.6g} {GRID[2]:.6g} 0"
 COMMAND = "signoff sim signoff/dumshift.toml model --corner {corner}"
+BAND_COMMAND = "signoff sim benches/offline.toml model_band --corner {corner}"
 
 # the other block's controls stay at word 0's; a sound block does not see them
 QUADRANT_WORDS = tuple(quadrant << FINE_BITS for quadrant in range(4))
@@ -69,8 +76,12 @@ def fixture_deck(run_dir, env, name, title):
     return rfbench.compose(f"{name}.sp", run_dir, env, body=body)
 
 
-def simulate_blocks(run_dir, env, code):
-    """Each block across the band at the frozen code, at the corner: [model.Block]."""
+def simulate_blocks(run_dir, env, codes, timing):
+    """Each block across the band at each code, at the corner: (shared [Block], {code: [Block]}).
+
+    The line returns hold no trim array, so they are simulated once, at the
+    first code, and shared. timing gets each code's seconds.
+    """
     cut = blocks.cut(RFPATH)
     parts = (("returns", "the two line returns", (0,), None),
              ("quadrant", "the quadrant selector, RFIN to F0", QUADRANT_WORDS, quadrant_pattern),
@@ -79,102 +90,129 @@ def simulate_blocks(run_dir, env, code):
                                           + "\n".join(blocks.fixture(cut, f"rfpath_{part}", part)
                                                       for part, _, _, _ in parts) + "\n")
     vddl = float(env["vddl"])
-    out = []
+    shared, sections = [], {code: [] for code in codes}
     for part, what, words, pattern in parts:
         deck = fixture_deck(run_dir, env, f"rfpath_{part}", f"model: {what} between 50 ohm ports")
         session = rfbench.Session(deck, run_dir, log_name=f"{part}.log")
         try:
-            for word in words:
-                rfbench.set_state(session, word, code, vddl)
-                name = f"{part}_{word:02d}.s2p"
-                session.run([SWEEP, "let Rbase = 50", f"wrs2p {name}", "destroy all"])
-                network = read_network(run_dir / name)
-                out.append(model.Block(part, pattern(word) if pattern else "", network.f, network.s))
+            for code in codes[:1] if part == "returns" else codes:
+                start = time.monotonic()
+                for word in words:
+                    rfbench.set_state(session, word, code, vddl)
+                    name = f"{part}_{code:02d}_{word:02d}.s2p"
+                    session.run([SWEEP, "let Rbase = 50", f"wrs2p {name}", "destroy all"])
+                    network = read_network(run_dir / name)
+                    block = model.Block(part, pattern(word) if pattern else "", network.f, network.s)
+                    (shared if part == "returns" else sections[code]).append(block)
+                timing[code] = timing.get(code, 0.0) + time.monotonic() - start
         finally:
             session.close()
-    return out
+    return shared, sections
 
 
-def run_model(run_dir, params):
-    """The SystemVerilog model in Icarus, every word at 2.4 GHz: S21 per word."""
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise rfbench.BenchError(f"{tool} is not installed")
-    image = run_dir / "model.vvp"
-    compile_log = run_dir / "iverilog.log"
-    command = ["iverilog", "-g2012", "-o", str(image), f'-DMODEL_PARAMS="{params}"',
-               *map(str, MODEL_SOURCES)]
-    with compile_log.open("w") as handle:
-        if subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT).returncode != 0:
-            raise rfbench.BenchError(f"iverilog failed; see {compile_log}")
-    result = subprocess.run(["vvp", "-n", str(image)], cwd=run_dir, capture_output=True, text=True)
-    (run_dir / "vvp.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise rfbench.BenchError(f"the model stopped (vvp exit {result.returncode}): "
-                                 + " | ".join(result.stdout.splitlines()[-3:]))
-    output = model.read_model_output(result.stdout)
-    if output.freqs_hz.size != 1 or abs(output.freqs_hz[0] - F0_HZ) > 1.0:
-        raise MeasurementError(f"the driver printed {output.freqs_hz} Hz, only {F0_HZ} Hz expected")
-    return output.s21[0]
+def product_of_s21(params, code, freq_hz):
+    """S21 of each word as the product of its blocks' S21 alone (no reflections), linear between
+    the grid's points as the model takes them."""
+    def s21(block):
+        return complex(np.interp(freq_hz, block.freqs_hz, block.s[:, 1, 0].real),
+                       np.interp(freq_hz, block.freqs_hz, block.s[:, 1, 0].imag))
 
-
-def product_of_s21(block_list, freqs_hz):
-    """S21 of each word as the product of its blocks' S21 alone, at 2.4 GHz (no reflections)."""
-    point = int(np.argmin(np.abs(freqs_hz - F0_HZ)))
-    s21 = {(block.key, block.pattern): block.s[point, 1, 0] for block in block_list}
-    return np.array([s21[("quadrant", quadrant_pattern(word))] * s21[("fine", fine_pattern(word))]
+    found = params.blocks(code)
+    return np.array([s21(found[("quadrant", quadrant_pattern(word))]) * s21(found[("fine", fine_pattern(word))])
                      for word in range(N_STATES)])
 
 
+def figure_suffix(freq_hz):
+    """2.442e9 -> '2442', 2.4835e9 -> '2483_5': a channel in MHz as a figure's name takes it."""
+    return f"{freq_hz / 1e6:g}".replace(".", "_")
+
+
+def nominal_tt(env):
+    """The corner and draw at which the bench also takes the other searched channels."""
+    return env["corner"] == "tt" and not os.environ.get("SIGNOFF_SEED")
+
+
 def main():
-    timing = {}
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--band", action="store_true",
+                        help="blocks at every code between the searched ones as well (the band record)")
+    band = parser.parse_args().band
+    timing, searches, chains = {}, {}, {}
     try:
         env = rfbench.environment()
         run_dir = Path(env["dir"])
+        channels = CHANNEL_SEARCH_HZ if band or nominal_tt(env) else (F0_HZ,)
         deck = rfbench.rf_deck(run_dir, env, "model: the dumshift RF path between 50 ohm ports")
         session = rfbench.Session(deck, run_dir)
         try:
-            result, timing["search"] = rfbench.search(session, env)
-            start = time.monotonic()
-            chain = rfbench.s21_at_carrier(session, range(N_STATES), result.code, float(env["vddl"]))
-            timing["chain"] = time.monotonic() - start
+            for freq in channels:
+                searches[freq] = rfbench.search(session, env, freq)
+            for freq in channels:
+                start = time.monotonic()
+                chain = rfbench.s21_at_carrier(session, range(N_STATES), searches[freq][0].code,
+                                               float(env["vddl"]), freq)
+                chains[freq] = (np.array([chain[word] for word in range(N_STATES)]), time.monotonic() - start)
         finally:
             session.close()
-        chain = np.array([chain[word] for word in range(N_STATES)])
+        searched = {freq: result.code for freq, (result, _) in searches.items()}
+        carrier = searched[F0_HZ]
+        codes = sorted(set(searched.values()) | set(model.band_codes(searched) if band else ()))
+        codes.remove(carrier)
+        codes.insert(0, carrier)
 
         start = time.monotonic()
-        block_list = simulate_blocks(run_dir, env, result.code)
+        code_seconds = {}
+        shared, sections = simulate_blocks(run_dir, env, codes, code_seconds)
         timing["blocks"] = time.monotonic() - start
-        params = run_dir / "params.txt"
+        params_path = run_dir / "params.txt"
         view = core_view(env)
-        model.write_params(params, [
+        command = (BAND_COMMAND if band else COMMAND).format(corner=env["corner"])
+        params = model.Params([
             f"Written by the model bench (benches/model.py) at corner {env['corner']}: "
-            + COMMAND.format(corner=env["corner"]) + (" --schematic" if view == "schematic" else ""),
+            + command + (" --schematic" if view == "schematic" else ""),
             f"{env['temp']} C, VDD {env['vdd']} V, VDDL {env['vddl']} V; blocks cut from rfpath at F0, "
-            f"finecore {view}; trim code from the bench's own search at 27 C"], result.code, block_list)
+            f"finecore {view}; trim codes from the bench's own searches at 27 C"], carrier, searched,
+            sections, shared)
+        model.write_params(params_path, params)
 
         start = time.monotonic()
-        model_s21 = run_model(run_dir, params)
+        output = model.simulate(params_path, [(freq, searched[freq]) for freq in channels], run_dir)
         timing["model"] = time.monotonic() - start
-        figure = model.agreement(model_s21, chain)
-        product = model.agreement(product_of_s21(block_list, block_list[0].freqs_hz), chain)
+        figures = {freq: model.agreement(output.s21[k], chains[freq][0]) for k, freq in enumerate(channels)}
+        products = {freq: model.agreement(product_of_s21(params, searched[freq], freq), chains[freq][0])
+                    for freq in channels}
     except (OSError, rfbench.BenchError, MeasurementError) as error:
         rfbench.fail("model", error)
 
-    for line in rfbench.search_comments(result, timing["search"]):
-        print(line)
-    print(f"# chain at {env['temp']} C, {env['vdd']} V, {env['vddl']} V, {N_STATES} states at 2.4 GHz: "
-          f"{timing['chain']:.1f} s; blocks {GRID[0]} points each: {timing['blocks']:.1f} s; "
-          f"model in Icarus: {timing['model']:.1f} s")
-    chain_deg = np.degrees(np.angle(chain))
+    for freq in channels:
+        result, seconds = searches[freq]
+        for line in rfbench.search_comments(result, seconds, freq):
+            print(line)
+    for freq in channels:
+        print(f"# chain at {env['temp']} C, {env['vdd']} V, {env['vddl']} V, {N_STATES} states at "
+              f"{freq / 1e9:.4f} GHz, code {searched[freq]}: {chains[freq][1]:.1f} s")
+    for code in codes:
+        print(f"# blocks at code {code}, {GRID[0]} points each"
+              + (" (the returns with them)" if code == codes[0] else "") + f": {code_seconds[code]:.1f} s")
+    print(f"# blocks in all: {timing['blocks']:.1f} s; model in Icarus, {len(channels)} point(s) a word: "
+          f"{timing['model']:.1f} s; parameters: {len(codes)} code(s), "
+          f"{params_path.stat().st_size / 1e3:.0f} kB")
+    chain_deg = np.degrees(np.angle(chains[F0_HZ][0]))
+    figure, product = figures[F0_HZ], products[F0_HZ]
     for word in range(N_STATES):
         print(f"# state {word:03d} chain_deg={chain_deg[word]:.4f} model_minus_chain_deg="
               f"{figure.difference_deg[word]:.5f} s21_product_minus_chain_deg={product.difference_deg[word]:.4f}")
-    print(f"# the blocks' S21 alone, multiplied, would differ by up to {product.max_deg:.3f} deg "
-          f"(state {product.worst_state})")
-    print(f"# worst state {figure.worst_state}; parameters in {params}")
+    for freq in channels:
+        print(f"# {freq / 1e9:.4f} GHz, code {searched[freq]}: model against the chain up to "
+              f"{figures[freq].max_deg:.5f} deg (state {figures[freq].worst_state}); the blocks' S21 alone, "
+              f"multiplied, would differ by up to {products[freq].max_deg:.3f} deg (state {products[freq].worst_state})")
+    print(f"# parameters in {params_path}")
     print(f"phase_agree_max_deg = {figure.max_deg:.6f}")
-    print(f"trim_code = {result.code}")
+    print(f"trim_code = {carrier}")
+    for freq in channels:
+        if freq != F0_HZ:
+            print(f"phase_agree_{figure_suffix(freq)}_deg = {figures[freq].max_deg:.6f}")
+            print(f"trim_code_{figure_suffix(freq)} = {searched[freq]}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-// Loads every word through the strobe and prints the model's gain in each state.
+// Loads every word through the strobe and prints the model's gain in each state at each point.
 
 `timescale 1ns / 1ps
 
@@ -37,25 +37,63 @@ module model_drive;
   task automatic print_gain(input int state, input real freq_hz);
     real re_part = model.s21_re(freq_hz);
     real im_part = model.s21_im(freq_hz);
-    $display("model word %0d freq_hz %.9e s21 %.12e %.12e phase_deg %.6f", state, freq_hz, re_part,
-             im_part, $atan2(im_part, re_part) * 180.0 / PI);
+    $display("model word %0d trim %0d freq_hz %.9e s21 %.12e %.12e phase_deg %.6f", state, t, freq_hz,
+             re_part, im_part, $atan2(im_part, re_part) * 180.0 / PI);
   endtask
 
-  // One strobe a word, the inputs changing 5 ns either side of the edge
-  initial begin
-    bit sweep;
-    sweep = $test$plusargs("sweep");
-    #10 rst_n = 1;
-    for (int state = 0; state < STATES; state++) begin
-      #5 word = state;
-      trim = model.params_trim();
-      #5 strobe = 1;
-      #5 strobe = 0;
-      if (sweep)
-        for (int k = 0; k < SWEEP_POINTS; k++) print_gain(state, SWEEP_LOW_HZ + k * SWEEP_STEP_HZ);
-      else
-        print_gain(state, CARRIER_HZ);
+  // POINTS
+  // +plan=FILE: lines 'frequency (Hz) trim code'; +sweep: the band at the
+  // carrier's code; else 2.4 GHz at the carrier's code.
+  real plan_hz   [$];
+  int  plan_code [$];
+
+  task automatic read_plan(input string path);
+    int fd;
+    int code;
+    real freq_hz;
+    string digits;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "model_drive: cannot open the plan %s", path);
+    while ($fscanf(fd, "%e", freq_hz) == 1) begin
+      if ($fscanf(fd, "%s", digits) != 1 || digits.len() == 0)
+        $fatal(1, "model_drive: %s: a frequency without a trim code", path);
+      code = 0;
+      for (int n = 0; n < digits.len(); n++) begin
+        if (digits[n] < "0" || digits[n] > "9") $fatal(1, "model_drive: %s: trim code '%s'", path, digits);
+        code = 10 * code + (digits[n] - "0");
+      end
+      if (code > 63) $fatal(1, "model_drive: %s: trim code %0d", path, code);
+      plan_hz.push_back(freq_hz);
+      plan_code.push_back(code);
     end
+    if (!$feof(fd)) $fatal(1, "model_drive: %s: a line that is not 'frequency code'", path);
+    $fclose(fd);
+    if (plan_hz.size() == 0) $fatal(1, "model_drive: %s: an empty plan", path);
+  endtask
+
+  // One strobe a word and point, the inputs changing 5 ns either side of the edge
+  initial begin
+    string plan;
+    if ($value$plusargs("plan=%s", plan))
+      read_plan(plan);
+    else if ($test$plusargs("sweep"))
+      for (int k = 0; k < SWEEP_POINTS; k++) begin
+        plan_hz.push_back(SWEEP_LOW_HZ + k * SWEEP_STEP_HZ);
+        plan_code.push_back(model.params_trim());
+      end
+    else begin
+      plan_hz.push_back(CARRIER_HZ);
+      plan_code.push_back(model.params_trim());
+    end
+    #10 rst_n = 1;
+    for (int state = 0; state < STATES; state++)
+      for (int n = 0; n < plan_hz.size(); n++) begin
+        #5 word = state;
+        trim = plan_code[n];
+        #5 strobe = 1;
+        #5 strobe = 0;
+        print_gain(state, plan_hz[n]);
+      end
     $display("model done %0d words", STATES);
     $finish;
   end
