@@ -126,8 +126,8 @@ and extract it (`make core`) first; `.ci/run` runs `make test`. Other targets:
 | `make lvlshift-tb` | the level shifter's block bench at the four corners |
 | `make logic` | the logic bench around the model and the reset test, in Icarus, on the RTL and on the synthesised netlist |
 | `make flow` | the control logic through the kit's stock OpenROAD flow to a routed design (build/flow), slow and fast corners, 5% derate |
-| `make model-params` | the model bench at tt, whose parameter file is committed as `model/params_tt.txt` |
-| `make model-records` | the model across 2.2 to 2.7 GHz in every state, into `doc/model_records.md` and its plot (outside CI) |
+| `make model-params` | the model bench at tt, whose parameter file (the codes searched at 2.400, 2.442 and 2.4835 GHz) is committed as `model/params_tt.txt` |
+| `make model-records` | the model bench's band set at tt (blocks at every channel code), then the model across 2.2 to 2.7 GHz in every state at the carrier's code and at the channel codes, into `doc/model_records.md` and its plot (outside CI) |
 | `make plots` | the datasheet's plots in doc/ from a sign-off run folder (RUN=..., default build/signoff/dumshift/spec) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, with the boundary steps' temperature drift (outside CI) |
 | `make p1db-long` | the P1dB sweep with 100 ns at each power, the worst word at fast_hot (outside CI) |
@@ -163,14 +163,16 @@ use.
   `design/loads.py`.
 - `layout/`: the KLayout script that draws finecore from the kit's PCells,
   and the merge of its extraction's parallel fingers (`make core`).
-- `model/`: the real-number SystemVerilog model and its tt parameters.
+- `model/`: the real-number SystemVerilog model and its tt parameters, at
+  the codes searched at the three channels.
 - `rtl/dumshift_ctrl.sv`: the state register and decode;
   `scripts/v2spice.py` turns its synthesised netlist into SPICE (Makefile).
 - `flow/`: the logic's configuration, constraints and run script for the
   kit's stock OpenROAD flow.
 - `benches/`: ngspice decks and the RF benches, which search the trim code
   before they measure; `benches/logic/` holds the Icarus benches of the
-  logic; `benches/offline.toml` holds the runs recorded outside CI.
+  logic; `benches/offline.toml` holds the runs recorded outside CI, the
+  model's band set among them.
 - `python/dumshift/`: product code for the figures (Touchstone reading,
   phase fit, tone fit, compression, device voltages) and the trim search,
   tested by `tests/`.

@@ -167,22 +167,27 @@ run's spec folder, extracted core:
 
 ## Across the band
 
-The rows hold at 2.4 GHz. Across the band the states' delays differ, so the
-phase error fans out away from the carrier. The real-number model with the
-tt parameter file of the model bench (trim code 32, extracted core; `make
-model-records`, `doc/model_records.md`) gives:
+The rows hold at 2.4 GHz, at the code found there. Across the band the
+states' delays differ, so the phase error fans out away from the trimmed
+frequency. The real-number model with the tt band set of the model bench
+(blocks at every code from 18 to 32, extracted core; `make model-records`,
+`doc/model_records.md`) gives, with one code (32, found at 2.400 GHz) and
+with the channel codes (found at 27 C at 2.400, 2.442 and 2.4835 GHz: 32,
+24 and 18; interpolated between them, and the end's code held outside the
+band):
 
-| frequency | worst phase error | RMS phase error | least step | S21 |
+| frequency | one code: worst / RMS error | S21 | channel code: worst / RMS error | S21 |
 |---|---|---|---|---|
-| 2.200 GHz | 20.0 deg | 9.05 deg | 2.19 deg | -7.1 to -4.6 dB |
-| 2.400 GHz | 1.90 deg | 0.70 deg | 2.58 deg | -7.6 to -4.9 dB |
-| 2.485 GHz | 9.74 deg | 4.90 deg | -12.4 deg | -8.4 to -5.0 dB |
-| 2.700 GHz | 41.1 deg | 18.3 deg | -59.6 deg | -12.0 to -5.2 dB |
+| 2.200 GHz | 20.0 / 9.05 deg | -7.1 to -4.6 dB | 32: 20.0 / 9.05 deg | -7.1 to -4.6 dB |
+| 2.400 GHz | 1.90 / 0.70 deg | -7.6 to -4.9 dB | 32: 1.90 / 0.70 deg | -7.6 to -4.9 dB |
+| 2.442 GHz | 5.47 / 2.57 deg | -8.0 to -4.9 dB | 24: 1.96 / 0.70 deg | -7.3 to -4.8 dB |
+| 2.4835 GHz | 9.55 / 4.81 deg | -8.4 to -5.0 dB | 18: 2.14 / 0.83 deg | -7.1 to -4.7 dB |
+| 2.700 GHz | 41.1 / 18.3 deg | -12.0 to -5.2 dB | 18: 24.8 / 11.6 deg | -9.0 to -4.9 dB |
 
-With one code found at 2.400 GHz the quadrants fan out across the ISM band:
-at 2.485 GHz the steps are no longer monotonic. The trim code is latched
-with every word, so a system that uses the band must load one code per
-channel group; the codes per channel are not yet characterised (Not met).
+With one code the quadrants fan out across the ISM band (4.81 deg RMS at
+2.4835 GHz); with a code per channel the RMS error stays within 0.90 deg
+from 2.400 to 2.4835 GHz. These are the model's figures at tt; the RF
+benches still find and judge the code at 2.400 GHz only (Not met).
 
 ![the model's phase error across the band, every state, tt](model_phase_error.png)
 
@@ -193,10 +198,13 @@ whole IP. It holds the RTL's own register and decode, and returns the
 complex gain of the registered state from 2.2 to 2.7 GHz by cascading the
 full two-ports of the input line return, the quadrant selector in its
 state, the fine shifter at its code (32 fine codes) and the output line
-return, at the trim code of its parameter file. The model bench makes the
-parameter file from block simulations at each corner and compares the
-model's phase at 2.4 GHz with the whole extracted chain in all 128 states
-(row model_agreement above).
+return, at the registered trim code, from the section of its parameter file
+for that code (it stops on a code the file does not hold). The model bench
+makes the parameter file from block simulations at each corner and compares
+the model's phase at 2.4 GHz with the whole extracted chain in all 128 states
+(row model_agreement above); at tt it does the same at 2.442 and 2.4835 GHz
+at their own codes (within 0.0052 deg), and the committed tt file holds
+those three codes.
 
 ## Logic
 

@@ -242,21 +242,35 @@ that it puts out. The model cascades four ABCD matrices at 50 ohm: the
 input line return as a shunt admittance, the quadrant selector's full
 two-port in that q, the fine shifter's in that b, and the output line
 return. Between the parameter file's 10 MHz points each S-parameter is
-interpolated linearly. Icarus has no unpacked structs, so a complex number
+interpolated linearly. The parameter file holds its blocks in sections, one
+for each trim code, with the line returns (no trim array) once in a shared
+section; the model takes the section of the registered code and stops with
+$fatal, naming the code, on any code that the file holds no section for. The
+file says which code was searched at which channel, and the carrier's code
+(2.4 GHz) is the one that the logic bench loads. Icarus has no unpacked structs, so a complex number
 is the bit pattern of its two reals, and it cannot pass a string parameter
 on to an instance, so a bench names the parameter file by the macro
 MODEL_PARAMS.
 
 The model bench (`signoff sim signoff/dumshift.toml model --corner CORNER`)
 searches its own trim code on the chain at 27 C. At the corner it then
-measures the chain in all 64 states at 2.4 GHz, and the blocks at the
-frozen code from 2.2 to 2.7 GHz, 51 points. The blocks are cut from the RF
+measures the chain in all 128 states at 2.4 GHz, and the blocks at the
+frozen code from 2.2 to 2.7 GHz, 51 points. At tt on the nominal draw it
+also searches the codes at 2.442 and 2.4835 GHz, measures the chain in 128
+states at each of those frequencies at its code and the blocks at those
+codes, and prints the model's agreement there (phase_agree_2442_deg,
+phase_agree_2483_5_deg, trim_code_2442, trim_code_2483_5), which no row
+judges yet. At tt the codes are 32, 24 and 18 and the model agrees with the
+chain within 0.0052 deg at all three. The two channels add about 90 s to the
+tt run (40 s before, 129 s after on a shared machine: 7 s a search, 23 to 28 s
+a chain of 128 states, 8 s the blocks at a code); the other corners are as
+before. The blocks are cut from the RF
 path's own sections at F0 (`python/dumshift/blocks.py`), each with the
 path's whole drive, so no element value is written twice. A cut that is not
 clean (a block reaching past F0, a wire load on F0 alone) stops the bench.
 The block fixtures hold the other block's controls at word 0's patterns.
 `make model-params` writes the committed tt parameter file from the bench's
-own run.
+own run: the three searched codes only (850 kB).
 
 From the sign-off run in CI of commit d94023f, extracted core:
 
@@ -280,20 +294,28 @@ on the core before its switches were split, and is not a committed script.
 
 ### Records across the band
 
-`make model-records` runs the model with `model/params_tt.txt` in every
-state from 2.2 to 2.7 GHz in 5 MHz steps. It writes `doc/model_records.md`
-and `doc/model_phase_error.png`. Phase error is taken against ideal
-5.625 deg steps, with the offset removed at each frequency:
+`make model-records` runs the model bench with its band set (`signoff sim
+benches/offline.toml model_band --corner tt`: the blocks at every code
+between those searched at 2.400 and 2.4835 GHz, 15 codes at tt, 3.5 min),
+then the model in every state from 2.2 to 2.7 GHz in 5 MHz steps, once at
+the carrier's code and once at the channel codes: within the band the
+interpolated code of `dumshift.channel.channel_code`, outside it the code
+searched at the nearer end, held. It writes `doc/model_records.md` and
+`doc/model_phase_error.png`. Phase error is taken against ideal 2.8125 deg
+steps, with the offset removed at each frequency:
 
-| frequency, GHz | worst phase error, deg | RMS phase error, deg | S21, dB |
-|---|---|---|---|
-| 2.2 | 18.87 | 9.12 | -7.22 to -4.41 |
-| 2.4 | 0.88 | 0.43 | -7.30 to -4.60 |
-| 2.7 | 38.43 | 16.67 | -11.22 to -4.99 |
+| span | use | largest RMS error, deg | worst error, deg | S21, dB |
+|---|---|---|---|---|
+| 2.400 to 2.4835 GHz | one code (32) | 4.81 | 9.55 | -8.37 to -4.86 |
+| 2.400 to 2.4835 GHz | channel codes (32 to 18) | 0.90 | 2.17 | -7.58 to -4.68 |
+| 2.2 to 2.7 GHz | one code | 18.31 | 41.13 | -11.96 to -4.61 |
+| 2.2 to 2.7 GHz | channel codes | 11.61 | 24.83 | -9.00 to -4.61 |
 
-The states' delays differ, so away from the carrier the error fans out, most
-in the two-right-handed states (word[5:4] = 10). At 2.7 GHz the worst state
-falls below the -10 dB that the specification sets at 2.4 GHz.
+The states' delays differ, so away from the trimmed frequency the error fans
+out, most in the two-right-handed states (word[6:5] = 10). With the channel
+codes the whole ISM band stays within 0.90 deg RMS, as at the carrier;
+outside it the held end code leaves the fan-out of one code, smaller above
+the band because that code is the 2.4835 GHz one.
 
 ### The planted fault
 
