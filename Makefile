@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 CTRL_DIR := build/ctrl
 
-.PHONY: all deps ctrl logic flow plots layout core layout-png switch-nodes sim test design lvlshift-tb crossings p1db-long clean model-params model-records
+.PHONY: all deps ctrl logic flow plots layout core layout-png switch-nodes sim test design lvlshift-tb crossings temp-table p1db-long clean model-params model-records
 .DELETE_ON_ERROR:
 
 all: ctrl core
@@ -161,6 +161,11 @@ space := $(subst ,, )
 crossings: deps ctrl core
 	$(SIGNOFF) sim benches/offline.toml sparam settle --corner $(subst $(space),$(comma),$(CROSSINGS))
 	$(MAKE) lvlshift-tb LS_CORNERS="ss:3.6:1.32:-40 ff:3.0:1.08:125"
+
+# The temperature table's source: the trim code searched at nominal supplies
+# from -40 to 125 C at 2.400, 2.442 and 2.4835 GHz, tt, nominal draw
+temp-table: deps ctrl core
+	$(SIGNOFF) sim benches/offline.toml temptable --corner tt --samples 0
 
 # 100 ns at each power, the worst word at the worst corner
 p1db-long: deps ctrl core

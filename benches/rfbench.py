@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from dumshift import F0_HZ, runfolder, trim  # noqa: E402
+from dumshift import F0_HZ, MeasurementError, runfolder, sppoint, trim  # noqa: E402
 from dumshift.word import FINE_BITS, QUADRANT_Q, fine_b, quadrant_q  # noqa: E402,F401
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -158,9 +158,28 @@ def s21_at_carrier(session, words, code, vddl, freq_hz=F0_HZ):
     return out
 
 
+def s_at_points(session, word, code, vddl, plan):
+    """S of one word at one trim code at each frequency of a sweep plan (sppoint.sweep): {Hz: 2x2}."""
+    set_state(session, word, code, vddl)
+    lines = session.run(sppoint.commands(plan) + ["destroy all"])
+    try:
+        return sppoint.read_points(lines, plan)
+    except MeasurementError as error:
+        raise BenchError(f"word {word}, code {code}: {error}") from error
+
+
+def channel_tag(freq_hz):
+    """A channel in a figure's name: 2400 for 2.400 GHz, 2483_5 for 2.4835 GHz."""
+    return f"{freq_hz / 1e6:.1f}".rstrip("0").rstrip(".").replace(".", "_")
+
+
+def to_conditions(session, vdd, vddl, temp):
+    """Supplies and temperature: reset restores the deck's own .temp, so the option comes after it."""
+    session.run([f"alterparam vdd = {vdd}", f"alterparam vddl = {vddl}", "reset", f"option temp = {temp}"])
+
+
 def to_search_conditions(session):
-    session.run([f"alterparam vdd = {SEARCH_VDD}", f"alterparam vddl = {SEARCH_VDDL}", "reset",
-                 f"option temp = {SEARCH_TEMP}"])
+    to_conditions(session, SEARCH_VDD, SEARCH_VDDL, SEARCH_TEMP)
 
 
 def to_corner(session, env):

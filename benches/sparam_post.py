@@ -20,17 +20,12 @@ def fail(message):
     runfolder.fail("sparam_post", message)
 
 
-def main():
-    run_dir = runfolder.run_folder("sparam_post")
-    try:
-        s = read_states(run_dir, F0_HZ, N_STATES)
-        fit7 = fit_phase(s[:, 1, 0], LSB_DEG)
-        fit6 = fit_phase(s[0::2, 1, 0], LSB6_DEG)
-        deltas = quadrant_deltas(fit7.phase_deg)
-        match = match_figures(s)
-    except (OSError, MeasurementError) as error:
-        fail(str(error))
-
+def carrier_figures(s):
+    """The figures of the 128 states at 2.4 GHz from their S matrices: (figures, 7-bit fit, match)."""
+    fit7 = fit_phase(s[:, 1, 0], LSB_DEG)
+    fit6 = fit_phase(s[0::2, 1, 0], LSB6_DEG)
+    deltas = quadrant_deltas(fit7.phase_deg)
+    match = match_figures(s)
     figures = [
         ("step_min_deg", fit6.step_min_deg),
         ("step_max_deg", fit6.step_max_deg),
@@ -45,6 +40,17 @@ def main():
         ("s21_min_db", match.s21_min_db),
         ("s21_pp_db", match.s21_pp_db),
     ]
+    return figures, fit7, match
+
+
+def main():
+    run_dir = runfolder.run_folder("sparam_post")
+    try:
+        s = read_states(run_dir, F0_HZ, N_STATES)
+        figures, fit7, match = carrier_figures(s)
+    except (OSError, MeasurementError) as error:
+        fail(str(error))
+
     bad = [name for name, value in figures if not np.isfinite(value)]
     if bad:
         fail(f"non-finite figures: {', '.join(bad)} (a port with S11 or S22 exactly 0, or S21 exactly 0)")

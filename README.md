@@ -130,6 +130,7 @@ and extract it (`make core`) first; `.ci/run` runs `make test`. Other targets:
 | `make model-records` | the model across 2.2 to 2.7 GHz in every state, into `doc/model_records.md` and its plot (outside CI) |
 | `make plots` | the datasheet's plots in doc/ from a sign-off run folder (RUN=..., default build/signoff/dumshift/spec) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, with the boundary steps' temperature drift (outside CI) |
+| `make temp-table` | the trim code searched from -40 to 125 C at 2.400, 2.442 and 2.4835 GHz, tt, nominal draw: the temperature table's source (outside CI) |
 | `make p1db-long` | the P1dB sweep with 100 ns at each power, the worst word at fast_hot (outside CI) |
 
 ## Ports
