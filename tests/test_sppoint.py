@@ -34,7 +34,9 @@ def test_one_frequency_is_one_point():
 @pytest.mark.parametrize("freqs, points, index", [
     ((2.421e9, 2.442e9, 2.462e9), 42, {2421000000: 0, 2442000000: 21, 2462000000: 41}),   # 1 MHz grid
     ((2.4835e9, 2.442e9, 2.462e9), 84, {2442000000: 0, 2462000000: 40, 2483500000: 83}),  # 0.5 MHz, any order
-    ((2.4e9, 2.4835e9, 2.4e9), 2, {2400000000: 0, 2483500000: 1}),                        # repeats collapse
+    # repeats collapse; two frequencies take three points (ngspice's two-point sweep gives one)
+    ((2.4e9, 2.4835e9, 2.4e9), 3, {2400000000: 0, 2483500000: 2}),
+    ((2.442e9, 2.442001e9), 3, {2442000000: 0, 2442001000: 2}),
 ])
 def test_the_grid_holds_every_frequency(freqs, points, index):
     plan = sweep(freqs)
@@ -74,17 +76,18 @@ def replace(name, text):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda lines: [line for line in lines if not line.startswith("s_2_2[1] ")], "s_2_2 not printed"),
+    (lambda lines: [line for line in lines if not line.startswith("s_2_2[2] ")], "s_2_2 not printed"),
     (replace("s_2_1[0]", "1.0e-01x,3.0e-01"), "not a complex value"),
-    (replace("s_1_2[1]", "3.300000e-01 1.000000e-01"), "s_1_2 not printed"),
+    (replace("s_1_2[2]", "3.300000e-01 1.000000e-01"), "s_1_2 not printed"),
     (replace("s_1_1[0]", "nan,0.0"), "non-finite"),
-    (replace("frequency[1]", "2.463000e+09,0.000000e+00"), "2462000000 Hz expected"),
+    (replace("frequency[2]", "2.463000e+09,0.000000e+00"), "2462000000 Hz expected"),
+    (replace("frequency[2]", "2.441500e+09,0.000000e+00"), "2462000000 Hz expected"),   # the midpoint's
     (lambda lines: lines + [lines[3]], "printed twice"),
     (lambda lines: [], "not printed"),
 ])
 def test_a_missing_or_garbled_print_fails(change, message):
     plan = sweep([2421000000, 2462000000])
-    assert plan.points == 2
+    assert plan.points == 3
     lines = printed(plan, KNOWN, echo=False)
     read_points(lines, plan)
     with pytest.raises(MeasurementError, match=message):

@@ -42,10 +42,15 @@ def sweep(freqs_hz):
     step = 0
     for freq in hz[1:]:
         step = math.gcd(step, freq - hz[0])
-    points = (hz[-1] - hz[0]) // step + 1 if step else 1
+    if len(hz) == 1:
+        return Sweep(1, hz[0], hz[0], {hz[0]: 0})
+    if len(hz) == 2:
+        # ngspice-45's linear sweep of two points gives one: the midpoint is added
+        return Sweep(3, hz[0], hz[1], {hz[0]: 0, hz[1]: 2})
+    points = (hz[-1] - hz[0]) // step + 1
     if points > MAX_POINTS:
         raise MeasurementError(f"a sweep over {hz} Hz needs {points} points, more than {MAX_POINTS}")
-    return Sweep(points, hz[0], hz[-1], {freq: (freq - hz[0]) // step if step else 0 for freq in hz})
+    return Sweep(points, hz[0], hz[-1], {freq: (freq - hz[0]) // step for freq in hz})
 
 
 def commands(plan):
