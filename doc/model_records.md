@@ -2,27 +2,27 @@
 
 # Model records at tt
 
-The real-number model with the model bench's band set at tt (`signoff sim benches/offline.toml model_band --corner tt`: blocks at codes 18 to 32, the extracted core; codes searched at 27 C: 32 at 2.4 GHz, 24 at 2.442 GHz, 18 at 2.4835 GHz) gives every state's gain from 2.2 to 2.7 GHz in 5 MHz steps, with 2.442 and 2.4835 GHz added. The phase error is taken against ideal 2.8125 deg steps over the 128 words, with the common offset removed at each frequency.
+The real-number model with the model bench's band set at tt (`signoff sim benches/offline.toml model_band --corner tt`: blocks at codes 22 to 34, the extracted core; codes searched at 27 C: 34 at 2.4 GHz, 28 at 2.442 GHz, 22 at 2.4835 GHz) gives every state's gain from 2.2 to 2.7 GHz in 5 MHz steps, with 2.442 and 2.4835 GHz added. The phase error is taken against ideal 2.8125 deg steps over the 128 words, with the common offset removed at each frequency.
 
-Two uses: **one code**, the carrier's (32, searched at 2.400 GHz), at every frequency; and **channel codes**: within 2.400 to 2.4835 GHz each frequency takes its channel's code, interpolated between the searched ones (`dumshift.channel.channel_code`); outside the band the code searched at the nearer end is held (below 2.400 GHz the 2.400 GHz code, above 2.4835 GHz the 2.4835 GHz code): below the band the two uses are the same.
+Two uses: **one code**, the carrier's (34, searched at 2.400 GHz), at every frequency; and **channel codes**: within 2.400 to 2.4835 GHz each frequency takes its channel's code, interpolated between the searched ones (`dumshift.channel.channel_code`); outside the band the code searched at the nearer end is held (below 2.400 GHz the 2.400 GHz code, above 2.4835 GHz the 2.4835 GHz code): below the band the two uses are the same.
 
-Channel codes: 2.2 to 2.4 GHz: 32; 2.405 GHz: 31; 2.41 GHz: 30; 2.415 GHz: 29; 2.42 GHz: 28; 2.425 GHz: 27; 2.43 GHz: 26; 2.435 GHz: 25; 2.44 to 2.445 GHz: 24; 2.45 GHz: 23; 2.455 GHz: 22; 2.46 to 2.465 GHz: 21; 2.47 GHz: 20; 2.475 to 2.48 GHz: 19; 2.4835 to 2.7 GHz: 18.
+Channel codes: 2.2 to 2.4 GHz: 34; 2.405 to 2.41 GHz: 33; 2.415 GHz: 32; 2.42 GHz: 31; 2.425 to 2.43 GHz: 30; 2.435 GHz: 29; 2.44 to 2.445 GHz: 28; 2.45 GHz: 27; 2.455 GHz: 26; 2.46 to 2.465 GHz: 25; 2.47 GHz: 24; 2.475 to 2.48 GHz: 23; 2.4835 to 2.7 GHz: 22.
 
 | frequency, GHz | one code | worst error, deg | RMS error, deg | S21, dB | channel code | worst error, deg | RMS error, deg | S21, dB |
 |---|---|---|---|---|---|---|---|---|
-| 2.2 | 32 | 19.99 | 9.05 | -7.13 to -4.61 | 32 | 19.99 | 9.05 | -7.13 to -4.61 |
-| 2.3 | 32 | 10.72 | 4.64 | -7.09 to -4.73 | 32 | 10.72 | 4.64 | -7.09 to -4.73 |
-| 2.4 | 32 | 1.90 | 0.70 | -7.58 to -4.86 | 32 | 1.90 | 0.70 | -7.58 to -4.86 |
-| 2.42 | 32 | 3.37 | 1.47 | -7.75 to -4.88 | 28 | 1.92 | 0.69 | -7.41 to -4.80 |
-| 2.442 | 32 | 5.47 | 2.57 | -7.95 to -4.92 | 24 | 1.96 | 0.70 | -7.25 to -4.75 |
-| 2.46 | 32 | 7.21 | 3.53 | -8.12 to -4.94 | 21 | 2.01 | 0.72 | -7.15 to -4.71 |
-| 2.4835 | 32 | 9.55 | 4.81 | -8.37 to -4.97 | 18 | 2.14 | 0.83 | -7.06 to -4.68 |
-| 2.6 | 32 | 25.45 | 11.74 | -9.91 to -5.15 | 18 | 12.44 | 6.19 | -7.95 to -4.79 |
-| 2.7 | 32 | 41.13 | 18.31 | -11.96 to -5.16 | 18 | 24.83 | 11.61 | -9.00 to -4.90 |
+| 2.2 | 34 | 20.99 | 9.56 | -7.30 to -4.78 | 34 | 20.99 | 9.56 | -7.30 to -4.78 |
+| 2.3 | 34 | 11.53 | 5.08 | -7.28 to -4.91 | 34 | 11.53 | 5.08 | -7.28 to -4.91 |
+| 2.4 | 34 | 1.44 | 0.58 | -7.87 to -5.06 | 34 | 1.44 | 0.58 | -7.87 to -5.06 |
+| 2.42 | 34 | 3.11 | 1.17 | -8.05 to -5.09 | 31 | 1.52 | 0.58 | -7.75 to -5.02 |
+| 2.442 | 34 | 5.28 | 2.30 | -8.27 to -5.13 | 28 | 1.61 | 0.61 | -7.62 to -4.97 |
+| 2.46 | 34 | 7.08 | 3.28 | -8.46 to -5.16 | 25 | 1.63 | 0.60 | -7.48 to -4.92 |
+| 2.4835 | 34 | 9.47 | 4.61 | -8.73 to -5.20 | 22 | 1.73 | 0.66 | -7.37 to -4.88 |
+| 2.6 | 34 | 25.78 | 11.81 | -10.47 to -5.40 | 22 | 12.82 | 6.25 | -8.37 to -5.02 |
+| 2.7 | 34 | 41.90 | 18.64 | -12.80 to -5.39 | 22 | 25.84 | 11.94 | -9.59 to -5.11 |
 
 | span | use | largest RMS error, deg | worst error, deg (word, GHz) | S21, dB |
 |---|---|---|---|---|
-| 2.400 to 2.4835 GHz | one code | 4.81 | 9.55 (word 64, 2.4835) | -8.37 to -4.86 |
-| 2.400 to 2.4835 GHz | channel codes | 0.90 | 2.17 (word 0, 2.48) | -7.58 to -4.68 |
-| 2.2 to 2.7 GHz | one code | 18.31 | 41.13 (word 64, 2.7) | -11.96 to -4.61 |
-| 2.2 to 2.7 GHz | channel codes | 11.61 | 24.83 (word 64, 2.7) | -9.00 to -4.61 |
+| 2.400 to 2.4835 GHz | one code | 4.61 | 9.47 (word 31, 2.4835) | -8.73 to -5.06 |
+| 2.400 to 2.4835 GHz | channel codes | 0.73 | 1.79 (word 31, 2.48) | -7.87 to -4.88 |
+| 2.2 to 2.7 GHz | one code | 18.64 | 41.90 (word 64, 2.7) | -12.80 to -4.78 |
+| 2.2 to 2.7 GHz | channel codes | 11.94 | 25.84 (word 64, 2.7) | -9.59 to -4.78 |
