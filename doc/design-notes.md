@@ -20,7 +20,8 @@ and 21). The trim is now one cell, ltrim, with a size parameter:
   substrate loss per micron grows with the fingers of one device;
 - the size is in proportion to 1/L of the inductor across it, so that one
   code moves w^2 L C_t alike in L1 and L2: sizes 0.992 (L1), 0.872 (L2) and
-  1.66 (Lf1, Lf2), the fine arrays at 1.22 to 1.26 times the quadrant
+  1.66 (Lf1, Lf2) in the first cut, 1.36, 1.23 and 2.35 today (section The
+  range in codes), the fine arrays at 1.22 to 1.26 times the quadrant
   arrays' relative tuning.
 
 The reach, on the nodal model with the tt switch table (`make design`,
@@ -260,11 +261,11 @@ also searches the codes at 2.442 and 2.4835 GHz, measures the chain in 128
 states at each of those frequencies at its code and the blocks at those
 codes, and prints the model's agreement there (phase_agree_2442_deg,
 phase_agree_2483_5_deg, trim_code_2442, trim_code_2483_5), which no row
-judges yet. At tt the codes are 32, 24 and 18 and the model agrees with the
-chain within 0.0052 deg at all three. The two channels add about 90 s to the
-tt run (40 s before, 129 s after on a shared machine: 7 s a search, 23 to 28 s
-a chain of 128 states, 8 s the blocks at a code); the other corners are as
-before. The blocks are cut from the RF
+judges. On the re-centred trim (`make model-params`, `signoff sim
+signoff/dumshift.toml model --corner tt`) the codes are 34, 28 and 22 and the
+model agrees with the chain within 0.0076 deg at all three. The two channels
+add about 90 s to the tt run (11 s a search, 25 to 30 s a chain of 128
+states, 23 s the blocks at three codes); the other corners are as before. The blocks are cut from the RF
 path's own sections at F0 (`python/dumshift/blocks.py`), each with the
 path's whole drive, so no element value is written twice. A cut that is not
 clean (a block reaching past F0, a wire load on F0 alone) stops the bench.
@@ -296,7 +297,7 @@ on the core before its switches were split, and is not a committed script.
 
 `make model-records` runs the model bench with its band set (`signoff sim
 benches/offline.toml model_band --corner tt`: the blocks at every code
-between those searched at 2.400 and 2.4835 GHz, 15 codes at tt, 3.5 min),
+between those searched at 2.400 and 2.4835 GHz, 13 codes at tt, 3.5 min),
 then the model in every state from 2.2 to 2.7 GHz in 5 MHz steps, once at
 the carrier's code and once at the channel codes: within the band the
 interpolated code of `dumshift.channel.channel_code`, outside it the code
@@ -306,14 +307,14 @@ steps, with the offset removed at each frequency:
 
 | span | use | largest RMS error, deg | worst error, deg | S21, dB |
 |---|---|---|---|---|
-| 2.400 to 2.4835 GHz | one code (32) | 4.81 | 9.55 | -8.37 to -4.86 |
-| 2.400 to 2.4835 GHz | channel codes (32 to 18) | 0.90 | 2.17 | -7.58 to -4.68 |
-| 2.2 to 2.7 GHz | one code | 18.31 | 41.13 | -11.96 to -4.61 |
-| 2.2 to 2.7 GHz | channel codes | 11.61 | 24.83 | -9.00 to -4.61 |
+| 2.400 to 2.4835 GHz | one code (34) | 4.61 | 9.47 | -8.73 to -5.06 |
+| 2.400 to 2.4835 GHz | channel codes (34 to 22) | 0.73 | 1.79 | -7.87 to -4.88 |
+| 2.2 to 2.7 GHz | one code | 18.64 | 41.90 | -12.80 to -4.78 |
+| 2.2 to 2.7 GHz | channel codes | 11.94 | 25.84 | -9.59 to -4.78 |
 
 The states' delays differ, so away from the trimmed frequency the error fans
 out, most in the two-right-handed states (word[6:5] = 10). With the channel
-codes the whole ISM band stays within 0.90 deg RMS, as at the carrier;
+codes the whole ISM band stays within 0.73 deg RMS, as at the carrier;
 outside it the held end code leaves the fan-out of one code, smaller above
 the band because that code is the 2.4835 GHz one.
 
@@ -536,6 +537,135 @@ The channel returns of bits 3 and 4 reached 30 ns at 1.45x rhigh with the
 on-state node's junctions and gate (20.7 ns at tt, 32 ns at slow_cold).
 Fix: 6.50 and 3.20 um (21.4 and 10.7 kohm), about 27 ns.
 
+## The trim follows the channel and the temperature
+
+The production test now searches the trim code at 27 C at 2.400, 2.442 and
+2.4835 GHz, and any other channel's code is the linear interpolation between
+the two nearest searched codes, rounded (`python/dumshift/channel.py`). The
+system adds the offset of its temperature band to that code, saturating at 0
+and 63. The locked rows keep the stricter use, the 2.4 GHz code frozen at
+27 C.
+
+### The range in codes
+
+What the range must give is written in codes at the search's own conditions
+(27 C, 3.3 V, the corner's process, resistor and MIM models). At 2.400 GHz
+with the MIM at 0.9 the code must sit at most 59, so that the table's +2 and
+two codes more fit below 63. At 2.4835 GHz with the MIM at 1.1 it must sit
+at least 3, for the table's -1 and two codes. The binding cases are the
+crossings rather than the locked corners, since a slow NMOS wants about two
+codes more than a fast one at the same MIM: ss with MIM 0.9 at the top, ff
+with MIM 1.1 at the bottom. On the 7-bit build the searches gave 57 and 55
+at the top (mim_bcs_ss, fast_hot) and stopped at code 1 at the bottom
+(mim_wcs_ff and slow_cold at 2.4835 GHz, about -1.9 and +0.2 by
+extrapolation), so the span of codes between those cases was four codes too
+long and the range was both too narrow and set too high.
+
+The joint solve now centres the typical corner at code 30 of the nodal model
+(TRIM_DESIGN in design/chain.py), and the quadrant arrays reach +18% of
+L_eff at code 63 with the MIM at 0.9 and -15.2% at code 0 with the MIM at
+1.1, both against code 30 (size x L 4.19 nH, 15% more than before). The
+solve needed three changes before it matched the sections again, each a full
+solve on the nodal model (design/solve.py):
+
+| solve | steps, deg | RMS, deg | least RL, dB | deltas, deg | fast_hot loss, dB |
+|---|---|---|---|---|---|
+| as before, loss target -9.1 dB at code 63 | 2.27 to 6.13 | 1.97 | 10.4 | 91.83, 92.72, 88.92 | -9.72 |
+| loss target at code 59 | 2.54 to 4.88 | 1.18 | 11.2 | 91.28, 91.28, 88.98 | -9.54 |
+| and the target at -9.5 dB | 2.61 to 4.27 | 0.77 | 11.9 | 91.03, 90.30, 89.25 | -9.80 |
+| and the boundary steps weighted 10 (taken) | 2.62 to 3.30 | 0.69 | 11.7 | 90.43, 90.41, 89.69 | -9.83 |
+
+The fast_hot loss target sat at code 63 of the model, which the bigger
+arrays cannot hold at -9.1 dB, and its weight pulled every other value off.
+The model's codes sit about four below the transistors' (the drawn core's
+wiring, as in finding 22), so its code 59 stands for the transistors' top
+code, and -9.5 dB keeps half a decibel to the row. CF0 stays at its 10 fF
+floor. The inductors are the solve's own values: the former 2.7% over them
+is gone, because the transistors' tt code of 34 is where the margins at both
+ends are equal.
+
+The searches on the transistors (`signoff sim signoff/dumshift.toml sparam
+--corner tt,slow_cold,fast_hot,skew_cold --samples 0` and `signoff sim
+benches/offline.toml sparam --corner` at the six crossings, nominal draw):
+
+| search conditions | corners | 2.400 GHz | 2.442 GHz | 2.4835 GHz |
+|---|---|---|---|---|
+| tt | tt | 34 | 28 | 22 |
+| ss, rhigh and MIM wcs | slow_cold, slow_cold_high, slow_hot_low | 17 | 12 | 6 |
+| ff, rhigh and MIM bcs | fast_hot, fast_hot_low, fast_cold_high | 55 | 48 | 42 |
+| sf, rhigh wcs | skew_cold | 35 | 28 | 22 |
+| ff, MIM wcs | mim_wcs_ff | 16 | 10 | 5 |
+| ss, MIM bcs | mim_bcs_ss | 57 | 50 | 43 |
+
+Every code sits within 3 to 59 where it must, with two codes to spare at
+both ends (57 against 59 at the top, 5 against 3 at the bottom). The level
+shifters still settle within 40 ns into the larger arrays (`make
+lvlshift-tb`: worst 30.1 ns at slow_cold), the drawn core with its new CF1
+and CF2 ends SIGNOFF PASS (`signoff run signoff/finecore.toml`: half steps
+1.88 to 3.50 deg), and the trim cell still follows the nodal model within
+0.4 fF (design/char_trim.md).
+
+### The temperature table
+
+The table comes from one run at tt on the nominal draw (`make temp-table`:
+the code searched at 3.3 V and 1.2 V from -40 to 125 C at the three
+channels). Against the 27 C codes (34, 28, 22):
+
+| temperature, C | -40, -25 | -10, 0 | 10, 27 | 45 | 70 | 85 | 100 | 110 | 125 |
+|---|---|---|---|---|---|---|---|---|---|
+| offset at 2.400 / 2.442 / 2.4835 GHz | -1 / -1 / -1 | 0 / -1 / -1 | 0 | +1 / 0 / 0 | +1 | +2 / +1 / +1 | +2 / +2 / +1 | +2 | +3 / +2 / +2 |
+
+The bands take the offset that most of the three channels found: -1 up to
+0 C, 0 above 0 C and below 50 C, +1 from 50 C, +2 from 90 C (each edge in the
+band farther from 27 C). The channels disagree by one code in some bands,
+so a table of one offset a band leaves up to one code at some channels.
+
+### The move per code
+
+Each boundary step moves 0.75, 1.11 and 0.09 deg per code (31/32, 63/64 and
+95/96, at the searched codes: sparam's per_code figures, largest 1.09 to
+1.13 deg at every corner and crossing), against the budget of 0.9 deg
+(finding 42). The move is the range divided among 63 codes, so it grew with
+the range. Three attempts are recorded:
+
+1. the 7-bit build's arrays: 0.95 deg on step 63/64, but the range too
+   short for the channel trim;
+2. the re-centred arrays: 1.09 to 1.13 deg;
+3. the fine arrays' tuning against the quadrant arrays' (0.9 to 1.5 times,
+   nodal model, the values held): 0.88 to 1.12 deg on step 63/64, and below
+   1.0 times the residual at MIM 0.9 grows to 3.4 to 6.7 deg, so the ratio
+   stays 1.2.
+
+The move sets the search's residual, half a code (about 0.55 deg on step
+63/64, against the 0.45 deg in the boundary-step budget). A seventh trim bit
+would halve it; it stays on the pending list.
+
+### The trim in use
+
+sparam prints on the nominal draw, beside the locked rows, the same figures
+with the table's code at 2.4 GHz and, with and without the table, at 2.421,
+2.442, 2.462 and 2.4835 GHz (the datasheet's section Figures). At the four
+locked corners with the table every step lies within 0.71 to 3.85 deg, the
+7-bit RMS error within 0.45 to 1.05 deg, the least return loss at 11.38 dB
+and the worst S21 at -9.57 dB (fast_hot, code 57); the drift of the boundary
+steps from 27 C is within +0.26 and -0.83 deg, against +1.77 and -1.63 deg
+with the code frozen. With the code frozen the 7-bit RMS error reaches
+1.27 deg at skew_cold at 2.421 GHz, over the 1.2 deg budget.
+
+At the crossings (`signoff sim benches/offline.toml sparam`, nominal draw)
+the table brings the hot, low-supply cases back within the locked rows: the
+largest 7-bit step at ss, 125 C, 3.0 V is 5.58 deg with the table against
+7.66 deg frozen, and 4.24 against 5.85 deg at ff. Their drift with the table
+is still +1.27 to +1.78 deg at ss and up to +1.60 deg at ff, over the
++/-1.5 deg budget, and the 7-bit RMS error at ss is 1.47 to 1.74 deg with
+the table: the table is characterised at 3.3 V, and at 3.0 V the drift is
+about one code more. With the code frozen the 7-bit RMS error at the
+crossings reaches 1.21 to 1.22 deg at ss, -40 C, 3.6 V, 1.21 deg at ff,
+125 C, 3.0 V, 1.28 to 1.66 deg at ff, -40 C, 3.6 V and 1.93 to 2.24 deg at
+ss, 125 C, 3.0 V. At ff, -40 C, 3.6 V the least return loss is 10.49 dB
+frozen and 10.54 dB with the table (budget 10.5 dB) and the 7-bit RMS error
+with the table 1.08 to 1.41 deg. These stay on the pending list.
+
 ## Failures
 
 1. **Trim level shifters shorted input to output (rfpath).** The mismatch
@@ -637,6 +767,21 @@ Fix: 6.50 and 3.20 um (21.4 and 10.7 kohm), about 27 ns.
 28. **The model bench labelled a schematic run as extracted.** signoff
     writes the netlist without comments, so the comparison with the
     schematic's text never matched. Fix: the statements alone are compared.
+29. **The level shifter bench stopped at its first corner.** ngspice
+    found no subcircuit selector_loads. Cause: rfpath instantiates the
+    estimated loads of cells/loads.spice, which the block bench did not
+    include. Fix: the bench includes it.
+30. **sparam failed at two crossings on the channel figures.** Two
+    channels that share one code are measured in one sweep of each state,
+    and ngspice 45's linear sweep of two points gives one point. Fix: such
+    a sweep takes three points, and the reader fails on any printed
+    frequency other than the ones wanted.
+31. **The re-centred solve left the sections unmatched.** RMS error
+    1.97 deg and least return loss 10.4 dB on the nodal model. Cause: the
+    fast_hot loss target at the model's code 63, which the larger arrays
+    cannot meet, outweighed the phase terms. Fix: the target at the model's
+    code 59 (the transistors' top code) and -9.5 dB, and the boundary steps
+    weighted 10 (section The range in codes).
 
 ## CI time
 
