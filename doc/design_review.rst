@@ -10,11 +10,13 @@ documentation or the flow is at stake.
 
 Results of findings 1 to 25 and of the second review's cases are those of
 the 6-bit build's sign-off run in CI (commit d94023f). Results of findings
-26 to 35 are from the sign-off run ``signoff run signoff/dumshift.toml`` of
-the 7-bit build (commit 9c07d8e), with the drawn five-bit core extracted and
-the other blocks at transistor level from their schematics with their
-estimated layout loads, each RF figure at the trim code that the bench's own
-search found at 27 C.
+26 to 43 are from the sign-off run ``signoff run signoff/dumshift.toml`` of
+the 7-bit build with the re-centred trim (commit 55f109e), with the drawn
+five-bit core extracted and the other blocks at transistor level from their
+schematics with their estimated layout loads, each RF figure at the trim
+code that the bench's own search found at 27 C; the crossings are the
+runs of ``signoff sim benches/offline.toml sparam`` at the same values
+(design notes, The trim in use).
 
 Review of the plan
 ------------------
@@ -270,7 +272,7 @@ Review of the 6-bit build and of the 7-bit plan
        library's 3.0 to 3.6 V practice. The per-device figures at 0 dBm, at
        the P1dB power and over the strobes are built by a later revision.
      - p1db and settle print the largest VGS and VGD over every hv switch:
-       3.88 V at 0 dBm and 3.96 V over the strobes at fast_hot; open, on the
+       3.87 V at 0 dBm and 3.95 V over the strobes at fast_hot; open, on the
        pending list
    * - 27
      - Code frozen at 27 C: the boundary steps drift up to +2.0 deg at
@@ -282,10 +284,12 @@ Review of the 6-bit build and of the 7-bit plan
        ``make crossings`` at the process ends at both supplies. Narrower SA
        and SB made it worse (+2.09 deg), wider ones bring it within 1.5 deg
        but miss the flatness stretch row; the widths stay.
-     - sparam drift figures: +1.60 and +1.10 deg at fast_hot, -1.49 and
-       -1.46 deg at skew_cold, -0.72 and -0.93 deg at slow_cold; every 7-bit
-       step row met (1.31 to 4.65 deg over 32 samples); the +/-1.5 deg budget
-       missed by 0.10 deg at fast_hot, on the pending list
+     - sparam drift figures, code frozen: +1.77 and +1.28 deg at fast_hot,
+       -1.60 and -1.63 deg at skew_cold, -0.79 and -1.04 deg at slow_cold;
+       every 7-bit step row met (0.60 to 4.47 deg over 32 samples); the
+       +/-1.5 deg budget missed at fast_hot and skew_cold with the code
+       frozen, met with the temperature table (finding 36), on the pending
+       list
    * - 28
      - GB3 drives 1.5 kohm into 14 pF and settles in 110 ns at slow_cold;
        the block bench loaded 1 pF and 100 kohm.
@@ -295,16 +299,17 @@ Review of the 6-bit build and of the 7-bit plan
        3 and trim bit 5, x2 on fine bit 2, quadrant G1 and G0 and trim bit
        4). Channel returns of bits 3 and 4 shortened for their on-state
        node. The block bench loads every shifter with its real next stage.
-     - ``make lvlshift-tb``: worst 2% times 23.8, 30.4, 20.6 and 18.8 ns at
-       tt, slow_cold, fast_hot and skew_cold, within 40 ns; settle 153 ns at
-       slow_cold, within the 180 ns budget: met
+     - ``make lvlshift-tb`` into the re-centred trim arrays: worst 2% times
+       23.6, 30.1, 28.2 and 19.1 ns at tt, slow_cold, fast_hot and
+       skew_cold, within 40 ns; settle 157 ns at slow_cold, within the
+       180 ns budget: met
    * - 29
      - P1dB from an unsettled 10 ns record in a DC-coupled bench.
      - medium
      - The application's coupling, the ramped amplitude and the
        settled-record check are built by a later revision; the words are
        now 30, 62, 94 and 126.
-     - p1db: 10.4 dBm least, word 94 at fast_hot, from the 10 ns record;
+     - p1db: 10.8 dBm least, word 94 at fast_hot, from the 10 ns record;
        not built, on the pending list
    * - 30
      - One 2% of VDD band for every node; nothing measures the RF
@@ -313,7 +318,7 @@ Review of the 6-bit build and of the 7-bit plan
      - Built by a later revision (node classes, held-tone switching
        time). The settle sequence now covers the 7-bit boundaries and a
        strobe that moves word[0] alone.
-     - settle: 153 ns at slow_cold under the one band; not built, on the
+     - settle: 157 ns at slow_cold under the one band; not built, on the
        pending list
    * - 31
      - The selector's drain-source strips and bottom plates, about 0.16 pF
@@ -325,8 +330,8 @@ Review of the 6-bit build and of the 7-bit plan
        cells that LVS compares, in the 7-bit solve. Solving again on the
        extracted selector is a later revision's.
      - nodal model: the loads move the deltas by +1.6, -1.2 and +0.2 deg;
-       the solve with them gives deltas 90.54, 89.60 and 89.77 deg; sparam
-       with the loads at every corner: every row met
+       the re-centred solve with them gives deltas 90.43, 90.41 and 89.69
+       deg; sparam with the loads at every corner: every row met
    * - 32
      - The selector's own row at -4.5 dB fails at fast_hot.
      - low
@@ -340,24 +345,123 @@ Review of the 6-bit build and of the 7-bit plan
      - The spread of the three deltas at the found code is a solve target
        and is printed; on the drawn core CY levels the two-right-handed
        state.
-     - sparam delta_spread_deg: 0.77 deg at tt (budget 1.8), 1.47, 1.19 and
-       1.69 deg at slow_cold, fast_hot and skew_cold; boundary steps 1.36
-       to 4.60 deg: met
+     - sparam delta_spread_deg: 0.33 deg at tt (budget 1.8), 0.66, 1.08 and
+       1.80 deg at slow_cold, fast_hot and skew_cold, code frozen; boundary
+       steps 0.65 to 4.41 deg; the budget missed by 0.003 deg at skew_cold,
+       on the pending list
    * - 34
      - fast_hot finds code 58 of 63; the search runs near its end stop.
      - medium
-     - The inductors centred on the trim range on the drawn core (2.7%
-       larger), so tt finds code 32.
-     - sparam trim_code: 32, 13, 55 and 32 at tt, slow_cold, fast_hot and
-       skew_cold: met at the locked corners; the crossings in the design
-       notes
+     - The range re-centred on its asymmetric need (finding 37): tt
+       finds code 34, and every search leaves the table's largest offset
+       towards that end plus 2 codes.
+     - sparam trim_code: 34, 17, 55 and 35 at tt, slow_cold, fast_hot and
+       skew_cold; at most 57 at 2.400 GHz and at least 5 at 2.4835 GHz at
+       every corner and crossing, against 59 and 3: met
    * - 35
      - One code found at 2.400 GHz leaves the upper ISM channels
        non-monotonic.
      - high
-     - The trim range is taken towards the channel trim's: +14.0% at the
-       top code at MIM 0.9 and -14.1% at the bottom code at MIM 1.1, where
-       -17% is needed; three attempts at -17% failed the match (design
-       notes). Searching at 2.442 and 2.4835 GHz is a later revision's.
-     - nodal model, design/trim_table.md; -17% open and the channel
-       measurement not built, both on the pending list
+     - The trim follows the channel: the code searched at 27 C at 2.400,
+       2.442 and 2.4835 GHz, the range re-centred to reach the top channel
+       at MIM 1.1 (findings 37 to 42).
+     - sparam at 2.442 and 2.4835 GHz with the searched codes at every
+       corner: 7-bit RMS 0.48 to 1.19 deg, every step 1.22 to 4.33 deg,
+       code frozen: met
+
+Review of the 7-bit build and of the trim procedure
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 36
+     - The frozen code at a slow-NMOS corner, 125 C, 3.0 V: steps 31/32 and
+       63/64 drift +2.3 and +2.9 deg; the largest 7-bit step is 6.04 deg
+       against 5.625.
+     - high
+     - A temperature table of code offsets, characterised at tt on the
+       nominal draw (``make temp-table``): -1 up to 0 C, +1 from 50 C, +2
+       from 90 C, added to the 27 C code. The locked rows keep the frozen
+       code.
+     - sparam's table figures at every corner: drift within +0.26 and
+       -0.83 deg, 7-bit steps 0.71 to 3.85 deg, RMS 0.45 to 1.05 deg at
+       every channel: met; at ss, 125 C, 3.0 V the largest step is 5.58 deg
+       with the table (7.66 deg frozen), its drift +1.78 deg and RMS 1.74
+       deg: over the budgets, on the pending list
+   * - 37
+     - slow_cold at 2.4835 GHz: the search stops at code 1, and the cold
+       offset has no code below it.
+     - high
+     - The range re-centred to its asymmetric need: the solve centres tt
+       at the model's code 30 and the quadrant arrays reach +18% at MIM
+       0.9 and -15.2% at MIM 1.1 against it (design notes, The range in
+       codes); the return-loss budget is 10.5 dB at every channel and
+       corner.
+     - sparam at 2.4835 GHz: code 6 at slow_cold and 5 at ff with MIM wcs
+       (at least 3); least return loss 11.29 dB at the four corners and every
+       channel: met; 10.49 dB at ff, -40 C, 3.6 V, on the pending list
+   * - 38
+     - A code shared by a channel group misses the channels between the
+       search points by about 3.5 deg on a boundary step.
+     - high
+     - Any channel's code is interpolated linearly between the two nearest
+       searched codes and rounded (``python/dumshift/channel.py``).
+     - tests/test_channel.py; sparam at 2.421 and 2.462 GHz with the
+       interpolated codes at every corner: steps 0.52 to 4.21 deg and RMS
+       0.52 to 1.27 deg frozen, steps 1.29 to 3.56 deg and RMS 0.58 to
+       1.05 deg with the table: the steps met,
+       the frozen RMS over 1.2 deg at skew_cold at 2.421 GHz, on the pending
+       list
+   * - 39
+     - The table's offset can overrun the code's ends: a 6-bit sum that
+       wraps puts -1 at code 63.
+     - high
+     - code = min(63, max(0, code27 + offset)) in the product code and the
+       datasheet; each end's margin is the largest offset towards it plus
+       two codes.
+     - tests/test_channel.py at both end stops; sparam prints the codes
+       with and without the offset at every corner: 5 to 57 in use: met
+   * - 40
+     - Re-centring puts fast_hot on the lossiest codes, and only the frozen
+       code's S21 is judged.
+     - medium
+     - The solve takes the fast_hot loss at the model's code 59 (the
+       transistors' top code) at -9.5 dB; sparam prints S21 and return
+       loss with the table's code at every channel.
+     - sparam: worst S21 -9.57 dB with the table at fast_hot (code 57),
+       -9.88 dB at ff, 125 C, 3.0 V: met; the S21 flatness 3.09 dB frozen
+       and 3.27 dB with the table at fast_hot, over the 2.8 dB budget and the
+       3 dB stretch row, on the pending list
+   * - 41
+     - Drawing the selector and the arrays before re-sizing them draws
+       twice.
+     - medium
+     - The range, the inductors and the arrays are sized first on the
+       estimated loads; the blocks are drawn at these sizes in the next
+       revision.
+     - the order of the work: sized in this revision; the drawn blocks not
+       built, on the pending list
+   * - 42
+     - No 6-bit array meets the 0.5% code step over the needed range.
+     - medium
+     - The budget protects the search residual: each boundary step moves
+       at most 0.9 deg per code at every code in use; a seventh trim bit
+       only if the phase budget is missed.
+     - sparam per_code_max_deg: 1.09 to 1.13 deg at every corner and
+       crossing; three attempts in the design notes; on the pending list
+   * - 43
+     - The line dips to -0.42 V at slow_cold at the strobe that turns all
+       five fine bits on.
+     - medium
+     - None yet: measured first, by the revision of the benches as the
+       application sees them.
+     - not measured in this revision; settle's lowest line voltage with its
+       strobe and the RF switching time are that revision's, on the pending
+       list (settle-classes)

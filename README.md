@@ -9,7 +9,9 @@ in right-handed sections and as shunt elements in a left-handed one) is
 followed by a two-section lumped-line fine shifter loaded by two 5-bit
 cross-biased cap_cmim banks. A 6-bit switched-capacitor trim across each
 inductor cancels the kit's MIM spread, with its code found at 27 C as a
-production test would find it. The switches are sg13_hv NMOS, driven from a
+production test would find it, at 2.400, 2.442 and 2.4835 GHz; any channel
+takes the code interpolated between those, and the system adds an offset
+from a temperature table. The switches are sg13_hv NMOS, driven from a
 1.2 V state register through 1.2-to-3.3 V level shifters sized for their
 loads. The same IP is the 6-bit shifter of the specification (64 states of
 5.625 degrees) with word[0] held low. The technique is that of "A Highly
@@ -35,34 +37,35 @@ Selector" (Cook and Rogers).
 
 ## Results
 
-Every figure below is from the sign-off run of commit 9c07d8e
+Every figure below is from the sign-off run of commit 55f109e
 (`signoff run signoff/dumshift.toml`, as `make test` runs it): the drawn
 five-bit core extracted (capacitance only) and the other blocks at
 transistor level from their schematics with their estimated layout loads,
-each RF figure at the trim code that the bench's own search found at 27 C.
-The step rows hold 8 fixed-seed mismatch samples a corner; their range is
-given. The 6-bit rows are the even words of the same runs. The datasheet
-(`doc/datasheet.md`) has every row with its source, the device voltages
-and the model's records across the band.
+each RF figure at the trim code that the bench's own search found at 27 C
+and 2.4 GHz, frozen. The step rows hold 8 fixed-seed mismatch samples a
+corner; their range is given. The 6-bit rows are the even words of the same
+runs. The datasheet (`doc/datasheet.md`) has every row with its source, the
+figures at each channel's code and with the temperature table, the device
+voltages and the model's records across the band.
 
 | figure (bench) | limit | tt | slow_cold | fast_hot | skew_cold |
 |---|---|---|---|---|---|
-| trim code found (sparam) | | 32 | 13 | 55 | 32 |
-| 7-bit least step, deg, 8 samples (sparam) | >= 0 | 2.53 to 2.63 | 1.68 to 1.77 | 2.62 | 1.31 to 1.42 |
-| 7-bit largest step, deg, 8 samples (sparam) | <= 5.625 | 3.13 | 3.18 to 3.19 | 4.51 to 4.65 | 3.14 |
-| 7-bit RMS phase error, deg (sparam) | <= 2.5 (stretch 1.5) | 0.70 | 1.10 | 0.56 | 1.25 |
-| 6-bit least step, deg, 8 samples (sparam) | >= 0 | 5.28 to 5.29 | 4.71 to 4.81 | 5.28 | 4.45 to 4.56 |
-| 6-bit largest step, deg, 8 samples (sparam) | <= 11.25 | 6.02 to 6.04 | 6.11 to 6.12 | 7.50 to 7.65 | 6.04 to 6.05 |
-| 6-bit RMS phase error, deg (sparam) | <= 5 (stretch 3) | 0.71 | 1.10 | 0.58 | 1.25 |
-| least return loss, 128 states, dB (sparam) | >= 9 | 12.5 | 12.7 | 11.9 | 11.9 |
-| worst S21, 128 states, dB (sparam) | >= -10 | -7.58 | -6.71 | -8.94 | -7.04 |
-| S21 peak to peak, 128 states, dB (sparam) | stretch <= 3 | 2.73 | 2.49 | 2.98 | 2.69 |
-| input P1dB, least of words 30, 62, 94, 126, dBm (p1db) | >= 0 | 11.9 | 13.1 | 10.4 | 12.0 |
-| settling after the strobe, ns (settle) | <= 200 | 124 | 153 | 92.4 | 141 |
-| static current, uA (settle) | <= 1 at tt | 0.0074 | 0.00057 | 1.5 | 0.0020 |
+| trim code found at 2.400 GHz (sparam) | | 34 | 17 | 55 | 35 |
+| 7-bit least step, deg, 8 samples (sparam) | >= 0 | 2.56 to 2.62 | 1.61 to 1.70 | 2.61 | 0.60 to 0.71 |
+| 7-bit largest step, deg, 8 samples (sparam) | <= 5.625 | 3.37 to 3.49 | 3.22 | 4.33 to 4.47 | 3.18 |
+| 7-bit RMS phase error, deg (sparam) | <= 2.5 (stretch 1.5) | 0.58 | 0.89 | 0.68 | 1.18 |
+| 6-bit least step, deg, 8 samples (sparam) | >= 0 | 5.26 | 4.65 to 4.74 | 5.26 | 3.66 to 3.77 |
+| 6-bit largest step, deg, 8 samples (sparam) | <= 11.25 | 6.52 to 6.65 | 6.18 to 6.19 | 7.32 to 7.47 | 6.12 |
+| 6-bit RMS phase error, deg (sparam) | <= 5 (stretch 3) | 0.58 | 0.88 | 0.69 | 1.18 |
+| least return loss, 128 states, dB (sparam) | >= 9 | 12.0 | 12.3 | 11.6 | 11.3 |
+| worst S21, 128 states, dB (sparam) | >= -10 | -7.87 | -6.94 | -9.32 | -7.40 |
+| S21 peak to peak, 128 states, dB (sparam) | stretch <= 3 | 2.81 | 2.55 | 3.09 | 2.83 |
+| input P1dB, least of words 30, 62, 94, 126, dBm (p1db) | >= 0 | 12.1 | 13.4 | 10.8 | 12.2 |
+| settling after the strobe, ns (settle) | <= 200 | 127 | 157 | 94.4 | 145 |
+| static current, uA (settle) | <= 1 at tt | 0.0074 | 0.00058 | 1.5 | 0.0020 |
 | level shifter outputs against the decode (decode) | 0 | 0 | 0 | 0 | 0 |
-| phase error of 5 words through the register, odd words among them, deg (function) | <= 11.25 | 1.36 | 1.73 | 0.79 | 2.15 |
-| model against the extracted chain, 128 states, deg (model) | <= 1.5 | 0.0052 | 0.0028 | 0.018 | 0.0018 |
+| phase error of 5 words through the register, odd words among them, deg (function) | <= 11.25 | 1.13 | 1.52 | 0.54 | 2.35 |
+| model against the extracted chain, 128 states, deg (model) | <= 1.5 | 0.0076 | 0.0037 | 0.026 | 0.0027 |
 
 The logic's own rows hold once, with no analog corner: the logic bench
 around the model has 0 failures and the reset test 0 unknown outputs
@@ -70,17 +73,23 @@ around the model has 0 failures and the reset test 0 unknown outputs
 violations, 1.51 ns of setup and 1.81 ns of hold slack at its slow and fast
 corners with a 5% derate (flow). The drawn core's own configuration
 (`signoff/finecore.toml`) ends SIGNOFF PASS with each half step of the 32
-fine codes between 1.96 and 3.45 deg at every corner (rows 1.81 to 3.81 deg) and the least bit within 0.35% of half of bit 1 (`signoff run signoff/finecore.toml`, finestep).
+fine codes between 1.88 and 3.50 deg at every corner (rows 1.81 to 3.81
+deg) and the least bit within 0.35% of half of bit 1 (`signoff run
+signoff/finecore.toml`, finestep).
 
 Every row of the specification, the 7-bit rows included, is met at every
-corner and sample, and both configurations end SIGNOFF PASS. The quadrant
-boundary steps (2.64, 2.58 and 3.02 deg at tt) and their drift from 27 C
-with the code frozen (up to +1.60 deg at fast_hot and -1.49 deg at
-skew_cold) are printed by sparam. Several budgets of the plan are missed by
-small margins (the boundary-step drift, the 7-bit RMS budget of 1.2 deg,
-return loss 12 dB, flatness 2.8 dB), the trim range reaches -14.1% of the
--17% that the channel trim needs, and the next revisions' items are not
-built: all are on the pending list with their figures.
+corner and sample, and both configurations end SIGNOFF PASS; the S21
+flatness stretch row is missed at fast_hot (3.09 dB against 3 dB). On the
+nominal draw sparam also prints, beside the locked rows, the figures with
+the temperature table's code and at 2.421, 2.442, 2.462 and 2.4835 GHz with
+each channel's code: at the four corners with the table every 7-bit step
+lies within 0.71 to 3.85 deg, the 7-bit RMS error within 0.45 to 1.05 deg
+and the least return loss at 11.4 dB or more. The model at tt agrees with
+the chain within 0.0076 deg at 2.400, 2.442 and 2.4835 GHz. Several budgets
+of the plan are missed (the boundary steps' move per code, the drift at
+125 C and 3.0 V with the table, the frozen code's RMS error at 2.421 GHz at
+skew_cold, the flatness), and the next revisions' items are not built: all
+are on the pending list with their figures.
 
 ![phase and phase error per word at every corner](doc/sparam_phase.png)
 
@@ -150,9 +159,11 @@ word[6:5] selects the quadrant (00 bypass, 01 +90, 10 +180, 11 +270 degrees of
 phase advance relative to bypass), and word[4:0] the fine code; phase rises
 with the word. The trim code is found once per die at 27 C, VDD 3.3 V and
 VDDL 1.2 V from the three quadrant boundary steps of the 7-bit word (words
-31/32, 63/64 and 95/96, each aimed at 2.8125 degrees), then held: a higher
-code gives more phase lag on every section. The same code serves the 6-bit
-use.
+31/32, 63/64 and 95/96, each aimed at 2.8125 degrees) at 2.400, 2.442 and
+2.4835 GHz: a higher code gives more phase lag on every section. A channel
+takes the code interpolated in frequency between the two nearest searched
+codes, and the system adds the temperature table's offset, saturating at 0
+and 63 (datasheet, Trim procedure). The same code serves the 6-bit use.
 
 ## Layout of the repository
 
@@ -175,8 +186,8 @@ use.
   logic; `benches/offline.toml` holds the runs recorded outside CI, the
   model's band set among them.
 - `python/dumshift/`: product code for the figures (Touchstone reading,
-  phase fit, tone fit, compression, device voltages) and the trim search,
-  tested by `tests/`.
+  phase fit, tone fit, compression, device voltages), the trim search, the
+  channel's code and the temperature table, tested by `tests/`.
 - `design/`: the nodal model, the joint solve and the trim table.
 - `signoff/`: the configurations, the locked limits and the pending list.
 - `doc/`: the datasheet, design notes, the design review table, the plots.

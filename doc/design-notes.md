@@ -223,6 +223,9 @@ is 1.2 uA at 3.0 V, mostly the register's leakage; the specification sets
 the static current at typical alone. The level shifters are checked at
 every corner by their block bench (`make lvlshift-tb`).
 
+The RF path's crossings were run again on the re-centred trim, with the
+temperature table and the channel codes (section The trim in use).
+
 ## The P1dB window
 
 The p1db bench takes each power's fundamental from the last 10 periods of a
@@ -657,7 +660,7 @@ the table brings the hot, low-supply cases back within the locked rows: the
 largest 7-bit step at ss, 125 C, 3.0 V is 5.58 deg with the table against
 7.66 deg frozen, and 4.24 against 5.85 deg at ff. Their drift with the table
 is still +1.27 to +1.78 deg at ss and up to +1.60 deg at ff, over the
-+/-1.5 deg budget, and the 7-bit RMS error at ss is 1.47 to 1.74 deg with
++/-1.5 deg budget, and the 7-bit RMS error at ss is 1.46 to 1.74 deg with
 the table: the table is characterised at 3.3 V, and at 3.0 V the drift is
 about one code more. With the code frozen the 7-bit RMS error at the
 crossings reaches 1.21 to 1.22 deg at ss, -40 C, 3.6 V, 1.21 deg at ff,
@@ -665,6 +668,22 @@ crossings reaches 1.21 to 1.22 deg at ss, -40 C, 3.6 V, 1.21 deg at ff,
 ss, 125 C, 3.0 V. At ff, -40 C, 3.6 V the least return loss is 10.49 dB
 frozen and 10.54 dB with the table (budget 10.5 dB) and the 7-bit RMS error
 with the table 1.08 to 1.41 deg. These stay on the pending list.
+
+The crossings, sparam alone (`signoff sim benches/offline.toml sparam
+--corner slow_cold_high,fast_hot_low,slow_hot_low,fast_cold_high,mim_wcs_ff,mim_bcs_ss`,
+nominal draw, commit 26ad780's values; settle was not run again at them).
+Codes at 2.400 and 2.4835 GHz; 7-bit steps at 2.4 GHz; 7-bit RMS over the
+five channels; drift of steps 31/32, 63/64, 95/96 from 27 C; least return
+loss with the code frozen; worst S21 with the table:
+
+| crossing | codes | frozen: steps, deg | frozen: RMS, deg | frozen: drift, deg | offset | table: steps, deg | table: RMS, deg | table: drift, deg | least RL, dB | worst S21, dB |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, 3.6 V / 1.32 V, rhigh and MIM wcs | 17, 6 | 0.98 to 3.25 | 1.00 to 1.22 | -1.48, -1.71, -0.28 | -1 | 1.73 to 3.23 | 0.89 to 1.02 | -0.72, -0.60, -0.18 | 12.15 | -6.72 |
+| ff, 125 C, 3.0 V / 1.08 V, rhigh and MIM bcs | 55, 42 | 2.59 to 5.85 | 0.83 to 1.20 | +3.13, +2.86, +0.58 | +2 | 2.62 to 4.24 | 0.58 to 0.71 | +1.60, +0.79, +0.37 | 11.94 | -9.88 |
+| ss, 125 C, 3.0 V / 1.08 V, rhigh and MIM wcs | 17, 6 | 2.53 to 7.66 | 1.93 to 2.24 | +2.72, +3.86, +0.24 | +2 | 2.37 to 5.58 | 1.46 to 1.74 | +1.27, +1.78, +0.08 | 13.16 | -8.98 |
+| ff, -40 C, 3.6 V / 1.32 V, rhigh and MIM bcs | 55, 42 | 0.98 to 3.08 | 1.28 to 1.66 | -1.66, -1.39, -0.45 | -1 | 1.76 to 3.16 | 1.08 to 1.41 | -0.88, -0.28, -0.33 | 10.49 | -7.92 |
+| ff, 27 C, MIM wcs | 16, 5 | 1.83 to 3.83 | 0.85 to 0.86 | 0, 0, 0 | 0 | as frozen | as frozen | 0, 0, 0 | 12.86 | -7.05 |
+| ss, 27 C, MIM bcs | 57, 43 | 2.10 to 3.72 | 0.65 to 0.93 | 0, 0, 0 | 0 | as frozen | as frozen | 0, 0, 0 | 10.91 | -9.03 |
 
 ## Failures
 
