@@ -19,7 +19,8 @@ FREQ_TOL_HZ = 1.0
 
 # TEMPERATURE TABLE
 # band edges (C) and one offset (codes) a band, coldest first; an edge belongs
-# to the band farther from 27 C
+# to the band farther from 27 C. Each band takes the offset that most of the
+# three channels found in the searches at tt, 3.3 V, nominal draw (make temp-table).
 TEMPERATURE_EDGES_C = (0.0, 50.0, 90.0)
 TEMPERATURE_OFFSETS = (-1, 0, +1, +2)
 REFERENCE_C = 27.0
