@@ -877,3 +877,11 @@ minutes but over the 15 aimed at. The 128 states double the sparam and
 model runs; the function bench at four corners is the longest. The search
 now costs 22 to 31% of the sparam measurement (the 36 runs of the sign-off
 run of 9c07d8e), within the half allowed, so that item is closed.
+
+With the trim following the channel and the temperature, sparam's nominal
+run at each corner adds the two channel searches and the 128 states at each
+code in use (about 2 minutes at tt and 4 at the hot and cold corners), and
+the model bench adds the two channels at tt (about 90 s). `.ci/run` on a
+clean clone with an empty HOME took 1,359 s at commit d4bc61a (pytest 67 s,
+the spec check 969 s, the three faults 243 s), both configurations ending
+SIGNOFF PASS: within the 30 minutes, over the 15 aimed at.
