@@ -122,11 +122,6 @@ def product_of_s21(params, code, freq_hz):
                      for word in range(N_STATES)])
 
 
-def figure_suffix(freq_hz):
-    """2.442e9 -> '2442', 2.4835e9 -> '2483_5': a channel in MHz as a figure's name takes it."""
-    return f"{freq_hz / 1e6:g}".replace(".", "_")
-
-
 def nominal_tt(env):
     """The corner and draw at which the bench also takes the other searched channels."""
     return env["corner"] == "tt" and not os.environ.get("SIGNOFF_SEED")
@@ -211,8 +206,8 @@ def main():
     print(f"trim_code = {carrier}")
     for freq in channels:
         if freq != F0_HZ:
-            print(f"phase_agree_{figure_suffix(freq)}_deg = {figures[freq].max_deg:.6f}")
-            print(f"trim_code_{figure_suffix(freq)} = {searched[freq]}")
+            print(f"phase_agree_{rfbench.channel_tag(freq)}_deg = {figures[freq].max_deg:.6f}")
+            print(f"trim_code_{rfbench.channel_tag(freq)} = {searched[freq]}")
 
 
 if __name__ == "__main__":

@@ -24,6 +24,8 @@ XQ RFIN M F0 X Y Z W G4 G3 G2 G1 G0 VSS quadsw
 * the table's offset and two codes at both ends of the range at every corner
 XL1 RFIN M inductor l=3.079n
 XL2 M F0 inductor l=3.409n
+* ltrim size 4.19 nH / L, the range that the channel trim and the temperature
+* table need; 1.2 times that across Lf1 and Lf2
 XT1 RFIN M TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim size=1.36
 XT2 M F0 TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim size=1.23
 

@@ -29,10 +29,10 @@ QUAD = {0: (1, 1, 0, 0, 0), 1: (0, 0, 1, 0, 0), 2: (0, 0, 0, 1, 1), 3: (0, 1, 0,
 # transfer stays binary.
 TRIM_BITS = 6
 TRIM_MID = 32
-# the code the joint solve centres the typical corner at, 2.4 GHz, MIM 1.0:
-# above the mid code, so that the range is re-centred on its asymmetric need
-# (the band's top channel at MIM 1.1 wants more range below than MIM 0.9 at
-# 2.400 GHz wants above)
+# the code the joint solve centres the typical corner at, 2.4 GHz, MIM 1.0.
+# The drawn core's searches sit about four codes above this model's, so tt
+# lands at 34, above the mid code: the band's top channel at MIM 1.1 wants
+# more range below than 2.400 GHz at MIM 0.9 wants above.
 TRIM_DESIGN = 30
 STATES = 128
 LSB = 2.8125
