@@ -9,59 +9,13 @@ caps, and each level shifter's subcircuit with all its devices.
 """
 
 import itertools
-import os
 import re
 import sys
-from pathlib import Path
-
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
-sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
 
 import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
 
-CELLS = Path(__file__).resolve().parent.parent / "cells"
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-# ---- the schematic ---------------------------------------------------------
-def number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
-    if not match:
-        raise ValueError(f"not a number: {text}")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
-
-def subcircuits(path):
-    """The subcircuits of a SPICE file: name -> (ports, devices); a device is (name, nets, model, values)."""
-    lines = []
-    for raw in path.read_text().splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    cells, devices = {}, None
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            devices = []
-            cells[words[1]] = (words[2:], devices)
-        elif words[0].lower() == ".ends":
-            devices = None
-        elif devices is not None and words[0][0] in "Xx":
-            nets = [word for word in words[1:] if "=" not in word]
-            values = {k.lower(): number(v) for k, v in (word.split("=", 1) for word in words[1:] if "=" in word)}
-            devices.append((words[0], nets[:-1], nets[-1], values))
-        elif devices is not None:
-            raise ValueError(f"{path}: line not read: {line}")
-    return cells
-
-
-def um(value):
-    return round(value * 1e6, 4)
+from kit import CELLS, label, layout, pcell, picture, place, rect, shapes_of, stack, subcircuits, text, um, write
+from shifter import RAIL, level_shifter
 
 
 def bank_bits(devices):
@@ -94,7 +48,6 @@ def bank_bits(devices):
 
 BANK = subcircuits(CELLS / "finebank.spice")["finebank"][1]
 CORE = subcircuits(CELLS / "finecore.spice")["finecore"][1]
-SHIFTERS = subcircuits(CELLS / "lvlshift.spice")
 BITS = bank_bits(BANK)
 FIXED = {}              # line caps, square side
 CORE_SHIFTER = {}       # bit: subcircuit of its level shifter
@@ -138,58 +91,11 @@ BUS = [f"{gate}{bit}" for bit in sorted(BITS, reverse=True) for gate in ("G", "G
 VSS_STRAP = 1.0 + BUS_PITCH * (len(BUS) - 1) + 0.15 + 1.05 + 2.1    # Metal5 over the bus, axis to its edge
 
 P = UNIT + GAP
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-    "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
-}
-PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2), "Metal5": (67, 2), "TopMetal2": (134, 2)}
-LABEL = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25),
-         "TopMetal2": (134, 25)}
 QUARTERS = [  # turn, bank, leg: bank A west, bank B east, both on F1 to the south
     (db.DTrans.R0, "xba", "a"), (db.DTrans.M90, "xbb", "b"),
     (db.DTrans.M0, "xba", "b"), (db.DTrans.R180, "xbb", "a"),
 ]
 
-layout = db.Layout()
-layout.dbu = 0.001
-pcells = {}
-
-
-def grid(value):
-    return round(value / 0.005) * 0.005
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        pcells[key] = layout.create_cell(name, "SG13_dev", params)
-    return pcells[key]
-
-
-def place(cell, name, x, y, turn=db.DTrans.R0, **params):
-    child = pcell(name, **params)
-    cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(turn, db.DVector(grid(x), grid(y)))))
-    return child
-
-
-def rect(cell, layer, x1, y1, x2, y2):
-    x1, x2, y1, y2 = sorted((x1, x2)) + sorted((y1, y2))
-    cell.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(grid(x1), grid(y1), grid(x2), grid(y2)))
-
-
-def stack(cell, bottom, top, x1, y1, x2, y2, **counts):
-    """A kit via_stack centred in a box, its arrays as many as fit."""
-    params = {"b_layer": bottom, "t_layer": top}
-    params.update({key: max(1, value) for key, value in counts.items()})
-    place(cell, "via_stack", (x1 + x2) / 2, (y1 + y2) / 2, **params)
-
-
-def shapes_of(child, layer):
-    """The merged shapes of one layer of a kit cell, as boxes in um."""
-    region = db.Region(child.begin_shapes_rec(layout.layer(*LAYERS[layer])))
-    return [polygon.bbox().to_dtype(layout.dbu) for polygon in region.merged().each()]
 
 
 def switch_device(bit):
@@ -477,142 +383,6 @@ def quarter():
         stack(cell, "Metal1", "Metal5", -VSS_STRAP + 0.1, y - 0.4, -VSS_STRAP + 2.1, y + 0.4, vn_columns=4, vn_rows=2)
     return cell, h + UNIT, nets
 
-# ---- level shifter: NMOS row over a VSS rail, PMOS row under a VDD rail ------
-# Between the rows, one Metal2 track a net; NMOS terminals reach it on Metal1,
-# PMOS terminals on Metal3, so that the two rows may overlap freely. Every
-# device is its schematic's, in the schematic's order; a variant with wider
-# output buffers is drawn the same way, only longer.
-TRACKS = ("IN", "INB", "X", "Y", "OUT", "OUTB")
-TRACK_Y = dict(zip(TRACKS, (5.8, 6.4, 7.0, 7.6, 8.2, 8.8)))
-NMOS_Y, PMOS_Y, PAD_Y, RAIL = 1.6, 10.6, 9.6, (13.4, 14.2)
-KIT_CELL = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
-SHIFTER_PORTS = ["IN", "OUT", "OUTB", "VDD", "VDDL", "VSS"]
-
-
-def shifter_devices(name):
-    """kit cell, w, l, ng, source, gate, drain of each device of a level shifter subcircuit, in its order."""
-    ports, devices = SHIFTERS[name]
-    if ports != SHIFTER_PORTS:
-        raise ValueError(f"{name}: ports {ports}, the drawn cell has {SHIFTER_PORTS}")
-    table = []
-    for device, (drain, gate, source, bulk), model, values in devices:
-        kind = KIT_CELL[model]
-        rail = {"nmos": "VSS", "nmosHV": "VSS", "pmos": "VDDL", "pmosHV": "VDD"}[kind]
-        if source != rail or bulk != rail or gate not in TRACKS or drain not in TRACKS or values.get("m", 1) != 1:
-            raise ValueError(f"{name}/{device}: the drawn cell puts source and bulk on {rail}, gate and drain "
-                             f"on the tracks {TRACKS}, one device an instance")
-        table.append((kind, um(values["w"]), um(values["l"]), int(values.get("ng", 1)), source, gate, drain))
-    return table
-
-
-def track(reach, name, x):
-    reach.setdefault(name, []).append(x)
-
-
-def level_shifter(name):
-    """One level shifter subcircuit drawn; returns the cell, the x of its two output exits and its width."""
-    cell = layout.create_cell(f"finecore_{name}")
-    reach = {}
-    x = {"n": 1.2, "p": 1.2}
-    hv_n, hv_p = [], []
-    p_left = None
-    for kind, w, l, ng, source, gate, drain in shifter_devices(name):
-        row = "p" if kind.startswith("p") else "n"
-        if kind == "pmosHV" and not hv_p:
-            x["p"] += 2.6                      # apart from the VDDL well
-        y0 = PMOS_Y if row == "p" else NMOS_Y
-        child = place(cell, kind, x[row], y0, w=w * 1e-6, l=l * 1e-6, ng=ng)
-        active = max(shapes_of(child, "Activ"), key=lambda box: box.area()).moved(db.DVector(x[row], y0))
-        right = active.right
-        strips = sorted((box.moved(db.DVector(x[row], y0)) for box in shapes_of(child, "Metal1")),
-                        key=lambda box: box.left)
-        polys = [box.moved(db.DVector(x[row], y0)) for box in shapes_of(child, "GatPoly")]
-        # gate comb on the track side, its contact past the last finger
-        comb = (active.top + 0.25, active.top + 0.55) if row == "n" else (active.bottom - 0.55, active.bottom - 0.25)
-        for poly in polys:
-            rect(cell, "GatPoly", poly.left, min(poly.top, comb[0]) if row == "n" else comb[0],
-                 poly.right, comb[1] if row == "n" else max(poly.bottom, comb[1]))
-        rect(cell, "GatPoly", polys[0].left, comb[0], right + 0.65, comb[1])
-        gx, gy = right + 0.5, (comb[0] + comb[1]) / 2
-        stack(cell, "GatPoly", "Metal1", gx, gy, gx, gy, vn_columns=1, vn_rows=1)
-        for index, strip in enumerate(strips):
-            sx = strip.center().x
-            if index % 2 == 0:      # source to its rail
-                if row == "n":
-                    rect(cell, "Metal1", strip.left, 0.4, strip.right, active.bottom + 0.1)
-                else:
-                    rect(cell, "Metal1", strip.left, active.top - 0.1, strip.right, RAIL[0] + 0.4)
-            else:
-                terminal(cell, row, sx, active, drain, reach)
-        terminal(cell, row, gx, None, gate, reach, gy)
-        if kind.endswith("HV"):
-            (hv_p if row == "p" else hv_n).append(active)
-        x[row] = right + 1.25
-    width = max(x["n"] + 1.7, x["p"] + 1.6)     # the exits clear of the last PMOS's gate contact
-    # thick oxide over each hv row, wells, rails and ties
-    left, right_n = hv_n[0].left, hv_n[-1].right
-    rect(cell, "ThickGateOx", left - 0.6, NMOS_Y - 0.6, right_n + 1.0, NMOS_Y + 4.0)
-    p_left = hv_p[0].left
-    rect(cell, "NWell", p_left - 0.9, PMOS_Y - 0.9, width - 0.2, RAIL[1] + 0.9)
-    rect(cell, "ThickGateOx", p_left - 0.9, PMOS_Y - 0.9, width - 0.2, RAIL[1] + 0.9)
-    lv_p = 1.2
-    rect(cell, "NWell", lv_p - 0.5, PMOS_Y - 0.5, p_left - 2.6, RAIL[1] + 0.5)
-    place(cell, "ptap1", 0.3, 0.15, w=(width - 0.6) * 1e-6, l=0.5e-6)
-    rect(cell, "Metal1", 0, 0, width, 0.8)
-    place(cell, "ntap1", lv_p - 0.2, RAIL[0] - 0.1, w=(p_left - 2.6 - 0.4 - lv_p + 0.2 - 0.2) * 1e-6, l=1e-6)
-    rect(cell, "Metal1", lv_p - 0.2, RAIL[0], p_left - 3.3, RAIL[1])
-    place(cell, "ntap1", p_left - 0.2, RAIL[0] - 0.1, w=(width - 1.2 - p_left) * 1e-6, l=1e-6)
-    rect(cell, "Metal1", p_left - 0.4, RAIL[0], width - 0.8, RAIL[1])
-    for vx in (p_left + 1.0, (p_left + width) / 2, width - 2.0):
-        stack(cell, "Metal1", "Metal4", vx - 0.8, RAIL[0], vx + 0.8, RAIL[1], vn_columns=3, vn_rows=1)
-    vx = (lv_p + p_left - 3.3) / 2
-    stack(cell, "Metal1", "Metal2", vx - 0.4, RAIL[0], vx + 0.4, RAIL[1], vn_columns=2, vn_rows=1)
-    rect(cell, "Metal2", vx - 0.3, RAIL[0] + 0.2, vx + 0.3, RAIL[1] + 1.8)
-    # the tracks, the input from the top edge, the outputs to the bottom edge
-    track(reach, "IN", 0.4)
-    exits = {"OUT": width - 1.6, "OUTB": width - 1.0}
-    for net, ex in exits.items():
-        track(reach, net, ex)
-    for net, xs in reach.items():
-        ty = TRACK_Y[net]
-        rect(cell, "Metal2", min(xs) - 0.15, ty - 0.13, max(xs) + 0.15, ty + 0.13)
-    rect(cell, "Metal3", 0.3, TRACK_Y["IN"] - 0.15, 0.5, RAIL[1] + 3.0)
-    stack(cell, "Metal2", "Metal3", 0.4, TRACK_Y["IN"], 0.4, TRACK_Y["IN"], vn_columns=1, vn_rows=1)
-    for net, ex in exits.items():
-        rect(cell, "Metal3", ex - 0.1, -1.0, ex + 0.1, TRACK_Y[net] + 0.15)
-        stack(cell, "Metal2", "Metal3", ex, TRACK_Y[net], ex, TRACK_Y[net], vn_columns=1, vn_rows=1)
-    return cell, exits, width
-
-
-def terminal(cell, row, tx, active, name, reach, gy=None):
-    """A drain strip or a gate contact of one row, taken to the track of its net."""
-    ty = TRACK_Y[name]
-    track(reach, name, tx)
-    if row == "n":
-        start = gy if gy is not None else active.top - 0.1
-        rect(cell, "Metal1", tx - 0.13, start, tx + 0.13, ty + 0.15)
-        stack(cell, "Metal1", "Metal2", tx, ty, tx, ty, vn_columns=1, vn_rows=1)
-    else:
-        start = gy if gy is not None else PAD_Y
-        if gy is None:
-            rect(cell, "Metal1", tx - 0.08, PAD_Y, tx + 0.08, active.bottom + 0.1)
-        stack(cell, "Metal1", "Metal3", tx, start, tx, start, vn_columns=1, vn_rows=1)
-        rect(cell, "Metal1", tx - 0.13, start - 0.2, tx + 0.13, start + 0.2)     # least areas
-        rect(cell, "Metal2", tx - 0.13, start - 0.3, tx + 0.13, start + 0.3)
-        rect(cell, "Metal3", tx - 0.1, ty - 0.1, tx + 0.1, start + 0.1)
-        stack(cell, "Metal2", "Metal3", tx, ty, tx, ty, vn_columns=1, vn_rows=1)
-
-
-def text(cell, layer, name, x, y):
-    cell.shapes(layout.layer(*LABEL[layer])).insert(db.DText(name, db.DTrans(db.DVector(grid(x), grid(y)))))
-
-
-def label(cell, layer, name, x1, y1, x2, y2):
-    rect(cell, layer, x1, y1, x2, y2)
-    cell.shapes(layout.layer(*PIN[layer])).insert(db.DBox(grid(x1), grid(y1), grid(x2), grid(y2)))
-    cell.shapes(layout.layer(*LABEL[layer])).insert(db.DText(name, db.DTrans(db.DVector(grid((x1 + x2) / 2), grid((y1 + y2) / 2)))))
-
-
 def ring(cell, mim_top):
     """Dummy units around the array, both plates on VSS, one Metal5 band; returns the band's outer edges."""
     row_y = mim_top + GAP
@@ -695,7 +465,7 @@ def main():
     for bit in sorted(CORE_SHIFTER, reverse=True):
         name = CORE_SHIFTER[bit]
         if name not in drawn:
-            drawn[name] = level_shifter(name)
+            drawn[name] = level_shifter(name, f"finecore_{name}")
     order = sorted(CORE_SHIFTER, reverse=True)
     widths = [drawn[CORE_SHIFTER[bit]][2] for bit in order]
     row = sum(widths) + 2.0 * (len(order) - 1)
@@ -736,27 +506,13 @@ def main():
     label(top, "Metal4", "VDD", left + 2.0, base + RAIL[0], right - 2.0, base + RAIL[1])
     label(top, "Metal2", "VDDL", left + 2.0, base + RAIL[1] + 1.3, right - 2.0, base + RAIL[1] + 1.8)
     label(top, "Metal5", "VSS", -VSS_STRAP, edge_y - 1.5, VSS_STRAP, edge_y - 0.3)
-    os.makedirs("build/layout", exist_ok=True)
-    layout.write("build/layout/finecore.gds")
+    write(top, "build/layout/finecore.gds")
     box = top.dbbox()
     print(f"finecore: {box.width():.1f} um x {box.height():.1f} um, {box.area():.0f} um2; "
           f"shifters {', '.join(f'b{bit} {CORE_SHIFTER[bit]}' for bit in order)}")
     if "--png" in sys.argv:
-        picture(sys.argv[sys.argv.index("--png") + 1])
+        picture("build/layout/finecore.gds", sys.argv[sys.argv.index("--png") + 1])
 
-
-def picture(path):
-    """A small view of the layout for the documents: plates, metals and devices, no labels."""
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.load_layout("build/layout/finecore.gds", True)
-    view.load_layer_props(os.path.join(KIT, "..", "tech", "sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(path, 900, 1200)
 
 
 main()
