@@ -63,11 +63,18 @@ logic: $(CTRL_DIR)/dumshift_ctrl.v
 # DRAWN CORE
 PYTHON_EXE ?= python3
 
-layout: build/layout/finecore.gds
+LVLSHIFT_GDS := build/layout/lvlshift.gds build/layout/lvlshift_x2.gds build/layout/lvlshift_x4.gds
+
+layout: build/layout/finecore.gds $(LVLSHIFT_GDS)
 
 # The script takes every size from the schematic, so the schematic's cells are its sources too.
 build/layout/finecore.gds: layout/finecore.py cells/finecore.spice cells/finebank.spice cells/lvlshift.spice
 	$(PYTHON_EXE) layout/finecore.py
+
+# The level shifters outside the core, one block each (signoff/lvlshift.toml),
+# all three from one run of their script, drawn as finecore draws its own.
+$(LVLSHIFT_GDS) &: layout/lvlshift.py layout/shifter.py layout/kit.py cells/lvlshift.spice
+	$(PYTHON_EXE) layout/lvlshift.py
 
 # The core as the RF benches simulate it: Magic's extraction (signoff extract)
 # with each set of parallel identical fingers as one instance with m=.
@@ -81,6 +88,7 @@ build/merged/finecore.spice: build/extracted/finecore.spice layout/parallel.py
 
 layout-png:
 	$(PYTHON_EXE) layout/finecore.py --png doc/finecore_layout.png
+	$(PYTHON_EXE) layout/lvlshift.py --png doc/lvlshift_layout.png
 
 switch-nodes: build/extracted/finecore.spice
 	$(PYTHON) layout/switch_nodes.py
