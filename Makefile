@@ -63,11 +63,15 @@ logic: $(CTRL_DIR)/dumshift_ctrl.v
 # DRAWN CORE
 PYTHON_EXE ?= python3
 
-layout: build/layout/finecore.gds
+layout: build/layout/finecore.gds build/layout/quadsw.gds
 
 # The script takes every size from the schematic, so the schematic's cells are its sources too.
 build/layout/finecore.gds: layout/finecore.py cells/finecore.spice cells/finebank.spice cells/lvlshift.spice
 	$(PYTHON_EXE) layout/finecore.py
+
+# The quadrant selector: every size from its schematic; prints its size and area.
+build/layout/quadsw.gds: layout/quadsw.py layout/kit.py cells/quadsw.spice
+	$(PYTHON_EXE) layout/quadsw.py
 
 # The core as the RF benches simulate it: Magic's extraction (signoff extract)
 # with each set of parallel identical fingers as one instance with m=.
@@ -79,8 +83,16 @@ build/extracted/finecore.spice: build/layout/finecore.gds cells/finecore.spice c
 build/merged/finecore.spice: build/extracted/finecore.spice layout/parallel.py
 	$(PYTHON) layout/parallel.py $< $@
 
+# The selector's extraction (its own configuration), fingers merged the same way
+build/extracted/quadsw.spice: build/layout/quadsw.gds cells/quadsw.spice
+	$(SIGNOFF) extract signoff/quadsw.toml quadsw
+
+build/merged/quadsw.spice: build/extracted/quadsw.spice layout/parallel.py
+	$(PYTHON) layout/parallel.py $< $@
+
 layout-png:
 	$(PYTHON_EXE) layout/finecore.py --png doc/finecore_layout.png
+	$(PYTHON_EXE) layout/quadsw.py --png doc/quadsw_layout.png
 
 switch-nodes: build/extracted/finecore.spice
 	$(PYTHON) layout/switch_nodes.py

@@ -3,36 +3,46 @@
 * Ron*Coff; widths from Ron*Coff so that the bypass node stays light.
 * Every switch sits at 0 V DC; gates go to 0 or VDD through rhigh. The inner
 * nodes X, Y, Z, W are ports for the estimated layout loads (cells/loads.spice).
+* Each switch is m devices of 40 to 50 um, each drawn as its own PCell with its
+* own substrate tie: the kit's PSP puts one substrate network behind all
+* fingers of one device. Source (as, the devices' end diffusions) on the side
+* drawn so: the ground side of a shunt switch, the schematic's source node of a
+* series one. Junctions per device as drawn: 0.34 um end diffusions, 0.38 um
+* between gates.
 .subckt quadsw A M B X Y Z W G4 G3 G2 G1 G0 VSS
 * SA: bypasses L1 (A-M). 100 um, 14 ohm: in bypass it is in series with SB;
 * wider would add its junctions to the bypass node.
-XMSA A GA M VSS sg13_hv_nmos w=100u l=0.45u ng=20 ad=17p as=18.7p pd=106.8u ps=117.5u
+XMSA A GA M VSS sg13_hv_nmos w=50u l=0.45u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u m=2
 XRGA G4 GA VSS rhigh w=0.5u l=6.66u
 * SB: bypasses L2 (M-B); on in bypass and one-right-handed. 240 um, 5.9 ohm:
 * the solve widens it over SA because it carries the -90 state as well.
-XMSB M GB B VSS sg13_hv_nmos w=240u l=0.45u ng=48 ad=40.8p as=42.5p pd=256.3u ps=267u
+XMSB M GB B VSS sg13_hv_nmos w=40u l=0.45u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u m=6
 XRGB G3 GB VSS rhigh w=0.5u l=2.71u
 * SG: grounds M in the left-handed state (L1, L2 become shunt). 170 um, 8.3 ohm.
-XMSG M GG VSS VSS sg13_hv_nmos w=170u l=0.45u ng=34 ad=28.9p as=30.6p pd=181.6u ps=192.2u
+XMSG M GG VSS VSS sg13_hv_nmos w=42.5u l=0.45u ng=10 ad=8.075p as=9.35p pd=46.3u ps=55.4u m=4
 XRGG G2 GG VSS rhigh w=0.5u l=3.87u
 * SXB: joins X to B in the left-handed state (CX in series). 190 um, 7.4 ohm.
-XMSXB X GXB B VSS sg13_hv_nmos w=190u l=0.45u ng=38 ad=32.3p as=34p pd=202.9u ps=213.6u
+XMSXB X GXB B VSS sg13_hv_nmos w=47.5u l=0.45u ng=10 ad=9.025p as=10.45p pd=51.3u ps=61.4u m=4
 XRGXB G2 GXB VSS rhigh w=0.5u l=3.45u
 * SXG: grounds CX (input shunt C) in both right-handed states. 320 um, 4.4 ohm:
 * Q of CX about 11, matched to the inductors' 12.
-XMSXG X GXG VSS VSS sg13_hv_nmos w=320u l=0.45u ng=64 ad=54.4p as=56.1p pd=341.8u ps=352.4u
+XMSXG X GXG VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u m=8
 XRGXG G1 GXG VSS rhigh w=0.5u l=2.01u
 * SZG: grounds CZ (output shunt C) in both right-handed states. 590 um, 2.4 ohm:
-* CZ and CW carry the output shunt of the widest loss path.
-XMSZG Z GZG VSS VSS sg13_hv_nmos w=590u l=0.45u ng=118 ad=100.3p as=102p pd=630.1u ps=640.8u
+* CZ and CW carry the output shunt of the widest loss path. Drawn 588 um = 12 x 49 um
+* (-0.3%): 590 um splits into no equal devices of 40 to 50 um with an even number
+* of fingers on the 10 nm grid.
+XMSZG Z GZG VSS VSS sg13_hv_nmos w=49u l=0.45u ng=10 ad=9.31p as=10.78p pd=52.8u ps=63.2u m=12
 XRGZG G1 GZG VSS rhigh w=0.5u l=1.04u
 * SYG: grounds CY (the middle 2C) in the two-right-handed state. 740 um, 1.9 ohm:
 * the largest capacitor takes the lowest Ron; its Coff hangs on M only through CY.
-XMSYG Y GYG VSS VSS sg13_hv_nmos w=740u l=0.45u ng=148 ad=125.8p as=127.5p pd=790.3u ps=801u
+* Drawn 736 um = 16 x 46 um (-0.5%): 740 um splits into no equal devices of 40 to
+* 50 um with an even number of fingers on the 10 nm grid.
+XMSYG Y GYG VSS VSS sg13_hv_nmos w=46u l=0.45u ng=10 ad=8.74p as=10.12p pd=49.8u ps=59.6u m=16
 XRGYG G0 GYG VSS rhigh w=0.5u l=0.81u
 * SWG: grounds CW in the two-right-handed state only, standing in for M's
 * parasitics that land on B in the one-right-handed state (finding 1). 120 um.
-XMSWG W GWG VSS VSS sg13_hv_nmos w=120u l=0.45u ng=24 ad=20.4p as=22.1p pd=128.2u ps=138.8u
+XMSWG W GWG VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u m=3
 XRGWG G0 GWG VSS rhigh w=0.5u l=5.53u
 * SHUNT AND SERIES CAPS
 * From the joint solve over all 128 states; top plates on the inner nodes,

@@ -65,9 +65,10 @@ LAYERS = {
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
     "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
 }
-PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2), "Metal5": (67, 2), "TopMetal2": (134, 2)}
+PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2), "Metal5": (67, 2), "TopMetal1": (126, 2),
+       "TopMetal2": (134, 2)}
 LABEL = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25),
-         "TopMetal2": (134, 25)}
+         "TopMetal1": (126, 25), "TopMetal2": (134, 25)}
 
 layout = db.Layout()
 layout.dbu = 0.001
