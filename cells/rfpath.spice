@@ -24,16 +24,17 @@ XQ RFIN M F0 X Y Z W G4 G3 G2 G1 G0 VSS quadsw
 * the table's offset and two codes at both ends of the range at every corner
 XL1 RFIN M inductor l=3.079n
 XL2 M F0 inductor l=3.409n
-* ltrim size 4.19 nH / L, the range that the channel trim and the temperature
-* table need; 1.2 times that across Lf1 and Lf2
-XT1 RFIN M TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim size=1.36
-XT2 M F0 TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim size=1.23
+* the trim arrays at size 4.19 nH / L, the range that the channel trim and the
+* temperature table need (ltrim_l1 size 1.36, ltrim_l2 size 1.23); 1.2 times
+* that across Lf1 and Lf2 (ltrim_lf, size 2.35): cells/ltrim.spice sized
+XT1 RFIN M TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim_l1
+XT2 M F0 TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim_l2
 
 * FINE SHIFTER
 XLF1 F0 F1 inductor l=2.141n
 XLF2 F1 RFOUT inductor l=2.141n
-XT3 F0 F1 TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim size=2.35
-XT4 F1 RFOUT TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim size=2.35
+XT3 F0 F1 TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim_lf
+XT4 F1 RFOUT TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim_lf
 XF F0 F1 RFOUT b4 b3 b2 b1 b0 VDD VDDL VSS finecore
 
 * LINE RETURNS
@@ -42,13 +43,4 @@ XF F0 F1 RFOUT b4 b3 b2 b1 b0 VDD VDDL VSS finecore
 XRRI RFIN VSS VSS rppd w=1u l=5.53u
 XRRO RFOUT VSS VSS rppd w=1u l=5.53u
 
-* WIRE LOADS (estimates)
-* 20 fF of routing and plate coupling on the quadrant selector's line nodes;
-* the drawn core's extraction carries F0, F1 and F2
-CWA RFIN VSS 20f
-CWM M VSS 20f
-* the selector's strips and bottom plates and the trim arrays' bottom plates,
-* until those blocks are drawn
-XQLOADS RFIN M F0 X Y Z W VSS selector_loads
-XFLOADS F0 F1 RFOUT VSS fine_loads
 .ends rfpath

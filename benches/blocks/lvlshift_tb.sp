@@ -17,7 +17,6 @@
 .include ../../cells/finebank.spice
 .include ../../cells/finecore.spice
 .include ../../cells/rfpath.spice
-.include ../../cells/loads.spice
 .option num_threads=1 method=gear reltol=1e-4
 
 * SHIFTERS INTO THEIR LOADS
