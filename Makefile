@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 CTRL_DIR := build/ctrl
 
-.PHONY: all deps ctrl logic flow plots layout core layout-png switch-nodes sim test design lvlshift-tb crossings temp-table p1db-long clean model-params model-records
+.PHONY: all deps ctrl logic flow plots layout core layout-png switch-nodes sim test design ltrim-cells ltrim-layout ltrim-png lvlshift-tb crossings temp-table p1db-long clean model-params model-records
 .DELETE_ON_ERROR:
 
 all: ctrl core
@@ -81,6 +81,24 @@ build/merged/finecore.spice: build/extracted/finecore.spice layout/parallel.py
 
 layout-png:
 	$(PYTHON_EXE) layout/finecore.py --png doc/finecore_layout.png
+
+# THE TRIM ARRAYS
+# ltrim at the RF path's sizes (cells/rfpath.spice: XT1 across L1, XT2 across
+# L2, XT3 and XT4 across Lf1 and Lf2), its sizing rules evaluated into numbers
+# that LVS compares and the layout draws
+LTRIM_SIZES = ltrim_l1=1.36 ltrim_l2=1.23 ltrim_lf=2.35
+LTRIM_GDS   = build/layout/ltrim_l1.gds build/layout/ltrim_l2.gds build/layout/ltrim_lf.gds
+
+ltrim-cells: cells/ltrim_sized.spice
+cells/ltrim_sized.spice: cells/ltrim.spice design/ltrim_cells.py
+	$(PYTHON) design/ltrim_cells.py $(LTRIM_SIZES) > $@
+
+ltrim-layout: $(LTRIM_GDS)
+$(LTRIM_GDS) &: layout/ltrim.py layout/kit.py cells/ltrim_sized.spice
+	$(PYTHON_EXE) layout/ltrim.py
+
+ltrim-png: $(LTRIM_GDS)
+	$(PYTHON_EXE) layout/ltrim.py --png doc/ltrim_layout.png
 
 switch-nodes: build/extracted/finecore.spice
 	$(PYTHON) layout/switch_nodes.py
