@@ -8,10 +8,10 @@ PYTHON ?= python3
 
 CTRL_DIR := build/ctrl
 
-.PHONY: all deps ctrl logic flow plots layout core layout-png switch-nodes sim test design ltrim-cells ltrim-layout ltrim-png lvlshift-tb crossings temp-table p1db-long clean model-params model-records
+.PHONY: all deps ctrl logic flow plots layout core blocks resolve layout-png switch-nodes sim test design ltrim-cells ltrim-layout ltrim-png lvlshift-tb crossings temp-table p1db-long clean model-params model-records $(BLOCK_CONFIGS:%=signoff-%)
 .DELETE_ON_ERROR:
 
-all: ctrl core
+all: ctrl blocks
 
 ctrl: $(CTRL_DIR)/dumshift_ctrl.v $(CTRL_DIR)/dumshift_ctrl.spice
 
@@ -80,21 +80,19 @@ $(LVLSHIFT_GDS) &: layout/lvlshift.py layout/shifter.py layout/kit.py cells/lvls
 build/layout/quadsw.gds: layout/quadsw.py layout/kit.py cells/quadsw.spice
 	$(PYTHON_EXE) layout/quadsw.py
 
-# The core as the RF benches simulate it: Magic's extraction (signoff extract)
-# with each set of parallel identical fingers as one instance with m=.
+# Every drawn block as the RF benches simulate it: Magic's extraction (signoff
+# extract, in the block's own configuration) with each set of parallel
+# identical fingers as one instance with m=.
+BLOCKS := finecore quadsw ltrim_l1 ltrim_l2 ltrim_lf lvlshift lvlshift_x2 lvlshift_x4
+block_config = signoff/$(if $(filter ltrim_%,$1),ltrim,$(if $(filter lvlshift%,$1),lvlshift,$1)).toml
+
+blocks: $(BLOCKS:%=build/merged/%.spice)
 core: build/merged/finecore.spice
 
-build/extracted/finecore.spice: build/layout/finecore.gds cells/finecore.spice cells/finebank.spice cells/lvlshift.spice
-	$(SIGNOFF) extract signoff/finecore.toml finecore
+build/extracted/%.spice: build/layout/%.gds
+	$(SIGNOFF) extract $(call block_config,$*) $*
 
-build/merged/finecore.spice: build/extracted/finecore.spice layout/parallel.py
-	$(PYTHON) layout/parallel.py $< $@
-
-# The selector's extraction (its own configuration), fingers merged the same way
-build/extracted/quadsw.spice: build/layout/quadsw.gds cells/quadsw.spice
-	$(SIGNOFF) extract signoff/quadsw.toml quadsw
-
-build/merged/quadsw.spice: build/extracted/quadsw.spice layout/parallel.py
+build/merged/%.spice: build/extracted/%.spice layout/parallel.py
 	$(PYTHON) layout/parallel.py $< $@
 
 layout-png:
@@ -106,7 +104,7 @@ layout-png:
 # ltrim at the RF path's sizes (cells/rfpath.spice: XT1 across L1, XT2 across
 # L2, XT3 and XT4 across Lf1 and Lf2), its sizing rules evaluated into numbers
 # that LVS compares and the layout draws
-LTRIM_SIZES = ltrim_l1=1.36 ltrim_l2=1.23 ltrim_lf=2.35
+LTRIM_SIZES = ltrim_l1=1.42 ltrim_l2=1.28 ltrim_lf=2.45
 LTRIM_GDS   = build/layout/ltrim_l1.gds build/layout/ltrim_l2.gds build/layout/ltrim_lf.gds
 
 ltrim-cells: cells/ltrim_sized.spice
@@ -136,27 +134,38 @@ build/deps.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
-sim: deps ctrl core
+sim: deps ctrl blocks
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
-test: deps ctrl core
+# The drawn blocks' own configurations run side by side (each is short), then
+# the whole; -Otarget keeps each configuration's output in one piece.
+test: deps ctrl blocks
 	$(PYTHON) -m pytest -q
-	$(SIGNOFF) run signoff/finecore.toml
+	$(MAKE) --no-print-directory -j4 -Otarget $(BLOCK_CONFIGS:%=signoff-%)
 	$(SIGNOFF) run $(CONFIG)
 
-# The joint solve on the nodal model with each switch's own kit admittance,
-# the estimated layout loads it writes into cells/loads.spice, its trim
-# residual table, the trim cell against the model, and the check of the
-# solved values on the transistors (extracted core, mid trim code).
-design: build/merged/finecore.spice
+BLOCK_CONFIGS := finecore quadsw ltrim lvlshift
+signoff-%:
+	$(SIGNOFF) run signoff/$*.toml
+
+# The joint solve on the nodal model with each switch's own kit admittance and
+# the layout loads as the drawn blocks' extraction gives them, its trim
+# residual table and the trim cell against the model. The values are then
+# solved again on the all-extracted path (make resolve).
+design: blocks
 	cd design && $(PYTHON) char_switch.py tt 27 3.3 && $(PYTHON) char_switch.py ss -40 3.0 \
 	    && $(PYTHON) char_switch.py ff 125 3.6 && $(PYTHON) char_switch.py ss 27 3.3 ss27 \
 	    && $(PYTHON) char_switch.py ff 27 3.3 ff27 && $(PYTHON) char_switch.py sf 27 3.3 sf27
 	cd design && $(PYTHON) solve.py solved.json > solved.new && mv solved.new solved.json
-	cd design && $(PYTHON) loads.py > ../cells/loads.spice
 	cd design && $(PYTHON) trim_table.py > trim_table.md
-	cd design && $(PYTHON) char_trim.py 1.36 1.23 2.35 > char_trim.md
-	$(PYTHON) design/onchip.py --iterations 0
+	cd design && $(PYTHON) char_trim.py 1.42 1.28 2.45 > char_trim.md
+
+# The quadrant and fine values solved again on the all-extracted path: the
+# sparam bench at tt on the nominal draw, then one Newton step with the nodal
+# model's sensitivities (design/resolve.py prints the new values)
+resolve: deps ctrl blocks
+	$(SIGNOFF) sim $(CONFIG) sparam --corner tt --samples 0
+	cd design && $(PYTHON) resolve.py ../build/signoff/dumshift.sim.sparam/spec/sparam/tt/command.log
 
 # The level shifters into their real next stages at the four corners
 # (benches/blocks/lvlshift_tb.sp, a designer's block bench outside the sign-off
@@ -197,17 +206,17 @@ lvlshift-tb:
 CROSSINGS = slow_cold_high fast_hot_low slow_hot_low fast_cold_high mim_wcs_ff mim_bcs_ss
 comma := ,
 space := $(subst ,, )
-crossings: deps ctrl core
+crossings: deps ctrl blocks
 	$(SIGNOFF) sim benches/offline.toml sparam settle --corner $(subst $(space),$(comma),$(CROSSINGS))
 	$(MAKE) lvlshift-tb LS_CORNERS="ss:3.6:1.32:-40 ff:3.0:1.08:125"
 
 # The temperature table's source: the trim code searched at nominal supplies
 # from -40 to 125 C at 2.400, 2.442 and 2.4835 GHz, tt, nominal draw
-temp-table: deps ctrl core
+temp-table: deps ctrl blocks
 	$(SIGNOFF) sim benches/offline.toml temptable --corner tt --samples 0
 
 # 100 ns at each power, the worst word at the worst corner
-p1db-long: deps ctrl core
+p1db-long: deps ctrl blocks
 	$(SIGNOFF) sim benches/offline.toml p1db_long --corner fast_hot
 
 # THE MODEL
@@ -218,10 +227,10 @@ p1db-long: deps ctrl core
 # code and at the channel codes (outside CI).
 BAND_PARAMS := build/signoff/offline.sim.model_band/spec/model_band/tt/params.txt
 
-model-params: deps ctrl core
+model-params: deps ctrl blocks
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 	cp build/signoff/dumshift.sim.model/spec/model/tt/params.txt model/params_tt.txt
 
-model-records: deps ctrl core
+model-records: deps ctrl blocks
 	$(SIGNOFF) sim benches/offline.toml model_band --corner tt
 	$(PYTHON) scripts/model_records.py $(BAND_PARAMS)

@@ -2,17 +2,20 @@
 * Switches are sg13_hv NMOS at the least length, 0.45 um, for the least
 * Ron*Coff; widths from Ron*Coff so that the bypass node stays light.
 * Every switch sits at 0 V DC; gates go to 0 or VDD through rhigh. The inner
-* nodes X, Y, Z, W are ports for the estimated layout loads (cells/loads.spice).
-* Each switch is m devices of 40 to 50 um, each drawn as its own PCell with its
+* nodes X, Y, Z, W are ports, so that the benches can probe them.
+* Each switch is m devices of at most 50 um, each drawn as its own PCell with its
 * own substrate tie: the kit's PSP puts one substrate network behind all
 * fingers of one device. Source (as, the devices' end diffusions) on the side
 * drawn so: the ground side of a shunt switch, the schematic's source node of a
 * series one. Junctions per device as drawn: 0.34 um end diffusions, 0.38 um
 * between gates.
 .subckt quadsw A M B X Y Z W G4 G3 G2 G1 G0 VSS
-* SA: bypasses L1 (A-M). 100 um, 14 ohm: in bypass it is in series with SB;
-* wider would add its junctions to the bypass node.
-XMSA A GA M VSS sg13_hv_nmos w=50u l=0.45u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u m=2
+* SA: bypasses L1 (A-M). 60 um, 23 ohm: in bypass it is in series with SB.
+* Its junctions, each device's own once drawn as devices, load the bypass
+* node at the input: 100 um left the bypass state's input return loss at
+* 8.4 dB on the extracted path (tt); 60 um gives it about 1.9 dB back for the
+* bypass state's surplus loss.
+XMSA A GA M VSS sg13_hv_nmos w=30u l=0.45u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u m=2
 XRGA G4 GA VSS rhigh w=0.5u l=6.66u
 * SB: bypasses L2 (M-B); on in bypass and one-right-handed. 240 um, 5.9 ohm:
 * the solve widens it over SA because it carries the -90 state as well.

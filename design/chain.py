@@ -1,7 +1,7 @@
 """The dumshift RF chain on the nodal model (design/rfnet.py): the quadrant
 selector, the fine shifter and the four trim arrays, in every one of the 128
 states, with each switch's own admittance, and the estimated loads that the
-selector's and the trim arrays' layout will add (cells/loads.spice).
+selector's and the trim arrays' layout adds (their extraction).
 
 Node names follow the architecture (section "Block diagram"): A = RFIN, M,
 B = F0, F1, F2 = RFOUT; X, Y, Z, W are the inner nodes of the shunt legs.
@@ -44,6 +44,12 @@ STRIP_ACROSS = 0.063e-15   # F/um, drain to source
 STRIP_GROUND = 0.047e-15   # F/um, to VSS, half on each side
 PLATE_AREA = 7e-6          # F/m^2
 PLATE_EDGE = 28e-12        # F/m
+# the drawn trim arrays' extraction (signoff extract signoff/ltrim.toml): the
+# kit PCell's drain-source strips across each switch, and each switch node's
+# wiring to VSS (its plate's Metal5 run, the via landings, the rhigh's pad)
+TRIM_STRIP = 0.053e-15     # F/um of switch width, drain to source
+TRIM_WIRE = 1.5e-15        # F on each switch node, and
+TRIM_WIRE_WIDTH = 0.04e-15 # F/um of switch width on each switch node
 TRIM_CAP = 12e-15          # F
 TRIM_WIDTH = 3.0           # um
 TRIM_TAU = 10e-9           # channel node
@@ -84,6 +90,9 @@ def trim_array(net, p, n, tag, size, code, ysw, loads=True):
     """ltrim: per bit a cap_cmim - switch - cap_cmim stack from p to n,
     bottom plates on p and n, cross-biased; the channel rhigh returns to the
     complement drive, an RF ground."""
+    if loads:
+        net.cap(p, "gnd", TRIM_LINE)
+        net.cap(n, "gnd", TRIM_LINE)
     for k in range(TRIM_BITS):
         on = (code >> k) & 1
         side, width, rch, gate_on, gate_off = trim_leg(size, k)
@@ -93,6 +102,9 @@ def trim_array(net, p, n, tag, size, code, ysw, loads=True):
         if loads:
             net.cap(p, "gnd", bottom_plate(side))
             net.cap(n, "gnd", bottom_plate(side))
+            net.cap(a, b, TRIM_STRIP * width)
+            net.cap(a, "gnd", TRIM_WIRE + TRIM_WIRE_WIDTH * width)
+            net.cap(b, "gnd", TRIM_WIRE + TRIM_WIRE_WIDTH * width)
         switch(net, a, b, width, "trim_on" if on else "trim_offv", ysw)
         net.rhigh(a, "gnd", rch)
         net.rhigh(b, "gnd", rch)
@@ -119,8 +131,32 @@ def bank_tap(net, tap, tag, d, bits, ysw):
         net.rhigh(b, "gnd", d["rbank"][k])
 
 
+# the drawn selector's extraction beyond the strip and plate estimates above
+# (signoff extract signoff/quadsw.toml quadsw, against them): each line and
+# inner node's wiring to VSS, and the pads and rails over the plates of their
+# own capacitor, in parallel with it
+SELECTOR_WIRING = {("A", "gnd"): 3.3e-15, ("M", "gnd"): 9.6e-15, ("F0", "gnd"): 14.7e-15,
+                   ("X", "gnd"): 11.6e-15, ("Z", "gnd"): 1.9e-15, ("W", "gnd"): 3.5e-15,
+                   ("A", "X"): 6.7e-15, ("M", "Y"): 5.9e-15, ("F0", "Z"): 8.3e-15, ("F0", "W"): 0.8e-15,
+                   ("M", "X"): 1.8e-15}
+# each trim array's line strap, via landings and plate runs on each of its
+# two line nodes, beyond its plates (signoff extract signoff/ltrim.toml)
+TRIM_LINE = 18e-15
+
+
+# the selector's switches are drawn as devices of 40 to 50 um, each with its
+# own substrate tie, so each switch is its width's share of 40 um devices
+# (the kit's substrate network sits behind each device's junctions)
+SELECTOR_DEVICE = 40.0
+
+
+def selector_switch(net, a, b, width, state, ysw):
+    """A selector switch as width / 40 um devices of the characterised 40 um device."""
+    switch(net, a, b, SELECTOR_DEVICE, state, ysw, width / SELECTOR_DEVICE)
+
+
 def selector_loads(net, d):
-    """The estimated strips, wiring and bottom plates of the quadrant selector."""
+    """The selector's drain-source strips, wiring and bottom plates."""
     for a, b, width in (("A", "M", d["w_sa"]), ("M", "F0", d["w_sb"]), ("M", "gnd", d["w_sg"]),
                         ("X", "F0", d["w_sxb"]), ("X", "gnd", d["w_sxg"]), ("Z", "gnd", d["w_szg"]),
                         ("Y", "gnd", d["w_syg"]), ("W", "gnd", d["w_swg"])):
@@ -129,6 +165,8 @@ def selector_loads(net, d):
         net.cap(b, "gnd", STRIP_GROUND * width / 2)
     for line, c in (("A", "cx"), ("M", "cy"), ("F0", "cz"), ("F0", "cw")):
         net.cap(line, "gnd", bottom_plate(cmim_side(d[c])))
+    for (a, b), c in SELECTOR_WIRING.items():
+        net.cap(a, b, c)
 
 
 def build(d, word, ysw, f=F0, trim=TRIM_DESIGN, mim=1.0, rhigh=1.0, loads=True):
@@ -145,14 +183,14 @@ def build(d, word, ysw, f=F0, trim=TRIM_DESIGN, mim=1.0, rhigh=1.0, loads=True):
     net.ind("M", "F0", d["l2"])
     trim_array(net, "A", "M", "T1", d["size_l1"], trim, ysw, loads)
     trim_array(net, "M", "F0", "T2", d["size_l2"], trim, ysw, loads)
-    switch(net, "A", "M", d["w_sa"], st(byp1), ysw)
-    switch(net, "M", "F0", d["w_sb"], st(byp2), ysw)
-    switch(net, "M", "gnd", d["w_sg"], st(lh), ysw)
-    switch(net, "X", "F0", d["w_sxb"], st(lh), ysw)
-    switch(net, "X", "gnd", d["w_sxg"], st(rh), ysw)
-    switch(net, "Z", "gnd", d["w_szg"], st(rh), ysw)
-    switch(net, "Y", "gnd", d["w_syg"], st(rh2), ysw)
-    switch(net, "W", "gnd", d["w_swg"], st(rh2), ysw)
+    selector_switch(net, "A", "M", d["w_sa"], st(byp1), ysw)
+    selector_switch(net, "M", "F0", d["w_sb"], st(byp2), ysw)
+    selector_switch(net, "M", "gnd", d["w_sg"], st(lh), ysw)
+    selector_switch(net, "X", "F0", d["w_sxb"], st(lh), ysw)
+    selector_switch(net, "X", "gnd", d["w_sxg"], st(rh), ysw)
+    selector_switch(net, "Z", "gnd", d["w_szg"], st(rh), ysw)
+    selector_switch(net, "Y", "gnd", d["w_syg"], st(rh2), ysw)
+    selector_switch(net, "W", "gnd", d["w_swg"], st(rh2), ysw)
     net.mim_cap("A", "X", d["cx"])
     net.mim_cap("M", "Y", d["cy"])
     net.mim_cap("F0", "Z", d["cz"])
@@ -161,8 +199,9 @@ def build(d, word, ysw, f=F0, trim=TRIM_DESIGN, mim=1.0, rhigh=1.0, loads=True):
         net.rhigh(x, "gnd", d["rbias"][x])
     if loads:
         selector_loads(net, d)
-    # estimated wire and plate loads on the line nodes
-    for x in ("A", "M", "F0", "F1", "F2"):
+    # estimated wire and plate loads on the fine shifter's line nodes (the
+    # selector's are in its extraction above)
+    for x in ("F0", "F1", "F2"):
         net.cap(x, "gnd", d["cwire"])
     # fine shifter
     net.ind("F0", "F1", d["lf"])

@@ -1,15 +1,17 @@
-"""The quadrant values solved again on the extracted selector (design review,
-finding 31): one Newton step on the transistors' own boundary steps, with the
-nodal model's sensitivities.
+"""The quadrant and fine values solved again on the extracted path (design
+review, finding 31): one Newton step on the transistors' own boundary steps
+and quadrant deltas, with the nodal model's sensitivities.
 
 The joint solve (design/solve.py) sets the values on the nodal model with
 estimated layout loads. Once the selector and the trim arrays are drawn, the
 extraction's wiring moves the three quadrant boundary steps differentially,
 which no trim code takes out. The sparam bench on the all-extracted path
-gives the found code and the boundary steps 31/32, 63/64 and 95/96 there;
-this script asks for the change of CX, CY, CZ and CW (in log, the least in
-the sense of least squares) that brings all three to 2.8125 deg at that code,
-so that the search finds the same code with the deltas levelled. The
+gives the found code, the boundary steps 31/32, 63/64 and 95/96 and the
+three quadrant deltas there; this script asks for the change of CX, CY, CZ,
+CW and the fine shifter's CF1 and CF2 (in log, the least in the sense of
+least squares) that brings the three steps to 2.8125 deg and the three
+deltas to 90 deg at that code, so that the search finds the same code with
+the deltas levelled and the fine span at its 87.19 deg. The
 sensitivities are the nodal model's at its design code, the step's size is
 the transistors' error: the model need not match the transistors, only move
 as they do.
@@ -27,12 +29,14 @@ from pathlib import Path
 
 import numpy as np
 
-from chain import BOUNDARY, LSB, TRIM_DESIGN, boundary_steps
+from chain import BOUNDARY, LSB, TRIM_DESIGN, sweep
 from rfnet import cmim_c, cmim_side, load_switch_y
 from solve import FIXED, trim_lsize, trim_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
-FREE = ("cx", "cy", "cz", "cw")
+FREE = ("cx", "cy", "cz", "cw", "cf1", "cf2")
+WORDS = (0, 31, 32, 63, 64, 95, 96)   # the quadrant starts and the boundary states
+DELTA = 90.0
 STEP = 0.01     # relative change for the sensitivities
 
 
@@ -77,31 +81,46 @@ def values():
 
 
 def measured(path):
-    """The found code and the three boundary steps of the sparam bench's log."""
+    """The found code, the three boundary steps and the three deltas of the sparam bench's log."""
     text = Path(path).read_text()
+    names = ["trim_code"] + [f"step_{w}_{w + 1}_deg" for w in BOUNDARY] + [f"delta_{k}_deg" for k in (1, 2, 3)]
     figure = {}
-    for name in ["trim_code"] + [f"step_{w}_{w + 1}_deg" for w in BOUNDARY]:
+    for name in names:
         match = re.search(rf"^{name} = ([-\d.e+]+)$", text, re.M)
         if not match:
             raise ValueError(f"{path}: no {name}")
         figure[name] = float(match.group(1))
-    return int(figure["trim_code"]), np.array([figure[f"step_{w}_{w + 1}_deg"] for w in BOUNDARY])
+    return int(figure["trim_code"]), np.array([figure[name] for name in names[1:]])
+
+
+def wrap(angle):
+    return (angle + 180) % 360 - 180
+
+
+def targets(d, ysw):
+    """The nodal model's three boundary steps and three quadrant deltas, deg, at its design code."""
+    ph = np.degrees(np.angle(sweep(d, ysw, trim=TRIM_DESIGN, words=WORDS)[:, 1, 0]))
+    p = dict(zip(WORDS, ph))
+    steps = [wrap(p[w + 1] - p[w]) for w in BOUNDARY]
+    deltas = [wrap(p[32 * k] - p[32 * (k - 1)] - DELTA) + DELTA for k in (1, 2, 3)]
+    return np.array(steps + deltas)
 
 
 def main():
-    code, steps = measured(sys.argv[1])
+    code, figures = measured(sys.argv[1])
     ysw = load_switch_y()
     d = trim_sizes(values(), trim_lsize(ysw))
-    base = boundary_steps(d, ysw, TRIM_DESIGN)
-    jac = np.zeros((3, len(FREE)))
+    base = targets(d, ysw)
+    jac = np.zeros((6, len(FREE)))
     for k, name in enumerate(FREE):
         moved = dict(d, **{name: d[name] * (1 + STEP)})
-        jac[:, k] = (boundary_steps(moved, ysw, TRIM_DESIGN) - base) / math.log(1 + STEP)
-    error = steps - LSB
+        jac[:, k] = (targets(moved, ysw) - base) / math.log(1 + STEP)
+    error = figures - np.array([LSB] * 3 + [DELTA] * 3)
     change = np.linalg.lstsq(jac, -error, rcond=None)[0]
-    print(f"transistors at code {code}: boundary steps {' '.join('%.3f' % s for s in steps)} deg")
-    print(f"nodal model at code {TRIM_DESIGN}: {' '.join('%.3f' % s for s in base)} deg")
-    print("sensitivity, deg per unit log change:")
+    show = lambda v: " ".join("%.3f" % x for x in v)
+    print(f"transistors at code {code}: boundary steps {show(figures[:3])}, deltas {show(figures[3:])} deg")
+    print(f"nodal model at code {TRIM_DESIGN}: {show(base[:3])}, {show(base[3:])} deg")
+    print("sensitivity, deg per unit log change (steps 31/32, 63/64, 95/96, deltas 1, 2, 3):")
     for k, name in enumerate(FREE):
         print(f"  {name}: {' '.join('%+.2f' % v for v in jac[:, k])}")
     print("new values:")
@@ -109,7 +128,7 @@ def main():
         new = d[name] * math.exp(change[k])
         print(f"  {name}: {d[name] * 1e12:.4f} pF -> {new * 1e12:.4f} pF ({100 * (math.exp(change[k]) - 1):+.2f}%), "
               f"side {cmim_side(d[name]) * 1e6:.2f} -> {round(cmim_side(new) * 1e8) / 100:.2f} um")
-    print(f"predicted steps: {' '.join('%.3f' % s for s in steps + jac @ change)} deg")
+    print(f"predicted: {show((figures + jac @ change)[:3])}, {show((figures + jac @ change)[3:])} deg")
 
 
 if __name__ == "__main__":

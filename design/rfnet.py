@@ -153,16 +153,17 @@ class Net:
         return (Zp - Z0 * I) @ np.linalg.inv(Zp + Z0 * I)
 
 
-def switch(net, d, s, width_um, state, ysw):
+def switch(net, d, s, width_um, state, ysw, devices=1.0):
     """An sg13_hv switch of the given width: state 'on', 'offz' (gate and
     channel at 0 V) or 'offv' (cross-biased: gate 0 V, channel at VDD) of the
     cells' switches, each as characterised; 'trim_on' or 'trim_offv' of
-    ltrim's, its unit scaled."""
+    ltrim's, its unit scaled. devices: that many such devices in parallel,
+    each with its own substrate network."""
     table = ysw[state]
     if width_um in table:
-        y = table[width_um]
+        y = table[width_um] * devices
     else:
         (unit, y), = table.items()
-        y = y * (width_um / unit)
+        y = y * (width_um / unit) * devices
     # characterised at 2.4 GHz: the susceptance scales with frequency, the conductance is held
     net.two_port(d, s, y.real + 1j * y.imag * net.w / (2 * math.pi * F0))

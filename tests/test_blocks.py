@@ -28,8 +28,8 @@ def variant(tmp_path, *pairs):
 def test_rfpath_cuts_at_f0():
     parts = cut(ROOT / "cells/rfpath.spice")
     assert names(parts.drive) == [f"XLQ{k}" for k in range(4, -1, -1)] + [f"XLT{k}" for k in range(5, -1, -1)]
-    assert names(parts.quadrant) == ["XQ", "XL1", "XL2", "XT1", "XT2", "CWA", "CWM", "XQLOADS"]
-    assert names(parts.fine) == ["XLF1", "XLF2", "XT3", "XT4", "XF", "XFLOADS"]
+    assert names(parts.quadrant) == ["XQ", "XL1", "XL2", "XT1", "XT2"]
+    assert names(parts.fine) == ["XLF1", "XLF2", "XT3", "XT4", "XF"]
     assert names(parts.returns) == ["XRRI", "XRRO"]
     # both banks on the register's five fine bits, most significant first
     assert parts.fine[-2].nodes == ("F0", "F1", "RFOUT", "b4", "b3", "b2", "b1", "b0", "VDD", "VDDL", "VSS")

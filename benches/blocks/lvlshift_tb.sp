@@ -13,7 +13,7 @@
 .include ../../cells/lvlshift.spice
 .include ../../cells/inductor.spice
 .include ../../cells/quadsw.spice
-.include ../../cells/ltrim.spice
+.include ../../cells/ltrim_sized.spice
 .include ../../cells/finebank.spice
 .include ../../cells/finecore.spice
 .include ../../cells/rfpath.spice
