@@ -48,15 +48,16 @@ XRGYG G0 GYG VSS rhigh w=0.5u l=0.81u
 XMSWG W GWG VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u m=3
 XRGWG G0 GWG VSS rhigh w=0.5u l=5.53u
 * SHUNT AND SERIES CAPS
-* From the joint solve over all 128 states; top plates on the inner nodes,
-* bottom plates (Metal5) on the line.
-* CX 1.41 pF: series C of the left-handed section, input shunt C of the right-handed ones
-XCX X A cap_cmim w=30.58u l=30.58u
-* CY 2.03 pF: the middle shunt, 2C less the M-node parasitics and trim arrays; 2.6% under
-* the nodal solve's value to level the quadrant deltas on the extracted core
-XCY Y M cap_cmim w=36.75u l=36.75u
-* CZ 1.37 pF: output shunt in both right-handed states, with the fine shifter's F0 load
-XCZ Z B cap_cmim w=30.13u l=30.13u
+* From the joint solve over all 128 states, then solved again on the
+* all-extracted path (design/resolve.py: the boundary steps and the quadrant
+* deltas at tt); top plates on the inner nodes, bottom plates (Metal5) on the line.
+* CX 1.63 pF: series C of the left-handed section, input shunt C of the right-handed ones
+XCX X A cap_cmim w=32.91u l=32.91u
+* CY 2.05 pF: the middle shunt, 2C less the M-node parasitics and trim arrays
+XCY Y M cap_cmim w=36.90u l=36.90u
+* CZ 1.18 pF: output shunt in both right-handed states, less the fine shifter's F0 load
+* (the fine trim array and the banks' off legs)
+XCZ Z B cap_cmim w=28.03u l=28.03u
 * CW 0.15 pF: about the M-node parasitics (design review, finding 1)
 XCW W B cap_cmim w=9.93u l=9.93u
 * INNER NODE RETURNS

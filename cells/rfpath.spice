@@ -19,20 +19,22 @@ XLT0 t0 TG0 TGB0 VDD VDDL VSS lvlshift
 
 * QUADRANT SELECTOR
 XQ RFIN M F0 X Y Z W G4 G3 G2 G1 G0 VSS quadsw
-* L1, L2, Lf1 and Lf2 from the joint solve at code 30; on the drawn core the
-* searches sit about four codes above the nodal model's (tt at 34), which leaves
-* the table's offset and two codes at both ends of the range at every corner
-XL1 RFIN M inductor l=3.079n
-XL2 M F0 inductor l=3.409n
-* the trim arrays at size 4.19 nH / L, the range that the channel trim and the
-* temperature table need (ltrim_l1 size 1.36, ltrim_l2 size 1.23); 1.2 times
-* that across Lf1 and Lf2 (ltrim_lf, size 2.35): cells/ltrim.spice sized
+* L1, L2, Lf1 and Lf2 from the joint solve at the nodal model's code 30, then
+* solved again on the all-extracted path (design/resolve.py) so that tt finds
+* code 34 or 35, which leaves the table's offset and two codes at both ends of
+* the range at every corner
+XL1 RFIN M inductor l=3.248n
+XL2 M F0 inductor l=3.596n
+* the trim arrays at size x L of 4.39 nH, the range that the channel trim and
+* the temperature table need on the drawn arrays (ltrim_l1 size 1.35, ltrim_l2
+* size 1.22); 1.2 times that across Lf1 and Lf2 (ltrim_lf, size 2.48):
+* cells/ltrim.spice sized (cells/ltrim_sized.spice)
 XT1 RFIN M TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim_l1
 XT2 M F0 TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim_l2
 
 * FINE SHIFTER
-XLF1 F0 F1 inductor l=2.141n
-XLF2 F1 RFOUT inductor l=2.141n
+XLF1 F0 F1 inductor l=2.128n
+XLF2 F1 RFOUT inductor l=2.128n
 XT3 F0 F1 TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim_lf
 XT4 F1 RFOUT TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim_lf
 XF F0 F1 RFOUT b4 b3 b2 b1 b0 VDD VDDL VSS finecore

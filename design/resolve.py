@@ -8,8 +8,8 @@ extraction's wiring moves the three quadrant boundary steps differentially,
 which no trim code takes out. The sparam bench on the all-extracted path
 gives the found code, the boundary steps 31/32, 63/64 and 95/96 and the
 three quadrant deltas there; this script asks for the change of CX, CY, CZ,
-CW and the fine shifter's CF1 and CF2 (in log, the least in the sense of
-least squares) that brings the three steps to 2.8125 deg and the three
+CW, the fine shifter's CF1 and CF2 and its inductors (in log, damped least
+squares) that brings the three steps to 2.8125 deg and the three
 deltas to 90 deg at that code, so that the search finds the same code with
 the deltas levelled and the fine span at its 87.19 deg. The
 sensitivities are the nodal model's at its design code, the step's size is
@@ -34,10 +34,15 @@ from rfnet import cmim_c, cmim_side, load_switch_y
 from solve import FIXED, trim_lsize, trim_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
-FREE = ("cx", "cy", "cz", "cw", "cf1", "cf2")
+FREE = ("cx", "cy", "cz", "cw", "cf1", "cf2", "lf", "lq")
+# the transistors' code at tt that the trim range is centred on (design/chain.py, TRIM_DESIGN)
+TARGET_CODE = 34
 WORDS = (0, 31, 32, 63, 64, 95, 96)   # the quadrant starts and the boundary states
 DELTA = 90.0
 STEP = 0.01     # relative change for the sensitivities
+# damping, deg per unit log change: the steps and deltas lie close to a
+# five-dimensional set, so an undamped step moves the weak values without end
+DAMPING = 8.0
 
 
 def cell_sides(path, names):
@@ -97,9 +102,15 @@ def wrap(angle):
     return (angle + 180) % 360 - 180
 
 
-def targets(d, ysw):
-    """The nodal model's three boundary steps and three quadrant deltas, deg, at its design code."""
-    ph = np.degrees(np.angle(sweep(d, ysw, trim=TRIM_DESIGN, words=WORDS)[:, 1, 0]))
+def scaled(d, name, factor):
+    """The values with one of them (lq: L1 and L2 together) scaled."""
+    names = ("l1", "l2") if name == "lq" else (name,)
+    return dict(d, **{n: d[n] * factor for n in names})
+
+
+def targets(d, ysw, code=TRIM_DESIGN):
+    """The nodal model's three boundary steps and three quadrant deltas, deg, at a code."""
+    ph = np.degrees(np.angle(sweep(d, ysw, trim=code, words=WORDS)[:, 1, 0]))
     p = dict(zip(WORDS, ph))
     steps = [wrap(p[w + 1] - p[w]) for w in BOUNDARY]
     deltas = [wrap(p[32 * k] - p[32 * (k - 1)] - DELTA) + DELTA for k in (1, 2, 3)]
@@ -113,21 +124,30 @@ def main():
     base = targets(d, ysw)
     jac = np.zeros((6, len(FREE)))
     for k, name in enumerate(FREE):
-        moved = dict(d, **{name: d[name] * (1 + STEP)})
-        jac[:, k] = (targets(moved, ysw) - base) / math.log(1 + STEP)
+        jac[:, k] = (targets(scaled(d, name, 1 + STEP), ysw) - base) / math.log(1 + STEP)
+    # the boundary steps' move per code, to ask for them at TARGET_CODE
+    per_code = (targets(d, ysw, TRIM_DESIGN + 1) - targets(d, ysw, TRIM_DESIGN - 1)) / 2
+    # the transistors' figures moved from their found code to TARGET_CODE
+    figures = figures + (TARGET_CODE - code) * per_code
     error = figures - np.array([LSB] * 3 + [DELTA] * 3)
-    change = np.linalg.lstsq(jac, -error, rcond=None)[0]
+    a = np.vstack([jac, DAMPING * np.eye(len(FREE))])
+    change = np.linalg.lstsq(a, np.concatenate([-error, np.zeros(len(FREE))]), rcond=None)[0]
     show = lambda v: " ".join("%.3f" % x for x in v)
-    print(f"transistors at code {code}: boundary steps {show(figures[:3])}, deltas {show(figures[3:])} deg")
+    print(f"transistors at code {code}, moved to code {TARGET_CODE} by the model's "
+          f"{show(per_code)} deg a code: boundary steps {show(figures[:3])}, deltas {show(figures[3:])} deg")
     print(f"nodal model at code {TRIM_DESIGN}: {show(base[:3])}, {show(base[3:])} deg")
     print("sensitivity, deg per unit log change (steps 31/32, 63/64, 95/96, deltas 1, 2, 3):")
     for k, name in enumerate(FREE):
         print(f"  {name}: {' '.join('%+.2f' % v for v in jac[:, k])}")
     print("new values:")
     for k, name in enumerate(FREE):
+        name = {"lq": "l1"}.get(name, name)
         new = d[name] * math.exp(change[k])
-        print(f"  {name}: {d[name] * 1e12:.4f} pF -> {new * 1e12:.4f} pF ({100 * (math.exp(change[k]) - 1):+.2f}%), "
-              f"side {cmim_side(d[name]) * 1e6:.2f} -> {round(cmim_side(new) * 1e8) / 100:.2f} um")
+        if name.startswith("l"):
+            print(f"  {name}: {d[name] * 1e9:.4f} nH -> {new * 1e9:.4f} nH ({100 * (math.exp(change[k]) - 1):+.2f}%)")
+        else:
+            print(f"  {name}: {d[name] * 1e12:.4f} pF -> {new * 1e12:.4f} pF ({100 * (math.exp(change[k]) - 1):+.2f}%), "
+                  f"side {cmim_side(d[name]) * 1e6:.2f} -> {round(cmim_side(new) * 1e8) / 100:.2f} um")
     print(f"predicted: {show((figures + jac @ change)[:3])}, {show((figures + jac @ change)[3:])} deg")
 
 

@@ -32,7 +32,7 @@ def test_rfpath_cuts_at_f0():
     assert names(parts.fine) == ["XLF1", "XLF2", "XT3", "XT4", "XF"]
     assert names(parts.returns) == ["XRRI", "XRRO"]
     # both banks on the register's five fine bits, most significant first
-    assert parts.fine[-2].nodes == ("F0", "F1", "RFOUT", "b4", "b3", "b2", "b1", "b0", "VDD", "VDDL", "VSS")
+    assert parts.fine[-1].nodes == ("F0", "F1", "RFOUT", "b4", "b3", "b2", "b1", "b0", "VDD", "VDDL", "VSS")
     fine = fixture(parts, "rfpath_fine", "fine").splitlines()
     assert fine[0] == (".subckt rfpath_fine F0 RFOUT q4 q3 q2 q1 q0 b4 b3 b2 b1 b0 "
                        "t5 t4 t3 t2 t1 t0 VDD VDDL VSS")
