@@ -612,16 +612,22 @@ and CF2 ends SIGNOFF PASS (`signoff run signoff/finecore.toml`: half steps
 
 The table comes from one run at tt on the nominal draw (`make temp-table`:
 the code searched at 3.3 V and 1.2 V from -40 to 125 C at the three
-channels). Against the 27 C codes (34, 28, 22):
+channels), made again on the all-extracted path (section The blocks drawn).
+Against the 27 C codes (34, 28, 22, as before the blocks were drawn):
 
-| temperature, C | -40, -25 | -10, 0 | 10, 27 | 45 | 70 | 85 | 100 | 110 | 125 |
+| temperature, C | -40 | -25, -10, 0 | 10, 27 | 45 | 70 | 85 | 100 | 110 | 125 |
 |---|---|---|---|---|---|---|---|---|---|
-| offset at 2.400 / 2.442 / 2.4835 GHz | -1 / -1 / -1 | 0 / -1 / -1 | 0 | +1 / 0 / 0 | +1 | +2 / +1 / +1 | +2 / +2 / +1 | +2 | +3 / +2 / +2 |
+| offset at 2.400 / 2.442 / 2.4835 GHz | -2 | -1 | 0 | +1 / 0 / +1 | +2 / +1 / +1 | +2 | +3 / +2 / +2 | +3 | +4 / +3 / +3 |
 
-The bands take the offset that most of the three channels found: -1 up to
-0 C, 0 above 0 C and below 50 C, +1 from 50 C, +2 from 90 C (each edge in the
-band farther from 27 C). The channels disagree by one code in some bands,
-so a table of one offset a band leaves up to one code at some channels.
+The bands take the offset that most of the three channels found, each edge
+halfway between the temperatures searched, to the nearest 5 C: -2 up to
+-30 C, -1 up to 5 C, 0 below 35 C, +1 from 35 C, +2 from 80 C, +3 from
+105 C (an edge belongs to the band farther from 27 C). The channels disagree
+by one code at 45, 70, 100 and 125 C, so a table of one offset a band
+leaves up to one code at some channels. Before the blocks were drawn the
+same run gave -1 up to 0 C, 0 up to 50 C, +1 from 50 C and +2 from 90 C:
+the drawn selector's switches, whose junctions the devices of their own now
+show, move the boundary steps more with temperature.
 
 ### The move per code
 
@@ -684,6 +690,94 @@ loss with the code frozen; worst S21 with the table:
 | ff, -40 C, 3.6 V / 1.32 V, rhigh and MIM bcs | 55, 42 | 0.98 to 3.08 | 1.28 to 1.66 | -1.66, -1.39, -0.45 | -1 | 1.76 to 3.16 | 1.08 to 1.41 | -0.88, -0.28, -0.33 | 10.49 | -7.92 |
 | ff, 27 C, MIM wcs | 16, 5 | 1.83 to 3.83 | 0.85 to 0.86 | 0, 0, 0 | 0 | as frozen | as frozen | 0, 0, 0 | 12.86 | -7.05 |
 | ss, 27 C, MIM bcs | 57, 43 | 2.10 to 3.72 | 0.65 to 0.93 | 0, 0, 0 | 0 | as frozen | as frozen | 0, 0, 0 | 10.91 | -9.03 |
+
+## The blocks drawn
+
+The quadrant selector, the three sizes of trim array and the three level
+shifters used outside the core are drawn by one short KLayout script each
+from the kit's SG13_dev PCells, with explicit wires (layout/quadsw.py,
+layout/ltrim.py, layout/lvlshift.py, on the primitives of layout/kit.py
+and layout/shifter.py that finecore.py shares). Each script reads every
+size from its schematic and stops on anything its floor plan cannot hold.
+Each block has its own kind-analog configuration with one row, and
+`signoff/dumshift.toml` gives every block its layout key, so that every RF
+figure is on extracted netlists; the estimated strip, wiring and plate
+loads (cells/loads.spice, design/loads.py) are gone.
+
+| block | size, um | area, um^2 | its configuration's row (figure, run) |
+|---|---|---|---|
+| quadsw | 149.3 x 96.3 | 14,381 | every state's S21 with L1 and L2 between 50 ohm ends at least -5.0 dB: -4.52 dB worst (left-handed, fast_hot; `signoff run signoff/quadsw.toml`) |
+| ltrim_l1, ltrim_l2, ltrim_lf | 103.3 x 75.8, 101.8 x 71.9, 109.7 x 91.2 | 7,830, 7,318, 10,007 | the range at the MIM corners against the re-centred range: margin +0.56% of L_eff (top, fast_hot) and +0.16% (bottom, slow_cold) (`signoff run signoff/ltrim.toml`) |
+| lvlshift, lvlshift_x2, lvlshift_x4 | 36.0, 39.3, 46.0 x 18.2 | 655, 716, 836 | every shifter outside the core into its real next stage within 2% of its rail: 27.9 ns worst (slow_cold, TGB5) against 40 ns (`signoff run -j 2 signoff/lvlshift.toml`) |
+
+The selector's switches are devices of at most 50 um, each its own PCell
+with its own substrate tie, and m= in the schematic (SZG 588 um and SYG
+736 um: 590 and 740 um split into no equal devices with an even number of
+fingers on the 10 nm grid). The trim arrays' schematic is
+cells/ltrim.spice's own sizing rules evaluated at each size into numbers
+that LVS compares (design/ltrim_cells.py, `make ltrim-cells`, generated
+into cells/ltrim_sized.spice). The level shifters' sizes are unchanged:
+the lvlshift row holds at every corner.
+
+### Solved again on the extracted path
+
+The first sparam run on the all-extracted path (tt, nominal draw,
+`signoff sim signoff/dumshift.toml sparam --corner tt --samples 0`) found
+code 34 but deltas of 94.2, 90.0 and 86.8 deg (spread 7.4 deg), 7-bit
+steps from -0.58 to 6.18 deg and a least return loss of 8.35 dB, under the
+9 dB row. The return loss was the bypass state's input (word 0). Single
+states on the transistors (word 0, tt, code 34, one `sp` point at
+2.4 GHz, scratch decks with each block as schematic or extraction):
+
+| selector | trim arrays | input return loss, dB |
+|---|---|---|
+| schematic, one device a switch (before this build) | schematic | 14.21 |
+| schematic, devices of at most 50 um | schematic | 11.14 |
+| schematic, devices of at most 50 um | extracted | 9.89 |
+| extracted | schematic | 9.27 |
+| extracted | extracted | 8.35 |
+| schematic, SA 70 um | extracted | 11.10 |
+| schematic, SA 60 um | extracted | 11.76 |
+
+Most of the loss of match is the switches' junctions: the kit's PSP puts
+one substrate network behind all fingers of one device, so the one-device
+switches of the earlier schematic hid most of their junction capacitance
+(design/char_switch.py: 0.05 mS per 100 um on a 148-finger device against
+0.41 mS on a 20-finger one). Drawn as devices of 50 um with their own ties,
+the switches show it, and the off shunt switches' junctions reach the line
+through CX, CY and CZ. The rest is the wiring of the two drawn blocks. The
+nodal model (design/chain.py) now takes each selector switch as its share
+of 40 um devices and carries the drawn blocks' extraction (the selector's
+wiring beyond the strip estimates, each trim array's strap and the strips
+and node wiring of its switches); on it, 30% less width on SA gives the
+bypass state 1.35 dB, on any other switch at most 0.28 dB. SA is 60 um
+(two devices of 30 um): 23 ohm in the bypass state, which has the most
+loss to spare.
+
+The joint solve (design/solve.py) on the corrected model did not close:
+with SA free it ended at 56 um with RMS error 2.48 deg and fast_hot's top
+code at -10.17 dB, CF0 and CF2 at their lower bounds; the ends of the fine
+sections already carry more than their share of capacitance. It was not
+used. The values were solved again on the transistors instead
+(design/resolve.py, `make resolve`): the sparam bench's boundary steps and
+deltas at tt, moved to code 34 by the model's move per code, and one
+damped Newton step on CX, CY, CZ, CW, CF1, CF2, Lf and L1 with L2, with the
+nodal model's sensitivities (an undamped step sent CW to nothing and CF2
+to 4 pF: the six figures hardly see CW). Two steps, each followed by the
+same sparam run:
+
+| values | code at tt | boundary steps, deg | deltas, deg | 7-bit steps, deg | least RL, dB | worst S21, dB |
+|---|---|---|---|---|---|---|
+| the 16th issue's, SA 100 um | 34 | 6.18, 2.91, -0.58 | 94.2, 90.0, 86.8 | -0.58 to 6.18 | 8.35 | -7.97 |
+| SA 60 um | 38 | 6.60, -1.18, -1.26 | 96.9, 88.1, 88.4 | -1.26 to 6.60 | 9.93 | -8.44 |
+| first step: L1, L2 +5.2%, Lf -0.9%, CX +13%, CZ -10% | 35 | 3.04, 2.14, 2.59 | 91.0, 89.0, 89.7 | 2.14 to 3.09 | 10.22 | -8.33 |
+| second step | 34 | 2.67, 3.21, 2.93 | 90.4, 89.8, 89.7 | 2.63 to 3.21 | 10.27 | -8.26 |
+
+The trim arrays' sizes follow the inductors (size x L held at 4.39 nH, the
+range row's), so ltrim_l1, ltrim_l2 and ltrim_lf are 1.35, 1.22 and 2.48.
+The boundary steps now move 0.80 and 1.37 to 1.39 deg a code (steps 31/32
+and 63/64 at tt), more than before: the trim-step item of the pending list
+carries it.
 
 ## Failures
 
@@ -801,6 +895,49 @@ loss with the code frozen; worst S21 with the table:
     cannot meet, outweighed the phase terms. Fix: the target at the model's
     code 59 (the transistors' top code) and -9.5 dB, and the boundary steps
     weighted 10 (section The range in codes).
+
+32. **The drawn trim arrays missed the re-centred range.** The extraction
+    gave +17.5% at MIM 0.9 and -14.7% at MIM 1.1 against +18.0% and
+    -15.2% (`signoff run signoff/ltrim.toml`). Cause: the kit PCell's
+    drain-source strips across each switch (0.053 fF/um) raise code 0's
+    transfer, and each switch node's wiring lowers code 63's. Fix: the
+    nodal model's arrays carry both (design/chain.py, TRIM_STRIP and
+    TRIM_WIRE), which asks for size x L of 4.34 nH; the arrays are drawn at
+    4.39 nH: margins +0.56% and +0.16%.
+33. **The drawn trim arrays' line nodes carried 37 to 46 fF.** Cause:
+    Metal5 straps under the TopMetal2 and full-width plate runs. Fix:
+    TopMetal2 straps alone, one via stack a plate, 2 um Metal5 runs: 29 to
+    36 fF.
+34. **DRC slivers in the trim arrays.** Cause: 5 nm offsets between the
+    PCells' snapped origins and wires placed from off-grid centres
+    (Gat.b, M1.a, TM1.b), and Metal2's least area at the Metal1 to Metal3
+    vias. Fix: the rows' and plates' origins on the grid, 0.4 um Metal2
+    pads.
+35. **The selector's mirrored rows left a gap.** The mirror was taken
+    about the block's origin instead of the pair's shared drain bar. Fix:
+    mirrored about the bar.
+36. **The selector's gate resistor ran into a neighbour's ties** (DRC
+    Act.c, Sal.c, Cnt.f). Fix: in blocks of several rows the gate resistor
+    stands upright beside a Metal2 riser, and SXG is mirrored so that its
+    gate end faces west.
+37. **TopMetal1 spacing at the selector's capacitors (TM1.b).** The kit's
+    cmim PCell does not keep its TopMetal1 at one inset from the MIM (0.105
+    um on CY, -0.055 um on CZ). Fix: the script reads it from the PCell.
+38. **LVS short of G1 to VSS in the selector.** SXG's G1 drop landed on
+    the VSS pin stub. Fix: the pins are placed clear of every drop.
+39. **The selector's junctions were 10% low in the schematic.** The
+    finebank's convention (0.34 um on every strip) differs from the drawn
+    strips (0.34 um at the ends, 0.38 um between gates). Fix: the
+    schematic takes the drawn strips, and the script fails if they differ
+    by more than 1%.
+40. **The bypass state's return loss fell to 8.35 dB on the extracted
+    path** (section Solved again on the extracted path). Cause: the
+    selector's switches as devices of their own show their junctions,
+    which the one-device schematic hid, and the drawn blocks' wiring. Fix:
+    SA 60 um, the values solved again: 10.27 dB at tt.
+41. **The deltas spread 7.4 deg on the extracted path.** Cause: the
+    selector's junctions and the arrays' wiring load the three quadrant
+    states unequally. Fix: design/resolve.py, two steps: 0.68 deg.
 
 ## CI time
 
