@@ -99,6 +99,7 @@ layout-png:
 	$(PYTHON_EXE) layout/finecore.py --png doc/finecore_layout.png
 	$(PYTHON_EXE) layout/lvlshift.py --png doc/lvlshift_layout.png
 	$(PYTHON_EXE) layout/quadsw.py --png doc/quadsw_layout.png
+	$(PYTHON_EXE) layout/ltrim.py --png doc/ltrim_layout.png
 
 # THE TRIM ARRAYS
 # ltrim at the RF path's sizes (cells/rfpath.spice: XT1 across L1, XT2 across

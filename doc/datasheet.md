@@ -13,9 +13,28 @@ The same IP serves as a 6-bit shifter of 64 states of 5.625 degrees with
 word[0] held low: the 6-bit word drives word[6:1], and its figures are the
 even words of the 7-bit ones.
 
-The fine shifter's banks and their level shifters form the drawn core
-(finecore, 234.6 um x 356.1 um, 83,528 um^2). The inductors are lumped models with a Q of 12
-and stay outside the core.
+Every block of the RF path is drawn and simulated extracted (capacitance
+only); the four inductors are lumped models with a Q of 12 and are never
+drawn. The blocks, each with its own sign-off configuration (DRC, LVS,
+extraction and one row on the block alone):
+
+| block | what it holds | size, um | area, um^2 | on the path | its row (`signoff run signoff/BLOCK.toml`) |
+|---|---|---|---|---|---|
+| finecore | the fine shifter's two banks and their five level shifters | 234.6 x 355.8 | 83,462 | 1 | every fine half step of the core alone within 1.81 to 3.81 deg |
+| quadsw | the quadrant selector's eight switches, CX, CY, CZ, CW | 149.3 x 96.3 | 14,381 | 1 | every state's S21 with L1 and L2 between 50 ohm ends at least -5.0 dB: -4.52 dB worst (fast_hot) |
+| ltrim_l1, ltrim_l2, ltrim_lf | the 6-bit trim arrays across L1, L2, and Lf1 and Lf2 | 103.3 x 75.8, 101.8 x 71.9, 109.7 x 91.2 | 7,830, 7,318, 10,007 | 1, 1, 2 | the range at the MIM corners against the re-centred range: +0.56% and +0.16% of L_eff to spare |
+| lvlshift, lvlshift_x2, lvlshift_x4 | the level shifters outside the core | 36.0, 39.3, 46.0 x 18.2 | 655, 716, 836 | 7, 3, 1 | within 2% of the rail in 40 ns into the real next stage: 27.9 ns worst (slow_cold) |
+
+The drawn blocks on the path add up to 140,575 um^2 (the inductors, the
+line returns and the register not counted).
+
+![the drawn blocks: finecore](finecore_layout.png)
+
+![quadsw](quadsw_layout.png)
+
+![ltrim_l1, ltrim_l2, ltrim_lf](ltrim_layout.png)
+
+![lvlshift, lvlshift_x2, lvlshift_x4](lvlshift_layout.png)
 
 ## Ports
 
