@@ -2,12 +2,13 @@
 .subckt rfpath RFIN RFOUT q4 q3 q2 q1 q0 b4 b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 VDD VDDL VSS
 
 * QUADRANT DRIVE
-* The quadrant switches sit on the 0 V line, so they take no complement drive.
+* The quadrant switches sit on the 0 V line. The complements of G1 and G0 (H1,
+* H0) hold the off shunt switches' inner nodes Z, and Y and W, at VDD.
 XLQ4 q4 G4 NC4 VDD VDDL VSS lvlshift
 XLQ3 q3 G3 NC3 VDD VDDL VSS lvlshift
 XLQ2 q2 G2 NC2 VDD VDDL VSS lvlshift
-XLQ1 q1 G1 NC1 VDD VDDL VSS lvlshift_x2
-XLQ0 q0 G0 NC0 VDD VDDL VSS lvlshift_x2
+XLQ1 q1 G1 H1 VDD VDDL VSS lvlshift_x2
+XLQ0 q0 G0 H0 VDD VDDL VSS lvlshift_x2
 
 * TRIM DRIVE
 XLT5 t5 TG5 TGB5 VDD VDDL VSS lvlshift_x4
@@ -18,7 +19,7 @@ XLT1 t1 TG1 TGB1 VDD VDDL VSS lvlshift
 XLT0 t0 TG0 TGB0 VDD VDDL VSS lvlshift
 
 * QUADRANT SELECTOR
-XQ RFIN M F0 X Y Z W G4 G3 G2 G1 G0 VSS quadsw
+XQ RFIN M F0 X Y Z W G4 G3 G2 G1 G0 H1 H0 VSS quadsw
 * L1, L2, Lf1 and Lf2 from the joint solve at the nodal model's code 30, then
 * solved again on the all-extracted path (design/resolve.py) so that tt finds
 * code 34 or 35, which leaves the table's offset and two codes at both ends of

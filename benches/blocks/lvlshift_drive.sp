@@ -2,7 +2,8 @@ lvlshift_drive: the eleven level shifters outside the core, each into its real n
 *
 * The shifters of the RF path (rfpath) outside the fine core, wired as
 * rfpath wires them: the quadrant drive XLQ4..XLQ0 into the selector's gate
-* rhigh, the trim drive XLT5..XLT0 into the four trim arrays' gate rhigh
+* rhigh and inner-node returns (G4 into X's, H1 into Z's, H0 into Y's and
+* W's), the trim drive XLT5..XLT0 into the four trim arrays' gate rhigh
 * (TGn) and channel rhigh (TGBn, eight channel returns a bit), the arrays
 * at their sizes across the inductor models, the line held by its 1.5 kohm
 * rppd returns and the application's 10 pF into 50 ohm at each port. The
@@ -33,8 +34,8 @@ XDQ0 in_q0 inb vddl 0 sg13g2_inv_1
 XLQ4 in_q4 G4 NC4 vdd vddl 0 lvlshift
 XLQ3 in_q3 G3 NC3 vdd vddl 0 lvlshift
 XLQ2 in_q2 G2 NC2 vdd vddl 0 lvlshift
-XLQ1 in_q1 G1 NC1 vdd vddl 0 lvlshift_x2
-XLQ0 in_q0 G0 NC0 vdd vddl 0 lvlshift_x2
+XLQ1 in_q1 G1 H1 vdd vddl 0 lvlshift_x2
+XLQ0 in_q0 G0 H0 vdd vddl 0 lvlshift_x2
 
 * TRIM DRIVE
 XDT5 in_t5 inb vddl 0 sg13g2_inv_1
@@ -51,7 +52,7 @@ XLT1 in_t1 TG1 TGB1 vdd vddl 0 lvlshift
 XLT0 in_t0 TG0 TGB0 vdd vddl 0 lvlshift
 
 * NEXT STAGES, as rfpath wires them
-XQ RFIN M F0 X Y Z W G4 G3 G2 G1 G0 0 quadsw
+XQ RFIN M F0 X Y Z W G4 G3 G2 G1 G0 H1 H0 0 quadsw
 XL1 RFIN M inductor l=3.248n
 XL2 M F0 inductor l=3.596n
 XT1 RFIN M TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 0 ltrim_l1
@@ -70,7 +71,7 @@ RPO pout 0 50
 .control
 set num_threads=1
 save vdd vddl in_q4 in_q3 in_q2 in_q1 in_q0 in_t5 in_t4 in_t3 in_t2 in_t1 in_t0
-save g4 nc4 g3 nc3 g2 nc2 g1 nc1 g0 nc0 tg5 tgb5 tg4 tgb4 tg3 tgb3 tg2 tgb2 tg1 tgb1 tg0 tgb0
+save g4 nc4 g3 nc3 g2 nc2 g1 h1 g0 h0 tg5 tgb5 tg4 tgb4 tg3 tgb3 tg2 tgb2 tg1 tgb1 tg0 tgb0
 tran 20p 900n 0 0.1n
 
 meas tran vddv  avg v(vdd)  from=1n to=90n
@@ -95,7 +96,7 @@ end
 * after an edge has not switched: the run then prints no settle_max_ns, so
 * that the row fails on a missing figure rather than on a zero. One that
 * never settles counts the whole state, which fails the row.
-set outs    = ( g4 nc4 g3 nc3 g2 nc2 g1 nc1 g0 nc0 tg5 tgb5 tg4 tgb4 tg3 tgb3 tg2 tgb2 tg1 tgb1 tg0 tgb0 )
+set outs    = ( g4 nc4 g3 nc3 g2 nc2 g1 h1  g0 h0  tg5 tgb5 tg4 tgb4 tg3 tgb3 tg2 tgb2 tg1 tgb1 tg0 tgb0 )
 set of      = ( q4 q4  q3 q3  q2 q2  q1 q1  q0 q0  t5  t5   t4  t4   t3  t3   t2  t2   t1  t1   t0  t0 )
 set follows = ( 1  0   1  0   1  0   1  0   1  0   1   0    1   0    1   0    1   0    1   0    1   0 )
 set variant = ( x1 x1  x1 x1  x1 x1  x2 x2  x2 x2  x4  x4   x2  x2   x1  x1   x1  x1   x1  x1   x1  x1 )
