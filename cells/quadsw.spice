@@ -9,13 +9,12 @@
 * drawn so: the ground side of a shunt switch, the schematic's source node of a
 * series one. Junctions per device as drawn: 0.34 um end diffusions, 0.38 um
 * between gates.
-.subckt quadsw A M B X Y Z W G4 G3 G2 G1 G0 VSS
-* SA: bypasses L1 (A-M). 60 um, 23 ohm: in bypass it is in series with SB.
-* Its junctions, each device's own once drawn as devices, load the bypass
-* node at the input: 100 um left the bypass state's input return loss at
-* 8.4 dB on the extracted path (tt); 60 um gives it about 1.9 dB back for the
-* bypass state's surplus loss.
-XMSA A GA M VSS sg13_hv_nmos w=30u l=0.45u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u m=2
+.subckt quadsw A M B X Y Z W G4 G3 G2 G1 G0 H1 H0 VSS
+* SA: bypasses L1 (A-M). 80 um, 17 ohm: its Ron's rise with temperature moves
+* the bypass state's phase (Ron^2/(w L1)), 60 um drifted step 31/32 by +3.3 deg
+* at fast_hot against the 2.8 deg of room; its junctions load the bypass node
+* at the input, so no wider.
+XMSA A GA M VSS sg13_hv_nmos w=40u l=0.45u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u m=2
 XRGA G4 GA VSS rhigh w=0.5u l=6.66u
 * SB: bypasses L2 (M-B); on in bypass and one-right-handed. 240 um, 5.9 ohm:
 * the solve widens it over SA because it carries the -90 state as well.
@@ -65,8 +64,15 @@ XCW W B cap_cmim w=9.93u l=9.93u
 * (X 10 k x 1.4 pF, Y 6.8 k x 2.1 pF, Z 10 k x 1.4 pF, W 20 k x 0.18 pF), under
 * the 30 ns channel budget at 1.45x rhigh (finding 6); each is over 100x the
 * impedance of its capacitor at 2.4 GHz, so it costs no loss.
-XRX X VSS VSS rhigh w=0.5u l=3.27u
-XRY Y VSS VSS rhigh w=0.5u l=2.19u
-XRZ Z VSS VSS rhigh w=0.5u l=3.27u
-XRW W VSS VSS rhigh w=0.5u l=6.66u
+* Each node returns to a driven level shifter output instead of VSS, at VDD
+* when every switch on the node is off and at 0 V when any is on: the off
+* switches' drain junctions are then reverse-biased by VDD, as the banks'
+* are, and their capacitance on the line through CX, CY and CZ falls. R*C is
+* unchanged. X (SXB on in the left-handed state, SXG in the right-handed
+* ones) is high only in bypass: G4, SA's drive. Y (SYG) and W (SWG) to H0,
+* the complement of G0; Z (SZG) to H1, the complement of G1.
+XRX X G4 VSS rhigh w=0.5u l=3.27u
+XRY Y H0 VSS rhigh w=0.5u l=2.19u
+XRZ Z H1 VSS rhigh w=0.5u l=3.27u
+XRW W H0 VSS rhigh w=0.5u l=6.66u
 .ends quadsw

@@ -9,7 +9,10 @@ plates that it joins. The shunt switches lie in rows under the plates that
 they ground, their node bars strapped up on TopMetal1; SXB sits over CZ, and
 X reaches it on a TopMetal1 strip along the north edge. Each gate resistor
 sits at the end of its switch's gate comb, each node return at the other
-end of its switch; G4..G0 and VSS leave at the south edge on Metal3.
+end of its switch; both drop on Metal3 to the bus along the south edge, the
+gate resistors to their G lines, the node returns to the drives that
+reverse-bias the off switches' junctions (X to G4, Y and W to H0, Z to H1).
+G4..G0, H1, H0 and VSS leave at the south edge on Metal3.
 
 Every size is read from the schematic (cells/quadsw.spice), the one source
 of the sizes: devices, fingers and rows of each switch, the plates, and the
@@ -22,15 +25,17 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from kit import CELLS, label, layout, pcell, picture, place, rect, shapes_of, stack, subcircuits, text, um, write
+from kit import (CELLS, LAYERS, label, layout, pcell, picture, place, rect, shapes_of, stack, subcircuits, text, um,
+                 write)
 
-PORTS = ["A", "M", "B", "X", "Y", "Z", "W", "G4", "G3", "G2", "G1", "G0", "VSS"]
+PORTS = ["A", "M", "B", "X", "Y", "Z", "W", "G4", "G3", "G2", "G1", "G0", "H1", "H0", "VSS"]
 LINE = ("A", "M", "B")
 INNER = ("X", "Y", "Z", "W")
 # the floor plan: each switch's drain and source, and the rows its devices take
 PLAN = {"SA": ("A", "M", 1), "SB": ("M", "B", 1), "SG": ("M", "VSS", 1), "SXB": ("X", "B", 1),
         "SXG": ("X", "VSS", 2), "SYG": ("Y", "VSS", 4), "SZG": ("Z", "VSS", 3), "SWG": ("W", "VSS", 1)}
 PLATES = {"X": "A", "Y": "M", "Z": "B", "W": "B"}     # top plate: bottom plate
+RETURNS = {"X": "G4", "Y": "H0", "Z": "H1", "W": "H0"}  # inner node: the drive its return rhigh goes to
 
 GDS = "build/layout/quadsw.gds"
 
@@ -48,6 +53,7 @@ class Switch:
     port: str           # G port of its gate resistor
     gate_l: float       # gate rhigh length, um
     return_l: float     # its drain node's return rhigh length, um (0: none)
+    return_port: str    # the drive at the return's far end ("": none)
     junctions: dict     # ad, as (um2) and pd, ps (um) of one device
 
 
@@ -74,7 +80,13 @@ def read_schematic(path=CELLS / "quadsw.spice"):
     widths = {um(values["w"]) for _, _, values in resistors}
     if len(widths) != 1 or any(nets[2] != "VSS" for _, nets, _ in resistors):
         raise ValueError(f"quadsw: rhigh widths {widths}; every rhigh's body on VSS")
-    returns = {nets[0]: um(values["l"]) for _, nets, values in resistors if nets[1] == "VSS"}
+    returns = {}
+    for name, nets, values in resistors:
+        if nets[0] in INNER:
+            if nets[0] in returns or nets[1] != RETURNS[nets[0]]:
+                raise ValueError(f"{name}: node {nets[0]} returns to {nets[1]}; the floor plan has one "
+                                 f"return to {RETURNS[nets[0]]}")
+            returns[nets[0]] = (um(values["l"]), nets[1])
     switches = {}
     for key, ((drain, gate, source, bulk), values) in mos.items():
         ng, m = int(values["ng"]), int(values.get("m", 1))
@@ -87,12 +99,12 @@ def read_schematic(path=CELLS / "quadsw.spice"):
         gates = [(nets[0], um(v["l"])) for _, nets, v in resistors if nets[1] == gate]
         if len(gates) != 1 or gates[0][0] not in PORTS[7:12]:
             raise ValueError(f"XM{key}: its gate {gate} needs one rhigh from a G port, found {gates}")
-        return_l = returns.get(drain, 0.0) if source == "VSS" else 0.0
+        return_l, return_port = returns.get(drain, (0.0, "")) if source == "VSS" else (0.0, "")
         if drain in INNER and source == "VSS" and not return_l:
             raise ValueError(f"XM{key}: node {drain} has no return rhigh")
         junctions = {k: values[k] * (1e12 if k.startswith("a") else 1e6) for k in ("ad", "as", "pd", "ps")}
         switches[key] = Switch(key, drain, gate, source, m, ng, finger, um(values["l"]), gates[0][0],
-                               gates[0][1], return_l, junctions)
+                               gates[0][1], return_l, return_port, junctions)
     if sorted(n for n in returns if n in INNER) != sorted(INNER):
         raise ValueError(f"quadsw: node returns on {sorted(returns)}")
     return switches, plates, widths.pop()
@@ -227,6 +239,7 @@ class Block:
     end: float          # the row's length
     rows: list          # (offset, sign): a row's y in the block is offset + sign * y
     exit: tuple         # the G port's end of the gate resistor, on Metal3
+    ret: tuple          # the drive's end of the node return, on Metal3 (None: no return)
     vss: tuple          # a point on the block's VSS on Metal2
     nodes: list         # the drain bars' centres (y)
     box: db.DBox        # everything drawn
@@ -277,6 +290,7 @@ def switch_block(sw, vss_end="left"):
         exit_ = (x + R_W / 2, far)
     via(cell, "Metal1", "Metal3", *exit_)
     strap = (-1.0, -0.5) if vss_end == "left" else (end + 0.5, end + 1.0)
+    ret = None
     reach = (-1.2, 0.0) if vss_end == "left" else (end, end + 1.2)
     if sw.source == "VSS":
         # VSS bars to a Metal2 strap, the node return at the left end
@@ -289,9 +303,11 @@ def switch_block(sw, vss_end="left"):
         rect(cell, "Metal2", strap[0], min(ys), strap[1], max(ys))
         vss = ((strap[0] + strap[1]) / 2, min(ys))
         if sw.return_l:
+            # upright beside the first row's end, from its drive's via (Metal3) up to the drain bar
             x = -2.6
             bottom, top = rhigh_up(cell, x, (LOW[0] + LOW[1]) / 2 + 0.28, sw.return_l)
-            rect(cell, "Metal1", x - 0.02, LOW[0], 0.0, bottom + 0.13)
+            ret = (x + R_W / 2, bottom)
+            via(cell, "Metal1", "Metal3", *ret)
             node = h["high"]
             rect(cell, "Metal1", x - 0.02, node[0], 0.9, node[1])
             rect(cell, "Metal1", x + 0.02, min(top - 0.13, node[0]), x + R_W - 0.02, max(top + 0.13, node[1]))
@@ -301,7 +317,7 @@ def switch_block(sw, vss_end="left"):
         vss = ((strap[0] + strap[1]) / 2, (TIE_LINE[0] + TIE_LINE[1]) / 2)
         via(cell, "Metal1", "Metal2", *vss)
     nodes = sorted({round(y_of(k, h["node"]), 4) for k in range(rows_n)})
-    return Block(cell, sw, end, rows, exit_, vss, nodes, cell.dbbox())
+    return Block(cell, sw, end, rows, exit_, ret, vss, nodes, cell.dbbox())
 
 
 # ---- the floor plan --------------------------------------------------------
@@ -315,7 +331,9 @@ OVERLAP = 0.9           # Metal5 of a bar over the plate's Metal5 that it meets
 ROW_SPACE = 1.5         # a block to the plate over it
 STRAP = 3.0             # TopMetal1 straps from node bars to their plate
 GAP = 1.0               # between the blocks of a column and the gaps' rows
-BUS = ["G4", "G3", "G2", "G1", "G0"]
+BUS = ["G4", "G3", "G2", "G1", "G0", "H1", "H0"]
+DROP = 0.15             # half a Metal3 drop
+M3_SPACE = 0.21
 
 
 @dataclass
@@ -365,6 +383,17 @@ def spine_stacks(top, x, y1, y2):
         y = y1 + STACK_TM + k * (y2 - y1 - 2 * STACK_TM) / max(1, count - 1)
         stack(top, "Metal5", "TopMetal2", x - STACK_TM, y - STACK_TM, x + STACK_TM, y + STACK_TM,
               vt1_columns=3, vt1_rows=3, vt2_columns=2, vt2_rows=2)
+
+
+def drop(top, others, start, line):
+    """A Metal3 drop from start (an x, y on Metal3) straight down to a bus line, with its via; raises where it
+    would meet other Metal3 (others: a region of it) on its way."""
+    path = db.DBox(start.x - DROP, line + 0.5, start.x + DROP, start.y - 0.5)
+    near = others & db.Region(path.enlarged(M3_SPACE, 0).to_itype(layout.dbu))
+    if not near.is_empty():
+        raise ValueError(f"a Metal3 drop at x {start.x:.2f} meets Metal3 at {near.bbox().to_dtype(layout.dbu)}")
+    rect(top, "Metal3", start.x - DROP, line, start.x + DROP, start.y)
+    via(top, "Metal2", "Metal3", start.x, line)
 
 
 def main():
@@ -477,13 +506,18 @@ def main():
     rect(top, "Metal2", 0.5, south - 2.0, east - 0.5, south)
     for net in BUS:
         rect(top, "Metal2", 0.5, lines[net] - 0.15, east - 0.5, lines[net] + 0.15)
+    metal3 = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["Metal3"])))
     drops = []
     for name, p in placed.items():
-        gate = p.at(*p.block.exit)
-        drops.append(gate.x)
-        line = lines[p.block.sw.port]
-        rect(top, "Metal3", gate.x - 0.15, line, gate.x + 0.15, gate.y)
-        via(top, "Metal2", "Metal3", gate.x, line)
+        ends = [(p.at(*p.block.exit), p.block.sw.port)]
+        if p.block.ret:
+            ends.append((p.at(*p.block.ret), p.block.sw.return_port))
+        for start, net in ends:
+            if any(abs(start.x - x) < 2 * DROP + M3_SPACE for x in drops):
+                raise ValueError(f"XM{name}: its drop to {net} at x {start.x:.2f} meets another drop")
+            mine = metal3 & db.Region(db.DBox(start, start).enlarged(0.5, 0.5).to_itype(layout.dbu))
+            drop(top, metal3 - mine, start, lines[net])
+            drops.append(start.x)
         vss = p.at(*p.block.vss)
         rect(top, "Metal2", vss.x - 0.25, south - 1.0, vss.x + 0.25, vss.y)
         inner = p.at(p.block.end + 0.5, heights[name]["gate"])

@@ -41,11 +41,23 @@ def test_every_switch_is_devices_of_at_most_50_um_in_the_floor_plan():
         assert width <= 50 and sw.fingers % 2 == 0
         assert sw.devices % drawn.PLAN[sw.name][2] == 0
     totals = {name: round(sw.finger * sw.fingers * sw.devices, 3) for name, sw in switches.items()}
-    assert totals == {"SA": 60, "SB": 240, "SG": 170, "SXB": 190, "SXG": 320, "SZG": 588, "SYG": 736, "SWG": 120}
+    assert totals == {"SA": 80, "SB": 240, "SG": 170, "SXB": 190, "SXG": 320, "SZG": 588, "SYG": 736, "SWG": 120}
     assert {name: sw.port for name, sw in switches.items()} == {
         "SA": "G4", "SB": "G3", "SG": "G2", "SXB": "G2", "SXG": "G1", "SZG": "G1", "SYG": "G0", "SWG": "G0"}
-    assert {sw.drain: sw.return_l for sw in switches.values() if sw.return_l} == {
-        "X": 3.27, "Y": 2.19, "Z": 3.27, "W": 6.66}
+    assert {sw.drain: (sw.return_l, sw.return_port) for sw in switches.values() if sw.return_l} == {
+        "X": (3.27, "G4"), "Y": (2.19, "H0"), "Z": (3.27, "H1"), "W": (6.66, "H0")}
+
+
+def test_the_ports_and_the_drives_of_the_node_returns():
+    ports, _ = drawn.subcircuits(SCHEMATIC)["quadsw"]
+    assert ports == drawn.PORTS == list(bench.SELECTOR_PORTS)
+    assert ports[-3:] == ["H1", "H0", "VSS"]
+
+
+def test_a_node_returned_to_vss_is_refused(tmp_path):
+    path = edited(tmp_path, "XRZ Z H1 VSS", "XRZ Z VSS VSS")
+    with pytest.raises(ValueError, match="XRZ"):
+        drawn.read_schematic(path)
 
 
 def test_the_schematics_junctions_are_the_drawn_ones():
@@ -72,7 +84,7 @@ def test_a_device_count_the_rows_cannot_hold_is_refused(tmp_path):
 
 
 def test_a_missing_node_return_is_refused(tmp_path):
-    path = edited(tmp_path, "XRW W VSS VSS rhigh w=0.5u l=6.66u\n", "")
+    path = edited(tmp_path, "XRW W H0 VSS rhigh w=0.5u l=6.66u\n", "")
     with pytest.raises(ValueError, match="return"):
         drawn.read_schematic(path)
 
@@ -102,14 +114,17 @@ def test_inductors_elsewhere_are_refused(tmp_path):
 def test_each_state_drives_its_gates():
     text = bench.deck(3.6, 3e-9, 3.4e-9)
     assert "XL1 A M inductor l=3e-09" in text and "XL2 M B inductor l=3.4e-09" in text
+    assert "XDUT A M B X Y Z W G4 G3 G2 G1 G0 H1 H0 0 quadsw" in text
     states = text.split("echo @@state ")[1:]
     assert [state.split()[0] for state in states] == ["bypass", "lh", "rh2", "rh1"]
     blocks = text.split(".control")[1].split("echo @@state ")
-    levels = []
+    levels, returns = [], []
     for block in blocks[:4]:
-        alters = [line for line in block.splitlines() if line.startswith("alter VG")]
-        levels.append("".join("1" if line.endswith("= 3.6") else "0" for line in alters))
+        for prefix, out in (("alter VG", levels), ("alter VH", returns)):
+            alters = [line for line in block.splitlines() if line.startswith(prefix)]
+            out.append("".join("1" if line.endswith("= 3.6") else "0" for line in alters))
     assert levels == ["11000", "00100", "00011", "01010"]
+    assert returns == ["11", "11", "00", "01"]      # H1, H0: the complements of G1, G0
 
 
 def test_the_log_is_read_strictly():
