@@ -105,7 +105,7 @@ layout-png:
 # ltrim at the RF path's sizes (cells/rfpath.spice: XT1 across L1, XT2 across
 # L2, XT3 and XT4 across Lf1 and Lf2), its sizing rules evaluated into numbers
 # that LVS compares and the layout draws
-LTRIM_SIZES = ltrim_l1=1.35 ltrim_l2=1.22 ltrim_lf=2.48
+LTRIM_SIZES = ltrim_l1=1.41 ltrim_l2=1.28 ltrim_lf=2.48
 LTRIM_GDS   = build/layout/ltrim_l1.gds build/layout/ltrim_l2.gds build/layout/ltrim_lf.gds
 
 ltrim-cells: cells/ltrim_sized.spice
@@ -161,7 +161,7 @@ design: blocks
 	    && $(PYTHON) char_switch.py ff 27 3.3 ff27 && $(PYTHON) char_switch.py sf 27 3.3 sf27
 	cd design && $(PYTHON) solve.py solved.json > solved.new && mv solved.new solved.json
 	cd design && $(PYTHON) trim_table.py > trim_table.md
-	cd design && $(PYTHON) char_trim.py 1.35 1.22 2.48 > char_trim.md
+	cd design && $(PYTHON) char_trim.py 1.41 1.28 2.48 > char_trim.md
 
 # The quadrant and fine values solved again on the all-extracted path: the
 # sparam bench at tt on the nominal draw, then one Newton step with the nodal

@@ -10,11 +10,12 @@
 * series one. Junctions per device as drawn: 0.34 um end diffusions, 0.38 um
 * between gates.
 .subckt quadsw A M B X Y Z W G4 G3 G2 G1 G0 H1 H0 VSS
-* SA: bypasses L1 (A-M). 80 um, 17 ohm: its Ron's rise with temperature moves
-* the bypass state's phase (Ron^2/(w L1)), 60 um drifted step 31/32 by +3.3 deg
-* at fast_hot against the 2.8 deg of room; its junctions load the bypass node
-* at the input, so no wider.
-XMSA A GA M VSS sg13_hv_nmos w=40u l=0.45u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u m=2
+* SA: bypasses L1 (A-M). 75 um, 18 ohm, two devices of 37.5 um: its Ron's rise
+* with temperature moves the bypass state's phase (Ron^2/(w L1)): 60 um drifted
+* step 31/32 by +3.3 deg at fast_hot against the 2.8 deg of room; its junctions
+* load the bypass node at the input: 80 um left the bypass state's return loss
+* at 9.01 dB at skew_cold. 75 um shares the two margins.
+XMSA A GA M VSS sg13_hv_nmos w=37.5u l=0.45u ng=10 ad=7.125p as=8.25p pd=41.3u ps=49.4u m=2
 XRGA G4 GA VSS rhigh w=0.5u l=6.66u
 * SB: bypasses L2 (M-B); on in bypass and one-right-handed. 240 um, 5.9 ohm:
 * the solve widens it over SA because it carries the -90 state as well.
@@ -50,13 +51,13 @@ XRGWG G0 GWG VSS rhigh w=0.5u l=5.53u
 * From the joint solve over all 128 states, then solved again on the
 * all-extracted path (design/resolve.py: the boundary steps and the quadrant
 * deltas at tt); top plates on the inner nodes, bottom plates (Metal5) on the line.
-* CX 1.63 pF: series C of the left-handed section, input shunt C of the right-handed ones
-XCX X A cap_cmim w=32.91u l=32.91u
-* CY 2.05 pF: the middle shunt, 2C less the M-node parasitics and trim arrays
-XCY Y M cap_cmim w=36.90u l=36.90u
-* CZ 1.18 pF: output shunt in both right-handed states, less the fine shifter's F0 load
+* CX 1.51 pF: series C of the left-handed section, input shunt C of the right-handed ones
+XCX X A cap_cmim w=31.78u l=31.78u
+* CY 2.07 pF: the middle shunt, 2C less the M-node parasitics and trim arrays
+XCY Y M cap_cmim w=37.10u l=37.10u
+* CZ 1.25 pF: output shunt in both right-handed states, less the fine shifter's F0 load
 * (the fine trim array and the banks' off legs)
-XCZ Z B cap_cmim w=28.03u l=28.03u
+XCZ Z B cap_cmim w=28.78u l=28.78u
 * CW 0.15 pF: about the M-node parasitics (design review, finding 1)
 XCW W B cap_cmim w=9.93u l=9.93u
 * INNER NODE RETURNS

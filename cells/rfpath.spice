@@ -24,18 +24,18 @@ XQ RFIN M F0 X Y Z W G4 G3 G2 G1 G0 H1 H0 VSS quadsw
 * solved again on the all-extracted path (design/resolve.py) so that tt finds
 * code 34 or 35, which leaves the table's offset and two codes at both ends of
 * the range at every corner
-XL1 RFIN M inductor l=3.248n
-XL2 M F0 inductor l=3.596n
+XL1 RFIN M inductor l=3.112n
+XL2 M F0 inductor l=3.446n
 * the trim arrays at size x L of 4.39 nH, the range that the channel trim and
-* the temperature table need on the drawn arrays (ltrim_l1 size 1.35, ltrim_l2
-* size 1.22); 1.2 times that across Lf1 and Lf2 (ltrim_lf, size 2.48):
+* the temperature table need on the drawn arrays (ltrim_l1 size 1.41, ltrim_l2
+* size 1.28); 1.2 times that across Lf1 and Lf2 (ltrim_lf, size 2.48):
 * cells/ltrim.spice sized (cells/ltrim_sized.spice)
 XT1 RFIN M TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim_l1
 XT2 M F0 TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim_l2
 
 * FINE SHIFTER
-XLF1 F0 F1 inductor l=2.128n
-XLF2 F1 RFOUT inductor l=2.128n
+XLF1 F0 F1 inductor l=2.133n
+XLF2 F1 RFOUT inductor l=2.133n
 XT3 F0 F1 TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim_lf
 XT4 F1 RFOUT TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 VSS ltrim_lf
 XF F0 F1 RFOUT b4 b3 b2 b1 b0 VDD VDDL VSS finecore

@@ -9,9 +9,9 @@ which no trim code takes out. The sparam bench on the all-extracted path
 gives the found code, the boundary steps 31/32, 63/64 and 95/96 and the
 three quadrant deltas there; this script asks for the change of CX, CY, CZ,
 CW, the fine shifter's CF1 and CF2 and its inductors (in log, damped least
-squares) that brings the three steps to 2.8125 deg and the three
-deltas to 90 deg at that code, so that the search finds the same code with
-the deltas levelled and the fine span at its 87.19 deg. The
+squares) that brings the three steps to their aims (AIM, about 2.8125 deg)
+and the three deltas to the fine span plus the step at that code, so that
+the search finds the same code with the fine span at its 87.19 deg. The
 sensitivities are the nodal model's at its design code, the step's size is
 the transistors' error: the model need not match the transistors, only move
 as they do.
@@ -38,7 +38,14 @@ FREE = ("cx", "cy", "cz", "cw", "cf1", "cf2", "lf", "lq")
 # the transistors' code at tt that the trim range is centred on (design/chain.py, TRIM_DESIGN)
 TARGET_CODE = 34
 WORDS = (0, 31, 32, 63, 64, 95, 96)   # the quadrant starts and the boundary states
-DELTA = 90.0
+SPAN = 31 * LSB     # each quadrant's fine span, codes 0 to 31
+# The boundary steps' aims at 27 C: steps 31/32 and 63/64 drift with
+# temperature (the bypass switch's Ron), by about +2.3 and +1.7 deg at
+# fast_hot and -2.2 and -2.0 deg at skew_cold with the code frozen, 95/96
+# hardly; aimed 0.6 deg above the mean and 95/96 below it, they sit in the
+# middle of the 0 to 5.625 deg window at both corners, and the search's
+# balance of the signed errors still finds the same code.
+AIM = np.array([3.4, 3.4, 2.2])
 STEP = 0.01     # relative change for the sensitivities
 # damping, deg per unit log change: the steps and deltas lie close to a
 # five-dimensional set, so an undamped step moves the weak values without end
@@ -113,7 +120,7 @@ def targets(d, ysw, code=TRIM_DESIGN):
     ph = np.degrees(np.angle(sweep(d, ysw, trim=code, words=WORDS)[:, 1, 0]))
     p = dict(zip(WORDS, ph))
     steps = [wrap(p[w + 1] - p[w]) for w in BOUNDARY]
-    deltas = [wrap(p[32 * k] - p[32 * (k - 1)] - DELTA) + DELTA for k in (1, 2, 3)]
+    deltas = [wrap(p[32 * k] - p[32 * (k - 1)] - 90.0) + 90.0 for k in (1, 2, 3)]
     return np.array(steps + deltas)
 
 
@@ -129,7 +136,7 @@ def main():
     per_code = (targets(d, ysw, TRIM_DESIGN + 1) - targets(d, ysw, TRIM_DESIGN - 1)) / 2
     # the transistors' figures moved from their found code to TARGET_CODE
     figures = figures + (TARGET_CODE - code) * per_code
-    error = figures - np.array([LSB] * 3 + [DELTA] * 3)
+    error = figures - np.concatenate([AIM, SPAN + AIM])
     a = np.vstack([jac, DAMPING * np.eye(len(FREE))])
     change = np.linalg.lstsq(a, np.concatenate([-error, np.zeros(len(FREE))]), rcond=None)[0]
     show = lambda v: " ".join("%.3f" % x for x in v)

@@ -59,7 +59,7 @@ FIXED = dict(
     rret=1.5e3, cwire=20e-15,
     rbias={x: rhigh_r(l * 1e-6)
            for x, l in (("X", 3.27), ("Y", 2.19), ("Z", 3.27), ("W", 6.66))},
-    w_sa=60.0, w_sb=240.0, w_sg=170.0, w_sxb=190.0, w_sxg=320.0, w_szg=588.0, w_syg=736.0, w_swg=120.0,
+    w_sa=75.0, w_sb=240.0, w_sg=170.0, w_sxb=190.0, w_sxg=320.0, w_szg=588.0, w_syg=736.0, w_swg=120.0,
     bank_unit=10.33e-6, bank_half=7.30e-6, bank_w0=20.0,
     wn=[20.0, 40.0],        # the banks' switch devices
     rbank=[rhigh_r(l * 1e-6) for l in (13.42, 13.42, 13.42, 7.33, 3.61)])

@@ -13,9 +13,9 @@ import ltrim_range  # noqa: E402
 
 def test_each_array_finds_its_inductor():
     found = ltrim_range.arrays()
-    assert found["ltrim_l1"] == (pytest.approx(3.248e-9), False)
-    assert found["ltrim_l2"] == (pytest.approx(3.596e-9), False)
-    assert found["ltrim_lf"] == (pytest.approx(2.128e-9), True)
+    assert found["ltrim_l1"] == (pytest.approx(3.112e-9), False)
+    assert found["ltrim_l2"] == (pytest.approx(3.446e-9), False)
+    assert found["ltrim_lf"] == (pytest.approx(2.133e-9), True)
 
 
 @pytest.mark.parametrize("target", [0.18, -0.152])

@@ -41,7 +41,7 @@ def test_every_switch_is_devices_of_at_most_50_um_in_the_floor_plan():
         assert width <= 50 and sw.fingers % 2 == 0
         assert sw.devices % drawn.PLAN[sw.name][2] == 0
     totals = {name: round(sw.finger * sw.fingers * sw.devices, 3) for name, sw in switches.items()}
-    assert totals == {"SA": 80, "SB": 240, "SG": 170, "SXB": 190, "SXG": 320, "SZG": 588, "SYG": 736, "SWG": 120}
+    assert totals == {"SA": 75, "SB": 240, "SG": 170, "SXB": 190, "SXG": 320, "SZG": 588, "SYG": 736, "SWG": 120}
     assert {name: sw.port for name, sw in switches.items()} == {
         "SA": "G4", "SB": "G3", "SG": "G2", "SXB": "G2", "SXG": "G1", "SZG": "G1", "SYG": "G0", "SWG": "G0"}
     assert {sw.drain: (sw.return_l, sw.return_port) for sw in switches.values() if sw.return_l} == {
@@ -101,7 +101,7 @@ def test_a_block_of_rows_shares_its_drain_bars():
 # ---- the block bench -------------------------------------------------------
 def test_the_inductors_come_from_the_rf_path():
     l1, l2 = bench.inductors()
-    assert (l1, l2) == (pytest.approx(3.248e-9), pytest.approx(3.596e-9))
+    assert (l1, l2) == (pytest.approx(3.112e-9), pytest.approx(3.446e-9))
 
 
 def test_inductors_elsewhere_are_refused(tmp_path):

@@ -53,12 +53,12 @@ XLT0 in_t0 TG0 TGB0 vdd vddl 0 lvlshift
 
 * NEXT STAGES, as rfpath wires them
 XQ RFIN M F0 X Y Z W G4 G3 G2 G1 G0 H1 H0 0 quadsw
-XL1 RFIN M inductor l=3.248n
-XL2 M F0 inductor l=3.596n
+XL1 RFIN M inductor l=3.112n
+XL2 M F0 inductor l=3.446n
 XT1 RFIN M TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 0 ltrim_l1
 XT2 M F0 TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 0 ltrim_l2
-XLF1 F0 F1 inductor l=2.128n
-XLF2 F1 RFOUT inductor l=2.128n
+XLF1 F0 F1 inductor l=2.133n
+XLF2 F1 RFOUT inductor l=2.133n
 XT3 F0 F1 TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 0 ltrim_lf
 XT4 F1 RFOUT TG5 TG4 TG3 TG2 TG1 TG0 TGB5 TGB4 TGB3 TGB2 TGB1 TGB0 0 ltrim_lf
 XRRI RFIN 0 0 rppd w=1u l=5.53u b=0
