@@ -16,7 +16,11 @@ five-bit core extracted and the other blocks at transistor level from their
 schematics with their estimated layout loads, each RF figure at the trim
 code that the bench's own search found at 27 C; the crossings are the
 runs of ``signoff sim benches/offline.toml sparam`` at the same values
-(design notes, The trim in use).
+(design notes, The trim in use). Rows 9, 22, 28, 31, 32 and 41 give the
+build with every block drawn and extracted (the selector, the trim arrays
+and the level shifters in their own configurations); its figures are in
+the datasheet's Figures, from its sign-off run. The crossings were not run
+again on that build.
 
 Review of the plan
 ------------------
@@ -184,9 +188,14 @@ Review of the first cut
        21 fF and raise the boundary steps by about 2.7 deg.
      - high
      - Each leg's units in one block beside its switch; common centroid at
-       the level of the legs with a dummy ring.
+       the level of the legs with a dummy ring. Since every block is drawn
+       (the selector, the trim arrays, the level shifters), every RF figure
+       is on extracted netlists, and the values are solved again on them.
      - extracted switch-node capacitance; sparam on the extracted core:
-       switch-node capacitance 10 to 64 fF (design notes): met; boundary steps 0.73 to 1.53 deg from the schematic core's at tt (pending, as finding 16)
+       switch-node capacitance 10 to 64 fF (design notes): met. With every
+       block drawn the schematic path's figures are far from the extracted
+       path's (the selector's and the arrays' wiring), which the
+       extracted-vs-schematic item of the pending list records
    * - 23
      - Six probes of six states at 0.86 s each are 56% of the measurement;
        a plain bisection on a V-shaped objective fails; the longest bench
@@ -299,10 +308,10 @@ Review of the 6-bit build and of the 7-bit plan
        3 and trim bit 5, x2 on fine bit 2, quadrant G1 and G0 and trim bit
        4). Channel returns of bits 3 and 4 shortened for their on-state
        node. The block bench loads every shifter with its real next stage.
-     - ``make lvlshift-tb`` into the re-centred trim arrays: worst 2% times
-       23.6, 30.1, 28.2 and 19.1 ns at tt, slow_cold, fast_hot and
-       skew_cold, within 40 ns; settle 157 ns at slow_cold, within the
-       180 ns budget: met
+     - the level shifters' own configuration (``signoff run
+       signoff/lvlshift.toml``, the drawn shifters into the selector's gate
+       and inner-node returns and the drawn-size trim arrays): worst 27.9 ns
+       at fast_hot against 40 ns, SIGNOFF PASS: met
    * - 29
      - P1dB from an unsettled 10 ns record in a DC-coupled bench.
      - medium
@@ -327,17 +336,26 @@ Review of the 6-bit build and of the 7-bit plan
      - high
      - Estimated strips (63 aF/um across, 47 aF/um to VSS) and bottom plates
        of the selector and the trim arrays in cells/loads.spice, outside the
-       cells that LVS compares, in the 7-bit solve. Solving again on the
-       extracted selector is a later revision's.
-     - nodal model: the loads move the deltas by +1.6, -1.2 and +0.2 deg;
-       the re-centred solve with them gives deltas 90.43, 90.41 and 89.69
-       deg; sparam with the loads at every corner: every row met
+       cells that LVS compares, in the 7-bit solve; then the selector and
+       the trim arrays drawn, the estimates removed, and the values solved
+       again on the all-extracted path (design/resolve.py: the sparam
+       bench's boundary steps and deltas at tt with the nodal model's
+       sensitivities). The selector's switches as devices of at most 50 um
+       showed junctions that the one-device schematic hid: the selector's
+       inner nodes are now cross-biased and SA is 75 um (design notes, The
+       blocks drawn).
+     - sparam at tt on the all-extracted path before the solve: deltas
+       94.2, 90.0 and 86.8 deg, least return loss 8.35 dB; after it: see the
+       datasheet's Figures (the sign-off run), every locked row at every
+       corner
    * - 32
      - The selector's own row at -4.5 dB fails at fast_hot.
      - low
-     - The row is set at -5.0 dB in the selector's own configuration, built
-       when the selector is drawn (a later revision).
-     - not built, on the pending list
+     - The row is set at -5.0 dB in the selector's own configuration
+       (signoff/quadsw.toml), on the drawn selector alone with L1 and L2
+       between 50 ohm ends.
+     - ``signoff run signoff/quadsw.toml``: -4.70 dB worst (left-handed,
+       fast_hot), SIGNOFF PASS: met
    * - 33
      - Deltas of 91.5, 88.5 and 90.0 deg meet a per-delta budget but leave
        no code that centres the boundary steps.
@@ -444,10 +462,13 @@ Review of the 7-bit build and of the trim procedure
        twice.
      - medium
      - The range, the inductors and the arrays are sized first on the
-       estimated loads; the blocks are drawn at these sizes in the next
-       revision.
-     - the order of the work: sized in this revision; the drawn blocks not
-       built, on the pending list
+       estimated loads; then drawn once. The drawn arrays' strips and node
+       wiring cost range, so the nodal model carries them and the arrays
+       were drawn again at size x L of 4.39 nH (from 4.19 nH).
+     - the arrays' own configuration (``signoff run signoff/ltrim.toml``):
+       the range at the MIM corners exceeds the re-centred range by 0.66% of
+       L_eff at the top (fast_hot) and 0.23% at the bottom (slow_cold),
+       SIGNOFF PASS: met
    * - 42
      - No 6-bit array meets the 0.5% code step over the needed range.
      - medium

@@ -52,8 +52,8 @@ def test_bad_searched_codes_fail(searched):
 
 
 def test_the_band_edges_belong_to_the_outer_bands():
-    assert [temperature_offset(t) for t in (-40, -30, -29.5, 5, 5.5, 27, 34.5, 35, 79.5, 80, 104.5, 105, 125)] == \
-        [-2, -2, -1, -1, 0, 0, 0, 1, 1, 2, 2, 3, 3]
+    assert [temperature_offset(t) for t in (-40, -5, -4.5, 27, 34.5, 35, 59.5, 60, 104.5, 105, 125)] == \
+        [-1, -1, 0, 0, 0, 1, 1, 2, 2, 3, 3]
     assert temperature_offset(27, edges=(-10.0, 70.0), offsets=(-2, 0, 2)) == 0
     assert temperature_offset(-10, edges=(-10.0, 70.0), offsets=(-2, 0, 2)) == -2
     assert temperature_bands()[0][0] == -40.0 and temperature_bands()[-1][1] == 125.0

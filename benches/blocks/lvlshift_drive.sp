@@ -11,8 +11,12 @@ lvlshift_drive: the eleven level shifters outside the core, each into its real n
 * extracted blocks, the next stages their schematics; signoff supplies
 * both, with the corner's models, temperature, {vdd} and {vddl}.
 *
-* Each input from its own kit inverter on VDDL, as the register's bits come;
-* every input rises at 100 ns and falls at 500 ns, so that the line and the
+* Each input from its own kit inverter on VDDL, as the register's bits come.
+* The quadrant inputs step through states that the decode gives (bypass
+* q4 q3 from 100 to 500 ns, left-handed q2 from 600 to 1000 ns, two
+* right-handed q1 q0 from 1100 to 1500 ns): G4 returns X, which SXB and SXG
+* ground when on, so G4 never sees them on. Every trim input rises at 100 ns
+* and falls at 500 ns with the bypass state, so that the line and the
 * arrays' channels take every kick at once. Each state is held 400 ns, ten
 * times the 40 ns budget (the architecture, section Budgets, level shifter
 * output), long after the slowest node that an edge moves (a trim channel,
@@ -24,13 +28,15 @@ lvlshift_drive: the eleven level shifters outside the core, each into its real n
 VVDD  vdd  0 {vdd}
 VVDDL vddl 0 {vddl}
 VIN   inb  0 pwl(0 {vddl} 99.9n {vddl} 100.1n 0 499.9n 0 500.1n {vddl})
+VINL  inbl 0 pwl(0 {vddl} 599.9n {vddl} 600.1n 0 999.9n 0 1000.1n {vddl})
+VINR  inbr 0 pwl(0 {vddl} 1099.9n {vddl} 1100.1n 0 1499.9n 0 1500.1n {vddl})
 
 * QUADRANT DRIVE
 XDQ4 in_q4 inb vddl 0 sg13g2_inv_1
 XDQ3 in_q3 inb vddl 0 sg13g2_inv_1
-XDQ2 in_q2 inb vddl 0 sg13g2_inv_1
-XDQ1 in_q1 inb vddl 0 sg13g2_inv_1
-XDQ0 in_q0 inb vddl 0 sg13g2_inv_1
+XDQ2 in_q2 inbl vddl 0 sg13g2_inv_1
+XDQ1 in_q1 inbr vddl 0 sg13g2_inv_1
+XDQ0 in_q0 inbr vddl 0 sg13g2_inv_1
 XLQ4 in_q4 G4 NC4 vdd vddl 0 lvlshift
 XLQ3 in_q3 G3 NC3 vdd vddl 0 lvlshift
 XLQ2 in_q2 G2 NC2 vdd vddl 0 lvlshift
@@ -72,7 +78,7 @@ RPO pout 0 50
 set num_threads=1
 save vdd vddl in_q4 in_q3 in_q2 in_q1 in_q0 in_t5 in_t4 in_t3 in_t2 in_t1 in_t0
 save g4 nc4 g3 nc3 g2 nc2 g1 h1 g0 h0 tg5 tgb5 tg4 tgb4 tg3 tgb3 tg2 tgb2 tg1 tgb1 tg0 tgb0
-tran 20p 900n 0 0.1n
+tran 20p 1900n 0 0.1n
 
 meas tran vddv  avg v(vdd)  from=1n to=90n
 meas tran vddlv avg v(vddl) from=1n to=90n

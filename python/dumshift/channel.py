@@ -21,11 +21,11 @@ FREQ_TOL_HZ = 1.0
 # band edges (C) and one offset (codes) a band, coldest first; an edge belongs
 # to the band farther from 27 C. Each band takes the offset that most of the
 # three channels found in the searches at tt, 3.3 V, nominal draw (make temp-table),
-# on the all-extracted RF path: -2 at -40 C, -1 from -25 to 0 C, 0 at 10 and
-# 27 C, +1 at 45 and 70 C, +2 at 85 and 100 C, +3 at 110 and 125 C; each edge
-# halfway between the temperatures searched, to the nearest 5 C.
-TEMPERATURE_EDGES_C = (-30.0, 5.0, 35.0, 80.0, 105.0)
-TEMPERATURE_OFFSETS = (-2, -1, 0, +1, +2, +3)
+# on the all-extracted RF path: -1 from -40 to -10 C, 0 from 0 to 27 C, +1 at
+# 45 C, +2 from 70 to 100 C, +3 at 110 and 125 C; each edge halfway between the
+# temperatures searched, to the nearest 5 C.
+TEMPERATURE_EDGES_C = (-5.0, 35.0, 60.0, 105.0)
+TEMPERATURE_OFFSETS = (-1, 0, +1, +2, +3)
 REFERENCE_C = 27.0
 
 

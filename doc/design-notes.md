@@ -612,22 +612,24 @@ and CF2 ends SIGNOFF PASS (`signoff run signoff/finecore.toml`: half steps
 
 The table comes from one run at tt on the nominal draw (`make temp-table`:
 the code searched at 3.3 V and 1.2 V from -40 to 125 C at the three
-channels), made again on the all-extracted path (section The blocks drawn).
-Against the 27 C codes (34, 28, 22, as before the blocks were drawn):
+channels), made again on the all-extracted path with the final values of
+section The blocks drawn. Against the 27 C codes (34, 28, 22, as before the
+blocks were drawn):
 
-| temperature, C | -40 | -25, -10, 0 | 10, 27 | 45 | 70 | 85 | 100 | 110 | 125 |
-|---|---|---|---|---|---|---|---|---|---|
-| offset at 2.400 / 2.442 / 2.4835 GHz | -2 | -1 | 0 | +1 / 0 / +1 | +2 / +1 / +1 | +2 | +3 / +2 / +2 | +3 | +4 / +3 / +3 |
+| temperature, C | -40, -25, -10 | 0, 10, 27 | 45 | 70 | 85 | 100 | 110, 125 |
+|---|---|---|---|---|---|---|---|
+| offset at 2.400 / 2.442 / 2.4835 GHz | -1 | 0 | +1 | +2 / +1 / +2 | +2 | +3 / +2 / +2 | +3 |
 
 The bands take the offset that most of the three channels found, each edge
-halfway between the temperatures searched, to the nearest 5 C: -2 up to
--30 C, -1 up to 5 C, 0 below 35 C, +1 from 35 C, +2 from 80 C, +3 from
-105 C (an edge belongs to the band farther from 27 C). The channels disagree
-by one code at 45, 70, 100 and 125 C, so a table of one offset a band
-leaves up to one code at some channels. Before the blocks were drawn the
-same run gave -1 up to 0 C, 0 up to 50 C, +1 from 50 C and +2 from 90 C:
-the drawn selector's switches, whose junctions the devices of their own now
-show, move the boundary steps more with temperature.
+halfway between the temperatures searched, to the nearest 5 C: -1 up to
+-5 C, 0 below 35 C, +1 from 35 C, +2 from 60 C, +3 from 105 C (an edge
+belongs to the band farther from 27 C). The channels disagree by one code
+at 70 and 100 C, so a table of one offset a band leaves up to one code at
+some channels. Before the blocks were drawn the same run gave -1 up to
+0 C, 0 up to 50 C, +1 from 50 C and +2 from 90 C; with the selector's
+switches as devices of their own (SA 60 um, inner nodes to VSS) it gave
+-2 at -40 C and +4 at 125 C at 2.400 GHz: the narrower bypass switch
+drifted more.
 
 ### The move per code
 
@@ -706,9 +708,9 @@ loads (cells/loads.spice, design/loads.py) are gone.
 
 | block | size, um | area, um^2 | its configuration's row (figure, run) |
 |---|---|---|---|
-| quadsw | 149.3 x 96.3 | 14,381 | every state's S21 with L1 and L2 between 50 ohm ends at least -5.0 dB: -4.52 dB worst (left-handed, fast_hot; `signoff run signoff/quadsw.toml`) |
-| ltrim_l1, ltrim_l2, ltrim_lf | 103.3 x 75.8, 101.8 x 71.9, 109.7 x 91.2 | 7,830, 7,318, 10,007 | the range at the MIM corners against the re-centred range: margin +0.56% of L_eff (top, fast_hot) and +0.16% (bottom, slow_cold) (`signoff run signoff/ltrim.toml`) |
-| lvlshift, lvlshift_x2, lvlshift_x4 | 36.0, 39.3, 46.0 x 18.2 | 655, 716, 836 | every shifter outside the core into its real next stage within 2% of its rail: 27.9 ns worst (slow_cold, TGB5) against 40 ns (`signoff run -j 2 signoff/lvlshift.toml`) |
+| quadsw | 147.0 x 98.1 | 14,417 | every state's S21 with L1 and L2 between 50 ohm ends at least -5.0 dB: -4.70 dB worst (left-handed, fast_hot; `signoff run signoff/quadsw.toml`) |
+| ltrim_l1, ltrim_l2, ltrim_lf | 99.9 x 77.6, 106.9 x 73.7, 109.7 x 91.2 | 7,751, 7,875, 10,007 | the range at the MIM corners against the re-centred range: margin +0.66% of L_eff (top, fast_hot) and +0.23% (bottom, slow_cold) (`signoff run signoff/ltrim.toml`) |
+| lvlshift, lvlshift_x2, lvlshift_x4 | 36.0, 39.3, 46.0 x 18.2 | 655, 716, 836 | every shifter outside the core into its real next stage within 2% of its rail: 35.3 ns worst (G4, which also returns X, fast_hot) against 40 ns (`signoff run -j 4 signoff/lvlshift.toml`) |
 
 The selector's switches are devices of at most 50 um, each its own PCell
 with its own substrate tie, and m= in the schematic (SZG 588 um and SYG
@@ -750,33 +752,53 @@ nodal model (design/chain.py) now takes each selector switch as its share
 of 40 um devices and carries the drawn blocks' extraction (the selector's
 wiring beyond the strip estimates, each trim array's strap and the strips
 and node wiring of its switches); on it, 30% less width on SA gives the
-bypass state 1.35 dB, on any other switch at most 0.28 dB. SA is 60 um
-(two devices of 30 um): 23 ohm in the bypass state, which has the most
-loss to spare.
+bypass state 1.35 dB, on any other switch at most 0.28 dB.
 
-The joint solve (design/solve.py) on the corrected model did not close:
-with SA free it ended at 56 um with RMS error 2.48 deg and fast_hot's top
-code at -10.17 dB, CF0 and CF2 at their lower bounds; the ends of the fine
-sections already carry more than their share of capacitance. It was not
-used. The values were solved again on the transistors instead
-(design/resolve.py, `make resolve`): the sparam bench's boundary steps and
-deltas at tt, moved to code 34 by the model's move per code, and one
-damped Newton step on CX, CY, CZ, CW, CF1, CF2, Lf and L1 with L2, with the
-nodal model's sensitivities (an undamped step sent CW to nothing and CF2
-to 4 pF: the six figures hardly see CW). Two steps, each followed by the
-same sparam run:
+SA at 60 um (two devices of 30 um) gave the bypass state its return loss
+back (10.27 dB at tt after the values were solved again, below), but its
+Ron, which rises with temperature, moves the bypass state's phase by about
+Ron^2/(w L1): with the code frozen at 27 C, as the locked rows use it, step
+31/32 moved +3.30 deg at fast_hot and -2.85 deg at skew_cold, and the first
+clean-clone CI run on the extracted path (commit 51e016e) failed the 7-bit
+step rows there (largest step 5.72 deg at fast_hot, least -0.40 deg at
+skew_cold). The two rows pull SA's width apart: the return loss wants it
+narrow, the drift wide. Two changes take both:
 
-| values | code at tt | boundary steps, deg | deltas, deg | 7-bit steps, deg | least RL, dB | worst S21, dB |
+- **The inner nodes cross-biased**, as the banks' off switches are: X
+  returns through its rhigh to G4 (at VDD only in bypass, where SXB and SXG
+  are both off), Z to H1 and Y and W to H0, the complements of G1 and G0
+  from the same level shifters. The off shunt switches' drain junctions are
+  then reverse-biased by VDD. On the schematic selector (word 0, tt, code
+  34, the scratch decks above) this gave the bypass state 0.8 dB: 9.97 to
+  10.80 dB with SA 100 um, 11.90 to 12.71 dB with SA 60 um.
+- **SA 75 um** (two devices of 37.5 um) and the boundary steps aimed for
+  their drift: design/resolve.py aims steps 31/32 and 63/64 at 3.4 deg and
+  95/96 at 2.2 deg at 27 C, so that the first two, which drift, sit in the
+  middle of the 0 to 5.625 deg window at fast_hot and skew_cold, while the
+  search's balance of the signed errors finds the same code.
+
+The values were solved again on the transistors (design/resolve.py, `make
+resolve`): the sparam bench's boundary steps and deltas at tt, moved to
+code 34 by the model's move per code, and one damped Newton step on CX,
+CY, CZ, CW, CF1, CF2, Lf and L1 with L2, with the nodal model's
+sensitivities (an undamped step sent CW to nothing and CF2 to 4 pF: the
+six figures hardly see CW). Each step was followed by the same sparam run
+(`signoff sim signoff/dumshift.toml sparam --corner tt --samples 0`), and
+the corners by `--corner fast_hot,skew_cold,slow_cold`:
+
+| values | code at tt | boundary steps at tt, deg | deltas at tt, deg | least RL, dB | step 31/32 drift at fast_hot / skew_cold, deg | least 7-bit step at skew_cold, deg |
 |---|---|---|---|---|---|---|
-| the 16th issue's, SA 100 um | 34 | 6.18, 2.91, -0.58 | 94.2, 90.0, 86.8 | -0.58 to 6.18 | 8.35 | -7.97 |
-| SA 60 um | 38 | 6.60, -1.18, -1.26 | 96.9, 88.1, 88.4 | -1.26 to 6.60 | 9.93 | -8.44 |
-| first step: L1, L2 +5.2%, Lf -0.9%, CX +13%, CZ -10% | 35 | 3.04, 2.14, 2.59 | 91.0, 89.0, 89.7 | 2.14 to 3.09 | 10.22 | -8.33 |
-| second step | 34 | 2.67, 3.21, 2.93 | 90.4, 89.8, 89.7 | 2.63 to 3.21 | 10.27 | -8.26 |
+| the 16th issue's, SA 100 um | 34 | 6.18, 2.91, -0.58 | 94.2, 90.0, 86.8 | 8.35 (tt) | | |
+| SA 60 um | 38 | 6.60, -1.18, -1.26 | 96.9, 88.1, 88.4 | 9.93 (tt) | | |
+| first step: L1, L2 +5.2%, Lf -0.9%, CX +13%, CZ -10% | 35 | 3.04, 2.14, 2.59 | 91.0, 89.0, 89.7 | 10.22 (tt) | | |
+| second step (CI run of 51e016e) | 34 | 2.67, 3.21, 2.93 | 90.4, 89.8, 89.7 | 9.30 (skew_cold) | +3.30 / -2.85 | -0.40 |
+| cross-biased, SA 80 um, one step | 33 | 2.89, 2.79, 3.87 | 90.2, 89.2, 90.5 | 9.01 (skew_cold) | +2.32 / -2.19 | 0.02 |
+| SA 75 um, one step aimed (these values) | see the Figures of the datasheet | | | | | |
 
-The trim arrays' sizes follow the inductors (size x L held at 4.39 nH, the
-range row's), so ltrim_l1, ltrim_l2 and ltrim_lf are 1.35, 1.22 and 2.48.
-The boundary steps now move 0.80 and 1.37 to 1.39 deg a code (steps 31/32
-and 63/64 at tt), more than before: the trim-step item of the pending list
+The trim arrays' sizes follow the inductors (size x L held at 4.39 nH or
+more, the range row's), so ltrim_l1, ltrim_l2 and ltrim_lf are 1.41, 1.28
+and 2.48. The boundary steps now move 0.7 and 1.1 to 1.4 deg a code (steps
+31/32 and 63/64), more than before: the trim-step item of the pending list
 carries it.
 
 ## Failures
@@ -934,10 +956,19 @@ carries it.
     path** (section Solved again on the extracted path). Cause: the
     selector's switches as devices of their own show their junctions,
     which the one-device schematic hid, and the drawn blocks' wiring. Fix:
-    SA 60 um, the values solved again: 10.27 dB at tt.
+    SA 60 um and the values solved again: 10.27 dB at tt.
 41. **The deltas spread 7.4 deg on the extracted path.** Cause: the
     selector's junctions and the arrays' wiring load the three quadrant
     states unequally. Fix: design/resolve.py, two steps: 0.68 deg.
+42. **SA at 60 um broke the 7-bit step rows at fast_hot and skew_cold.**
+    Clean-clone CI of 51e016e: largest step 5.72 deg at fast_hot, least
+    -0.40 deg at skew_cold, code frozen. Cause: the narrower SA's Ron,
+    rising with temperature, moves the bypass state's phase (step 31/32
+    +3.30 and -2.85 deg). Fix: the selector's inner nodes cross-biased (its
+    off shunt switches' junctions reverse-biased, 0.8 dB of return loss),
+    SA 75 um, and the boundary steps aimed for their drift.
+43. **The model fault's patch no longer applied** in that CI run: rfpath's
+    lines had moved. Fix: the patch made again on the new lines.
 
 ## CI time
 
