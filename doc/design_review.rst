@@ -310,7 +310,7 @@ Review of the 6-bit build and of the 7-bit plan
        node. The block bench loads every shifter with its real next stage.
      - the level shifters' own configuration (``signoff run
        signoff/lvlshift.toml``, the drawn shifters into the selector's gate
-       and inner-node returns and the drawn-size trim arrays): worst 27.9 ns
+       and inner-node returns and the drawn-size trim arrays): worst 35.3 ns (G4)
        at fast_hot against 40 ns, SIGNOFF PASS: met
    * - 29
      - P1dB from an unsettled 10 ns record in a DC-coupled bench.

@@ -25,12 +25,12 @@ FIGURE = re.compile(r"^([a-z0-9_]+) = (-?[0-9.eE+-]+)$")
 
 # which view each bench's figures come from
 SOURCE = {
-    "sparam": "extracted core",
-    "p1db": "extracted core",
-    "settle": "extracted core, logic at transistor level",
-    "decode": "extracted core, logic at transistor level",
-    "function": "extracted core, logic at transistor level",
-    "model": "model against the extracted core",
+    "sparam": "extracted blocks",
+    "p1db": "extracted blocks",
+    "settle": "extracted blocks, logic at transistor level",
+    "decode": "extracted blocks, logic at transistor level",
+    "function": "extracted blocks, logic at transistor level",
+    "model": "model against the extracted blocks",
     "logic": "RTL and synthesised netlist (Icarus)",
     "flow": "routed logic (OpenROAD)",
 }
