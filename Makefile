@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 CTRL_DIR := build/ctrl
 
-.PHONY: all deps ctrl logic flow plots layout core blocks resolve pytest signoff-dumshift layout-png switch-nodes sim test design ltrim-cells ltrim-layout ltrim-png lvlshift-tb crossings temp-table p1db-long clean model-params model-records $(BLOCK_CONFIGS:%=signoff-%)
+.PHONY: all deps ctrl logic flow plots layout core blocks resolve pytest signoff-dumshift layout-png switch-nodes sim test design ltrim-cells ltrim-layout ltrim-png lvlshift-tb crossings temp-table p1db-long clean model-params model-records signoff-finecore signoff-quadsw signoff-ltrim signoff-lvlshift
 .DELETE_ON_ERROR:
 
 all: ctrl blocks
@@ -147,7 +147,7 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 BLOCK_CONFIGS := finecore quadsw ltrim lvlshift
-signoff-%:
+$(BLOCK_CONFIGS:%=signoff-%) signoff-dumshift: signoff-%:
 	$(SIGNOFF) run signoff/$*.toml
 
 # The joint solve on the nodal model with each switch's own kit admittance and
