@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 CTRL_DIR := build/ctrl
 
-.PHONY: all deps ctrl logic flow plots layout core blocks resolve pytest signoff-dumshift layout-png switch-nodes sim test design ltrim-cells ltrim-layout ltrim-png lvlshift-tb crossings temp-table p1db-long clean model-params model-records signoff-finecore signoff-quadsw signoff-ltrim signoff-lvlshift
+.PHONY: all deps ctrl logic flow plots layout core blocks resolve pytest layout-png switch-nodes sim test design ltrim-cells ltrim-layout ltrim-png lvlshift-tb crossings temp-table p1db-long clean model-params model-records $(BLOCK_CONFIGS:%=signoff-%)
 .DELETE_ON_ERROR:
 
 all: ctrl blocks
@@ -138,16 +138,17 @@ build/deps.stamp: requirements.txt
 sim: deps ctrl blocks
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
-# The unit tests, the drawn blocks' own configurations and the whole run side
-# by side (the blocks' are short); -Otarget keeps each one's output in one piece.
+# The unit tests and the drawn blocks' own configurations run side by side
+# (each is short), then the whole; -Otarget keeps each one's output in one piece.
 test: deps ctrl blocks
-	$(MAKE) --no-print-directory -j6 -Otarget pytest $(BLOCK_CONFIGS:%=signoff-%) signoff-dumshift
+	$(MAKE) --no-print-directory -j5 -Otarget pytest $(BLOCK_CONFIGS:%=signoff-%)
+	$(SIGNOFF) run $(CONFIG)
 
 pytest:
 	$(PYTHON) -m pytest -q
 
 BLOCK_CONFIGS := finecore quadsw ltrim lvlshift
-$(BLOCK_CONFIGS:%=signoff-%) signoff-dumshift: signoff-%:
+signoff-%:
 	$(SIGNOFF) run signoff/$*.toml
 
 # The joint solve on the nodal model with each switch's own kit admittance and

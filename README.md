@@ -39,59 +39,62 @@ Selector" (Cook and Rogers).
 
 ## Results
 
-Every figure below is from the sign-off run of commit 55f109e
-(`signoff run signoff/dumshift.toml`, as `make test` runs it): the drawn
-five-bit core extracted (capacitance only) and the other blocks at
-transistor level from their schematics with their estimated layout loads,
-each RF figure at the trim code that the bench's own search found at 27 C
-and 2.4 GHz, frozen. The step rows hold 8 fixed-seed mismatch samples a
-corner; their range is given. The 6-bit rows are the even words of the same
-runs. The datasheet (`doc/datasheet.md`) has every row with its source, the
+Every figure below is from the sign-off run of commit ef24fe3 in its
+clean-clone CI run (`signoff run signoff/dumshift.toml`, as `make test` runs
+it): every block of the RF path drawn and extracted (capacitance only), each
+RF figure at the trim code that the bench's own search found at 27 C and
+2.4 GHz, frozen. The step rows hold 8 fixed-seed mismatch samples a corner;
+their range is given. The 6-bit rows are the even words of the same runs.
+The datasheet (`doc/datasheet.md`) has every row with its source, the
 figures at each channel's code and with the temperature table, the device
-voltages and the model's records across the band.
+voltages, the drawn blocks with their areas and the model's records across
+the band.
 
 | figure (bench) | limit | tt | slow_cold | fast_hot | skew_cold |
 |---|---|---|---|---|---|
-| trim code found at 2.400 GHz (sparam) | | 34 | 17 | 55 | 35 |
-| 7-bit least step, deg, 8 samples (sparam) | >= 0 | 2.56 to 2.62 | 1.61 to 1.70 | 2.61 | 0.60 to 0.71 |
-| 7-bit largest step, deg, 8 samples (sparam) | <= 5.625 | 3.37 to 3.49 | 3.22 | 4.33 to 4.47 | 3.18 |
-| 7-bit RMS phase error, deg (sparam) | <= 2.5 (stretch 1.5) | 0.58 | 0.89 | 0.68 | 1.18 |
-| 6-bit least step, deg, 8 samples (sparam) | >= 0 | 5.26 | 4.65 to 4.74 | 5.26 | 3.66 to 3.77 |
-| 6-bit largest step, deg, 8 samples (sparam) | <= 11.25 | 6.52 to 6.65 | 6.18 to 6.19 | 7.32 to 7.47 | 6.12 |
-| 6-bit RMS phase error, deg (sparam) | <= 5 (stretch 3) | 0.58 | 0.88 | 0.69 | 1.18 |
-| least return loss, 128 states, dB (sparam) | >= 9 | 12.0 | 12.3 | 11.6 | 11.3 |
-| worst S21, 128 states, dB (sparam) | >= -10 | -7.87 | -6.94 | -9.32 | -7.40 |
-| S21 peak to peak, 128 states, dB (sparam) | stretch <= 3 | 2.81 | 2.55 | 3.09 | 2.83 |
-| input P1dB, least of words 30, 62, 94, 126, dBm (p1db) | >= 0 | 12.1 | 13.4 | 10.8 | 12.2 |
-| settling after the strobe, ns (settle) | <= 200 | 127 | 157 | 94.4 | 145 |
-| static current, uA (settle) | <= 1 at tt | 0.0074 | 0.00058 | 1.5 | 0.0020 |
+| trim code found at 2.400 GHz (sparam) | | 34 | 18 | 54 | 35 |
+| 7-bit least step, deg, 8 samples (sparam) | >= 0 | 2.28 to 2.39 | 1.52 to 1.63 | 2.63 to 2.64 | 0.31 to 0.41 |
+| 7-bit largest step, deg, 8 samples (sparam) | <= 5.625 | 3.32 to 3.40 | 3.17 | 5.31 to 5.52 | 3.12 to 3.13 |
+| 7-bit RMS phase error, deg (sparam) | <= 2.5 (stretch 1.5) | 0.59 | 0.64 | 1.31 | 1.08 |
+| 6-bit least step, deg, 8 samples (sparam) | >= 0 | 5.26 to 5.32 | 4.46 to 4.57 | 5.30 to 5.31 | 3.28 to 3.43 |
+| 6-bit largest step, deg, 8 samples (sparam) | <= 11.25 | 6.41 to 6.49 | 6.13 to 6.14 | 8.21 to 8.42 | 6.08 to 6.09 |
+| 6-bit RMS phase error, deg (sparam) | <= 5 (stretch 3) | 0.59 | 0.62 | 1.32 | 1.07 |
+| least return loss, 128 states, dB (sparam) | >= 9 | 9.94 | 9.98 | 9.89 | 9.12 |
+| worst S21, 128 states, dB (sparam) | >= -10 | -8.04 | -7.08 | -9.49 | -7.56 |
+| S21 peak to peak, 128 states, dB (sparam) | stretch <= 3 | 2.99 | 2.74 | 3.27 | 3.00 |
+| input P1dB, least of words 30, 62, 94, 126, dBm (p1db) | >= 0 | 10.5 | 11.7 | 8.72 | 11.0 |
+| settling after the strobe, ns (settle) | <= 200 | 127 | 157 | 95 | 144 |
+| static current, uA (settle) | <= 1 at tt | 0.0075 | 0.00066 | 1.7 | 0.0020 |
 | level shifter outputs against the decode (decode) | 0 | 0 | 0 | 0 | 0 |
-| phase error of 5 words through the register, odd words among them, deg (function) | <= 11.25 | 1.13 | 1.52 | 0.54 | 2.35 |
-| model against the extracted chain, 128 states, deg (model) | <= 1.5 | 0.0076 | 0.0037 | 0.026 | 0.0027 |
+| phase error of 5 words through the register, odd words among them, deg (function) | <= 11.25 | 1.14 | 1.44 | 1.54 | 2.42 |
+| model against the extracted chain, 128 states, deg (model) | <= 1.5 | 0.0062 | 0.0030 | 0.022 | 0.0023 |
 
 The logic's own rows hold once, with no analog corner: the logic bench
 around the model has 0 failures and the reset test 0 unknown outputs
 (logic), and the kit's stock OpenROAD flow routes the 7-bit register with 0
 violations, 1.51 ns of setup and 1.81 ns of hold slack at its slow and fast
-corners with a 5% derate (flow). The drawn core's own configuration
-(`signoff/finecore.toml`) ends SIGNOFF PASS with each half step of the 32
-fine codes between 1.88 and 3.50 deg at every corner (rows 1.81 to 3.81
-deg) and the least bit within 0.35% of half of bit 1 (`signoff run
-signoff/finecore.toml`, finestep).
+corners with a 5% derate (flow). The drawn blocks' own configurations end
+SIGNOFF PASS in the same CI run: finecore (each fine half step of the core
+alone within its row), quadsw (every state's S21 alone with L1 and L2 at
+least -5.0 dB: -4.70 dB worst, fast_hot), ltrim (the arrays' range at the
+MIM corners 0.66% and 0.23% of L_eff beyond the re-centred range) and
+lvlshift (every shifter outside the core within 2% of its rail in 35.3 ns
+at most, against 40 ns).
 
 Every row of the specification, the 7-bit rows included, is met at every
-corner and sample, and both configurations end SIGNOFF PASS; the S21
-flatness stretch row is missed at fast_hot (3.09 dB against 3 dB). On the
-nominal draw sparam also prints, beside the locked rows, the figures with
-the temperature table's code and at 2.421, 2.442, 2.462 and 2.4835 GHz with
-each channel's code: at the four corners with the table every 7-bit step
-lies within 0.71 to 3.85 deg, the 7-bit RMS error within 0.45 to 1.05 deg
-and the least return loss at 11.4 dB or more. The model at tt agrees with
-the chain within 0.0076 deg at 2.400, 2.442 and 2.4835 GHz. Several budgets
-of the plan are missed (the boundary steps' move per code, the drift at
-125 C and 3.0 V with the table, the frozen code's RMS error at 2.421 GHz at
-skew_cold, the flatness), and the next revisions' items are not built: all
-are on the pending list with their figures.
+corner and sample, and all five configurations end SIGNOFF PASS; the margins
+are thin on the largest 7-bit step at fast_hot, the least at skew_cold and
+the return loss at skew_cold. The S21 flatness stretch row is missed at
+fast_hot (3.27 dB against 3 dB). On the nominal draw sparam also prints,
+beside the locked rows, the figures with the temperature table's code and
+at 2.421, 2.442, 2.462 and 2.4835 GHz with each channel's code: with the
+table the 7-bit RMS error lies within 0.51 to 0.83 deg at every channel and
+corner. The model at tt agrees with the chain within 0.0066 deg at 2.400,
+2.442 and 2.4835 GHz (`make model-params`). Several budgets of the plan are
+missed (the return loss's 10.5 dB, the boundary steps' drift and move per
+code, the deltas' spread, the flatness), the crossings were not run again
+with the blocks drawn, and the next revision's items are not built: all are
+on the pending list with their figures.
 
 ![phase and phase error per word at every corner](doc/sparam_phase.png)
 

@@ -969,6 +969,11 @@ carries it.
     SA 75 um, and the boundary steps aimed for their drift.
 43. **The model fault's patch no longer applied** in that CI run: rfpath's
     lines had moved. Fix: the patch made again on the new lines.
+44. **A clean-clone CI run passed in 150 s without the whole run.** The
+    whole configuration's run was a phony target of the pattern rule
+    `signoff-%`, and make takes no pattern rule for a phony target, so it
+    did nothing and said nothing. Fix: a static pattern rule names every
+    configuration's run.
 
 ## CI time
 
@@ -1053,3 +1058,16 @@ the model bench adds the two channels at tt (about 90 s). `.ci/run` on a
 clean clone with an empty HOME took 1,359 s at commit d4bc61a (pytest 67 s,
 the spec check 969 s, the three faults 243 s), both configurations ending
 SIGNOFF PASS: within the 30 minutes, over the 15 aimed at.
+
+With every block of the RF path drawn and extracted, `.ci/run` on a clean
+clone with an empty HOME took 1,722 s at commit ef24fe3 (the unit tests and
+the four drawn blocks' configurations side by side, about 150 s; the spec
+check 1,285 s; the three faults 284 s), all five configurations ending
+SIGNOFF PASS: within the 30 minutes, over the 15 aimed at. The extracted
+selector, arrays and shifters add nodes to every RF bench (sparam at tt on
+the nominal draw 3.6 to 4.5 minutes against about 3), and the level
+shifters' bench steps through three quadrant states (1.9 us). The whole
+configuration now runs beside the blocks' configurations and the unit
+tests, which takes their 150 s off the critical path (CI run of d4dbf76,
+below in the pending list's ci-time item).
+
