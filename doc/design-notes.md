@@ -1068,6 +1068,7 @@ selector, arrays and shifters add nodes to every RF bench (sparam at tt on
 the nominal draw 3.6 to 4.5 minutes against about 3), and the level
 shifters' bench steps through three quadrant states (1.9 us). The whole
 configuration now runs beside the blocks' configurations and the unit
-tests, which takes their 150 s off the critical path (CI run of d4dbf76,
-below in the pending list's ci-time item).
+Running the whole configuration beside them, to take their 150 s off the
+critical path, failed in CI (commit d4dbf76): the flow bench's OpenROAD make
+inherited the parent make's job flags. The sequential order of ef24fe3 is kept.
 
