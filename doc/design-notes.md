@@ -1066,8 +1066,7 @@ check 1,285 s; the three faults 284 s), all five configurations ending
 SIGNOFF PASS: within the 30 minutes, over the 15 aimed at. The extracted
 selector, arrays and shifters add nodes to every RF bench (sparam at tt on
 the nominal draw 3.6 to 4.5 minutes against about 3), and the level
-shifters' bench steps through three quadrant states (1.9 us). The whole
-configuration now runs beside the blocks' configurations and the unit
+shifters' bench steps through three quadrant states (1.9 us).
 Running the whole configuration beside them, to take their 150 s off the
 critical path, failed in CI (commit d4dbf76): the flow bench's OpenROAD make
 inherited the parent make's job flags. The sequential order of ef24fe3 is kept.
