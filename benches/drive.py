@@ -1,10 +1,14 @@
 #!/usr/bin/env python3
-"""Writes the logic drive of the settle, decode and function benches from their strobe schedules."""
+"""Writes the logic drive of the settle, decode, function and switching benches from their strobe schedules."""
 
 import argparse
+import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "python"))
+
+from dumshift.word import FINE_BITS, fine_b, quadrant_q  # noqa: E402
 EDGE_NS = 0.2
 HIGH = "{vddl}"
 
@@ -23,6 +27,11 @@ DECODE_START_NS, DECODE_PERIOD_NS = 400, 50
 FUNCTION_START_NS, FUNCTION_PERIOD_NS = 100, 270
 FUNCTION_WORDS = (0, 43, 85, 127, 30)
 FUNCTION_SETUP_NS, FUNCTION_HOLD_NS, FUNCTION_LEAD_NS = 2.0, 2.0, 10.0
+
+# switching: the RF path alone, its decoded drive (the register's outputs) stepping
+# at each strobe, 220 ns apart: 200 ns to the limit and two 10-period settled windows
+SWITCHING_WORDS = (63, 64, 127, 0)      # the first is the state at the operating point
+SWITCHING_START_NS, SWITCHING_PERIOD_NS = 10, 220
 
 STROBE_HIGH_NS = 10
 
@@ -72,13 +81,31 @@ def function():
     return out
 
 
+def switching_strobes():
+    """The strobe instants (ns) of the switching bench, one a word after the first."""
+    return [SWITCHING_START_NS + SWITCHING_PERIOD_NS * k for k in range(len(SWITCHING_WORDS) - 1)]
+
+
+def switching():
+    """The quadrant and bank drives (q4..q0, b4..b0) as complements into the kit inverters."""
+    out = ["* switching drive: the decoded quadrant and bank levels, complements into the kit inverters,",
+           "* written by benches/drive.py"]
+    first, rest = SWITCHING_WORDS[0], SWITCHING_WORDS[1:]
+    for name, width, decode in (("q", 5, quadrant_q), ("b", FINE_BITS, fine_b)):
+        for bit in range(width - 1, -1, -1):
+            changes = [(t, level(not (decode(word) >> bit) & 1)) for t, word in zip(switching_strobes(), rest)]
+            out += pwl(f"VI{name}{bit}", f"i{name}{bit}", level(not (decode(first) >> bit) & 1), changes)
+    return out
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", type=Path, default=HERE)
     args = parser.parse_args()
     for name, lines in (("settle_drive.spice", settle()),
                         ("decode_drive.spice", settle(DECODE_START_NS, DECODE_PERIOD_NS, "decode")),
-                        ("function_drive.spice", function())):
+                        ("function_drive.spice", function()),
+                        ("switching_drive.spice", switching())):
         (args.out / name).write_text("\n".join(lines) + "\n")
 
 
