@@ -1,4 +1,4 @@
-settle: whole-circuit settling, idle current and decode check of dumshift
+settle: whole-circuit settling by node class, the line's dip, idle current, decode check and every hv device's voltages of dumshift
 * Strobes 300 ns apart from 700 ns; word and trim set up 5 ns ahead:
 *   k  strobe   word  trim   what moves
 *   1   700 ns   31    31    fine 0 -> 31, every trim bit
@@ -23,8 +23,8 @@ settle: whole-circuit settling, idle current and decode check of dumshift
 * word, trim and strobe schedule, as in the table above
 .include $ROOT/benches/settle_drive.spice
 
-* saved vectors: supplies, ports, the level shifters' outputs (decode check)
-* and the settled nodes
+* saved vectors: supplies, ports, the level shifters' outputs (decode check),
+* the settled nodes and every terminal of every hv device
 .save v(VDD) v(VDDL) i(VDD) i(VDDL)
 .save v(strobe) v(rst_n) v(word6) v(word5) v(word4) v(word3) v(word2) v(word1) v(word0)
 .save v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
@@ -35,6 +35,36 @@ settle: whole-circuit settling, idle current and decode check of dumshift
 .save v(xdut.xrf.xf.gb4) v(xdut.xrf.xf.gb3) v(xdut.xrf.xf.gb2) v(xdut.xrf.xf.gb1) v(xdut.xrf.xf.gb0)
 .save v(xdut.xrf.tg5) v(xdut.xrf.tg4) v(xdut.xrf.tg3) v(xdut.xrf.tg2) v(xdut.xrf.tg1) v(xdut.xrf.tg0)
 .save v(xdut.xrf.tgb5) v(xdut.xrf.tgb4) v(xdut.xrf.tgb3) v(xdut.xrf.tgb2) v(xdut.xrf.tgb1) v(xdut.xrf.tgb0)
+* the level shifters' other terminals, for every hv device's voltages: the
+* register outputs that drive their inputs, the quadrant shifters' complements
+* (H1 and H0 return Z, and Y and W; NC4 to NC2 are left open), and each
+* shifter's inner nodes (inverted input INB, latch nodes X and Y)
+.save v(xdut.q4) v(xdut.q3) v(xdut.q2) v(xdut.q1) v(xdut.q0)
+.save v(xdut.b4) v(xdut.b3) v(xdut.b2) v(xdut.b1) v(xdut.b0)
+.save v(xdut.t5) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
+.save v(xdut.xrf.nc4) v(xdut.xrf.nc3) v(xdut.xrf.nc2) v(xdut.xrf.h1) v(xdut.xrf.h0)
+.save v(xdut.xrf.xlq4.inb) v(xdut.xrf.xlq4.x) v(xdut.xrf.xlq4.y)
+.save v(xdut.xrf.xlq3.inb) v(xdut.xrf.xlq3.x) v(xdut.xrf.xlq3.y)
+.save v(xdut.xrf.xlq2.inb) v(xdut.xrf.xlq2.x) v(xdut.xrf.xlq2.y)
+.save v(xdut.xrf.xlq1.inb) v(xdut.xrf.xlq1.x) v(xdut.xrf.xlq1.y)
+.save v(xdut.xrf.xlq0.inb) v(xdut.xrf.xlq0.x) v(xdut.xrf.xlq0.y)
+.save v(xdut.xrf.xlt5.inb) v(xdut.xrf.xlt5.x) v(xdut.xrf.xlt5.y)
+.save v(xdut.xrf.xlt4.inb) v(xdut.xrf.xlt4.x) v(xdut.xrf.xlt4.y)
+.save v(xdut.xrf.xlt3.inb) v(xdut.xrf.xlt3.x) v(xdut.xrf.xlt3.y)
+.save v(xdut.xrf.xlt2.inb) v(xdut.xrf.xlt2.x) v(xdut.xrf.xlt2.y)
+.save v(xdut.xrf.xlt1.inb) v(xdut.xrf.xlt1.x) v(xdut.xrf.xlt1.y)
+.save v(xdut.xrf.xlt0.inb) v(xdut.xrf.xlt0.x) v(xdut.xrf.xlt0.y)
+* the drawn core's five level shifters, flat (xls4_x) and hierarchical (xls4.x)
+.save v(xdut.xrf.xf.xls4_inb) v(xdut.xrf.xf.xls4_x) v(xdut.xrf.xf.xls4_y)
+.save v(xdut.xrf.xf.xls4.inb) v(xdut.xrf.xf.xls4.x) v(xdut.xrf.xf.xls4.y)
+.save v(xdut.xrf.xf.xls3_inb) v(xdut.xrf.xf.xls3_x) v(xdut.xrf.xf.xls3_y)
+.save v(xdut.xrf.xf.xls3.inb) v(xdut.xrf.xf.xls3.x) v(xdut.xrf.xf.xls3.y)
+.save v(xdut.xrf.xf.xls2_inb) v(xdut.xrf.xf.xls2_x) v(xdut.xrf.xf.xls2_y)
+.save v(xdut.xrf.xf.xls2.inb) v(xdut.xrf.xf.xls2.x) v(xdut.xrf.xf.xls2.y)
+.save v(xdut.xrf.xf.xls1_inb) v(xdut.xrf.xf.xls1_x) v(xdut.xrf.xf.xls1_y)
+.save v(xdut.xrf.xf.xls1.inb) v(xdut.xrf.xf.xls1.x) v(xdut.xrf.xf.xls1.y)
+.save v(xdut.xrf.xf.xls0_inb) v(xdut.xrf.xf.xls0_x) v(xdut.xrf.xf.xls0_y)
+.save v(xdut.xrf.xf.xls0.inb) v(xdut.xrf.xf.xls0.x) v(xdut.xrf.xf.xls0.y)
 * line nodes RFIN, M, F0 (= B), F1, RFOUT and quadsw's inner nodes X, Y, Z, W
 .save v(rfin) v(xdut.xrf.m) v(xdut.xrf.f0) v(xdut.xrf.f1) v(rfout)
 .save v(xdut.xrf.x) v(xdut.xrf.y) v(xdut.xrf.z) v(xdut.xrf.w)

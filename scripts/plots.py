@@ -213,7 +213,8 @@ def plot_p1db(runs, out):
 # SETTLE
 
 def settle_run(spec, corner=None):
-    """The record of the worst corner (or the one asked for): its slowest strobe and node."""
+    """The record of the worst corner (or the one asked for): its slowest strobe and node, judged by the
+    bench's own node classes and bands, and the slowest line node of that strobe."""
     folders = dict(corner_folders(spec, "settle"))
     if corner is None:
         corner = max(folders, key=lambda name: printed(folders[name] / "post.log", "settle_max_ns"))
@@ -222,42 +223,32 @@ def settle_run(spec, corner=None):
     folder = folders[corner]
     try:
         columns = settle_post.read_data(folder / "settle.data")
+        for name in ["vdd", "vddl", "strobe", "rst_n"] + settle_post.WORD_PORTS + settle_post.TRIM_PORTS:
+            settle_post.need(columns, name)
+        t = columns["time"]
+        _, edges = settle_post.reset_and_strobes(columns, columns["vddl"])
+        if edges.size < 1:
+            raise PlotError(f"{folder / 'settle.data'}: no strobe after reset")
+        states = settle_post.loaded_states(columns, columns["vddl"], edges)
+        nodes = settle_post.settled_nodes()
+        for name in nodes:
+            settle_post.need(columns, name)
+        ends = np.concatenate((edges[1:] - settle_post.GUARD_NS * 1e-9, [t[-1]]))
+        judged = settle_post.judge_strobes(columns, nodes, edges, ends)
     except settle_post.BenchError as error:
-        raise PlotError(str(error)) from error
-    t = columns["time"]
-    for name in ("vdd", "vddl", "strobe", "rst_n"):
-        if name not in columns:
-            raise PlotError(f"{folder / 'settle.data'}: no vector {name}")
-    resets = settle_post.rising_crossings(t, columns["rst_n"], columns["vddl"] / 2)
-    if resets.size != 1:
-        raise PlotError(f"{folder / 'settle.data'}: rst_n rises {resets.size} times, once expected")
-    edges = settle_post.rising_crossings(t, columns["strobe"], columns["vddl"] / 2)
-    edges = edges[edges > resets[0]]
-    if edges.size < 1:
-        raise PlotError(f"{folder / 'settle.data'}: no strobe after reset")
-    ends = np.concatenate((edges[1:] - settle_post.GUARD_NS * 1e-9, [t[-1]]))
-    nodes = settle_post.settled_nodes()
-    missing = [node for node in nodes if node not in columns]
-    if missing:
-        raise PlotError(f"{folder / 'settle.data'}: no vectors {', '.join(missing[:5])}")
-    worst = (-1.0, 0, "")
-    for k, (start, end) in enumerate(zip(edges, ends), 1):
-        band = settle_post.BAND_FRACTION * float(np.interp(end, t, columns["vdd"]))
-        for node in nodes:
-            time = settle_post.settle_time(t, columns[node], start, end, band)
-            if time > worst[0]:
-                worst = (time, k, node)
-    agree("settle_max_ns", worst[0] * 1e9, printed(folder / "post.log", "settle_max_ns"), folder)
-    time, k, node = worst
-    start, end = edges[k - 1], ends[k - 1]
-    band = settle_post.BAND_FRACTION * float(np.interp(end, t, columns["vdd"]))
-    line = max(rfbench.line_nodes(settle_post.INSIDE, settle_post.PORTS),
-               key=lambda name: settle_post.settle_time(t, columns[name], start, end, band))
-    ports = [f"word{bit}" for bit in range(5, -1, -1)]
-    words = [settle_post.RESET_WORD] + [
-        settle_post.bits_at(columns, ports, edge, float(np.interp(edge, t, columns["vddl"])) / 2) for edge in edges]
-    return dict(corner=corner, view=core_view(folder), columns=columns, start=start, end=end,
-                band=band, k=k, node=node, line=line, settle=time, words=(words[k - 1], words[k]))
+        raise PlotError(f"{folder}: {error}") from error
+    time, k, node = settle_post.worst_of(judged)
+    agree("settle_max_ns", time * 1e9, printed(folder / "post.log", "settle_max_ns"), folder)
+    strobe = judged[k - 1]
+    # the slowest node of each class at that strobe, the slowest of all first
+    shown = [node]
+    for cls in (settle_post.STEP, settle_post.DISTURBED):
+        members = [name for name in strobe if strobe[name].cls == cls and name != node]
+        if members and strobe[node].cls != cls:
+            shown.append(max(members, key=lambda name: strobe[name].time))
+    return dict(corner=corner, view=core_view(folder), columns=columns, start=edges[k - 1], end=ends[k - 1],
+                k=k, settle=time, shown=[(name, strobe[name]) for name in shown],
+                words=(states[k - 1][0], states[k][0]))
 
 
 def node_label(node):
@@ -282,29 +273,38 @@ def plot_settle(run, out):
     t = c["time"]
     window = (t >= start - 20e-9) & (t <= end)
     x = (t[window] - start) * 1e9
-    band = run["band"]
     fig, (top, bottom) = plt.subplots(2, 1, figsize=SIZE_IN, sharex=True)
     top.plot(x, c["strobe"][window], color="0.5", lw=0.9, label="strobe")
-    for name, colour in ((run["node"], "tab:blue"), (run["line"], "tab:orange")):
+    widest = 0.0
+    for (name, judged), colour in zip(run["shown"], ("tab:blue", "tab:orange")):
         top.plot(x, c[name][window], color=colour, lw=0.9, label=node_label(name))
-        final = float(np.interp(end, t, c[name]))
-        bottom.plot(x, (c[name][window] - final) * 1e3, color=colour, lw=0.9, label=node_label(name))
-    for sign in (1, -1):
-        bottom.axhline(sign * band * 1e3, color="red", lw=0.7, ls="--",
-                       label="2% of VDD" if sign > 0 else None)
+        bottom.plot(x, (c[name][window] - judged.after) * 1e3, color=colour, lw=0.9,
+                    label=f"{node_label(name)}, {judged.cls}")
+        band_text = f"{settle_post.BAND_TEXT[judged.cls]}: {judged.band * 1e3:.0f} mV"
+        for sign in (1, -1):
+            bottom.axhline(sign * judged.band * 1e3, color=colour, lw=0.7, ls="--",
+                           label=band_text if sign > 0 else None)
+        widest = max(widest, judged.band)
+    line = rfbench.line_nodes(settle_post.INSIDE, settle_post.PORTS)
+    lowest = min(line, key=lambda name: float(np.min(c[name][window])))
+    wave = c[lowest][window]
+    low = int(np.argmin(wave))
+    top.plot([x[low]], [wave[low]], "v", color="tab:red", ms=5)
+    top.annotate(f"line's lowest {wave[low]:.2f} V ({lowest.removeprefix(settle_post.INSIDE)})",
+                 (x[low], wave[low]), xytext=(8, -4), textcoords="offset points", fontsize=8)
     settle_ns = run["settle"] * 1e9
     for ax in (top, bottom):
         ax.axvline(settle_ns, color="0.3", lw=0.7, ls=":")
         ax.grid(alpha=0.3)
     bottom.annotate(f"settled {settle_ns:.1f} ns", (settle_ns, 0), xytext=(6, 12), textcoords="offset points",
                     fontsize=8)
-    bottom.set_ylim(-6 * band * 1e3, 6 * band * 1e3)
+    bottom.set_ylim(-6 * widest * 1e3, 6 * widest * 1e3)
     top.set_ylabel("voltage (V)")
     top.legend(fontsize=7, loc="center right")
     bottom.set_ylabel("from final value (mV)")
     bottom.set_xlabel("time after the strobe (ns)")
     bottom.legend(fontsize=7, loc="upper right")
-    fig.suptitle(f"Settling after the slowest strobe, {run['k']} (word {run['words'][0]} to "
+    fig.suptitle(f"Settling after the slowest strobe, k{run['k']} (word {run['words'][0]} to "
                  f"{run['words'][1]}): settle bench, {run['corner']}, whole circuit, {run['view']}", fontsize=9)
     fig.tight_layout()
     save(fig, out)

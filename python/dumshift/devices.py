@@ -205,3 +205,59 @@ def report(voltages, devices, label):
         lines.append(f"# {label} device {path} x{count} {model} d={drain} g={gate} s={source}: "
                      f"vgs {v['vgs']:.3f} vgd {v['vgd']:.3f} vds {v['vds']:.3f} V")
     return lines
+
+
+def oriented(columns, device):
+    """{'vgs', 'vgd', 'vds': |V| over the record} of one device, its source and drain taken from the bias
+    at every sample: the source is the diffusion terminal nearer its bulk's rail, the lower of the two
+    for an NMOS and the higher for a PMOS. An extraction names a MOS's two diffusions in no particular
+    order (the drawn output buffers' NMOS come out with VSS as the drain), so the netlist's order says
+    nothing about which of the two gate voltages is VGS.
+
+    columns maps a node name to its waveform ('0' may be left out)."""
+    path, model, drain, gate, source, _, _ = device
+    wave = {}
+    for node in (drain, gate, source):
+        if node == "0":
+            wave[node] = 0.0
+        elif node in columns:
+            wave[node] = np.asarray(columns[node], dtype=float)
+        else:
+            raise MeasurementError(f"device {path}: waveform of {node} missing")
+    low, high = np.minimum(wave[drain], wave[source]), np.maximum(wave[drain], wave[source])
+    src, drn = (low, high) if "nmos" in model else (high, low)
+    return {"vgs": np.abs(wave[gate] - src), "vgd": np.abs(wave[gate] - drn), "vds": high - low}
+
+
+def largest_oriented(columns, devices):
+    """{device path: {'vgs': V, 'vgd': V, 'vds': V}} as largest gives, each device's source and drain
+    taken from the bias at every sample (oriented)."""
+    out = {}
+    for device in devices:
+        waves = oriented(columns, device)
+        values = {key: float(np.max(wave)) for key, wave in waves.items()}
+        if not all(np.isfinite(v) for v in values.values()):
+            raise MeasurementError(f"device {device[0]}: non-finite voltage")
+        out[device[0]] = values
+    if not out:
+        raise MeasurementError("no devices listed")
+    return out
+
+
+def kind_worst(voltages, devices):
+    """{kind: (number of devices, worst(...) over them)}, in the order of the kinds' names."""
+    by_kind = {}
+    for device in devices:
+        by_kind.setdefault(kind(device), []).append(device[0])
+    return {name: (len(paths), worst({p: voltages[p] for p in paths})) for name, paths in sorted(by_kind.items())}
+
+
+def device_lines(voltages, devices, label):
+    """Comment lines, one for each distinct device, as report's second part; the two diffusions are
+    named in the netlist's order, which need not be the bias's (oriented)."""
+    lines = []
+    for path, count, model, drain, gate, source, _ in distinct(devices):
+        v = voltages[path]
+        lines.append(f"# {label} device {path} x{count} {model} g={gate} diffusions {drain} {source}: "
+                     f"vgs {v['vgs']:.3f} vgd {v['vgd']:.3f} vds {v['vds']:.3f} V")
+    return lines
