@@ -29,9 +29,10 @@ FUNCTION_WORDS = (0, 43, 85, 127, 30)
 FUNCTION_SETUP_NS, FUNCTION_HOLD_NS, FUNCTION_LEAD_NS = 2.0, 2.0, 10.0
 
 # switching: the RF path alone, its decoded drive (the register's outputs) stepping
-# at each strobe, 220 ns apart: 200 ns to the limit and two 10-period settled windows
+# at each strobe, 200 ns apart: the limit, the last two 10-period windows before the
+# next strobe being the settled ones (a switching time past about 190 ns cannot pass)
 SWITCHING_WORDS = (63, 64, 127, 0)      # the first is the state at the operating point
-SWITCHING_START_NS, SWITCHING_PERIOD_NS = 10, 220
+SWITCHING_START_NS, SWITCHING_PERIOD_NS = 10, 200
 
 STROBE_HIGH_NS = 10
 

@@ -1,12 +1,12 @@
 switching: the RF path steering a 2.4 GHz tone held through the strobes, in the application's coupling
 * The decoded drive (the state register's outputs) steps at each strobe; the tone
 * at -10 dBm is held throughout (the architecture, Benches: the function bench's
-* level). Strobes 220 ns apart (benches/drive.py, SWITCHING_*):
+* level). Strobes 200 ns apart (benches/drive.py, SWITCHING_*):
 *   k  strobe  word       what moves
 *   1   10 ns  63 -> 64   boundary +90 -> +180: every quadrant switch, all five
 *                         fine bits on at once (the line's dip, finding 43)
-*   2  230 ns  64 -> 127  +180 -> +270, all five fine bits off
-*   3  450 ns  127 -> 0   +270 -> bypass, all five fine bits on
+*   2  210 ns  64 -> 127  +180 -> +270, all five fine bits off
+*   3  410 ns  127 -> 0   +270 -> bypass, all five fine bits on
 .include $ROOT/cells/rfpath.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option num_threads=1
@@ -71,8 +71,9 @@ set wr_vecnames
 option numdgt=8
 let code = 32
 echo "# trim code $&code held"
-* steps of at most 20 ps, 1/21 period: each period's fit takes 20 or more samples
-tran 20p 670n 0 20p
+* steps of at most 10 ps, 1/42 period: at 20 ps the truncation-error control
+* left a numerical ripple of 0.2 deg on the settled phase (design notes)
+tran 10p 610n 0 10p
 wrdata switching.data src pout rfin xdut.m xdut.f0 xdut.f1 rfout q4 q3 q2 q1 q0 b4 b3 b2 b1 b0 vddl
 .endc
 .end

@@ -49,10 +49,11 @@ def test_largest_magnitudes_and_worst(tmp_path):
     columns["xdut.gate"] = np.array([3.3, 3.3, 3.3])
     columns["rfin"] = np.array([0.0, -0.4, 0.2])
     volts = devices.largest(columns, found)
-    assert volts["xdut.xi.xm1"] == pytest.approx({"vgs": 3.3, "vgd": 3.7, "vds": 0.4})
+    # the NMOS's source is the lower diffusion at each sample: rfin at -0.4 V, else rfout
+    assert volts["xdut.xi.xm1"] == pytest.approx({"vgs": 3.7, "vgd": 3.3, "vds": 0.4})
     assert volts["xdut.xj.xm1"] == pytest.approx({"vgs": 3.3, "vgd": 3.3, "vds": 0.0})
     worst = devices.worst(volts)
-    assert worst["vgd"] == (pytest.approx(3.7), "xdut.xi.xm1")
+    assert worst["vgs"] == (pytest.approx(3.7), "xdut.xi.xm1")
     lines = devices.report(volts, found, "settle")
     assert any("xdut.xi.xm1 x2" in line for line in lines)
 

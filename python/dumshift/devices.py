@@ -141,28 +141,11 @@ def nodes_of(devices):
 
 
 def largest(columns, devices):
-    """{device path: {'vgs': V, 'vgd': V, 'vds': V}}, each the largest magnitude over the record.
+    """{device path: {'vgs': V, 'vgd': V, 'vds': V}}, each the largest magnitude over the record, source
+    and drain taken from the bias at every sample (largest_oriented).
 
     columns maps a node name to its waveform ('0' may be left out)."""
-    out = {}
-    for path, _, drain, gate, source, _, _ in devices:
-        wave = {}
-        for node in (drain, gate, source):
-            if node == "0":
-                wave[node] = 0.0
-            elif node in columns:
-                wave[node] = np.asarray(columns[node], dtype=float)
-            else:
-                raise MeasurementError(f"device {path}: waveform of {node} missing")
-        values = {"vgs": np.max(np.abs(wave[gate] - wave[source])),
-                  "vgd": np.max(np.abs(wave[gate] - wave[drain])),
-                  "vds": np.max(np.abs(wave[drain] - wave[source]))}
-        if not all(np.isfinite(v) for v in values.values()):
-            raise MeasurementError(f"device {path}: non-finite voltage")
-        out[path] = {key: float(value) for key, value in values.items()}
-    if not out:
-        raise MeasurementError("no devices listed")
-    return out
+    return largest_oriented(columns, devices)
 
 
 def worst(voltages):
@@ -190,21 +173,12 @@ def kind(device):
 
 
 def report(voltages, devices, label):
-    """Comment lines: the worst of each kind with its device, then every distinct device."""
+    """Comment lines: the worst of each kind with its device, then every distinct device (device_lines)."""
     lines = []
-    by_kind = {}
-    for device in devices:
-        by_kind.setdefault(kind(device), []).append(device[0])
-    for name, paths in sorted(by_kind.items()):
-        sub = {p: voltages[p] for p in paths}
-        w = worst(sub)
-        lines.append(f"# {label} {name}s ({len(paths)}): "
+    for name, (count, w) in kind_worst(voltages, devices).items():
+        lines.append(f"# {label} {name}, {count} devices: "
                      + ", ".join(f"{key} {w[key][0]:.3f} V ({w[key][1]})" for key in ("vgs", "vgd", "vds")))
-    for path, count, model, drain, gate, source, _ in distinct(devices):
-        v = voltages[path]
-        lines.append(f"# {label} device {path} x{count} {model} d={drain} g={gate} s={source}: "
-                     f"vgs {v['vgs']:.3f} vgd {v['vgd']:.3f} vds {v['vds']:.3f} V")
-    return lines
+    return lines + device_lines(voltages, devices, label)
 
 
 def oriented(columns, device):
