@@ -47,7 +47,7 @@ def test_slow_dc_dip_does_not_leak_into_the_phase():
 
 
 def test_record_not_settled_fails():
-    t, src, out = record(tau_ns=80.0)
+    t, src, out = record(tau_ns=120.0, step_deg=20.0)
     ends, gains = sw.envelope(t, src, out, 0.0, t[-1], F0)
     with pytest.raises(MeasurementError, match="not settled"):
         sw.switching_time(ends, gains)

@@ -25,11 +25,12 @@ from . import MeasurementError
 PHASE_TOL_DEG = 0.5          # the architecture's band (Budgets, RF switching time)
 AMP_TOL_DB = 0.1
 SETTLED_PERIODS = 10         # periods of each settled window
-# the last two settled windows agree within a fiftieth of the band: an exponential
-# tail of time constant tau then leaves at most about tau / 4.2 ns times that
-# (0.07 deg for 30 ns) between the settled values and the final ones
-SETTLED_DEG = 0.01
-SETTLED_DB = 0.002
+# the last two settled windows agree within a tenth of the band: above the
+# simulator's own ripple at 10 ps steps (about 0.05 deg a period, averaged over
+# 10 periods), and an exponential tail of 30 ns then leaves at most about
+# 0.36 deg between the settled values and the final ones
+SETTLED_DEG = 0.05
+SETTLED_DB = 0.01
 MIN_POINTS = 8               # samples a period needs for its fit
 
 
