@@ -411,6 +411,7 @@ def device_comments(columns, devices, t_reset, edges, states):
         at = f"strobe k{k} ({transition(states, k)})" if k else "the reset state"
         comments.append(f"# largest {key} {value:.3f} V ({path}, {hv.kind(by_path[path])}) at "
                         f"{when * 1e9:.1f} ns, {after * 1e9:.1f} ns into {at}")
+    kinds = hv.kind_figures(voltages, devices)
     for kind, (count, worst) in hv.kind_worst(voltages, devices).items():
         parts = []
         for key in ("vgs", "vgd", "vds"):
@@ -422,7 +423,7 @@ def device_comments(columns, devices, t_reset, edges, states):
     ramp = hv.worst(device_peaks(columns, devices, ~operating))
     comments.append("# during the supplies' ramp, before the reset's release: "
                     + ", ".join(f"{key} {ramp[key][0]:.3f} V ({ramp[key][1]})" for key in ("vgs", "vgd", "vds")))
-    return stress, comments
+    return stress, kinds, comments
 
 
 def main():
@@ -496,7 +497,7 @@ def main():
 
         # every hv device of the composed deck, the level shifters' included (finding 26)
         columns["0"] = np.zeros_like(t)
-        stress, lines = device_comments(columns, deck_devices(run_dir / DECK), t_reset, edges, states)
+        stress, kinds, lines = device_comments(columns, deck_devices(run_dir / DECK), t_reset, edges, states)
         comments += lines
 
         window = t >= t_stop - IQ_NS * 1e-9
@@ -512,6 +513,7 @@ def main():
     figures = [("settle_max_ns", settle_max * 1e9, 3), ("iq_ua", iq * 1e6, 6), ("decode_errors", decode_errors, 0),
                ("line_min_v", low_high["min"][0], 4), ("vgs_max_v", stress["vgs"][0], 4),
                ("vgd_max_v", stress["vgd"][0], 4), ("vds_max_v", stress["vds"][0], 4)]
+    figures += [(name, value, 4) for name, value in kinds]
     if not all(np.isfinite(value) for _, value, _ in figures):
         fail("non-finite figure")
     for line_text in comments:

@@ -235,3 +235,17 @@ def device_lines(voltages, devices, label):
         lines.append(f"# {label} device {path} x{count} {model} g={gate} diffusions {drain} {source}: "
                      f"vgs {v['vgs']:.3f} vgd {v['vgd']:.3f} vds {v['vds']:.3f} V")
     return lines
+
+
+KIND_TAG = {"selector switch": "selector", "bank switch": "bank", "trim switch": "trim",
+            "level shifter": "shifter"}
+
+
+def kind_figures(voltages, devices):
+    """[(figure name, V)]: the largest VGS, VGD and VDS of each kind, e.g. vgs_shifter_max_v."""
+    out = []
+    for name, (_, w) in kind_worst(voltages, devices).items():
+        if name not in KIND_TAG:
+            raise MeasurementError(f"a device of no known kind: {name}")
+        out += [(f"{key}_{KIND_TAG[name]}_max_v", w[key][0]) for key in ("vgs", "vgd", "vds")]
+    return out
