@@ -14,22 +14,32 @@ XMPI INB IN VDDL VDDL sg13_lv_pmos w=1u l=0.3u ng=1
 * PULL-DOWNS
 * At skew_cold they get only 1.08 V of gate drive against a fast PMOS at 3.6 V,
 * so the latch PMOS is made weak rather than these wide.
-* 3u/0.45u: about 2.7x the least width that flips the latch (with the keepers) at skew_cold;
-* minimum hv length for the most current from 1.08 V of gate drive.
-XMNX X IN VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
-+ ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMNY Y INB VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
-+ ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* 3.2u/0.45u: 2.8x the least width that flips the latch (with the keepers,
+* 1.1u to 1.15u) at skew_cold; minimum hv length for the most current from
+* 1.08 V of gate drive.
+XMNX X IN VSS VSS sg13_hv_nmos w=3.2u l=0.45u ng=1
++ ad=1.088p as=1.088p pd=7.08u ps=7.08u
+XMNY Y INB VSS VSS sg13_hv_nmos w=3.2u l=0.45u ng=1
++ ad=1.088p as=1.088p pd=7.08u ps=7.08u
 
 * KEEPERS
 * With VDD up and VDDL not yet up both pull-downs are off; without these the
 * losing latch node floats near VDD - |Vtp| and both buffers conduct (75 to
-* 227 uA per shifter). W/L of 0.15/4 is weak enough that the pull-downs (3u,
-* widened from 2u for it) still flip the latch with 2.7x width margin at
-* skew_cold; drawn as 0.3u/8u, the kit's least hv width at the same W/L.
-XMKX X Y VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+* 227 uA per shifter). W/L of 0.15/4 is weak enough that the pull-downs
+* still flip the latch with 2.8x width margin at skew_cold; drawn as
+* 0.3u/8u, the kit's least hv width at the same W/L.
+* Each is gated by its own node's buffer output (X low, OUT high: on), not by
+* the other latch node: gated by Y, the keeper's 2.4 um2 of gate coupled X's
+* 3.6 V fall into Y just as Y's pull-down let go, and Y dipped to -0.46 V
+* (fast_hot, the forward drain junction). OUT and OUTB stay put until the
+* latch has flipped, so they kick neither node. Gated so, the keeper on the
+* rising node holds on until that node passes its buffer's threshold: the
+* least pull-down width that flips the latch at skew_cold rose from 1.05-1.1u
+* to 1.1-1.15u, so the pull-downs went from 3u to 3.2u (a keeper of 0.3u/10u
+* would have kept 3u, at 4 um more per shifter and 8% more core area).
+XMKX X OUT VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
 + ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMKY Y X VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+XMKY Y OUTB VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
 + ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * LATCH
@@ -71,15 +81,15 @@ XMPI INB IN VDDL VDDL sg13_lv_pmos w=1u l=0.3u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * PULL-DOWNS
-XMNX X IN VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
-+ ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMNY Y INB VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
-+ ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMNX X IN VSS VSS sg13_hv_nmos w=3.2u l=0.45u ng=1
++ ad=1.088p as=1.088p pd=7.08u ps=7.08u
+XMNY Y INB VSS VSS sg13_hv_nmos w=3.2u l=0.45u ng=1
++ ad=1.088p as=1.088p pd=7.08u ps=7.08u
 
-* KEEPERS
-XMKX X Y VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+* KEEPERS, each gated by its own node's buffer output, as in lvlshift
+XMKX X OUT VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
 + ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMKY Y X VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+XMKY Y OUTB VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
 + ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * LATCH
@@ -115,15 +125,15 @@ XMPI INB IN VDDL VDDL sg13_lv_pmos w=1u l=0.3u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * PULL-DOWNS
-XMNX X IN VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
-+ ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMNY Y INB VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
-+ ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMNX X IN VSS VSS sg13_hv_nmos w=3.2u l=0.45u ng=1
++ ad=1.088p as=1.088p pd=7.08u ps=7.08u
+XMNY Y INB VSS VSS sg13_hv_nmos w=3.2u l=0.45u ng=1
++ ad=1.088p as=1.088p pd=7.08u ps=7.08u
 
-* KEEPERS
-XMKX X Y VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+* KEEPERS, each gated by its own node's buffer output, as in lvlshift
+XMKX X OUT VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
 + ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMKY Y X VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+XMKY Y OUTB VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
 + ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * LATCH
@@ -160,15 +170,15 @@ XMPI INB IN VDDL VDDL sg13_lv_pmos w=1u l=0.3u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * PULL-DOWNS
-XMNX X IN VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
-+ ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMNY Y INB VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
-+ ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMNX X IN VSS VSS sg13_hv_nmos w=3.2u l=0.45u ng=1
++ ad=1.088p as=1.088p pd=7.08u ps=7.08u
+XMNY Y INB VSS VSS sg13_hv_nmos w=3.2u l=0.45u ng=1
++ ad=1.088p as=1.088p pd=7.08u ps=7.08u
 
-* KEEPERS
-XMKX X Y VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+* KEEPERS, each gated by its own node's buffer output, as in lvlshift
+XMKX X OUT VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
 + ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMKY Y X VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+XMKY Y OUTB VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
 + ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * LATCH

@@ -86,9 +86,21 @@ CHANNEL = ACTIVE + FINGER + 3.85    # unit plate to unit plate across a switch
 TIE = 0.55              # height of the substrate ties and their ground line, under the lower bar
 STRAP = 3.0             # tap strap width (Metal5)
 TIER = 1.35             # rhigh pitch across a channel
-BUS_PITCH = 0.6         # gate and bias lines (Metal3), axis outwards
+# Gate and bias lines (Metal3), axis outwards, with a VSS shield (Metal3)
+# between each two. At 0.6 um and no shield, each line had 85 to 107 fF to
+# each neighbour over the core's height: a rising line kicked the neighbour
+# that its level shifter still held high 0.34 to 0.48 V over VDD (settle,
+# fast_hot; the shifter's falling output follows its rising one by the latch
+# node's rise, about 3 ns).
+BUS_PITCH = 1.1         # a line, 0.25 um, the shield's via landing (0.29 um), 0.25 um, the next line
+SHIELD_W = 0.2          # Metal3 least width
+REACH = -0.4            # the rhigh ends' Metal1 pads stay inside this x, clear of the innermost line
 BUS = [f"{gate}{bit}" for bit in sorted(BITS, reverse=True) for gate in ("G", "GB")]
-VSS_STRAP = 1.0 + BUS_PITCH * (len(BUS) - 1) + 0.15 + 1.05 + 2.1    # Metal5 over the bus, axis to its edge
+# Metal5 over the bus, axis to its edge: the outermost line, 0.35 um, the
+# 2 um via stacks to the substrate ties' ground line. It ends at 13.5 um, short
+# of bit 4's bar stacks (Metal5, from 14.14 um): with 1.05 um where 0.35 um
+# stands, it met them and put the bank's nodes on VSS (LVS).
+VSS_STRAP = 1.0 + BUS_PITCH * (len(BUS) - 1) + 0.15 + 0.35 + 2.1
 
 P = UNIT + GAP
 QUARTERS = [  # turn, bank, leg: bank A west, bank B east, both on F1 to the south
@@ -171,17 +183,23 @@ def rhigh(cell, x, y, length):
 def to_bus(cell, x, y, name):
     """Metal2 from a terminal at (x, y) to its bus line, Via2 down onto it."""
     bx = bus_x(name)
-    rect(cell, "Metal2", x - 0.15, y - 0.15, bx + 0.15, y + 0.15)
+    rect(cell, "Metal2", min(x, bx) - 0.15, y - 0.15, max(x, bx) + 0.15, y + 0.15)     # either side of its line
     stack(cell, "Metal2", "Metal3", bx, y, bx, y, vn_columns=1, vn_rows=1)
+
+
+OVER_BUS_Y = []         # heights of the Metal4 runs over the bus, kept clear by the shields' vias
 
 
 def over_bus(cell, x, y, name):
     """Metal4 from a terminal at (x, y) to its bus line, over Metal2 that another terminal takes on the same height."""
     bx = bus_x(name)
+    if x > bus_x(BUS[-1]) - BUS_PITCH / 2:
+        raise ValueError(f"{name}: a Metal4 run from {x:.2f} um would put its Metal3 pad on the bus or a shield")
+    OVER_BUS_Y.append(y)
     stack(cell, "Metal1", "Metal4", x, y, x, y, vn_columns=1, vn_rows=1)
     for layer in ("Metal2", "Metal3"):
         rect(cell, layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)          # least areas
-    rect(cell, "Metal4", x - 0.15, y - 0.15, bx + 0.15, y + 0.15)
+    rect(cell, "Metal4", min(x, bx) - 0.15, y - 0.15, max(x, bx) + 0.15, y + 0.15)
     stack(cell, "Metal3", "Metal4", bx, y, bx, y, vn_columns=1, vn_rows=1)
 
 
@@ -245,7 +263,7 @@ def leg(cell, bit, x0, yb, lower, upper, ends_up=False, detour=False):
     rect(cell, "Metal1", end + 0.37, gate_y - 0.08, rx - 0.2, gate_y + 0.08)
     heights = (sum(high) / 2, gate_y, sum(low) / 2)
     ends = [rhigh(cell, rx, y, length) for y, length in zip(heights, (b["bias_l"], b["gate_l"], b["bias_l"]))]
-    if max(ends) + 0.3 > -1.0 + BUS_PITCH:
+    if max(ends) + 0.3 > REACH:
         raise ValueError(f"bit {bit}: its rhigh reach {max(ends):.2f} um, past the bus")
     active = yb + ACTIVE
     ways = (active + 3.05, active + 2.05, active + 1.05)
@@ -324,7 +342,7 @@ def lane_legs(cell, legs, yb, boxes, plan):
                 start = points[bit]["from"][name]
                 rect(cell, "Metal1", riser - 0.13, min(start, y), riser + 0.13, max(start, y))
                 far = rhigh(cell, riser + 0.28, y, length)
-                if far + 0.3 > -1.0 + BUS_PITCH:
+                if far + 0.3 > REACH:
                     raise ValueError(f"bit {bit}: its {name} rhigh reaches {far:.2f} um, past the bus")
                 if index == 0 and len(tier) == 2:
                     over_bus(cell, far, y, net)
@@ -379,9 +397,26 @@ def quarter():
     rect(cell, "Metal5", -VSS_STRAP, 0, 0, top)
     for name in BUS:
         rect(cell, "Metal3", bus_x(name) - 0.15, 0, bus_x(name) + 0.15, top)
+    shields(cell, top)
     for y in (a + UNIT + TIE, c + UNIT + TIE, f + UNIT + TIE):
         stack(cell, "Metal1", "Metal5", -VSS_STRAP + 0.1, y - 0.4, -VSS_STRAP + 2.1, y + 0.4, vn_columns=4, vn_rows=2)
     return cell, h + UNIT, nets
+
+
+def shields(cell, top):
+    """A VSS line between each two bus lines, up to the VSS strap (Metal5) every 10 um or so, at heights
+    clear of the Metal4 runs over the bus."""
+    for left, right in zip(BUS[1:], BUS):
+        sx = (bus_x(left) + bus_x(right)) / 2
+        rect(cell, "Metal3", sx - SHIELD_W / 2, 0, sx + SHIELD_W / 2, top)
+        y = 1.0
+        while y < top - 1.0:
+            if all(abs(y - other) > 1.2 for other in OVER_BUS_Y):
+                stack(cell, "Metal3", "Metal5", sx, y, sx, y, vn_columns=1, vn_rows=1)
+                y += 10.0
+            else:
+                y += 0.5
+
 
 def ring(cell, mim_top):
     """Dummy units around the array, both plates on VSS, one Metal5 band; returns the band's outer edges."""

@@ -13,7 +13,11 @@ import klayout.db as db
 from kit import CELLS, layout, place, rect, shapes_of, stack, subcircuits, um
 
 SHIFTERS = subcircuits(CELLS / "lvlshift.spice")
-TRACKS = ("IN", "INB", "X", "Y", "OUT", "OUTB")
+# The latch nodes apart: X beside INB and OUT, Y beside OUT and OUTB. Side by side
+# (5 fF of track), X's fast fall kicked Y below VSS just as Y's pull-down let go;
+# every neighbour now moves, while its node is held only weakly, towards that
+# node's next level.
+TRACKS = ("IN", "INB", "X", "OUT", "Y", "OUTB")
 TRACK_Y = dict(zip(TRACKS, (5.8, 6.4, 7.0, 7.6, 8.2, 8.8)))
 NMOS_Y, PMOS_Y, PAD_Y, RAIL = 1.6, 10.6, 9.6, (13.4, 14.2)
 KIT_CELL = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}

@@ -94,3 +94,11 @@ def test_one_refuses_none_and_several():
         lvlshift.one(boxes, "Metal3", "IN", lambda b: b.left > 5)
     with pytest.raises(ValueError, match="2 Metal3 shapes"):
         lvlshift.one(boxes, "Metal3", "IN", lambda b: b.left >= 0)
+
+
+def test_latch_nodes_not_side_by_side():
+    """X and Y each have a track between them: side by side, X's fast fall kicked Y below VSS while Y's pull-down
+    was letting go (design notes, level shifter latch nodes)."""
+    from shifter import TRACKS, TRACK_Y
+    assert abs(TRACKS.index("X") - TRACKS.index("Y")) > 1
+    assert abs(TRACK_Y["X"] - TRACK_Y["Y"]) > 0.6 + 1e-9

@@ -78,6 +78,8 @@ RPO pout 0 50
 set num_threads=1
 save vdd vddl in_q4 in_q3 in_q2 in_q1 in_q0 in_t5 in_t4 in_t3 in_t2 in_t1 in_t0
 save g4 nc4 g3 nc3 g2 nc2 g1 h1 g0 h0 tg5 tgb5 tg4 tgb4 tg3 tgb3 tg2 tgb2 tg1 tgb1 tg0 tgb0
+save xlq4.x xlq4.y xlq3.x xlq3.y xlq2.x xlq2.y xlq1.x xlq1.y xlq0.x xlq0.y
+save xlt5.x xlt5.y xlt4.x xlt4.y xlt3.x xlt3.y xlt2.x xlt2.y xlt1.x xlt1.y xlt0.x xlt0.y
 tran 20p 1900n 0 0.1n
 
 meas tran vddv  avg v(vdd)  from=1n to=90n
@@ -135,6 +137,35 @@ let settle_x1_ns = settle_x1
 let settle_x2_ns = settle_x2
 let settle_x4_ns = settle_x4
 print settle_x1_ns settle_x2_ns settle_x4_ns
+
+* RAILS
+* Every latch node (X, Y) and every output against VSS and VDD over the whole
+* record, for the devices' voltages (design review, finding 26): the lowest
+* and the highest over VDD of each shifter's latch nodes and of each output,
+* then the worst of all as latch_low_v, latch_over_v, out_low_v, out_over_v.
+let latch_low_v = 0
+let latch_over_v = 0
+foreach l xlq4 xlq3 xlq2 xlq1 xlq0 xlt5 xlt4 xlt3 xlt2 xlt1 xlt0
+  let lx = vecmin(v({$l}.x))
+  let ly = vecmin(v({$l}.y))
+  let lo = (lx + ly - abs(lx - ly))/2
+  let hx = vecmax(v({$l}.x))
+  let hy = vecmax(v({$l}.y))
+  let hi = (hx + hy + abs(hx - hy))/2 - vddv
+  echo "latch nodes of $l: lowest $&lo V, over VDD $&hi V"
+  let latch_low_v = (latch_low_v + lo - abs(latch_low_v - lo))/2
+  let latch_over_v = (latch_over_v + hi + abs(latch_over_v - hi))/2
+end
+let out_low_v = 0
+let out_over_v = 0
+foreach o $outs
+  let lo = vecmin(v($o))
+  let hi = vecmax(v($o)) - vddv
+  echo "output $o: lowest $&lo V, over VDD $&hi V"
+  let out_low_v = (out_low_v + lo - abs(out_low_v - lo))/2
+  let out_over_v = (out_over_v + hi + abs(out_over_v - hi))/2
+end
+print latch_low_v latch_over_v out_low_v out_over_v
 if unswitched eq 0
   let settle_max_ns = (settle_x1_ns + settle_x2_ns + abs(settle_x1_ns - settle_x2_ns))/2
   let settle_max_ns = (settle_max_ns + settle_x4_ns + abs(settle_max_ns - settle_x4_ns))/2
