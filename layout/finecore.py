@@ -413,6 +413,7 @@ def shields(cell, top):
         while y < top - 1.0:
             if all(abs(y - other) > 1.2 for other in OVER_BUS_Y):
                 stack(cell, "Metal3", "Metal5", sx, y, sx, y, vn_columns=1, vn_rows=1)
+                rect(cell, "Metal4", sx - 0.145, y - 0.3, sx + 0.145, y + 0.3)      # Metal4 least area
                 y += 10.0
             else:
                 y += 0.5
