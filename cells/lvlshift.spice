@@ -16,7 +16,8 @@ XMPI INB IN VDDL VDDL sg13_lv_pmos w=1u l=0.3u ng=1
 * so the latch PMOS is made weak rather than these wide.
 * 3.2u/0.45u: 2.8x the least width that flips the latch (with the keepers,
 * 1.1u to 1.15u) at skew_cold; minimum hv length for the most current from
-* 1.08 V of gate drive.
+* 1.08 V of gate drive. (3u with the single-device keepers, whose least
+* width was 1.05u to 1.1u.)
 XMNX X IN VSS VSS sg13_hv_nmos w=3.2u l=0.45u ng=1
 + ad=1.088p as=1.088p pd=7.08u ps=7.08u
 XMNY Y INB VSS VSS sg13_hv_nmos w=3.2u l=0.45u ng=1
@@ -25,21 +26,27 @@ XMNY Y INB VSS VSS sg13_hv_nmos w=3.2u l=0.45u ng=1
 * KEEPERS
 * With VDD up and VDDL not yet up both pull-downs are off; without these the
 * losing latch node floats near VDD - |Vtp| and both buffers conduct (75 to
-* 227 uA per shifter). W/L of 0.15/4 is weak enough that the pull-downs
-* still flip the latch with 2.8x width margin at skew_cold; drawn as
-* 0.3u/8u, the kit's least hv width at the same W/L.
-* Each is gated by its own node's buffer output (X low, OUT high: on), not by
-* the other latch node: gated by Y, the keeper's 2.4 um2 of gate coupled X's
-* 3.6 V fall into Y just as Y's pull-down let go, and Y dipped to -0.46 V
-* (fast_hot, the forward drain junction). OUT and OUTB stay put until the
-* latch has flipped, so they kick neither node. Gated so, the keeper on the
-* rising node holds on until that node passes its buffer's threshold: the
-* least pull-down width that flips the latch at skew_cold rose from 1.05-1.1u
-* to 1.1-1.15u, so the pull-downs went from 3u to 3.2u (a keeper of 0.3u/10u
-* would have kept 3u, at 4 um more per shifter and 8% more core area).
-XMKX X OUT VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+* 227 uA per shifter). Each is gated by the other latch node, so that it
+* pulls the losing node down from wherever the power-up left it.
+* Each is a pair in series: a short switch on the latch node, gated by the
+* other node, then a long device gated by VDD that sets the weakness. As one
+* 0.3u/8u device gated by the other node, its 2.4 um2 of gate coupled that
+* node's 3.6 V fall into this node just as this node's pull-down let go, and
+* the node dipped to -0.46 V (fast_hot, the forward drain junction); the
+* 0.3u/0.45u switch couples a seventeenth of that, and the long device's
+* gate is a quiet rail. (Gated by its own node's buffer output instead, a
+* keeper let go of a node that the power-up left half way: 160 uA per
+* shifter with VDDL down.)
+* W/L of the pair about 0.036, as the single 0.15/4 was: weak enough that
+* the pull-downs flip the latch with 2.8x width margin at skew_cold; the long
+* device drawn as 0.3u/8u, the kit's least hv width.
+XMRX KX VDD VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
 + ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMKY Y OUTB VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+XMKX X Y KX VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMRY KY VDD VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMKY Y X KY VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 + ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * LATCH
@@ -86,10 +93,14 @@ XMNX X IN VSS VSS sg13_hv_nmos w=3.2u l=0.45u ng=1
 XMNY Y INB VSS VSS sg13_hv_nmos w=3.2u l=0.45u ng=1
 + ad=1.088p as=1.088p pd=7.08u ps=7.08u
 
-* KEEPERS, each gated by its own node's buffer output, as in lvlshift
-XMKX X OUT VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+* KEEPERS, a series pair each, as in lvlshift
+XMRX KX VDD VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
 + ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMKY Y OUTB VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+XMKX X Y KX VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMRY KY VDD VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMKY Y X KY VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 + ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * LATCH
@@ -130,10 +141,14 @@ XMNX X IN VSS VSS sg13_hv_nmos w=3.2u l=0.45u ng=1
 XMNY Y INB VSS VSS sg13_hv_nmos w=3.2u l=0.45u ng=1
 + ad=1.088p as=1.088p pd=7.08u ps=7.08u
 
-* KEEPERS, each gated by its own node's buffer output, as in lvlshift
-XMKX X OUT VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+* KEEPERS, a series pair each, as in lvlshift
+XMRX KX VDD VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
 + ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMKY Y OUTB VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+XMKX X Y KX VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMRY KY VDD VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMKY Y X KY VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 + ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * LATCH
@@ -175,10 +190,14 @@ XMNX X IN VSS VSS sg13_hv_nmos w=3.2u l=0.45u ng=1
 XMNY Y INB VSS VSS sg13_hv_nmos w=3.2u l=0.45u ng=1
 + ad=1.088p as=1.088p pd=7.08u ps=7.08u
 
-* KEEPERS, each gated by its own node's buffer output, as in lvlshift
-XMKX X OUT VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+* KEEPERS, a series pair each, as in lvlshift
+XMRX KX VDD VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
 + ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMKY Y OUTB VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+XMKX X Y KX VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMRY KY VDD VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMKY Y X KY VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 + ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * LATCH

@@ -2,7 +2,9 @@
 
 NMOS row over a VSS rail, PMOS row under a VDD rail. Between the rows, one
 Metal2 track a net; NMOS terminals reach it on Metal1, PMOS terminals on
-Metal3, so that the two rows may overlap freely. Every device is its
+Metal3, so that the two rows may overlap freely. A one-finger hv NMOS may
+have its source on a track (the keepers' series pairs), and VDD has a track
+of its own for the gates that it holds on. Every device is its
 schematic's, in the schematic's order; a variant with wider output buffers
 is drawn the same way, only longer. The input leaves at the top edge on
 Metal3, the two outputs at the bottom edge on Metal3.
@@ -17,9 +19,13 @@ SHIFTERS = subcircuits(CELLS / "lvlshift.spice")
 # (5 fF of track), X's fast fall kicked Y below VSS just as Y's pull-down let go;
 # every neighbour now moves, while its node is held only weakly, towards that
 # node's next level.
-TRACKS = ("IN", "INB", "X", "OUT", "Y", "OUTB")
-TRACK_Y = dict(zip(TRACKS, (5.8, 6.4, 7.0, 7.6, 8.2, 8.8)))
-NMOS_Y, PMOS_Y, PAD_Y, RAIL = 1.6, 10.6, 9.6, (13.4, 14.2)
+# KX and KY, the keepers' inner nodes, share one height: each reaches only
+# across two neighbouring devices, KX's pair drawn before KY's. VDD, for the
+# keepers' long devices' gates, rises to its rail past the last device.
+TRACKS = ("IN", "INB", "X", "OUT", "Y", "OUTB", "KX", "KY", "VDD")
+TRACK_Y = dict(zip(TRACKS, (5.8, 6.4, 7.0, 7.6, 8.2, 8.8, 9.4, 9.4, 10.0)))
+NMOS_Y, PMOS_Y, PAD_Y, RAIL = 1.6, 11.8, 10.8, (14.6, 15.4)
+RAILS = ("VSS", "VDD", "VDDL")
 KIT_CELL = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 SHIFTER_PORTS = ["IN", "OUT", "OUTB", "VDD", "VDDL", "VSS"]
 
@@ -33,9 +39,12 @@ def shifter_devices(name):
     for device, (drain, gate, source, bulk), model, values in devices:
         kind = KIT_CELL[model]
         rail = {"nmos": "VSS", "nmosHV": "VSS", "pmos": "VDDL", "pmosHV": "VDD"}[kind]
-        if source != rail or bulk != rail or gate not in TRACKS or drain not in TRACKS or values.get("m", 1) != 1:
-            raise ValueError(f"{name}/{device}: the drawn cell puts source and bulk on {rail}, gate and drain "
-                             f"on the tracks {TRACKS}, one device an instance")
+        inner = kind == "nmosHV" and int(values.get("ng", 1)) == 1 and source in TRACKS and source not in RAILS
+        if (source != rail and not inner) or bulk != rail or gate not in TRACKS or drain not in TRACKS \
+                or drain in RAILS or values.get("m", 1) != 1:
+            raise ValueError(f"{name}/{device}: the drawn cell puts bulk on {rail}, source on {rail} (or, for a "
+                             f"one-finger hv NMOS, on a track), gate and drain on the tracks {TRACKS}, one "
+                             f"device an instance")
         table.append((kind, um(values["w"]), um(values["l"]), int(values.get("ng", 1)), source, gate, drain))
     return table
 
@@ -73,7 +82,9 @@ def level_shifter(name, cell_name=None):
         stack(cell, "GatPoly", "Metal1", gx, gy, gx, gy, vn_columns=1, vn_rows=1)
         for index, strip in enumerate(strips):
             sx = strip.center().x
-            if index % 2 == 0:      # source to its rail
+            if index % 2 == 0 and source not in RAILS:     # a series device's source, to its track
+                terminal(cell, row, sx, active, source, reach)
+            elif index % 2 == 0:    # source to its rail
                 if row == "n":
                     rect(cell, "Metal1", strip.left, 0.4, strip.right, active.bottom + 0.1)
                 else:
@@ -109,6 +120,13 @@ def level_shifter(name, cell_name=None):
     exits = {"OUT": width - 1.6, "OUTB": width - 1.0}
     for net, ex in exits.items():
         track(reach, net, ex)
+    if "VDD" in reach:      # the VDD track up to its rail on Metal3, past the OUTB exit's track
+        vx = width - 1.0
+        track(reach, "VDD", vx)
+        rect(cell, "Metal3", vx - 0.1, TRACK_Y["VDD"] - 0.15, vx + 0.1, RAIL[1] - 0.1)
+        stack(cell, "Metal2", "Metal3", vx, TRACK_Y["VDD"], vx, TRACK_Y["VDD"], vn_columns=1, vn_rows=1)
+        stack(cell, "Metal1", "Metal3", vx, sum(RAIL) / 2, vx, sum(RAIL) / 2, vn_columns=1, vn_rows=1)
+        rect(cell, "Metal2", vx - 0.13, RAIL[0] + 0.1, vx + 0.13, RAIL[1] - 0.1)      # Metal2 least area
     for net, xs in reach.items():
         ty = TRACK_Y[net]
         rect(cell, "Metal2", min(xs) - 0.15, ty - 0.13, max(xs) + 0.15, ty + 0.13)
