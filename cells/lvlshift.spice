@@ -14,22 +14,39 @@ XMPI INB IN VDDL VDDL sg13_lv_pmos w=1u l=0.3u ng=1
 * PULL-DOWNS
 * At skew_cold they get only 1.08 V of gate drive against a fast PMOS at 3.6 V,
 * so the latch PMOS is made weak rather than these wide.
-* 3u/0.45u: about 2.7x the least width that flips the latch (with the keepers) at skew_cold;
-* minimum hv length for the most current from 1.08 V of gate drive.
-XMNX X IN VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
-+ ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMNY Y INB VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
-+ ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* 3.2u/0.45u: 2.8x the least width that flips the latch (with the keepers,
+* 1.1u to 1.15u) at skew_cold; minimum hv length for the most current from
+* 1.08 V of gate drive. (3u with the single-device keepers, whose least
+* width was 1.05u to 1.1u.)
+XMNX X IN VSS VSS sg13_hv_nmos w=3.2u l=0.45u ng=1
++ ad=1.088p as=1.088p pd=7.08u ps=7.08u
+XMNY Y INB VSS VSS sg13_hv_nmos w=3.2u l=0.45u ng=1
++ ad=1.088p as=1.088p pd=7.08u ps=7.08u
 
 * KEEPERS
 * With VDD up and VDDL not yet up both pull-downs are off; without these the
 * losing latch node floats near VDD - |Vtp| and both buffers conduct (75 to
-* 227 uA per shifter). W/L of 0.15/4 is weak enough that the pull-downs (3u,
-* widened from 2u for it) still flip the latch with 2.7x width margin at
-* skew_cold; drawn as 0.3u/8u, the kit's least hv width at the same W/L.
-XMKX X Y VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+* 227 uA per shifter). Each is gated by the other latch node, so that it
+* pulls the losing node down from wherever the power-up left it.
+* Each is a pair in series: a short switch on the latch node, gated by the
+* other node, then a long device gated by VDD that sets the weakness. As one
+* 0.3u/8u device gated by the other node, its 2.4 um2 of gate coupled that
+* node's 3.6 V fall into this node just as this node's pull-down let go, and
+* the node dipped to -0.46 V (fast_hot, the forward drain junction); the
+* 0.3u/0.45u switch couples a seventeenth of that, and the long device's
+* gate is a quiet rail. (Gated by its own node's buffer output instead, a
+* keeper let go of a node that the power-up left half way: 160 uA per
+* shifter with VDDL down.)
+* W/L of the pair about 0.036, as the single 0.15/4 was: weak enough that
+* the pull-downs flip the latch with 2.8x width margin at skew_cold; the long
+* device drawn as 0.3u/8u, the kit's least hv width.
+XMRX KX VDD VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
 + ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMKY Y X VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+XMKX X Y KX VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMRY KY VDD VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMKY Y X KY VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 + ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * LATCH
@@ -71,15 +88,19 @@ XMPI INB IN VDDL VDDL sg13_lv_pmos w=1u l=0.3u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * PULL-DOWNS
-XMNX X IN VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
-+ ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMNY Y INB VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
-+ ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMNX X IN VSS VSS sg13_hv_nmos w=3.2u l=0.45u ng=1
++ ad=1.088p as=1.088p pd=7.08u ps=7.08u
+XMNY Y INB VSS VSS sg13_hv_nmos w=3.2u l=0.45u ng=1
++ ad=1.088p as=1.088p pd=7.08u ps=7.08u
 
-* KEEPERS
-XMKX X Y VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+* KEEPERS, a series pair each, as in lvlshift
+XMRX KX VDD VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
 + ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMKY Y X VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+XMKX X Y KX VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMRY KY VDD VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMKY Y X KY VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 + ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * LATCH
@@ -115,15 +136,19 @@ XMPI INB IN VDDL VDDL sg13_lv_pmos w=1u l=0.3u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * PULL-DOWNS
-XMNX X IN VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
-+ ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMNY Y INB VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
-+ ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMNX X IN VSS VSS sg13_hv_nmos w=3.2u l=0.45u ng=1
++ ad=1.088p as=1.088p pd=7.08u ps=7.08u
+XMNY Y INB VSS VSS sg13_hv_nmos w=3.2u l=0.45u ng=1
++ ad=1.088p as=1.088p pd=7.08u ps=7.08u
 
-* KEEPERS
-XMKX X Y VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+* KEEPERS, a series pair each, as in lvlshift
+XMRX KX VDD VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
 + ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMKY Y X VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+XMKX X Y KX VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMRY KY VDD VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMKY Y X KY VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 + ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * LATCH
@@ -160,15 +185,19 @@ XMPI INB IN VDDL VDDL sg13_lv_pmos w=1u l=0.3u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * PULL-DOWNS
-XMNX X IN VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
-+ ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMNY Y INB VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
-+ ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMNX X IN VSS VSS sg13_hv_nmos w=3.2u l=0.45u ng=1
++ ad=1.088p as=1.088p pd=7.08u ps=7.08u
+XMNY Y INB VSS VSS sg13_hv_nmos w=3.2u l=0.45u ng=1
++ ad=1.088p as=1.088p pd=7.08u ps=7.08u
 
-* KEEPERS
-XMKX X Y VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+* KEEPERS, a series pair each, as in lvlshift
+XMRX KX VDD VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
 + ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMKY Y X VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+XMKX X Y KX VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMRY KY VDD VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMKY Y X KY VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 + ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * LATCH
