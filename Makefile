@@ -68,7 +68,7 @@ LVLSHIFT_GDS := build/layout/lvlshift.gds build/layout/lvlshift_x2.gds build/lay
 layout: build/layout/finecore.gds build/layout/quadsw.gds $(LVLSHIFT_GDS)
 
 # The script takes every size from the schematic, so the schematic's cells are its sources too.
-build/layout/finecore.gds: layout/finecore.py cells/finecore.spice cells/finebank.spice cells/lvlshift.spice
+build/layout/finecore.gds: layout/finecore.py layout/shifter.py layout/kit.py cells/finecore.spice cells/finebank.spice cells/lvlshift.spice
 	$(PYTHON_EXE) layout/finecore.py
 
 # The level shifters outside the core, one block each (signoff/lvlshift.toml),

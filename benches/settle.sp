@@ -43,28 +43,28 @@ settle: whole-circuit settling by node class, the line's dip, idle current, deco
 .save v(xdut.b4) v(xdut.b3) v(xdut.b2) v(xdut.b1) v(xdut.b0)
 .save v(xdut.t5) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
 .save v(xdut.xrf.nc4) v(xdut.xrf.nc3) v(xdut.xrf.nc2) v(xdut.xrf.h1) v(xdut.xrf.h0)
-.save v(xdut.xrf.xlq4.inb) v(xdut.xrf.xlq4.x) v(xdut.xrf.xlq4.y)
-.save v(xdut.xrf.xlq3.inb) v(xdut.xrf.xlq3.x) v(xdut.xrf.xlq3.y)
-.save v(xdut.xrf.xlq2.inb) v(xdut.xrf.xlq2.x) v(xdut.xrf.xlq2.y)
-.save v(xdut.xrf.xlq1.inb) v(xdut.xrf.xlq1.x) v(xdut.xrf.xlq1.y)
-.save v(xdut.xrf.xlq0.inb) v(xdut.xrf.xlq0.x) v(xdut.xrf.xlq0.y)
-.save v(xdut.xrf.xlt5.inb) v(xdut.xrf.xlt5.x) v(xdut.xrf.xlt5.y)
-.save v(xdut.xrf.xlt4.inb) v(xdut.xrf.xlt4.x) v(xdut.xrf.xlt4.y)
-.save v(xdut.xrf.xlt3.inb) v(xdut.xrf.xlt3.x) v(xdut.xrf.xlt3.y)
-.save v(xdut.xrf.xlt2.inb) v(xdut.xrf.xlt2.x) v(xdut.xrf.xlt2.y)
-.save v(xdut.xrf.xlt1.inb) v(xdut.xrf.xlt1.x) v(xdut.xrf.xlt1.y)
-.save v(xdut.xrf.xlt0.inb) v(xdut.xrf.xlt0.x) v(xdut.xrf.xlt0.y)
+.save v(xdut.xrf.xlq4.inb) v(xdut.xrf.xlq4.x) v(xdut.xrf.xlq4.y) v(xdut.xrf.xlq4.kx) v(xdut.xrf.xlq4.ky)
+.save v(xdut.xrf.xlq3.inb) v(xdut.xrf.xlq3.x) v(xdut.xrf.xlq3.y) v(xdut.xrf.xlq3.kx) v(xdut.xrf.xlq3.ky)
+.save v(xdut.xrf.xlq2.inb) v(xdut.xrf.xlq2.x) v(xdut.xrf.xlq2.y) v(xdut.xrf.xlq2.kx) v(xdut.xrf.xlq2.ky)
+.save v(xdut.xrf.xlq1.inb) v(xdut.xrf.xlq1.x) v(xdut.xrf.xlq1.y) v(xdut.xrf.xlq1.kx) v(xdut.xrf.xlq1.ky)
+.save v(xdut.xrf.xlq0.inb) v(xdut.xrf.xlq0.x) v(xdut.xrf.xlq0.y) v(xdut.xrf.xlq0.kx) v(xdut.xrf.xlq0.ky)
+.save v(xdut.xrf.xlt5.inb) v(xdut.xrf.xlt5.x) v(xdut.xrf.xlt5.y) v(xdut.xrf.xlt5.kx) v(xdut.xrf.xlt5.ky)
+.save v(xdut.xrf.xlt4.inb) v(xdut.xrf.xlt4.x) v(xdut.xrf.xlt4.y) v(xdut.xrf.xlt4.kx) v(xdut.xrf.xlt4.ky)
+.save v(xdut.xrf.xlt3.inb) v(xdut.xrf.xlt3.x) v(xdut.xrf.xlt3.y) v(xdut.xrf.xlt3.kx) v(xdut.xrf.xlt3.ky)
+.save v(xdut.xrf.xlt2.inb) v(xdut.xrf.xlt2.x) v(xdut.xrf.xlt2.y) v(xdut.xrf.xlt2.kx) v(xdut.xrf.xlt2.ky)
+.save v(xdut.xrf.xlt1.inb) v(xdut.xrf.xlt1.x) v(xdut.xrf.xlt1.y) v(xdut.xrf.xlt1.kx) v(xdut.xrf.xlt1.ky)
+.save v(xdut.xrf.xlt0.inb) v(xdut.xrf.xlt0.x) v(xdut.xrf.xlt0.y) v(xdut.xrf.xlt0.kx) v(xdut.xrf.xlt0.ky)
 * the drawn core's five level shifters, flat (xls4_x) and hierarchical (xls4.x)
-.save v(xdut.xrf.xf.xls4_inb) v(xdut.xrf.xf.xls4_x) v(xdut.xrf.xf.xls4_y)
-.save v(xdut.xrf.xf.xls4.inb) v(xdut.xrf.xf.xls4.x) v(xdut.xrf.xf.xls4.y)
-.save v(xdut.xrf.xf.xls3_inb) v(xdut.xrf.xf.xls3_x) v(xdut.xrf.xf.xls3_y)
-.save v(xdut.xrf.xf.xls3.inb) v(xdut.xrf.xf.xls3.x) v(xdut.xrf.xf.xls3.y)
-.save v(xdut.xrf.xf.xls2_inb) v(xdut.xrf.xf.xls2_x) v(xdut.xrf.xf.xls2_y)
-.save v(xdut.xrf.xf.xls2.inb) v(xdut.xrf.xf.xls2.x) v(xdut.xrf.xf.xls2.y)
-.save v(xdut.xrf.xf.xls1_inb) v(xdut.xrf.xf.xls1_x) v(xdut.xrf.xf.xls1_y)
-.save v(xdut.xrf.xf.xls1.inb) v(xdut.xrf.xf.xls1.x) v(xdut.xrf.xf.xls1.y)
-.save v(xdut.xrf.xf.xls0_inb) v(xdut.xrf.xf.xls0_x) v(xdut.xrf.xf.xls0_y)
-.save v(xdut.xrf.xf.xls0.inb) v(xdut.xrf.xf.xls0.x) v(xdut.xrf.xf.xls0.y)
+.save v(xdut.xrf.xf.xls4_inb) v(xdut.xrf.xf.xls4_x) v(xdut.xrf.xf.xls4_y) v(xdut.xrf.xf.xls4_kx) v(xdut.xrf.xf.xls4_ky)
+.save v(xdut.xrf.xf.xls4.inb) v(xdut.xrf.xf.xls4.x) v(xdut.xrf.xf.xls4.y) v(xdut.xrf.xf.xls4.kx) v(xdut.xrf.xf.xls4.ky)
+.save v(xdut.xrf.xf.xls3_inb) v(xdut.xrf.xf.xls3_x) v(xdut.xrf.xf.xls3_y) v(xdut.xrf.xf.xls3_kx) v(xdut.xrf.xf.xls3_ky)
+.save v(xdut.xrf.xf.xls3.inb) v(xdut.xrf.xf.xls3.x) v(xdut.xrf.xf.xls3.y) v(xdut.xrf.xf.xls3.kx) v(xdut.xrf.xf.xls3.ky)
+.save v(xdut.xrf.xf.xls2_inb) v(xdut.xrf.xf.xls2_x) v(xdut.xrf.xf.xls2_y) v(xdut.xrf.xf.xls2_kx) v(xdut.xrf.xf.xls2_ky)
+.save v(xdut.xrf.xf.xls2.inb) v(xdut.xrf.xf.xls2.x) v(xdut.xrf.xf.xls2.y) v(xdut.xrf.xf.xls2.kx) v(xdut.xrf.xf.xls2.ky)
+.save v(xdut.xrf.xf.xls1_inb) v(xdut.xrf.xf.xls1_x) v(xdut.xrf.xf.xls1_y) v(xdut.xrf.xf.xls1_kx) v(xdut.xrf.xf.xls1_ky)
+.save v(xdut.xrf.xf.xls1.inb) v(xdut.xrf.xf.xls1.x) v(xdut.xrf.xf.xls1.y) v(xdut.xrf.xf.xls1.kx) v(xdut.xrf.xf.xls1.ky)
+.save v(xdut.xrf.xf.xls0_inb) v(xdut.xrf.xf.xls0_x) v(xdut.xrf.xf.xls0_y) v(xdut.xrf.xf.xls0_kx) v(xdut.xrf.xf.xls0_ky)
+.save v(xdut.xrf.xf.xls0.inb) v(xdut.xrf.xf.xls0.x) v(xdut.xrf.xf.xls0.y) v(xdut.xrf.xf.xls0.kx) v(xdut.xrf.xf.xls0.ky)
 * line nodes RFIN, M, F0 (= B), F1, RFOUT and quadsw's inner nodes X, Y, Z, W
 .save v(rfin) v(xdut.xrf.m) v(xdut.xrf.f0) v(xdut.xrf.f1) v(rfout)
 .save v(xdut.xrf.x) v(xdut.xrf.y) v(xdut.xrf.z) v(xdut.xrf.w)
