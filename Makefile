@@ -218,7 +218,7 @@ crossings: deps ctrl blocks
 temp-table: deps ctrl blocks
 	$(SIGNOFF) sim benches/offline.toml temptable --corner tt --samples 0
 
-# 100 ns at each power, the worst word at the worst corner
+# the worst word at the worst corner, each level held four times as long as settled
 p1db-long: deps ctrl blocks
 	$(SIGNOFF) sim benches/offline.toml p1db_long --corner fast_hot
 

@@ -22,14 +22,12 @@ import p1db_post  # noqa: E402
 import rfbench  # noqa: E402
 import settle_post  # noqa: E402
 from dumshift import F0_HZ, LSB_DEG, N_STATES, Z0_OHM, MeasurementError  # noqa: E402
-from dumshift.compression import dbm_from_peak, input_p1db  # noqa: E402
 from dumshift.phase import fit_phase, match_figures  # noqa: E402
-from dumshift.tone import fundamental, read_wrdata  # noqa: E402
 from dumshift.touchstone import read_states  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot", "skew_cold")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red", "skew_cold": "tab:purple"}
-WORD_COLOURS = {15: "tab:blue", 31: "tab:orange", 47: "tab:green", 63: "tab:red"}
+WORD_COLOURS = {30: "tab:blue", 62: "tab:orange", 94: "tab:green", 126: "tab:red"}
 SIZE_IN, DPI = (8.0, 5.0), 100          # 800 x 500 px
 MAX_BYTES = 100_000
 RL_ROW_DB = 9.0
@@ -162,25 +160,22 @@ def plot_match(runs, out):
 # P1DB
 
 def p1db_runs(spec):
+    """[(corner, trim code, {word: compression fit}, core view)], each fit from the run's settled records."""
     runs = []
     for corner, folder in corner_folders(spec, "p1db"):
-        points = p1db_post.read_points(folder / "p1db_points.txt")
-        words = sorted({point[0] for point in points})
+        levels = p1db_post.read_levels(folder / p1db_post.LEVELS)
+        words = sorted({level.word for level in levels})
         missing = sorted(set(p1db_post.REQUIRED_WORDS) - set(words))
         if missing:
             raise PlotError(f"{folder}: no sweep of words {missing}")
-        fits = {}
+        fits, records = {}, {}
         for word in words:
-            pin, pout = [], []
-            for _, index, index_text, pin_dbm in (point for point in points if point[0] == word):
-                t, v = read_wrdata(p1db_post.data_path(folder, word, index, index_text), ["time", "v(rfout)"])
-                pin.append(pin_dbm)
-                pout.append(float(dbm_from_peak(fundamental(t, v, F0_HZ, p1db_post.PERIODS).amplitude, Z0_OHM)))
-            fits[word] = input_p1db(pin, pout)
+            fits[word], measured = p1db_post.word_results(folder, levels, word)
+            records[word] = [(m.level.pin_dbm, m.gain_db) for m in measured if m.level.role == "p1db"]
         least = min(fit.p1db_in_dbm for fit in fits.values())
         agree("p1db_min_dbm", least, printed(folder / "command.log", "p1db_min_dbm"), folder)
         trim = int(printed(folder / "command.log", "trim_code"))
-        runs.append((corner, trim, fits, core_view(folder)))
+        runs.append((corner, trim, fits, records, core_view(folder)))
     return runs
 
 
@@ -188,11 +183,14 @@ def plot_p1db(runs, out):
     columns = 1 if len(runs) == 1 else 2
     rows = (len(runs) + columns - 1) // columns
     fig, axes = plt.subplots(rows, columns, figsize=SIZE_IN, sharex=True, sharey=True, squeeze=False)
-    for ax, (corner, trim, fits, _) in zip(axes.flat, runs):
+    for ax, (corner, trim, fits, records, _) in zip(axes.flat, runs):
         for word, fit in fits.items():
             ax.plot(fit.pin_dbm, fit.gain_db - fit.gain_ss_db, "o-", ms=3, lw=0.9,
                     color=WORD_COLOURS.get(word), label=f"word {word}: {fit.p1db_in_dbm:.1f} dBm")
             ax.plot([fit.p1db_in_dbm], [-1.0], "x", ms=7, color=WORD_COLOURS.get(word))
+            # the device-voltage record at the P1dB power: its own compression, the fit's check
+            ax.plot([p for p, _ in records[word]], [g - fit.gain_ss_db for _, g in records[word]], "o", ms=6,
+                    mfc="none", color=WORD_COLOURS.get(word))
         ax.axhline(-1.0, color="0.4", lw=0.7, ls="--")
         ax.axvline(0.0, color="red", lw=0.7, ls=":")
         ax.set_title(f"{corner}, trim {trim}", fontsize=8)
@@ -204,9 +202,10 @@ def plot_p1db(runs, out):
         ax.set_xlabel("available input power (dBm)")
     for ax in axes[:, 0]:
         ax.set_ylabel("gain change (dB)")
-    fig.suptitle(f"Compression at 2.4 GHz, input 1 dB points (row: 0 dBm at least): p1db bench, "
-                 f"{views_label({r[3] for r in runs})}", fontsize=9)
-    fig.tight_layout()
+    fig.suptitle(f"Compression at 2.4 GHz, 10 pF into 50 ohm at each port, settled levels (row: 0 dBm at least)\n"
+                 f"x: input 1 dB point, o: the P1dB record's own compression; p1db bench, "
+                 f"{views_label({r[4] for r in runs})}", fontsize=9)
+    fig.tight_layout(rect=(0, 0, 1, 0.95))
     save(fig, out)
 
 

@@ -142,3 +142,73 @@ def read_wrdata(path, names):
     if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names):
         raise MeasurementError(f"{path}: expected {len(names)} columns and two or more rows")
     return [data[:, column] for column in range(len(names))]
+
+
+def fundamental_until(t, x, f0, t_end, periods):
+    """Tone of x(t) at f0 over the `periods` whole periods that end at t_end, inside the record.
+
+    The record is cut at t_end, its value there interpolated when t_end falls
+    between samples, and the cut record goes to fundamental(). Raises
+    MeasurementError if t_end lies outside the record (beyond one part in 1e6
+    of a period), or as fundamental() does.
+    """
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if t.ndim != 1 or t.shape != x.shape or t.size < 2:
+        raise MeasurementError("time and waveform must be 1-D arrays of one length, two samples or more")
+    slack = 1e-6 / f0
+    if not (t[0] - slack <= t_end <= t[-1] + slack):
+        raise MeasurementError(f"window end {t_end} s lies outside the record ({t[0]} s to {t[-1]} s)")
+    t_end = min(max(t_end, t[0]), t[-1])
+    upto = int(np.searchsorted(t, t_end, side="right"))       # the samples at or before t_end
+    if t[upto - 1] == t_end:
+        return fundamental(t[:upto], x[:upto], f0, periods)
+    return fundamental(np.append(t[:upto], t_end), np.append(x[:upto], np.interp(t_end, t, x)), f0, periods)
+
+
+def read_raw(path, names):
+    """Columns of an ngspice binary rawfile of one real plot (set filetype=binary, then write).
+
+    names lists the columns wanted, each as the rawfile names its vector (the
+    scale 'time', node voltages 'v(node)' or bare 'node' alike); all of them
+    must be in the file. Returns {name: 1-D array}. Raises FileNotFoundError
+    for a missing file and MeasurementError for one that cannot be read.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"waveform file missing: {path}")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasurementError(f"{path}: no 'Binary:' section (write it with set filetype=binary)")
+    header = data[:marker].decode("ascii", errors="replace").splitlines()
+    fields, variables, in_variables = {}, [], False
+    for line in header:
+        if in_variables and line[:1].isspace():
+            parts = line.split()
+            if len(parts) < 3 or not parts[0].isdigit():
+                raise MeasurementError(f"{path}: unreadable variable line {line!r}")
+            variables.append(parts[1])
+            continue
+        in_variables = False
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+        if key.strip().lower() == "variables":
+            in_variables = True
+    try:
+        count, points = int(fields["no. variables"]), int(fields["no. points"])
+    except (KeyError, ValueError) as error:
+        raise MeasurementError(f"{path}: header without variable and point counts ({error})") from error
+    if "complex" in fields.get("flags", "").lower():
+        raise MeasurementError(f"{path}: a complex plot, a real one (transient) expected")
+    if len(variables) != count:
+        raise MeasurementError(f"{path}: {len(variables)} variables listed, {count} announced")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise MeasurementError(f"{path}: {len(body)} bytes of data, {8 * count * points} expected")
+    table = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    column = {_vector_name(name): k for k, name in enumerate(variables)}
+    missing = [name for name in names if _vector_name(name) not in column]
+    if missing:
+        raise MeasurementError(f"{path}: no vector {', '.join(missing)}")
+    return {name: table[:, column[_vector_name(name)]].copy() for name in names}
