@@ -34,7 +34,7 @@ from dumshift.tone import fundamental_until, read_wrdata  # noqa: E402
 
 REQUIRED_WORDS = (30, 62, 94, 126)  # the four quadrant states with 6-bit fine code 15
 PERIODS = 10                        # each window: 10 periods of the tone
-SETTLED_DB = 0.05                   # the last two windows of a level agree within this (finding 29)
+SETTLED_DB = 0.05                   # the last two windows of a level agree within this (design review, finding 29)
 MAX_STEP_PERIODS = 1.0 / 20.0       # largest transient step accepted, in periods (see dumshift.tone)
 ROLES = ("sweep", "p1db")
 LEVELS = "p1db_levels.txt"
