@@ -50,8 +50,9 @@ from dumshift.tone import read_raw, read_wrdata  # noqa: E402
 WORDS = (30, 62, 94, 126)       # 7-bit fine code 30, the 6-bit fine code 15
 LINEAR_DBM = (-10.0, 0.0)       # the two lowest levels: linear within 0.1 dB (compression.input_p1db)
 STRESS_DBM = 0.0                # the datasheet's device voltages at this power, and at each word's P1dB
-FIRST_DBM = 17.0                # first level above the linear ones: 0.46 to 0.71 dB down on words 30, 94
-                                # and 126 at tt and fast_hot; word 62, 1 dB down at 11 to 13 dBm, starts again
+# first level above the linear ones, per word: about 2 dB under its least P1dB at tt and fast_hot
+# (w30 18.56, w62 11.44, w94 21.75, w126 20.31 dBm), so that the secant's next level brackets it
+FIRST_DBM = {30: 16.0, 62: 9.0, 94: 19.0, 126: 17.0}
 FIRST_BACK_DB = 6.0             # a record whose first level is already 1 dB down starts again this much lower
 FLOOR_DBM = 5.0                 # ... but never below this
 AIM_OVER_DB = 0.3               # each next level aimed this far above the predicted 1 dB point
@@ -217,7 +218,7 @@ def next_level(measured, gain_ss):
 
 def sweep_word(session, run_dir, word, hold_factor, log):
     """One word's sweep record (the state set): (Record, compression fit)."""
-    first = FIRST_DBM
+    first = FIRST_DBM.get(word, 17.0)
     while True:
         record = Record(session, run_dir, word, "sweep", 0, hold_factor, log)
         for pin in LINEAR_DBM:
