@@ -140,8 +140,12 @@ sim: deps ctrl blocks
 
 # The unit tests and the drawn blocks' own configurations run side by side
 # (each is short), then the whole; -Otarget keeps each one's output in one piece.
+# the unit tests, the drawn blocks' configurations and the whole configuration
+# side by side (the flow's make runs apart from this one's job flags, flow/run.sh)
 test: deps ctrl blocks
-	$(MAKE) --no-print-directory -j5 -Otarget pytest $(BLOCK_CONFIGS:%=signoff-%)
+	$(MAKE) --no-print-directory -j6 -Otarget pytest signoff-whole $(BLOCK_CONFIGS:%=signoff-%)
+
+signoff-whole:
 	$(SIGNOFF) run $(CONFIG)
 
 pytest:

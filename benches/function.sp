@@ -29,9 +29,12 @@ VGATE gate 0 pwl(0 0
 + 885n 0 887n 1 895.5n 1 896n 0
 + 1155n 0 1157n 1 1165.5n 1 1166n 0
 + 1425n 0 1427n 1 1436n 1)
-* truncation error: a tighter factor than the default 7, so that the tone
-* itself keeps the step near 5 ps through the bursts
-.option trtol=1
+* truncation error at ngspice's default factor: the tone keeps the step at 12
+* to 15 ps through the bursts (1/33 to 1/28 period; the windows are refused
+* above 20 ps, the post above 1/20 period). A factor of 1 held it near 5 ps
+* and took twice as long; the phase error figure moved from 1.14 to 1.48 deg
+* at tt between the two, within the tone fit's bound 2 pi (f0 h)^2 of 0.5 deg
+* at 15 ps (design notes, CI time)
 RS src rfin 50
 RL rfout 0 50
 
@@ -152,10 +155,10 @@ while k < 5
   let nw = length(time)
   let hmax_ps = vecmax(time[1,nw-1] - time[0,nw-2]) * 1e12
   let vout_pk = sqrt(2 * mean(rfout * rfout))
-  if hmax_ps le 10
+  if hmax_ps le 20
     wrdata function_k{$ks}.data src rfout
   else
-    echo "function: window $ks: largest step $&hmax_ps ps is over 10 ps; window not written"
+    echo "function: window $ks: largest step $&hmax_ps ps is over 20 ps; window not written"
   end
   echo "# k$ks word $wds port_setup_ns=$sus port_hold_ns=$hos vout_peak_v=$&vout_pk max_step_ps=$&hmax_ps"
   setplot $tranplot

@@ -12,7 +12,10 @@ rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
 start=$(date +%s)
-if ! make -f "$orfs/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+# the flow's own make, apart from any make that runs this script: a parent's job
+# flags and job server (MAKEFLAGS) would set the flow's parallelism and broke
+# its run when the sign-off ran beside the blocks' configurations
+if ! env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f "$orfs/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
     WORK_HOME="$work" NUM_CORES=2 finish > flow.log 2>&1; then
   tail -n 30 flow.log
   echo "flow failed: build/flow/flow.log" >&2
