@@ -32,7 +32,7 @@ FUNCTION_SETUP_NS, FUNCTION_HOLD_NS, FUNCTION_LEAD_NS = 2.0, 2.0, 10.0
 # at each strobe, 200 ns apart: the limit, the last two 10-period windows before the
 # next strobe being the settled ones (a switching time past about 190 ns cannot pass)
 # 127 -> 0 is the slowest of 63 -> 64, 64 -> 127 and 127 -> 0 at tt and slow_cold (design notes)
-SWITCHING_WORDS = (127, 0, 127)         # the first is the state at the operating point
+SWITCHING_WORDS = (127, 0)              # the state at the operating point, then the one strobe
 SWITCHING_START_NS, SWITCHING_PERIOD_NS = 10, 200
 
 STROBE_HIGH_NS = 10

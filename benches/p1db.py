@@ -17,8 +17,8 @@ check:
   device-voltage power), then FIRST_DBM, then each level aimed AIM_OVER_DB above the 1 dB point that
   the secant through the last two predicts, MIN_STEP_DB to MAX_STEP_DB above the last, until the gain
   is 1 dB down. If FIRST_DBM is already 1 dB down, the record starts again FIRST_BACK_DB lower.
-- The P1dB record: from the operating point, one ramp to the word's P1dB (compression.input_p1db over
-  the sweep's levels), held likewise: the device-voltage record at the P1dB power.
+- The device voltages at the P1dB power (compression.input_p1db over the sweep's levels): each device's
+  interpolated linearly in dBm between the two settled levels that bracket the P1dB.
 
 Every level is approached from below. A step down drains the line's DC through the returns so slowly
 that two windows can agree while the gain still moves (word 94 at fast_hot, 20 to 15 dBm: the windows
@@ -26,7 +26,7 @@ that two windows can agree while the gain still moves (word 94 at fast_hot, 20 t
 
 Every hv device of the composed deck (dumshift.devices) and the line nodes are saved; each device's
 largest |VGS|, |VGD| and |VDS| and the line's lowest voltage are taken over the last two windows of the
-0 dBm level and of the P1dB level. p1db_post.py then fits each word's P1dB from the records and fails
+0 dBm level and of the two levels that bracket the P1dB. p1db_post.py then fits each word's P1dB from the records and fails
 unless every level is settled.
 """
 
@@ -261,16 +261,26 @@ def stress(session, record, hv, nodes, index):
 
 
 def measure_word(session, run_dir, word, code, vddl, hv, nodes, hold_factor, log):
-    """A word's levels and its device voltages: ([Level], {'0 dBm': (...), 'P1dB': (...)})."""
+    """A word's levels and its device voltages: ([Level], {'0 dBm': (...), 'P1dB': (...)}).
+
+    The voltages at the P1dB power are each device's, and the line's lowest, interpolated linearly in
+    dBm between the two settled levels that bracket the P1dB, as the P1dB itself is: a record of its own
+    at that power would have to build the line's self-bias again from the operating point (a third of
+    the bench's time on the self-biasing words)."""
     rfbench.set_state(session, word, code, vddl)
     sweep, fit = sweep_word(session, run_dir, word, hold_factor, log)
-    zero = next(m.level.index for m in sweep.measured if m.level.pin_dbm == STRESS_DBM)
-    voltages = {"0 dBm": stress(session, sweep, hv, nodes, zero)}
-    p1db = Record(session, run_dir, word, "p1db", len(sweep.measured), hold_factor, log)
-    p1db.level(round(fit.p1db_in_dbm, 6))
-    voltages["P1dB"] = stress(session, p1db, hv, nodes, p1db.measured[0].level.index)
+    index_at = {m.level.pin_dbm: m.level.index for m in sweep.measured}
+    voltages = {"0 dBm": stress(session, sweep, hv, nodes, index_at[STRESS_DBM])}
+    p_lo, p_hi = (float(fit.pin_dbm[k]) for k in fit.bracket)
+    (v_lo, line_lo), (v_hi, line_hi) = (stress(session, sweep, hv, nodes, index_at[p]) for p in (p_lo, p_hi))
+    share = (fit.p1db_in_dbm - p_lo) / (p_hi - p_lo)
+    at_p1db = {path: {key: v_lo[path][key] + share * (v_hi[path][key] - v_lo[path][key]) for key in v_lo[path]}
+               for path in v_lo}
+    voltages["P1dB"] = (at_p1db, line_lo + share * (line_hi - line_lo))
+    log(f"# w{word:02d} device voltages at P1dB {fit.p1db_in_dbm:.4f} dBm: interpolated between the levels "
+        f"at {p_lo:.4f} and {p_hi:.4f} dBm")
     session.run(["destroy all"])
-    return [m.level for m in sweep.measured + p1db.measured], voltages
+    return [m.level for m in sweep.measured], voltages
 
 
 def main():

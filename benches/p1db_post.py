@@ -142,8 +142,10 @@ def word_results(run_dir, levels, word):
     measured = []
     for role in ROLES:
         ours = [level for level in levels if level.word == word and level.role == role]
-        if not ours:
+        if not ours and role == "sweep":
             raise MeasurementError(f"{LEVELS} lists no {role} level of word {word}")
+        if not ours:
+            continue            # a P1dB record is checked where the bench wrote one
         t, v = read_wrdata(record_path(run_dir, word, role), VECTORS)
         measured += [measure(t, v, level) for level in ours]
     for m in measured:

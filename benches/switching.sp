@@ -1,11 +1,12 @@
 switching: the RF path steering a 2.4 GHz tone held through the strobes, in the application's coupling
-* The decoded drive (the state register's outputs) steps at each strobe; the tone
+* The decoded drive (the state register's outputs) steps at the strobe; the tone
 * at -10 dBm is held throughout (the architecture, Benches: the function bench's
-* level). Strobes 200 ns apart (benches/drive.py, SWITCHING_*):
+* level). One strobe (benches/drive.py, SWITCHING_*), the slowest of the four
+* measured at tt and slow_cold (63 -> 64, 64 -> 127, 127 -> 0, 0 -> 127; design
+* notes, The RF switching time), recorded 200 ns, the limit:
 *   k  strobe  word       what moves
 *   1   10 ns  127 -> 0   +270 -> bypass: every quadrant switch, all five fine
 *                         bits on at once (the line's dip)
-*   2  210 ns  0 -> 127   bypass -> +270, all five fine bits off (the line's rise)
 .include $ROOT/cells/rfpath.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option num_threads=1
@@ -72,7 +73,7 @@ let code = 32
 echo "# trim code $&code held"
 * steps of at most 10 ps, 1/42 period: at 20 ps the truncation-error control
 * left a numerical ripple of 0.2 deg on the settled phase (design notes)
-tran 10p 410n 0 10p
+tran 10p 210n 0 10p
 wrdata switching.data src pout rfin xdut.m xdut.f0 xdut.f1 rfout q4 q3 q2 q1 q0 b4 b3 b2 b1 b0 vddl
 .endc
 .end

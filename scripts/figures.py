@@ -150,9 +150,6 @@ def extra_table(spec_dir):
         ("p1db", "vgs_max_v", "largest hv switch gate-source voltage, RF at 0 dBm", "V", 3),
         ("p1db", "line_min_v", "lowest line-node voltage, RF at 0 dBm", "V", 3),
         ("settle", "line_min_v", "lowest line-node voltage over the strobes", "V", 3),
-        ("switching", "switch_k1_ns", "RF switching time, word 63 to 64 (five fine bits on)", "ns", 3),
-        ("switching", "switch_k2_ns", "RF switching time, word 64 to 127 (five fine bits off)", "ns", 3),
-        ("switching", "switch_k3_ns", "RF switching time, word 127 to 0 (five fine bits on)", "ns", 3),
         ("settle", "iq_ua", "static current", "uA", 2),
     ]
     runs = {(bench, corner): printed(spec_dir, bench, corner)

@@ -188,7 +188,7 @@ def plot_p1db(runs, out):
             ax.plot(fit.pin_dbm, fit.gain_db - fit.gain_ss_db, "o-", ms=3, lw=0.9,
                     color=WORD_COLOURS.get(word), label=f"word {word}: {fit.p1db_in_dbm:.1f} dBm")
             ax.plot([fit.p1db_in_dbm], [-1.0], "x", ms=7, color=WORD_COLOURS.get(word))
-            # the device-voltage record at the P1dB power: its own compression, the fit's check
+            # a device-voltage record at the P1dB power, where the run holds one: the fit's check
             ax.plot([p for p, _ in records[word]], [g - fit.gain_ss_db for _, g in records[word]], "o", ms=6,
                     mfc="none", color=WORD_COLOURS.get(word))
         ax.axhline(-1.0, color="0.4", lw=0.7, ls="--")
@@ -203,7 +203,7 @@ def plot_p1db(runs, out):
     for ax in axes[:, 0]:
         ax.set_ylabel("gain change (dB)")
     fig.suptitle(f"Compression at 2.4 GHz, 10 pF into 50 ohm at each port, settled levels (row: 0 dBm at least)\n"
-                 f"x: input 1 dB point, o: the P1dB record's own compression; p1db bench, "
+                 f"x: input 1 dB point; p1db bench, "
                  f"{views_label({r[4] for r in runs})}", fontsize=9)
     fig.tight_layout(rect=(0, 0, 1, 0.95))
     save(fig, out)
