@@ -226,16 +226,148 @@ every corner by their block bench (`make lvlshift-tb`).
 The RF path's crossings were run again on the re-centred trim, with the
 temperature table and the channel codes (section The trim in use).
 
-## The P1dB window
+## The benches as the application sees them
 
-The p1db bench takes each power's fundamental from the last 10 periods of a
-10 ns transient. The inner nodes X, Y and Z return through about 14 ns of
-R*C, so once, outside CI, the worst word at the worst corner ran with 100 ns
-at each power (`make p1db-long`, word 47 at fast_hot, 10 ps steps). On
-the core with its switches split, P1dB is 10.53 dBm against 10.57 dBm from
-the 10 ns window of the sign-off run of commit d94023f (the first cut of
-the drawn core gave 10.50 against 10.57). The 10 ns window is in steady
-state to within 0.04 dB. The long run takes 16 minutes.
+In the application the ports are AC-coupled and a tone is present while words
+change. The p1db, settle and switching benches are built that way (design
+review, findings 26, 29, 30 and 43). Figures below name their runs; the
+sign-off figures are in the datasheet.
+
+### P1dB in the application's coupling
+
+The p1db bench (benches/p1db.py, benches/p1db_ports.spice) drives the RF path
+through 10 pF from a 50 ohm source into 10 pF and a 50 ohm load; the path's
+own 1.5 kohm returns hold the line's DC. The trim code is searched at 27 C
+with the coupling capacitors shorted, as sparam sees the ports. Each word's
+sweep is one transient whose source envelope is a staircase: every level is
+reached by a ramp of three periods and held until the fundamentals of the
+output's last two 10-period windows agree within 0.05 dB (the bench fails
+otherwise), every level approached from below. The levels are -10 and
+0 dBm, a first level about 2 dB under the word's least P1dB seen at tt and
+fast_hot, then levels aimed 0.3 dB past the 1 dB point that the last two
+predict.
+
+The coupling changes the result. The off switches clip the line's negative
+swing and charge the coupling capacitors, so the line biases itself
+positive: on word 94 at tt, +0.16 V at 11 dBm, +1.0 V at 17 dBm and +2.6 V
+at 23 dBm (exploratory runs). That raises P1dB on the words whose clipping
+switches are the selector's and the trim's (30, 94, 126: 18.6 to 23.0 dBm
+at tt) and leaves the left-handed word 62 near its DC-coupled figure
+(13.05 dBm at tt, 11.44 dBm at fast_hot; `signoff sim
+signoff/dumshift.toml p1db --corner tt|fast_hot --samples 0`, before the
+level shifters were redrawn). Word 62 now sets the row.
+
+The self-biasing words need 35 to 65 periods a level, which makes the bench
+about twice as long as the 10 ns records were. `make p1db-long` (word 94 at
+fast_hot, each level held four times as long as it took to settle) gave
+22.15 dBm against 21.81 dBm from the same levels as first settled and
+21.75 dBm in the normal run: on the self-biasing words the output still
+rises 0.05 to 0.08 dB after the 0.05 dB rule is met, so the figure is
+pessimistic there by about 0.4 dB. Word 62, which sets the row, settles
+within 25 periods and is not affected.
+
+The device voltages at the P1dB power are each device's and the line's,
+interpolated linearly in dBm between the two settled levels that bracket the
+P1dB, as the P1dB itself is. A record of its own at that power, ramped from
+the operating point, held 0.84 to 1.03 dB of compression (a check of the
+fit) but built the line's self-bias again and took a third of the bench's
+time; it was dropped for CI time.
+
+### Settling by node class
+
+settle (benches/settle_post.py) names two classes at each strobe. A node
+steps when its settled level differs from its level at the strobe by more
+than VDD/2: switch gates whose bit changes, bank and trim channel nodes
+whose switch turns on or off, and the selector's inner nodes X, Y, Z, W
+where their level changes (they are cross-biased: X returned to G4, Y and W
+to H0, Z to H1). It settles within 2% of its own step. Every other node is
+only disturbed (the line, X to W when their level stays, trim channels on
+a word strobe, gates and channels whose switch does not change) and
+settles within 2% of VDD. The rule agrees with the decode at every node and
+strobe (0 of 1,788 disagree, settle at fast_hot). The slowest disturbed
+node is the line: F1 at 157.1 ns at slow_cold after the strobe 63 -> 64
+that turns all five fine bits on; the slowest stepping node is X at
+150.4 ns (slow_cold, 32 -> 31). The line's lowest voltage over the strobes
+is printed with its strobe and node: -0.418 V (F1, 63 -> 64, 36.5 ns after
+it) at slow_cold, -0.440 V (RFOUT, the same strobe) at fast_hot (settle,
+`--samples 0`, before the level shifters were redrawn).
+
+### The RF switching time
+
+The switching bench (benches/switching.sp, switching_post.py) holds a
+-10 dBm tone through a strobe on the RF path in the application's coupling,
+the decoded drive stepping at the strobe. Each whole period after it is
+fitted by least squares on the simulator's own samples with a DC offset and
+slope beside the tone, so that the line's return does not leak into the
+phasor; the output over the source gives each period's gain and phase. The
+settled values are the mean of the last 10 periods before 200 ns, and the
+record is refused unless the 10 before them agree within 0.05 deg and
+0.01 dB. Four strobes were measured at tt and slow_cold (`signoff sim
+signoff/dumshift.toml switching`, three and two strobes a record):
+
+| strobe | tt | slow_cold |
+|---|---|---|
+| 63 -> 64 (all five fine bits on, the line's deepest dip) | 49.6 ns | 67.9 ns |
+| 64 -> 127 (all five fine bits off) | 21.2 ns | 33.3 ns |
+| 127 -> 0 (all five on, to bypass) | 69.2 ns | 86.3 ns |
+| 0 -> 127 (all five off, from bypass) | 17.9 ns | not run |
+
+The bench in CI applies the slowest, 127 -> 0, at every corner. The line's
+dip does not set the switching time: 63 -> 64, with the deepest dip
+(-0.40 V with the tone at tt), settles sooner than 127 -> 0 (-0.34 V). At
+0 dBm the same records are slower (97, 78 and 72 ns for the first three
+strobes at tt): the line's rectified bias moves with the state.
+
+### Device voltages
+
+`dumshift.devices` lists every hv device of a composed deck by ngspice's
+flattened node names, the level shifters' included (286 instances, 212
+distinct), and takes each device's source and drain from the bias at every
+sample (the lower diffusion of an NMOS, the higher of a PMOS): Magic's
+extraction names a device's two diffusions in no particular order. settle
+prints every device's largest VGS, VGD and VDS over the strobes, and p1db at
+0 dBm and at the P1dB power, with the largest of each kind as figures.
+
+### The level shifters kept within their rails
+
+With every device measured, the level shifters were the worst over the
+strobes: 4.42 V (VGS and VGD) and 4.08 V (VDS) at fast_hot, 3.55 V at
+slow_cold, against 3.87 V on the selector's switches (settle,
+`--samples 0`). Two causes:
+
+- **The latch nodes dipped below ground, to -0.46 V.** When IN rises, INB
+  falls within 0.1 ns and Y's pull-down lets go; X then falls 3.6 V in about
+  0.8 ns while Y is held only by its keeper, whose gate is X (0.3 x 8 um),
+  and the fall couples into Y through that gate and 5.1 fF of side-by-side
+  X and Y track, until Y's drain junction clamps it.
+- **Outputs rose above VDD in the drawn core, by up to 0.48 V.** A shifter's
+  two outputs switch about 3 ns apart (the rising one leads, its latch node
+  falling through the strong pull-down), and neighbouring bus lines in the
+  core were coupled by 85 to 107 fF each (Metal3 at 0.6 um pitch over the
+  core's height): the rising line kicks its complement and the next bit's
+  line, still held high, above VDD.
+
+Three attempts (the level shifters' configuration and settle at fast_hot):
+
+1. Keepers gated by their own node's buffer output, the X and Y tracks
+   apart: the latch low from -0.45 to -0.12 V, no effect on the overshoot;
+   it failed the power-up case (160 uA a shifter with VDDL down, against
+   0.16 nA) and the skew_cold flip margin.
+2. The keeper as a 0.3/0.45 um switch gated by the other node in series with
+   a 0.3/8 um device gated by VDD (1/17 of the old keeper's gate area on the
+   node), the pull-downs 3.2 um for the flip margin: power-up current back to
+   0.17 nA.
+3. The core's bus at 1.1 um pitch with a grounded shield between each pair
+   of lines: g0 to gb0 from 107 fF to 11 fF, the overshoot from 0.30 to
+   0.045 V.
+
+Result: the level shifters' worst 3.835 V (VGS, VGD) and 3.788 V (VDS) at
+fast_hot and 3.143 V at slow_cold, below the selector's switches; outputs
+within 0.09 V of the rails; the latch's lowest -0.19 V. The lvlshift row
+holds (34.35 ns worst, fast_hot, against 40 ns) and finecore's own
+configuration passes. The shifters grow by about 21% (lvlshift 791, x2
+855, x4 984 um^2) and the core by 10% (91,735 um^2), its width set by the
+row of shifters and the wider bus.
 
 ## The model
 
@@ -974,6 +1106,46 @@ carries it.
     `signoff-%`, and make takes no pattern rule for a phony target, so it
     did nothing and said nothing. Fix: a static pattern rule names every
     configuration's run.
+45. **The switching bench's settled phase rippled by 0.2 deg.** At steps
+    of 20 ps (1/21 period) the truncation-error control left a numerical
+    ripple of about 0.2 deg on the per-period phase, and the switching time
+    came out 123 to 134 ns against about 50 ns at 10 ps (tt, 0 dBm and
+    -10 dBm records); a looser truncation factor (30) left 0.8 deg. Fix:
+    steps of at most 10 ps and ngspice's default factor: 0.05 deg a period.
+46. **VGS and VGD were swapped on extracted devices.** Magic names a
+    device's two diffusions in no particular order (the drawn output
+    buffers' NMOS come out with VSS as the drain), so the netlist's order
+    said nothing about which gate voltage was VGS. Fix: source and drain
+    from the bias at every sample (dumshift.devices.oriented).
+47. **settle's post stopped on a missing level-shifter node** (xdut.xrf.nc4),
+    then on the new keeper nodes. Fix: settle.sp saves every terminal of
+    every hv device, both name forms of the drawn core's; a missing one
+    fails the post.
+48. **The level shifters reached 4.42 V** (section The level shifters kept
+    within their rails). Fix: keepers as series pairs, pull-downs 3.2 um,
+    the core's bus shielded at 1.1 um pitch.
+49. **The first keeper fix drew 160 uA a shifter at power-up** (VDDL down, a
+    latch node left half way let go). Fix: the keeper's series device gated
+    by VDD.
+50. **The shielded bus shorted bank nodes to ground and left an open (LVS),
+    then failed DRC minimum area on Metal2 and Metal4.** A wider ground
+    strap touched bit 4's bar stacks; Metal2 was drawn on one side of its
+    line only. Fix: the strap capped at 13.5 um, Metal2 drawn on either
+    side, small pads at the shields' vias.
+51. **The core kept a stale drawing of its shifters.** The rule for
+    build/layout/finecore.gds did not depend on layout/shifter.py and
+    layout/kit.py. Fix: it does.
+52. **The p1db bench's pauses dropped the save list, its trim search ran on
+    10 pF, and ngspice's vector slices read wrong.** `delete all` at a pause
+    also cleared the saved nodes; the search conditions' reset undid the
+    coupling capacitors' short; cutting vectors to a time range in
+    ngspice-45 returned garbage. Fix: only the pause is deleted, the short
+    follows the reset and is checked, the device nodes are written whole to
+    a binary file and cut in Python.
+53. **A step down in power settled falsely.** On word 94 at fast_hot, from
+    20 to 15 dBm the windows agreed within 0.01 dB after 25 periods and the
+    gain then fell 0.3 dB over 45 more: the line's self-bias drains through
+    the returns slowly. Fix: every level approached from below.
 
 ## CI time
 
