@@ -91,7 +91,7 @@ Review of the plan
        return loss 3.4 to 4.4 dB.
      - high
      - Switches sized from Ron*Coff, return loss judged on the chain.
-     - sparam, rl_min_db at every corner: least return loss 13.8 dB at tt, 13.2 slow_cold, 13.0 fast_hot, 13.5 skew_cold: met. The 0.5 pF budget on the bypass node is not met (0.80 pF, pending); the chain solve absorbs it
+     - sparam, rl_min_db at every corner: least return loss @RL@ on the build with every block drawn (the sign-off run named above): met. The 0.5 pF budget on the bypass node is not met (the drawn selector's junctions, pending); the chain solve absorbs it
    * - 10
      - Block return losses of 17 and 14 dB move a boundary step by up to
        3.2 deg; a model multiplying the blocks' S21 spends the 1.5 deg row.
@@ -276,13 +276,17 @@ Review of the 6-bit build and of the 7-bit plan
        VGS of the SG13G2 Process Specification, section 2.4.
      - medium
      - The specification's drive to the rails is kept (a clamped gate rail
-       costs static current and droops under the strobe's charge). The
-       datasheet states the process specification's figure and the kit IO
-       library's 3.0 to 3.6 V practice. The per-device figures at 0 dBm, at
-       the P1dB power and over the strobes are built by a later revision.
-     - p1db and settle print the largest VGS and VGD over every hv switch:
-       3.87 V at 0 dBm and 3.95 V over the strobes at fast_hot; open, on the
-       pending list
+       costs static current and droops under the strobe's charge). Every hv
+       device is measured, the level shifters' included, source and drain
+       from the bias. That showed the level shifters at 4.42 V at fast_hot
+       (latch nodes below ground, outputs above VDD); their keepers and the
+       core's shielded bus bring them under the switches (design notes, The
+       level shifters kept within their rails). The datasheet states the
+       process specification's figure, the kit IO library's 3.0 to 3.6 V
+       practice, every kind's measured figures at each corner and the
+       condition (VDD plus the RF peak at most 3.3 V).
+     - settle (over the strobes, by kind) and p1db (at 0 dBm and at the P1dB
+       power): @DV@; open, on the pending list (device-voltage-rating)
    * - 27
      - Code frozen at 27 C: the boundary steps drift up to +2.0 deg at
        125 C and about -1 deg at -40 C, against the 7-bit steps' 2.8 deg of
@@ -315,20 +319,30 @@ Review of the 6-bit build and of the 7-bit plan
    * - 29
      - P1dB from an unsettled 10 ns record in a DC-coupled bench.
      - medium
-     - The application's coupling, the ramped amplitude and the
-       settled-record check are built by a later revision; the words are
-       now 30, 62, 94 and 126.
-     - p1db: 10.8 dBm least, word 94 at fast_hot, from the 10 ns record;
-       not built, on the pending list
+     - The application's coupling (10 pF into 50 ohm at each port, the
+       1.5 kohm returns holding the line), every level ramped up from below
+       and held until the last two 10-period windows agree within 0.05 dB
+       (the bench fails otherwise), words 30, 62, 94 and 126; device
+       voltages at 0 dBm and at the P1dB power. The line biases itself
+       positive through the clipping switches, which raises P1dB on words
+       30, 94 and 126; word 62 sets the row.
+     - p1db: @P1@; ``make p1db-long`` (word 94 at fast_hot, each level held
+       four times as long): 22.15 against 21.81 dBm from the same levels as
+       first settled, so on the self-biasing words the figure is
+       pessimistic by about 0.4 dB; met
    * - 30
      - One 2% of VDD band for every node; nothing measures the RF
        switching time.
      - medium
-     - Built by a later revision (node classes, held-tone switching
-       time). The settle sequence now covers the 7-bit boundaries and a
-       strobe that moves word[0] alone.
-     - settle: 157 ns at slow_cold under the one band; not built, on the
-       pending list
+     - settle names two classes at each strobe: a node that steps (its
+       settled level more than VDD/2 from its level at the strobe) within 2%
+       of its own step, every other node within 2% of VDD, each class's
+       worst printed. The switching bench holds a -10 dBm tone through a
+       strobe in the application's coupling and times the output's phase
+       to 0.5 deg and amplitude to 0.1 dB of settled, on the slowest of
+       four strobes measured.
+     - settle: @ST@; switching (row rf_switching, at most 200 ns):
+       @SW@; met
    * - 31
      - The selector's drain-source strips and bottom plates, about 0.16 pF
        across and 0.1 pF to ground, are in no schematic; drawn later, they
@@ -481,8 +495,12 @@ Review of the 7-bit build and of the trim procedure
      - The line dips to -0.42 V at slow_cold at the strobe that turns all
        five fine bits on.
      - medium
-     - None yet: measured first, by the revision of the benches as the
-       application sees them.
-     - not measured in this revision; settle's lowest line voltage with its
-       strobe and the RF switching time are that revision's, on the pending
-       list (settle-classes)
+     - Measured: settle prints the line's lowest voltage over the strobes
+       with its strobe and node. The dip sets neither the switching time
+       (63 -> 64, the deepest dip, settles sooner than 127 -> 0: 67.9
+       against 86.3 ns at slow_cold, design notes, The RF switching time)
+       nor the largest device voltage (the on switches' VDD with the RF at
+       0 dBm is as large). No change to the line returns, the bits' order or
+       the banks' bias.
+     - settle, line_min_v: @LM@; met (no limit; the settling and switching
+       rows hold)

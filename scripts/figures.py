@@ -146,9 +146,8 @@ def extra_table(spec_dir):
         ("p1db", "p1db_w62_dbm", "input P1dB, word 62", "dBm", 3),
         ("p1db", "p1db_w94_dbm", "input P1dB, word 94", "dBm", 3),
         ("p1db", "p1db_w126_dbm", "input P1dB, word 126", "dBm", 3),
-        ("p1db", "vgd_max_v", "largest hv switch gate-drain voltage, RF at 0 dBm", "V", 3),
-        ("p1db", "vgs_max_v", "largest hv switch gate-source voltage, RF at 0 dBm", "V", 3),
         ("p1db", "line_min_v", "lowest line-node voltage, RF at 0 dBm", "V", 3),
+        ("p1db", "line_min_p1db_v", "lowest line-node voltage, RF at the P1dB power", "V", 3),
         ("settle", "line_min_v", "lowest line-node voltage over the strobes", "V", 3),
         ("settle", "iq_ua", "static current", "uA", 2),
     ]
@@ -165,6 +164,32 @@ def extra_table(spec_dir):
             value = run[name]
             cells.append(f"{value:.0f}" if digits == 0 else f"{value:.{digits}g}")
         lines.append(f"| {about} | {unit} | " + " | ".join(cells) + f" | {bench} |")
+    return lines
+
+
+KINDS = (("selector", "selector switches"), ("bank", "bank switches"), ("trim", "trim switches"),
+         ("shifter", "level shifters"))
+
+
+def voltage_table(spec_dir):
+    """The largest VGS, VGD and VDS of every hv device: over the strobes by kind (settle), and at 0 dBm and
+    at the P1dB power over every device (p1db)."""
+    runs = {(bench, corner): printed(spec_dir, bench, corner) for bench in ("settle", "p1db") for corner in CORNERS}
+    cases = [("settle", f"{key}_{tag}_max_v", f"{label}, over the strobes", key)
+             for tag, label in KINDS for key in ("vgs", "vgd", "vds")]
+    cases += [("p1db", f"{key}_max_v", "every hv device, RF at 0 dBm", key) for key in ("vgs", "vgd", "vds")]
+    cases += [("p1db", f"{key}_p1db_max_v", "every hv device, RF at the P1dB power", key)
+              for key in ("vgs", "vgd", "vds")]
+    lines = ["| devices, condition | voltage | " + " | ".join(CORNERS) + " | bench |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for bench, name, about, key in cases:
+        cells = []
+        for corner in CORNERS:
+            run = runs[(bench, corner)]
+            if name not in run:
+                raise FigureError(f"{bench} at {corner} printed no {name}")
+            cells.append(f"{run[name]:.2f} V")
+        lines.append(f"| {about} | {key.upper()} | " + " | ".join(cells) + f" | {bench} |")
     return lines
 
 
@@ -207,6 +232,12 @@ def section(spec_dir, label):
             "least to largest 7-bit step (deg), least return loss (dB), worst S21 (dB).",
             "",
             *in_use_table(spec_dir),
+            "",
+            "The largest voltage across each pair of terminals of the hv devices, source and drain taken from "
+            "the bias at every sample (settle from the reset's release; p1db over the settled windows, at the "
+            "P1dB power interpolated between the two levels that bracket it), largest over the four words:",
+            "",
+            *voltage_table(spec_dir),
             END]
 
 

@@ -133,7 +133,7 @@ commands do all the set-up:
 
 ```
 make sim     # the main job: the whole circuit at typical, logic included
-make test    # the tests: pytest and the drawn blocks' sign-off side by side, then the whole
+make test    # the tests: pytest, the drawn blocks' sign-off and the whole sign-off side by side
 ```
 
 Both install the Python packages of `requirements.txt` (once, `make deps`),
@@ -155,7 +155,7 @@ and extract it (`make blocks`) first; `.ci/run` runs `make test`. Other targets:
 | `make plots` | the datasheet's plots in doc/ from a sign-off run folder (RUN=..., default build/signoff/dumshift/spec) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, with the boundary steps' temperature drift (outside CI) |
 | `make temp-table` | the trim code searched from -40 to 125 C at 2.400, 2.442 and 2.4835 GHz, tt, nominal draw: the temperature table's source (outside CI) |
-| `make p1db-long` | the P1dB sweep with 100 ns at each power, the worst word at fast_hot (outside CI) |
+| `make p1db-long` | the P1dB sweep in the application's coupling with each level held four times as long as it took to settle, word 94 at fast_hot (outside CI) |
 
 ## Ports
 
@@ -199,11 +199,13 @@ and 63 (datasheet, Trim procedure). The same code serves the 6-bit use.
 - `flow/`: the logic's configuration, constraints and run script for the
   kit's stock OpenROAD flow.
 - `benches/`: ngspice decks and the RF benches, which search the trim code
-  before they measure; `benches/logic/` holds the Icarus benches of the
+  before they measure (p1db and switching in the application's coupling,
+  10 pF into 50 ohm at each port); `benches/logic/` holds the Icarus benches of the
   logic; `benches/offline.toml` holds the runs recorded outside CI, the
   model's band set among them.
 - `python/dumshift/`: product code for the figures (Touchstone reading,
-  phase fit, tone fit, compression, device voltages), the trim search, the
+  phase fit, tone fit, compression, every hv device's voltages, the RF
+  switching time), the trim search, the
   channel's code and the temperature table, tested by `tests/`.
 - `design/`: the nodal model, the joint solve, the solve again on the extracted path and the trim table.
 - `signoff/`: the configurations, the locked limits and the pending list.

@@ -20,12 +20,12 @@ extraction and one row on the block alone):
 
 | block | what it holds | size, um | area, um^2 | on the path | its row (`signoff run signoff/BLOCK.toml`) |
 |---|---|---|---|---|---|
-| finecore | the fine shifter's two banks and their five level shifters | 234.6 x 355.5 | 83,394 | 1 | every fine half step of the core alone within 1.81 to 3.81 deg |
+| finecore | the fine shifter's two banks and their five level shifters, the shifters' bus shielded | 253.6 x 361.7 | 91,735 | 1 | every fine half step of the core alone within 1.81 to 3.81 deg |
 | quadsw | the quadrant selector's eight switches, CX, CY, CZ, CW | 147.0 x 98.1 | 14,417 | 1 | every state's S21 with L1 and L2 between 50 ohm ends at least -5.0 dB: -4.70 dB worst (fast_hot) |
 | ltrim_l1, ltrim_l2, ltrim_lf | the 6-bit trim arrays across L1, L2, and Lf1 and Lf2 | 99.9 x 77.6, 106.9 x 73.7, 109.7 x 91.2 | 7,751, 7,875, 10,007 | 1, 1, 2 | the range at the MIM corners against the re-centred range: +0.66% and +0.23% of L_eff to spare |
-| lvlshift, lvlshift_x2, lvlshift_x4 | the level shifters outside the core | 36.0, 39.3, 46.0 x 18.2 | 655, 716, 836 | 7, 3, 1 | within 2% of the rail in 40 ns into the real next stage: 35.3 ns worst (G4, fast_hot) |
+| lvlshift, lvlshift_x2, lvlshift_x4 | the level shifters outside the core | 40.8, 44.1, 50.7 x 19.4 | 791, 855, 984 | 7, 3, 1 | within 2% of the rail in 40 ns into the real next stage: 34.4 ns worst (fast_hot) |
 
-The drawn blocks on the path add up to 141,021 um^2 (the inductors, the
+The drawn blocks on the path add up to 150,877 um^2 (the inductors, the
 line returns and the register not counted).
 
 ![the drawn blocks: finecore](finecore_layout.png)
@@ -55,7 +55,8 @@ line returns and the register not counted).
 |---|---|---|
 | word and trim set-up before strobe's rising edge | 2.0 | ns |
 | word and trim hold after strobe's rising edge | 2.0 | ns |
-| settling of every switch gate and bias node to 2% after the strobe | see the figures (at most 200) | ns |
+| settling after the strobe: a node that steps within 2% of its step, a node only disturbed (the line, the selector's inner nodes, the trim channels on a word strobe) within 2% of VDD | see the figures (at most 200) | ns |
+| RF switching time: output phase within 0.5 deg and amplitude within 0.1 dB of settled after the strobe, tone held | see the figures (at most 200) | ns |
 
 The decoded controls are registered, so the level shifters see one change
 a strobe and never a decode glitch.
@@ -311,27 +312,30 @@ delays.
 
 ## Device voltages
 
-The SG13G2 Process Specification (section 2.4, HV-NMOS) states a VGS of
-3.3 V at most at 27 C for gate lengths of at least 0.6 um. The kit's own IO
-library runs its hv devices, most of them at 0.6 um, from a 3.0 to 3.6 V
-supply, the same range as this IP's. The kit's model card carries
-safe-operating-area check limits of 3.0 V with the check switched off. An
-on switch has its gate at VDD and its channel on the 0 V line, and an off
-bank or trim switch has its channel at VDD under a 0 V gate, so every
-switch sees VDD across its gate oxide, and the RF swing and the line's dip
-at a strobe come on top. The benches print the largest of these voltages
-over every hv switch (the sign-off run above). The selector's off shunt
-switches are now cross-biased as the banks' are, so they too hold VDD from
-drain to gate while off:
-
-| case | tt | slow_cold | fast_hot | skew_cold | bench |
-|---|---|---|---|---|---|
-| gate-drain, RF at 0 dBm | 3.58 V | 3.27 V | 3.88 V | 3.88 V | p1db |
-| gate-drain or gate-source, over the strobes | 3.54 V | 3.21 V | 3.87 V | 3.84 V | settle |
-
-Within the stated 3.3 V only VDD plus the RF peak at most 3.3 V qualifies
-(VDD 3.0 V at 0 dBm). The excess is on the pending list; the per-device
-figures at the P1dB power are not printed yet.
+- **The process specification's figure.** The SG13G2 Process Specification
+  (section 2.4, HV-NMOS) states a VGS of 3.3 V at most at 27 C for gate
+  lengths of at least 0.6 um (section 2.5, HV-PMOS: 3.3 V for at least
+  0.5 um). The kit's model card carries safe-operating-area check limits
+  of 3.0 V with the check switched off.
+- **The kit's practice.** The kit's own IO library runs its hv devices,
+  most of them at 0.6 um, from a 3.0 to 3.6 V supply, the same range as
+  this IP's VDD.
+- **The measured figures.** The table at the end of Figures gives, at every
+  corner, the largest VGS, VGD and VDS of every hv device: the selector's,
+  bank and trim switches and the level shifters over the strobes (settle),
+  and every device at 0 dBm and at the P1dB power (p1db). An on switch has
+  its gate at VDD over its 0 V channel, and an off bank, trim or selector
+  shunt switch its channel at VDD under a 0 V gate, so every switch holds
+  VDD across its gate oxide continuously; the RF swing and the strobes come
+  on top. At the P1dB power the line swings several volts and the off
+  switches see far more than the rating: P1dB is a figure of the
+  compression, not an operating point.
+- **The condition within the stated figure.** Only VDD plus the RF peak at
+  most 3.3 V is within the process specification's figure: VDD 3.0 V with
+  the RF input at 0 dBm at most (the slow_cold column at 0 dBm), not "VDD
+  at most 3.3 V" alone. At VDD above 3.0 V, and over the strobes at 3.6 V,
+  the devices exceed it; the excess stands on the pending list with these
+  figures.
 
 ## Not met
 

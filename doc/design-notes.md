@@ -844,6 +844,8 @@ loads (cells/loads.spice, design/loads.py) are gone.
 | ltrim_l1, ltrim_l2, ltrim_lf | 99.9 x 77.6, 106.9 x 73.7, 109.7 x 91.2 | 7,751, 7,875, 10,007 | the range at the MIM corners against the re-centred range: margin +0.66% of L_eff (top, fast_hot) and +0.23% (bottom, slow_cold) (`signoff run signoff/ltrim.toml`) |
 | lvlshift, lvlshift_x2, lvlshift_x4 | 36.0, 39.3, 46.0 x 18.2 | 655, 716, 836 | every shifter outside the core into its real next stage within 2% of its rail: 35.3 ns worst (G4, which also returns X, fast_hot) against 40 ns (`signoff run -j 4 signoff/lvlshift.toml`) |
 
+The level shifters were later redrawn with new keepers and the core's bus shielded (section The level shifters kept within their rails): lvlshift 791, x2 855, x4 984 um^2, finecore 91,735 um^2.
+
 The selector's switches are devices of at most 50 um, each its own PCell
 with its own substrate tie, and m= in the schematic (SZG 588 um and SYG
 736 um: 590 and 740 um split into no equal devices with an even number of
