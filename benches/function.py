@@ -18,7 +18,7 @@ def main():
         env = rfbench.environment()
         run_dir = Path(env["dir"])
         probe_deck = rfbench.rf_deck(run_dir, env, "function: trim search on the dumshift RF path")
-        session = rfbench.Session(probe_deck, run_dir)
+        session = rfbench.Session(probe_deck, run_dir, env["temp"])
         try:
             result, search_s = rfbench.search(session, env)
         finally:

@@ -93,7 +93,7 @@ def simulate_blocks(run_dir, env, codes, timing):
     shared, sections = [], {code: [] for code in codes}
     for part, what, words, pattern in parts:
         deck = fixture_deck(run_dir, env, f"rfpath_{part}", f"model: {what} between 50 ohm ports")
-        session = rfbench.Session(deck, run_dir, log_name=f"{part}.log")
+        session = rfbench.Session(deck, run_dir, env["temp"], log_name=f"{part}.log")
         try:
             for code in codes[:1] if part == "returns" else codes:
                 start = time.monotonic()
@@ -138,7 +138,7 @@ def main():
         run_dir = Path(env["dir"])
         channels = CHANNEL_SEARCH_HZ if band or nominal_tt(env) else (F0_HZ,)
         deck = rfbench.rf_deck(run_dir, env, "model: the dumshift RF path between 50 ohm ports")
-        session = rfbench.Session(deck, run_dir)
+        session = rfbench.Session(deck, run_dir, env["temp"])
         try:
             for freq in channels:
                 searches[freq] = rfbench.search(session, env, freq)

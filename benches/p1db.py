@@ -297,7 +297,7 @@ def main():
         deck = p1db_deck(run_dir, env)
         hv = devices.hv_devices(deck)
         nodes = sorted(set(devices.nodes_of(hv)) | set(rfbench.line_nodes(INSIDE, PORTS)) - {"0"})
-        session = rfbench.Session(deck, run_dir)
+        session = rfbench.Session(deck, run_dir, env["temp"])
         try:
             session.run(["set wr_singlescale", "set wr_vecnames", "option numdgt=7", "set filetype=binary",
                          f"save v({OUTPUT}) " + " ".join(f"v({n})" for n in nodes)])

@@ -20,6 +20,20 @@ SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 # production trim conditions: the code is found here and then frozen
 SEARCH_VDD, SEARCH_VDDL, SEARCH_TEMP = 3.3, 1.2, 27
 
+# The operating point's first step by temperature. The [spice] options' noopiter (gmin stepping from
+# the start) suits -40 C, where the direct Newton step fails from zero (171 iterations against 70 on one
+# state of the nominal draw); at 27 and 125 C the Newton step converges in 33 and 45 iterations, where
+# gmin stepping takes 63 and, on the nominal draw at 125 C, 2,090 (1.4 s a state). The operating point
+# is the same to the printed digits either way. reset restores the header's options, so this follows
+# every reset (design notes, CI time).
+GMIN_FIRST_BELOW_C = 0.0
+
+
+def op_start(temp):
+    """The option that sets the operating point's first step at a temperature (C)."""
+    return "option noopiter" if float(temp) < GMIN_FIRST_BELOW_C else "option noopiter=0"
+
+
 SENTINEL = "@@dumshift-ready"
 FAILURE = re.compile(r"error|too small|singular|no convergence|aborted", re.IGNORECASE)
 
@@ -89,13 +103,13 @@ def batch(deck, run_dir, log_name="run.log"):
 class Session:
     """One ngspice process in pipe mode: one circuit, one mismatch draw, many analyses."""
 
-    def __init__(self, deck, run_dir, log_name="session.log"):
+    def __init__(self, deck, run_dir, temp, log_name="session.log"):
         prepare(run_dir)
         self.log = (Path(run_dir) / log_name).open("w")
         self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=run_dir, env=ngspice_env(),
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.run(["set num_threads=1"])
+        self.run(["set num_threads=1", op_start(temp)])
 
     def run(self, commands):
         """Send commands; return the output lines up to the sentinel. Any error line fails."""
@@ -175,7 +189,8 @@ def channel_tag(freq_hz):
 
 def to_conditions(session, vdd, vddl, temp):
     """Supplies and temperature: reset restores the deck's own .temp, so the option comes after it."""
-    session.run([f"alterparam vdd = {vdd}", f"alterparam vddl = {vddl}", "reset", f"option temp = {temp}"])
+    session.run([f"alterparam vdd = {vdd}", f"alterparam vddl = {vddl}", "reset", f"option temp = {temp}",
+                 op_start(temp)])
 
 
 def to_search_conditions(session):
@@ -183,7 +198,8 @@ def to_search_conditions(session):
 
 
 def to_corner(session, env):
-    session.run([f"alterparam vdd = {env['vdd']}", f"alterparam vddl = {env['vddl']}", "reset"])
+    session.run([f"alterparam vdd = {env['vdd']}", f"alterparam vddl = {env['vddl']}", "reset",
+                 op_start(env["temp"])])
 
 
 def search(session, env, freq_hz=F0_HZ):

@@ -188,7 +188,7 @@ def main():
         env = rfbench.environment()
         run_dir = Path(env["dir"])
         deck = rfbench.rf_deck(run_dir, env, "sparam: the dumshift RF path between 50 ohm ports")
-        session = rfbench.Session(deck, run_dir)
+        session = rfbench.Session(deck, run_dir, env["temp"])
         try:
             result, search_s = rfbench.search(session, env)
             start = time.monotonic()

@@ -30,7 +30,7 @@ def main():
         env = rfbench.environment()
         run_dir = Path(env["dir"])
         deck = rfbench.rf_deck(run_dir, env, "temptable: the dumshift RF path between 50 ohm ports")
-        session = rfbench.Session(deck, run_dir)
+        session = rfbench.Session(deck, run_dir, env["temp"])
         try:
             start = time.monotonic()
             # one session: one draw at every temperature
