@@ -234,6 +234,27 @@ def fail(script, error):
     runfolder.fail(script, str(error))
 
 
+def searched_batch(script, deck):
+    """The trim search at 27 C on the RF path, then one batch run of a whole-circuit deck with the code
+    found (its '.param code=' and 'let code =' lines); prints the search's comments. Returns the search's
+    result and the run's log; any failure ends the bench."""
+    try:
+        env = environment()
+        run_dir = Path(env["dir"])
+        probe_deck = rf_deck(run_dir, env, f"{script}: trim search on the dumshift RF path")
+        session = Session(probe_deck, run_dir, env["temp"])
+        try:
+            result, search_s = search(session, env)
+        finally:
+            session.close()
+        log = batch(compose(deck, run_dir, env, params={"code": result.code}), run_dir)
+    except (OSError, BenchError, MeasurementError) as error:
+        fail(script, error)
+    for line in search_comments(result, search_s):
+        print(line)
+    return result, log
+
+
 def hv_switches(inside, ports):
     """Every hv switch of the RF path: (name, gate, drain, source) as top-level node names.
 

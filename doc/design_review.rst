@@ -20,7 +20,10 @@ runs of ``signoff sim benches/offline.toml sparam`` at the same values
 build with every block drawn and extracted (the selector, the trim arrays
 and the level shifters in their own configurations); its figures are in
 the datasheet's Figures, from its sign-off run. The crossings were not run
-again on that build.
+again on that build. Rows 9, 26, 29, 30 and 43 give the sign-off run in CI
+(``.ci/run`` on a clean clone, commit e03620a), with the level shifters
+redrawn within their rails and the benches in the application's coupling;
+row 28 gives the level shifters' own configuration in the same run.
 
 Review of the plan
 ------------------
@@ -91,7 +94,7 @@ Review of the plan
        return loss 3.4 to 4.4 dB.
      - high
      - Switches sized from Ron*Coff, return loss judged on the chain.
-     - sparam, rl_min_db at every corner: least return loss @RL@ on the build with every block drawn (the sign-off run named above): met. The 0.5 pF budget on the bypass node is not met (the drawn selector's junctions, pending); the chain solve absorbs it
+     - sparam, rl_min_db at every corner: least return loss 9.12 dB at skew_cold (9.89 to 9.98 dB at the other corners) on the build with every block drawn (the sign-off run named above): met. The 0.5 pF budget on the bypass node is not met (the drawn selector's junctions, pending); the chain solve absorbs it
    * - 10
      - Block return losses of 17 and 14 dB move a boundary step by up to
        3.2 deg; a model multiplying the blocks' S21 spends the 1.5 deg row.
@@ -286,7 +289,11 @@ Review of the 6-bit build and of the 7-bit plan
        practice, every kind's measured figures at each corner and the
        condition (VDD plus the RF peak at most 3.3 V).
      - settle (over the strobes, by kind) and p1db (at 0 dBm and at the P1dB
-       power): @DV@; open, on the pending list (device-voltage-rating)
+       power): over the strobes the largest VGS and VGD 3.87 V on the selector switches,
+       3.83 V on the level shifters, 3.74 V on the trim and 3.72 V on the
+       bank switches (fast_hot or skew_cold; 3.01 to 3.21 V at slow_cold);
+       at 0 dBm 3.88 V (VGD, fast_hot); at the P1dB power up to 5.59 V VGS
+       and 7.76 V VGD on the trim and selector switches (skew_cold); open, on the pending list (device-voltage-rating)
    * - 27
      - Code frozen at 27 C: the boundary steps drift up to +2.0 deg at
        125 C and about -1 deg at -40 C, against the 7-bit steps' 2.8 deg of
@@ -314,7 +321,7 @@ Review of the 6-bit build and of the 7-bit plan
        node. The block bench loads every shifter with its real next stage.
      - the level shifters' own configuration (``signoff run
        signoff/lvlshift.toml``, the drawn shifters into the selector's gate
-       and inner-node returns and the drawn-size trim arrays): worst 35.3 ns (G4)
+       and inner-node returns and the drawn-size trim arrays): worst 34.4 ns (G4)
        at fast_hot against 40 ns, SIGNOFF PASS: met
    * - 29
      - P1dB from an unsettled 10 ns record in a DC-coupled bench.
@@ -326,7 +333,8 @@ Review of the 6-bit build and of the 7-bit plan
        voltages at 0 dBm and at the P1dB power. The line biases itself
        positive through the clipping switches, which raises P1dB on words
        30, 94 and 126; word 62 sets the row.
-     - p1db: @P1@; ``make p1db-long`` (word 94 at fast_hot, each level held
+     - p1db: least P1dB 11.3 dBm (word 62 at fast_hot; 13.2, 14.3 and 13.7 dBm at
+       tt, slow_cold and skew_cold), every level settled; ``make p1db-long`` (word 94 at fast_hot, each level held
        four times as long): 22.15 against 21.81 dBm from the same levels as
        first settled, so on the self-biasing words the figure is
        pessimistic by about 0.4 dB; met
@@ -341,8 +349,11 @@ Review of the 6-bit build and of the 7-bit plan
        strobe in the application's coupling and times the output's phase
        to 0.5 deg and amplitude to 0.1 dB of settled, on the slowest of
        four strobes measured.
-     - settle: @ST@; switching (row rf_switching, at most 200 ns):
-       @SW@; met
+     - settle: worst 156 ns at slow_cold, in the disturbed class (line node F1 after
+       63 -> 64; the stepping class's worst 150 ns, selector inner node X
+       after 32 -> 31); 126, 93.7 and 143 ns at tt, fast_hot and skew_cold; switching (row rf_switching, at most 200 ns):
+       127 -> 0 in 68.3 ns at tt, 85.8 ns at slow_cold, 47.1 ns at fast_hot
+       and 82.5 ns at skew_cold; met
    * - 31
      - The selector's drain-source strips and bottom plates, about 0.16 pF
        across and 0.1 pF to ground, are in no schematic; drawn later, they
@@ -502,5 +513,7 @@ Review of the 7-bit build and of the trim procedure
        nor the largest device voltage (the on switches' VDD with the RF at
        0 dBm is as large). No change to the line returns, the bits' order or
        the banks' bias.
-     - settle, line_min_v: @LM@; met (no limit; the settling and switching
+     - settle, line_min_v: -0.449 V at tt, -0.416 V at slow_cold, -0.437 V at fast_hot and
+       -0.421 V at skew_cold, each after the strobe 63 -> 64 (node F1, RFOUT
+       at fast_hot); met (no limit; the settling and switching
        rows hold)

@@ -1148,6 +1148,11 @@ carries it.
     20 to 15 dBm the windows agreed within 0.01 dB after 25 periods and the
     gain then fell 0.3 dB over 45 more: the line's self-bias drains through
     the returns slowly. Fix: every level approached from below.
+54. **sparam's nominal run at fast_hot took 1,450 s**, the critical path of
+    the sign-off run: gmin stepping from the start needed 2,090 iterations
+    an operating point at 125 C on the nominal draw. Fix: the direct Newton
+    step first at 27 and 125 C, gmin stepping first at -40 C (section CI
+    time); 208 s, every figure equal.
 
 ## CI time
 
@@ -1244,4 +1249,40 @@ shifters' bench steps through three quadrant states (1.9 us).
 Running the whole configuration beside them, to take their 150 s off the
 critical path, failed in CI (commit d4dbf76): the flow bench's OpenROAD make
 inherited the parent make's job flags. The sequential order of ef24fe3 is kept.
+
+With the benches in the application's coupling (p1db's settled staircase,
+the switching bench, settle's node classes), a whole sign-off run took
+1,893 s at commit 2cc5578 on a quiet machine (the spec check 1,673 s, the
+faults 219 s), SIGNOFF PASS. Its critical path was sparam's nominal run at
+fast_hot: 1,450 s against 213 s at tt. On the nominal draw at 125 C,
+ngspice's gmin stepping (noopiter, chosen for the whole configuration when
+the direct Newton step failed from zero) took 2,090 iterations an operating
+point, 1.4 s a state, where the direct Newton step converges in 45; the
+mismatch samples at the same corner were not slowed (about 48 s each). The
+RF benches now choose the first step by temperature (`rfbench.op_start`,
+set after every reset): the direct Newton step at 27 and 125 C (33 and 45
+iterations on one state), gmin stepping first at -40 C (70 against 171).
+The operating point is the same to the printed digits either way. The
+[spice] options keep noopiter for the deck benches, which take one
+operating point each. sparam at fast_hot on the nominal draw then took
+208 s alone (`signoff sim signoff/dumshift.toml sparam --corner fast_hot
+--samples 0`), its 92 figures equal to the last digit, and the model bench
+at fast_hot 38 s against 195 s.
+
+`.ci/run` on a clean clone with an empty HOME then took 1,595 s at commit
+e03620a (pytest 125 s beside the four blocks' configurations at the start,
+the spec check 1,274 s, the three faults 306 s), all five configurations
+SIGNOFF PASS, every figure as in the run of 2cc5578 (p1db in the sixth
+digit): within the 30 minutes, over the 15 aimed at. The shares of the
+spec check's 9,300 job-seconds: sparam about 3,600 (32 samples of 40 to
+180 s, the slowest at the start beside pytest and the blocks'
+configurations; the nominal runs 200 to 290 s), p1db about 2,400 (560 to
+700 s a corner), settle and function about 870 each, switching 680, decode
+550, model 290. With eight runs side by side each runs about 2.5 times slower
+than alone (p1db's transient: 2.0 s per simulated ns at tt in CI, 0.8 s
+alone), so the spec check is set by the machine's throughput, not by one
+run. The faults run side by side with two workers each, so the crossed
+drive's four decode runs take two rounds of about 150 s. Saving every hv
+device's nodes through the p1db sweep costs nothing measurable (15 ns of
+one level, 11.8 s with and without the saves).
 
