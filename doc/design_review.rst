@@ -333,11 +333,12 @@ Review of the 6-bit build and of the 7-bit plan
        voltages at 0 dBm and at the P1dB power. The line biases itself
        positive through the clipping switches, which raises P1dB on words
        30, 94 and 126; word 62 sets the row.
-     - p1db: least P1dB 11.3 dBm (word 62 at fast_hot; 13.2, 14.3 and 13.7 dBm at
-       tt, slow_cold and skew_cold), every level settled; ``make p1db-long`` (word 94 at fast_hot, each level held
-       four times as long): 22.15 against 21.81 dBm from the same levels as
-       first settled, so on the self-biasing words the figure is
-       pessimistic by about 0.4 dB; met
+     - p1db: least P1dB 11.3 dBm (word 62 at fast_hot; 13.2, 14.3 and 13.7
+       dBm at tt, slow_cold and skew_cold), every level settled; ``make
+       p1db-long`` (fast_hot, each level held four times as long): word 62
+       11.35 against 11.34 dBm from the levels as first settled, word 94
+       22.42 against 22.24 dBm, so the row's word is settled and the
+       self-biasing words are pessimistic by about 0.2 dB; met
    * - 30
      - One 2% of VDD band for every node; nothing measures the RF
        switching time.

@@ -264,7 +264,11 @@ fast_hot, each level held four times as long as it took to settle) gave
 21.75 dBm in the normal run: on the self-biasing words the output still
 rises 0.05 to 0.08 dB after the 0.05 dB rule is met, so the figure is
 pessimistic there by about 0.4 dB. Word 62, which sets the row, settles
-within 25 periods and is not affected.
+within 25 periods and is not affected. On the build with the level shifters
+redrawn, `make p1db-long` takes both words at fast_hot (commit 49f8d3a):
+word 62 11.3423 dBm from the levels as first settled and 11.3457 dBm held
+four times as long (+0.003 dB; 11.34 dBm in the sign-off run), word 94
+22.24 against 22.42 dBm (+0.18 dB).
 
 The device voltages at the P1dB power are each device's and the line's,
 interpolated linearly in dBm between the two settled levels that bracket the
