@@ -160,7 +160,7 @@ and extract it (`make blocks`) first; `.ci/run` runs `make test`. Other targets:
 | `make plots` | the datasheet's plots in doc/ from a sign-off run folder (RUN=..., default build/signoff/dumshift/spec) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, with the boundary steps' temperature drift (outside CI) |
 | `make temp-table` | the trim code searched from -40 to 125 C at 2.400, 2.442 and 2.4835 GHz, tt, nominal draw: the temperature table's source (outside CI) |
-| `make p1db-long` | the P1dB sweep in the application's coupling with each level held four times as long as it took to settle, word 94 at fast_hot (outside CI) |
+| `make p1db-long` | the P1dB sweep in the application's coupling with each level held four times as long as it took to settle, words 62 (the least P1dB) and 94 (the slowest to settle) at fast_hot (outside CI) |
 
 ## Ports
 
