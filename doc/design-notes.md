@@ -1293,9 +1293,10 @@ one level, 11.8 s with and without the saves).
 A second clean-clone run, at commit 8e34b3d (the same benches; function and
 switching sharing their search code), took 1,728 s (the spec check 1,464 s,
 the faults 249 s), every run 15 to 25% slower than in the first, all five
-configurations SIGNOFF PASS. The machine's speed varies that much between
-runs, so CI lies between 27 and 29 minutes, within the 30 but with little
-room. Where the time goes in one whole-circuit run (decode at tt alone,
+configurations SIGNOFF PASS. A third, at commit b3e643c (documents only
+since), took 1,392 s (the spec check 1,130 s, the faults 248 s). The
+machine's speed varies that much between runs, so CI lies between 23 and
+29 minutes, within the 30 but with little room at the slow end. Where the time goes in one whole-circuit run (decode at tt alone,
 91 s): 77 of 90 s in the devices' evaluation, 21,507 Newton iterations over
 4,640 accepted and 1,644 rejected time points, so neither the solver nor the
 saved vectors are worth cutting further; what remains is the number of
