@@ -138,10 +138,9 @@ build/deps.stamp: requirements.txt
 sim: deps ctrl blocks
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
-# The unit tests and the drawn blocks' own configurations run side by side
-# (each is short), then the whole; -Otarget keeps each one's output in one piece.
-# the unit tests, the drawn blocks' configurations and the whole configuration
-# side by side (the flow's make runs apart from this one's job flags, flow/run.sh)
+# The unit tests, the drawn blocks' configurations and the whole configuration
+# side by side; -Otarget keeps each one's output in one piece (the flow's make
+# runs apart from this one's job flags, flow/run.sh).
 test: deps ctrl blocks
 	$(MAKE) --no-print-directory -j6 -Otarget pytest signoff-whole $(BLOCK_CONFIGS:%=signoff-%)
 

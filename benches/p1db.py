@@ -26,8 +26,8 @@ that two windows can agree while the gain still moves (word 94 at fast_hot, 20 t
 
 Every hv device of the composed deck (dumshift.devices) and the line nodes are saved; each device's
 largest |VGS|, |VGD| and |VDS| and the line's lowest voltage are taken over the last two windows of the
-0 dBm level and of the two levels that bracket the P1dB. p1db_post.py then fits each word's P1dB from the records and fails
-unless every level is settled.
+0 dBm level and of the two levels that bracket the P1dB. p1db_post.py then fits each word's P1dB from
+the records and fails unless every level is settled.
 """
 
 import argparse
@@ -118,10 +118,9 @@ class Record:
     """One transient of one word from the operating point, paused at each check; its envelope grows level
     by level, each level from below."""
 
-    def __init__(self, session, run_dir, word, role, first_index, hold_factor, log):
-        self.session, self.word, self.role = session, word, role
-        self.first_index, self.hold_factor, self.log = first_index, hold_factor, log
-        self.path = p1db_post.record_path(run_dir, word, role)
+    def __init__(self, session, run_dir, word, hold_factor, log):
+        self.session, self.word, self.hold_factor, self.log = session, word, hold_factor, log
+        self.path = p1db_post.record_path(run_dir, word)
         self.corners = [(0.0, 0.0)]     # the envelope's pwl corners (s, open-circuit peak V)
         self.measured = []              # each level as it ends
         self.at_settling = []           # each level as measured when it first settled
@@ -156,7 +155,7 @@ class Record:
         hold_start = self.now + RAMP_PERIODS * PERIOD
         self.corners += ([(self.now, self.corners[-1][1])] if self.now > 0 else []) + [(hold_start, amplitude)]
         self.session.run(["alter @venv[pwl] = [ " + " ".join(f"{t:.12g} {v:.9g}" for t, v in self.corners) + " ]"])
-        index = self.first_index + len(self.measured)
+        index = len(self.measured)
         check_at = hold_start + FIRST_CHECK_PERIODS * PERIOD
         history = []
         while True:
@@ -179,14 +178,14 @@ class Record:
                      f"{measured.pout_dbm - self.at_settling[-1].pout_dbm:+.4f} dB from the level as settled")
         p1db_post.check(measured)
         self.measured.append(measured)
-        self.log(f"# w{self.word:02d} p{index:02d} {self.role} {pin_dbm:.4f} dBm: settled after "
+        self.log(f"# w{self.word:02d} p{index:02d} {pin_dbm:.4f} dBm: settled after "
                  f"{settled_periods:.1f} periods, held {(self.now - hold_start) * F0_HZ:.1f}, gain "
                  f"{measured.gain_db:.4f} dB, last two windows {measured.moved_db:+.4f} dB apart, "
                  f"{len(history)} checks")
         return measured
 
     def _measure(self, t, v, index, pin_dbm, hold_start):
-        level = p1db_post.Level(self.word, index, pin_dbm, self.role, hold_start, self.now)
+        level = p1db_post.Level(self.word, index, pin_dbm, hold_start, self.now)
         return p1db_post.measure(t, v, level)
 
 
@@ -220,7 +219,7 @@ def sweep_word(session, run_dir, word, hold_factor, log):
     """One word's sweep record (the state set): (Record, compression fit)."""
     first = FIRST_DBM.get(word, 17.0)
     while True:
-        record = Record(session, run_dir, word, "sweep", 0, hold_factor, log)
+        record = Record(session, run_dir, word, hold_factor, log)
         for pin in LINEAR_DBM:
             record.level(pin)
         gain_ss = float(np.mean([m.gain_db for m in record.measured]))
@@ -328,10 +327,8 @@ def main():
 
 
 def write_levels(run_dir, levels):
-    rows = ["# p1db levels: word, index, available power (dBm), role (sweep: a point of the fit, in the word's "
-            "sweep record; p1db: the device-voltage level at the P1dB power, its own record), hold start and "
-            "level end (ns) in its record"]
-    rows += [f"{lv.word} {lv.index:02d} {lv.pin_dbm:.6f} {lv.role} {lv.hold_start * 1e9:.6f} {lv.end * 1e9:.6f}"
+    rows = ["# p1db levels: word, index, available power (dBm), hold start and level end (ns) in the word's record"]
+    rows += [f"{lv.word} {lv.index:02d} {lv.pin_dbm:.6f} {lv.hold_start * 1e9:.6f} {lv.end * 1e9:.6f}"
              for lv in levels]
     (Path(run_dir) / p1db_post.LEVELS).write_text("\n".join(rows) + "\n")
 

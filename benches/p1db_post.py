@@ -1,22 +1,18 @@
 #!/usr/bin/env python3
 """Input-referred 1 dB compression point per word from the p1db records, each power from a settled record.
 
-The run folder holds, per word, two records of the output (time and v(pout),
-the voltage across the 50 ohm load), each from the operating point: the
-sweep (p1db_wWW.data), a staircase of ramped, held power levels, and the
-P1dB record (p1db_wWW_p1db.data), one ramped level at the word's P1dB power;
-p1db_levels.txt lists every level:
+The run folder holds, per word, one record of the output from the operating
+point (p1db_wWW.data: time and v(pout), the voltage across the 50 ohm load),
+a staircase of ramped, held power levels; p1db_levels.txt lists every level:
 
-    word  index  pin_dbm  role  hold_start_ns  end_ns
+    word  index  pin_dbm  hold_start_ns  end_ns
 
-pin_dbm is the source's available power; role is 'sweep' (a point of the
-compression fit, in the sweep record) or 'p1db' (the device-voltage level, in
-the P1dB record, not a point of the fit); the level holds its power from
-hold_start_ns to end_ns of its record. A level's output power is the
+pin_dbm is the source's available power; the level holds it from
+hold_start_ns to end_ns of the record. A level's output power is the
 fundamental over the 10 periods that end at end_ns. Every level must be
 settled: the fundamentals of its last two 10-period windows agree within
 SETTLED_DB, both windows inside the hold, or the post fails and prints no
-figure. The P1dB level must sit at the P1dB power that the sweep gives.
+figure.
 """
 
 import sys
@@ -36,10 +32,8 @@ REQUIRED_WORDS = (30, 62, 94, 126)  # the four quadrant states with 6-bit fine c
 PERIODS = 10                        # each window: 10 periods of the tone
 SETTLED_DB = 0.05                   # the last two windows of a level agree within this (design review, finding 29)
 MAX_STEP_PERIODS = 1.0 / 20.0       # largest transient step accepted, in periods (see dumshift.tone)
-ROLES = ("sweep", "p1db")
 LEVELS = "p1db_levels.txt"
 VECTORS = ["time", "v(pout)"]
-P1DB_POWER_TOL_DB = 0.01            # the device-voltage record sits at the P1dB power, within 0.01 dB
 
 
 def fail(message):
@@ -51,7 +45,6 @@ class Level:
     word: int
     index: int
     pin_dbm: float
-    role: str
     hold_start: float       # s
     end: float              # s
 
@@ -75,14 +68,14 @@ class Measured:
 def read_levels(path):
     """[Level] from p1db_levels.txt, in the file's order."""
     levels, seen = [], set()
-    for number, line, fields in runfolder.read_list(path, 6):
+    for number, line, fields in runfolder.read_list(path, 5):
         try:
-            level = Level(int(fields[0]), int(fields[1]), float(fields[2]), fields[3],
-                          float(fields[4]) * 1e-9, float(fields[5]) * 1e-9)
+            level = Level(int(fields[0]), int(fields[1]), float(fields[2]),
+                          float(fields[3]) * 1e-9, float(fields[4]) * 1e-9)
         except ValueError as error:
             raise MeasurementError(f"{path}, line {number}: {line!r}: {error}") from error
         if not (0 <= level.word < N_STATES and level.index >= 0 and np.isfinite(level.pin_dbm)
-                and level.role in ROLES and 0 <= level.hold_start < level.end):
+                and 0 <= level.hold_start < level.end):
             raise MeasurementError(f"{path}, line {number}: {line!r}: out of range")
         if (level.word, level.index) in seen:
             raise MeasurementError(f"{path}, line {number}: level {level.index} of word {level.word} is listed twice")
@@ -91,9 +84,9 @@ def read_levels(path):
     return levels
 
 
-def record_path(run_dir, word, role):
-    """The record that holds a word's levels of a role."""
-    return Path(run_dir) / (f"p1db_w{word:02d}.data" if role == "sweep" else f"p1db_w{word:02d}_{role}.data")
+def record_path(run_dir, word):
+    """The record that holds a word's levels."""
+    return Path(run_dir) / f"p1db_w{word:02d}.data"
 
 
 def measure(t, v, level):
@@ -116,7 +109,7 @@ def measure(t, v, level):
 def check(measured):
     """Raise MeasurementError unless the level is settled and finely stepped."""
     level = measured.level
-    where = f"word {level.word}, level {level.index} ({level.pin_dbm:.4f} dBm, {level.role})"
+    where = f"word {level.word}, level {level.index} ({level.pin_dbm:.4f} dBm)"
     if measured.max_step * F0_HZ > MAX_STEP_PERIODS:
         raise MeasurementError(
             f"{where}: largest time step {measured.max_step * 1e12:.2f} ps is over "
@@ -128,35 +121,24 @@ def check(measured):
 
 
 def fit(measured):
-    """The word's compression fit from its sweep levels (compression.Compression)."""
-    sweep = [m for m in measured if m.level.role == "sweep"]
+    """The word's compression fit from its levels (compression.Compression)."""
     word = measured[0].level.word
     try:
-        return input_p1db([m.level.pin_dbm for m in sweep], [m.pout_dbm for m in sweep])
+        return input_p1db([m.level.pin_dbm for m in measured], [m.pout_dbm for m in measured])
     except MeasurementError as error:
         raise MeasurementError(f"word {word}: {error}") from error
 
 
 def word_results(run_dir, levels, word):
     """(fit, [Measured]) of one word; every level checked."""
-    measured = []
-    for role in ROLES:
-        ours = [level for level in levels if level.word == word and level.role == role]
-        if not ours and role == "sweep":
-            raise MeasurementError(f"{LEVELS} lists no {role} level of word {word}")
-        if not ours:
-            continue            # a P1dB record is checked where the bench wrote one
-        t, v = read_wrdata(record_path(run_dir, word, role), VECTORS)
-        measured += [measure(t, v, level) for level in ours]
+    ours = [level for level in levels if level.word == word]
+    if not ours:
+        raise MeasurementError(f"{LEVELS} lists no level of word {word}")
+    t, v = read_wrdata(record_path(run_dir, word), VECTORS)
+    measured = [measure(t, v, level) for level in ours]
     for m in measured:
         check(m)
-    compression = fit(measured)
-    for m in measured:
-        if m.level.role == "p1db" and abs(m.level.pin_dbm - compression.p1db_in_dbm) > P1DB_POWER_TOL_DB:
-            raise MeasurementError(
-                f"word {word}: the device-voltage record at {m.level.pin_dbm:.4f} dBm is not at the "
-                f"P1dB power, {compression.p1db_in_dbm:.4f} dBm")
-    return compression, measured
+    return fit(measured), measured
 
 
 def main(required=REQUIRED_WORDS):
@@ -172,7 +154,7 @@ def main(required=REQUIRED_WORDS):
             compression, measured = word_results(run_dir, levels, word)
             for m in measured:
                 comments.append(
-                    f"# w{word:02d} p{m.level.index:02d} {m.level.role} pin_dbm={m.level.pin_dbm:.4f} "
+                    f"# w{word:02d} p{m.level.index:02d} pin_dbm={m.level.pin_dbm:.4f} "
                     f"pout_dbm={m.pout_dbm:.4f} gain_db={m.gain_db:.4f} "
                     f"compression_db={compression.gain_ss_db - m.gain_db:.4f} moved_db={m.moved_db:+.4f} "
                     f"held_ns={(m.level.end - m.level.hold_start) * 1e9:.3f} "

@@ -168,14 +168,11 @@ def p1db_runs(spec):
         missing = sorted(set(p1db_post.REQUIRED_WORDS) - set(words))
         if missing:
             raise PlotError(f"{folder}: no sweep of words {missing}")
-        fits, records = {}, {}
-        for word in words:
-            fits[word], measured = p1db_post.word_results(folder, levels, word)
-            records[word] = [(m.level.pin_dbm, m.gain_db) for m in measured if m.level.role == "p1db"]
+        fits = {word: p1db_post.word_results(folder, levels, word)[0] for word in words}
         least = min(fit.p1db_in_dbm for fit in fits.values())
         agree("p1db_min_dbm", least, printed(folder / "command.log", "p1db_min_dbm"), folder)
         trim = int(printed(folder / "command.log", "trim_code"))
-        runs.append((corner, trim, fits, records, core_view(folder)))
+        runs.append((corner, trim, fits, core_view(folder)))
     return runs
 
 
@@ -183,14 +180,11 @@ def plot_p1db(runs, out):
     columns = 1 if len(runs) == 1 else 2
     rows = (len(runs) + columns - 1) // columns
     fig, axes = plt.subplots(rows, columns, figsize=SIZE_IN, sharex=True, sharey=True, squeeze=False)
-    for ax, (corner, trim, fits, records, _) in zip(axes.flat, runs):
+    for ax, (corner, trim, fits, _) in zip(axes.flat, runs):
         for word, fit in fits.items():
             ax.plot(fit.pin_dbm, fit.gain_db - fit.gain_ss_db, "o-", ms=3, lw=0.9,
                     color=WORD_COLOURS.get(word), label=f"word {word}: {fit.p1db_in_dbm:.1f} dBm")
             ax.plot([fit.p1db_in_dbm], [-1.0], "x", ms=7, color=WORD_COLOURS.get(word))
-            # a device-voltage record at the P1dB power, where the run holds one: the fit's check
-            ax.plot([p for p, _ in records[word]], [g - fit.gain_ss_db for _, g in records[word]], "o", ms=6,
-                    mfc="none", color=WORD_COLOURS.get(word))
         ax.axhline(-1.0, color="0.4", lw=0.7, ls="--")
         ax.axvline(0.0, color="red", lw=0.7, ls=":")
         ax.set_title(f"{corner}, trim {trim}", fontsize=8)
@@ -204,7 +198,7 @@ def plot_p1db(runs, out):
         ax.set_ylabel("gain change (dB)")
     fig.suptitle(f"Compression at 2.4 GHz, 10 pF into 50 ohm at each port, settled levels (row: 0 dBm at least)\n"
                  f"x: input 1 dB point; p1db bench, "
-                 f"{views_label({r[4] for r in runs})}", fontsize=9)
+                 f"{views_label({r[3] for r in runs})}", fontsize=9)
     fig.tight_layout(rect=(0, 0, 1, 0.95))
     save(fig, out)
 

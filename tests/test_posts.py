@@ -97,22 +97,15 @@ def test_p1db_post_on_the_limiter(tmp_path):
         # and the interpolation of the closed form's gains at the same points, within the tone fit's error
         assert measured == pytest.approx(make_cases.p1db_interpolated(word), abs=0.01)
     assert figures["p1db_min_dbm"] == min(figures[f"p1db_w{word:02d}_dbm"] for word in words)
-    # every level of every word reported, the device-voltage level as such
+    # every level of every word reported
     levels = [line for line in result.stdout.splitlines() if re.match(r"# w\d+ p\d+ ", line)]
-    assert len(levels) == len(words) * (len(make_cases.P1DB_PIN_DBM) + 1)
-    assert sum(" p1db pin_dbm=" in line for line in levels) == len(words)
+    assert len(levels) == len(words) * len(make_cases.P1DB_PIN_DBM)
 
 
 def test_p1db_post_missing_record(tmp_path):
     shutil.copytree(CASES / "p1db", tmp_path / "run")
     (tmp_path / "run" / "p1db_w94.data").unlink()
     assert failed(*run_post("p1db", tmp_path / "run"), "p1db_w94.data")
-
-
-def test_p1db_post_missing_p1db_record(tmp_path):
-    shutil.copytree(CASES / "p1db", tmp_path / "run")
-    (tmp_path / "run" / "p1db_w126_p1db.data").unlink()
-    assert failed(*run_post("p1db", tmp_path / "run"), "p1db_w126_p1db.data")
 
 
 def test_p1db_post_missing_level_list(tmp_path):
@@ -125,7 +118,7 @@ def test_p1db_post_no_compression(tmp_path):
     shutil.copytree(CASES / "p1db", tmp_path / "run")
     levels = tmp_path / "run" / "p1db_levels.txt"
     kept = [line for line in levels.read_text().splitlines()
-            if line.startswith("#") or int(line.split()[1]) < 3 or line.split()[3] == "p1db"]
+            if line.startswith("#") or int(line.split()[1]) < 3]
     levels.write_text("\n".join(kept) + "\n")
     assert failed(*run_post("p1db", tmp_path / "run"), "never reaches")
 
@@ -149,13 +142,13 @@ def test_p1db_post_unsettled_level(tmp_path):
     # the last 10 periods of word 62's 0 dBm level 0.1 dB above the 10 before them
     shutil.copytree(CASES / "p1db", tmp_path / "run")
     make_cases.p1db_unsettle(tmp_path / "run", 62, 3, 0.1)
-    assert failed(*run_post("p1db", tmp_path / "run"), "word 62, level 3 (0.0000 dBm, sweep): not settled")
+    assert failed(*run_post("p1db", tmp_path / "run"), "word 62, level 3 (0.0000 dBm): not settled")
 
 
 def test_p1db_post_settled_within_the_limit(tmp_path):
-    # 0.04 dB between the last two windows of word 62's device-voltage level is settled by the 0.05 dB rule
+    # 0.04 dB between the last two windows of word 62's 0 dBm level is settled by the 0.05 dB rule
     shutil.copytree(CASES / "p1db", tmp_path / "run")
-    make_cases.p1db_unsettle(tmp_path / "run", 62, len(make_cases.P1DB_PIN_DBM), 0.04)
+    make_cases.p1db_unsettle(tmp_path / "run", 62, 3, 0.04)
     result, figures = run_post("p1db", tmp_path / "run")
     assert result.returncode == 0, result.stderr
     assert "p1db_w62_dbm" in figures
@@ -167,22 +160,10 @@ def test_p1db_post_level_shorter_than_two_windows(tmp_path):
     rows = levels.read_text().splitlines()
     k = next(i for i, line in enumerate(rows) if line.startswith("94 02 "))
     fields = rows[k].split()
-    fields[4] = f"{float(fields[5]) - 19.5 / make_cases.F0 * 1e9:.6f}"      # held 19.5 periods
+    fields[3] = f"{float(fields[4]) - 19.5 / make_cases.F0 * 1e9:.6f}"      # held 19.5 periods
     rows[k] = " ".join(fields)
     levels.write_text("\n".join(rows) + "\n")
     assert failed(*run_post("p1db", tmp_path / "run"), "under the two 10-period windows")
-
-
-def test_p1db_post_device_level_off_the_p1db_power(tmp_path):
-    shutil.copytree(CASES / "p1db", tmp_path / "run")
-    levels = tmp_path / "run" / "p1db_levels.txt"
-    rows = levels.read_text().splitlines()
-    k = next(i for i, line in enumerate(rows) if line.startswith("126 ") and " p1db " in line)
-    fields = rows[k].split()
-    fields[2] = f"{float(fields[2]) + 0.05:.6f}"
-    rows[k] = " ".join(fields)
-    levels.write_text("\n".join(rows) + "\n")
-    assert failed(*run_post("p1db", tmp_path / "run"), "not at the P1dB power")
 
 
 # ---- function
