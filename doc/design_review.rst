@@ -94,7 +94,7 @@ Review of the plan
        return loss 3.4 to 4.4 dB.
      - high
      - Switches sized from Ron*Coff, return loss judged on the chain.
-     - sparam, rl_min_db at every corner: least return loss 9.12 dB at skew_cold (9.89 to 9.98 dB at the other corners) on the build with every block drawn (the sign-off run named above): met. The 0.5 pF budget on the bypass node is not met (the drawn selector's junctions, pending); the chain solve absorbs it
+     - sparam, rl_min_db at the four sign-off corners (row 44: not at the fast, cold crossing): least return loss 9.12 dB at skew_cold (9.89 to 9.98 dB at the other corners) on the build with every block drawn (the sign-off run named above): met. The 0.5 pF budget on the bypass node is not met (the drawn selector's junctions, pending); the chain solve absorbs it
    * - 10
      - Block return losses of 17 and 14 dB move a boundary step by up to
        3.2 deg; a model multiplying the blocks' S21 spends the 1.5 deg row.
@@ -518,3 +518,9 @@ Review of the 7-bit build and of the trim procedure
        -0.421 V at skew_cold, each after the strobe 63 -> 64 (node F1, RFOUT
        at fast_hot); met (no limit; the settling and switching
        rows hold)
+   * - 44
+     - Bypass input return loss under 9 dB at ff, -40 C, both supplies,
+       and ss cold with MIM bcs; VDD before VDDL turns SA, SB, SG, SXB on.
+     - high
+     - None (documents); VDDL with or before VDD.
+     - Uncovered; pending (return-loss-cold-crossing).

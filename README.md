@@ -83,23 +83,26 @@ MIM corners 0.66% and 0.23% of L_eff beyond the re-centred range) and
 lvlshift (every shifter outside the core within 2% of its rail in 34.4 ns
 at most, against 40 ns).
 
-Every row of the specification, the 7-bit rows included, is met at every
-corner and sample, and all five configurations end SIGNOFF PASS; the margins
-are thin on the largest 7-bit step at fast_hot, the least at skew_cold and
-the return loss at skew_cold. The S21 flatness stretch row is missed at
-fast_hot (3.27 dB against 3 dB). On the nominal draw sparam also prints,
-beside the locked rows, the figures with the temperature table's code and
-at 2.421, 2.442, 2.462 and 2.4835 GHz with each channel's code: with the
-table the 7-bit RMS error lies within 0.51 to 0.83 deg at every channel and
-corner. The model at tt agrees with the chain within 0.0066 deg at 2.400,
-2.442 and 2.4835 GHz (`make model-params`). Several budgets of the plan are
-missed (the return loss's 10.5 dB, the boundary steps' drift and move per
-code, the deltas' spread, the flatness), the hv devices see up to 3.88 V
-at 0 dBm and over the strobes and up to 7.8 V at the P1dB power against the
-3.3 V that the SG13G2 Process Specification states (datasheet, Device
-voltages), the crossings were not run again with the blocks drawn, and the
-next revision's items are not built: all are on the pending list with their
-figures.
+Every row of the specification, the 7-bit rows included, is met at the four
+sign-off corners and every sample, and all five configurations end SIGNOFF
+PASS; the margins are thin on the largest 7-bit step at fast_hot, the least
+at skew_cold and the return loss at skew_cold. The S21 flatness stretch row
+is missed at fast_hot (3.27 dB against 3 dB). On the nominal draw sparam
+also prints, beside the locked rows, the figures with the temperature
+table's code and at 2.421, 2.442, 2.462 and 2.4835 GHz with each channel's
+code: with the table the 7-bit RMS error lies within 0.51 to 0.83 deg at
+every channel and corner. The model at tt agrees with the chain within
+0.0066 deg at 2.400, 2.442 and 2.4835 GHz (`make model-params`). Several
+budgets of the plan are missed (the return loss's 10.5 dB, the boundary
+steps' drift and move per code, the deltas' spread, the flatness), the hv
+devices see up to 3.88 V at 0 dBm and over the strobes and up to 7.8 V at
+the P1dB power against the 3.3 V that the SG13G2 Process Specification
+states (datasheet, Device voltages), the crossings were not run again with
+the blocks drawn and are not closed (the return-loss row fails at the fast,
+cold crossing, ff and -40 C at both ends of the supply, and when cold with
+the MIM at bcs against slow transistors, at the bypass state's input), and
+the next revision's items are not built: all are on the pending list with
+their figures.
 
 ![phase and phase error per word at every corner](doc/sparam_phase.png)
 
@@ -167,8 +170,8 @@ and extract it (`make blocks`) first; `.ci/run` runs `make test`. Other targets:
 | port | kind | level |
 |---|---|---|
 | RFIN, RFOUT | RF, 50 ohm, 0 V DC | 1.5 kohm rppd to VSS inside; AC-couple them in the application |
-| VDD | analog supply | 3.0 to 3.6 V |
-| VDDL | logic supply | 1.08 to 1.32 V |
+| VDD | analog supply | 3.0 to 3.6 V; bring VDDL up with or before VDD: while VDD is up and VDDL is not, the switch drives are undefined and the selector can draw current from VDD |
+| VDDL | logic supply | 1.08 to 1.32 V; up with or before VDD (see VDD) |
 | VSS | ground | 0 V |
 | word[6:0] | logic input, VDDL | [6:5] quadrant, [4:0] fine code; 6-bit use: word[0] held low, the 6-bit word on word[6:1] |
 | trim[5:0] | logic input, VDDL | inductor trim code |

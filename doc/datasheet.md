@@ -41,8 +41,8 @@ line returns and the register not counted).
 | port | direction | level | function |
 |---|---|---|---|
 | RFIN, RFOUT | RF | 0 V DC, 50 ohm | 1.5 kohm rppd to VSS inside each, the line's DC return; AC-couple both in the application |
-| VDD | supply | 3.0 to 3.6 V | level shifters and switch drive |
-| VDDL | supply | 1.08 to 1.32 V | state register and the level shifters' input stage |
+| VDD | supply | 3.0 to 3.6 V | level shifters and switch drive; bring VDDL up with or before VDD: while VDD is up and VDDL is not, the switch drives are undefined and the selector can draw current from VDD |
+| VDDL | supply | 1.08 to 1.32 V | state register and the level shifters' input stage; up with or before VDD (see VDD) |
 | VSS | ground | 0 V | |
 | word[6:0] | input | VDDL | [6:5] quadrant, [4:0] fine code; for 6-bit use hold word[0] low and drive the 6-bit word on word[6:1] |
 | trim[5:0] | input | VDDL | inductor trim code |
@@ -160,9 +160,14 @@ on the nominal draw:
 At the four corners the code, with the table's offset, sits at least two
 codes from either end (57 at most at fast_hot, 2.400 GHz; 6 at least at
 slow_cold, 2.4835 GHz). The crossings of the specification's ranges were
-searched on the build before the blocks were drawn (at most 57 and at
-least 5) and not again. One code moves the boundary steps by up to
-1.33 deg, so the search leaves each within about 0.67 deg of its aim.
+searched on the build before the blocks were drawn (at most 57 and at least
+5) and not again, and they are not closed: at the fast, cold crossing (ff,
+-40 C, at both ends of the supply), and when cold with the MIM at bcs
+against slow transistors, the return-loss row fails at the bypass state's
+input, both at the code searched at 27 C and with the table's offset; there
+the input's return loss falls as the code rises and as the die cools
+(section Not met). One code moves the boundary steps by up to 1.33 deg, so
+the search leaves each within about 0.67 deg of its aim.
 
 ## Figures
 
@@ -364,15 +369,15 @@ delays.
 
 ## Not met
 
-Every row of the specification, the 7-bit rows included, is met at every
-corner and mismatch sample in the run above, on the extracted netlists of
-every block, and all five sign-off configurations end SIGNOFF PASS. The
-margins are thin in three places: the largest 7-bit step at fast_hot (5.59
-against 5.625 deg), the least 7-bit step at skew_cold (0.31 deg) and the
-least return loss at skew_cold (9.12 against 9 dB). The S21 flatness
-stretch row is missed at fast_hot (3.27 dB against 3 dB); the other stretch
-rows are met. These items are not met or not built, and stand on the
-pending list:
+Every row of the specification, the 7-bit rows included, is met at the four
+sign-off corners and every mismatch sample in the run above, on the
+extracted netlists of every block, and all five sign-off configurations end
+SIGNOFF PASS. The margins are thin in three places: the largest 7-bit step
+at fast_hot (5.59 against 5.625 deg), the least 7-bit step at skew_cold
+(0.31 deg) and the least return loss at skew_cold (9.12 against 9 dB). The
+S21 flatness stretch row is missed at fast_hot (3.27 dB against 3 dB); the
+other stretch rows are met. These items are not met or not built, and stand
+on the pending list:
 
 - The hv devices' gate voltages exceed the process specification's 3.3 V
   above VDD 3.0 V, over the strobes and with the RF on (up to 3.88 V at
@@ -385,7 +390,13 @@ pending list:
   switches' junctions); the quadrant deltas spread by up to 3.14 deg at
   fast_hot against the plan's 1.8 deg; one trim code moves a boundary step
   by up to 1.33 deg against the plan's 0.9 deg; the S21 flatness is 3.27 dB
-  at fast_hot against the plan's 2.8 dB; the rows are met.
+  at fast_hot against the plan's 2.8 dB; the rows are met at the four
+  sign-off corners.
 - The crossings of the specification's ranges were not run again with the
-  blocks drawn.
+  blocks drawn, and they are not closed: the return-loss row fails at the
+  fast, cold crossing (ff, -40 C, at both ends of the supply) and when cold
+  with the MIM at bcs against slow transistors, at the bypass state's
+  input, whose node carries the drawn selector's junctions and the trim
+  array across L1; the sign-off corners pair fast transistors with 125 C
+  only.
 - The line returns' R*C and the line junctions' current are not measured.
