@@ -519,8 +519,8 @@ Review of the 7-bit build and of the trim procedure
        at fast_hot); met (no limit; the settling and switching
        rows hold)
    * - 44
-     - Bypass input return loss under 9 dB at ff, -40 C, both supplies,
-       and ss cold with MIM bcs; VDD before VDDL turns SA, SB, SG, SXB on.
+     - Bypass input return loss under 9 dB at ff, -40 C, 3.0 and 3.6 V,
+       and ss cold, MIM bcs; VDD before VDDL turns SA, SB, SG, SXB on.
      - high
      - None (documents); VDDL with or before VDD.
-     - Uncovered; pending (return-loss-cold-crossing).
+     - Pending (return-loss-cold-crossing).

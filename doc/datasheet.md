@@ -161,11 +161,11 @@ At the four corners the code, with the table's offset, sits at least two
 codes from either end (57 at most at fast_hot, 2.400 GHz; 6 at least at
 slow_cold, 2.4835 GHz). The crossings of the specification's ranges were
 searched on the build before the blocks were drawn (at most 57 and at least
-5) and not again, and they are not closed: at the fast, cold crossing (ff,
--40 C, at both ends of the supply), and when cold with the MIM at bcs
-against slow transistors, the return-loss row fails at the bypass state's
-input, both at the code searched at 27 C and with the table's offset; there
-the input's return loss falls as the code rises and as the die cools
+5) and not again, and they are not closed: the return-loss row fails at the
+bypass state's input at the fast, cold crossing (ff, -40 C, at both ends of
+the supply), at the code searched at 27 C and with the table's offset
+alike, the input's return loss falling there as the code rises and as the
+die cools, and when cold with the MIM at bcs against slow transistors
 (section Not met). One code moves the boundary steps by up to 1.33 deg, so
 the search leaves each within about 0.67 deg of its aim.
 

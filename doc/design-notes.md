@@ -1295,10 +1295,10 @@ switching sharing their search code), took 1,728 s (the spec check 1,464 s,
 the faults 249 s), every run 15 to 25% slower than in the first, all five
 configurations SIGNOFF PASS. A third, at commit b3e643c (documents only
 since), took 1,392 s (the spec check 1,130 s, the faults 248 s). A fourth,
-at commit 4388cff (documents only since), took 1,965 s (the spec check
-1,645 s, the faults 279 s), all five configurations SIGNOFF PASS. The
-machine's speed varies that much between runs, so CI lies between 23 and
-33 minutes: the 30 minutes that the specification aims at are not held on
+at commit 4388cff (since b3e643c the p1db post's unused record removed and
+documents changed), took 1,965 s (the spec check 1,645 s, the faults
+279 s), all five configurations SIGNOFF PASS. The machine's speed varies by
+up to 41% between runs, so CI lies between 23 and 33 minutes: the 30 minutes that the specification aims at are not held on
 every run. Where the time goes in one whole-circuit run (decode at tt alone,
 91 s): 77 of 90 s in the devices' evaluation, 21,507 Newton iterations over
 4,640 accepted and 1,644 rejected time points, so neither the solver nor the
