@@ -4,14 +4,15 @@ each to build/layout/CELL.gds.
 
 Every size is read from the sized schematic, the one source of the sizes.
 Each bit is one stack drawn by the same routine (Stack): its switch as a row
-of two-finger nmosHV devices, each its own PCell with its own ptap1 tie; its
-two plates mirror images about the switch (plate A under it: top plate on
-N<k>A, bottom plate on the line P; plate B over it: N<k>B and N); its gate
-and channel rhigh beside it, west of the row. All switches share one axis,
-so the smaller bits' stacks leave room above and below. Each plate's Metal5
-runs outwards to a via stack under the line strap of its side, TopMetal2
-along the south edge for P and along the north edge for N, where the
-inductor's ends land; the straps are the pins.
+of two-finger nmosHV devices, each its own PCell with its own ptap1 tie
+under it, and a small tie west of the row's north end where the fingers are
+wide; its two plates mirror images about the switch (plate A under it: top
+plate on N<k>A, bottom plate on the line P; plate B over it: N<k>B and N);
+its gate and channel rhigh beside it, west of the row. All switches share
+one axis, so the smaller bits' stacks leave room above and below. Each
+plate's Metal5 runs outwards to a via stack under the line strap of its
+side, TopMetal2 along the south edge for P and along the north edge for N,
+where the inductor's ends land; the straps are the pins.
 
 An rhigh is drawn as straight segments in series (b = 0), joined head to
 head on Metal1, where it is longer than the room beside its switch; LVS adds
@@ -178,6 +179,11 @@ class Stack:
         self.upper = (self.top + 0.9, self.top + 1.7)           # bars, as tall as their via stacks need
         self.lower = (self.bottom - 1.3, self.bottom - 0.5)
         self.tie_y = self.bottom - 2.05
+        # the kit's latch-up rule (LU.b) holds every part of N+ active within 20 um of a substrate tie; where
+        # the row's north end lies more than 18 um from the ties under it, a small tie west of that end, on the
+        # VSS drop, off the upper bar and the stubs so that it loads no switch node
+        far = self.top - (self.tie_y + 0.25)
+        self.north_tie = self.top - 1.5 if far > 18.0 else None
         self.reach = half + ZONE + b["side"] + 0.6   # axis to the plates' outer Metal5 edge
         # the rhigh, nearest the switch first: its length's key, its stub's height, net, control line and
         # the way away from the axis; the switch nodes' stubs shortest, the gate's longest
@@ -296,10 +302,16 @@ class Stack:
             rect(cell, "Metal3", fx - 0.15, min(far, ly) - 0.1, fx + 0.15, max(far, ly) + 0.1)
             stack(cell, "Metal2", "Metal3", fx, ly, fx, ly, vn_columns=1, vn_rows=1)
             ends[line] = max(ends.get(line, fx), fx)
-        # VSS: from its line down to the ties
+        # VSS: from its line down to the ties, and up to the north tie where there is one
         vx = xr - 1.0
         via(cell, vx, self.tie_y)
-        rect(cell, "Metal3", vx - 0.15, self.tie_y - 0.1, vx + 0.15, lines["VSS"] + 0.1)
+        reach = lines["VSS"]
+        if self.north_tie is not None:
+            place(cell, "ptap1", vx - 0.3, self.north_tie - 0.25, w=0.6e-6, l=0.5e-6)
+            rect(cell, "Metal1", vx - 0.3, self.north_tie - 0.2, vx + 0.3, self.north_tie + 0.2)
+            via(cell, vx, self.north_tie)
+            reach = self.north_tie
+        rect(cell, "Metal3", vx - 0.15, self.tie_y - 0.1, vx + 0.15, reach + 0.1)
         stack(cell, "Metal2", "Metal3", vx, lines["VSS"], vx, lines["VSS"], vn_columns=1, vn_rows=1)
         ends["VSS"] = vx
         probes = [(f"G{k}", xr - 0.5, self.gate_y), (f"N{k}A", xc, sum(self.lower) / 2),
