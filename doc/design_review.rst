@@ -21,7 +21,7 @@ build with every block drawn and extracted (the selector, the trim arrays
 and the level shifters in their own configurations); its figures are in
 the datasheet's Figures, from its sign-off run. The crossings were not run
 again on that build. Rows 9, 26, 29, 30 and 43 give the sign-off run in CI
-(``.ci/run`` on a clean clone, commit e03620a), with the level shifters
+(``.ci/run`` on a clean clone, commit 1dbd276), with the level shifters
 redrawn within their rails and the benches in the application's coupling;
 row 28 gives the level shifters' own configuration in the same run.
 
@@ -94,7 +94,7 @@ Review of the plan
        return loss 3.4 to 4.4 dB.
      - high
      - Switches sized from Ron*Coff, return loss judged on the chain.
-     - sparam, rl_min_db at the four sign-off corners (row 44: not at the fast, cold crossing): least return loss 9.12 dB at skew_cold (9.89 to 9.98 dB at the other corners) on the build with every block drawn (the sign-off run named above): met. The 0.5 pF budget on the bypass node is not met (the drawn selector's junctions, pending); the chain solve absorbs it
+     - sparam, rl_min_db at the four sign-off corners (row 44: not at the fast, cold crossing): least return loss 9.11 dB at skew_cold (9.89 to 9.98 dB at the other corners) on the build with every block drawn (the sign-off run named above): met. The 0.5 pF budget on the bypass node is not met (the drawn selector's junctions, pending); the chain solve absorbs it
    * - 10
      - Block return losses of 17 and 14 dB move a boundary step by up to
        3.2 deg; a model multiplying the blocks' S21 spends the 1.5 deg row.
@@ -292,7 +292,7 @@ Review of the 6-bit build and of the 7-bit plan
        power): over the strobes the largest VGS and VGD 3.87 V on the selector switches,
        3.83 V on the level shifters, 3.74 V on the trim and 3.72 V on the
        bank switches (fast_hot or skew_cold; 3.01 to 3.21 V at slow_cold);
-       at 0 dBm 3.88 V (VGD, fast_hot); at the P1dB power up to 5.59 V VGS
+       at 0 dBm 3.88 V (VGD, fast_hot); at the P1dB power up to 5.60 V VGS
        and 7.76 V VGD on the trim and selector switches (skew_cold); open, on the pending list (device-voltage-rating)
    * - 27
      - Code frozen at 27 C: the boundary steps drift up to +2.0 deg at
@@ -353,7 +353,7 @@ Review of the 6-bit build and of the 7-bit plan
      - settle: worst 156 ns at slow_cold, in the disturbed class (line node F1 after
        63 -> 64; the stepping class's worst 150 ns, selector inner node X
        after 32 -> 31); 126, 93.7 and 143 ns at tt, fast_hot and skew_cold; switching (row rf_switching, at most 200 ns):
-       127 -> 0 in 68.3 ns at tt, 85.8 ns at slow_cold, 47.1 ns at fast_hot
+       127 -> 0 in 67.9 ns at tt, 85.8 ns at slow_cold, 47.1 ns at fast_hot
        and 82.5 ns at skew_cold; met
    * - 31
      - The selector's drain-source strips and bottom plates, about 0.16 pF

@@ -39,7 +39,7 @@ Selector" (Cook and Rogers).
 
 ## Results
 
-Every figure below is from the sign-off run of commit e03620a in its
+Every figure below is from the sign-off run of commit 1dbd276 in its
 clean-clone CI run (`signoff run signoff/dumshift.toml`, as `make test` runs
 it): every block of the RF path drawn and extracted (capacitance only), each
 RF figure at the trim code that the bench's own search found at 27 C and
@@ -54,21 +54,21 @@ model's records across the band.
 | figure (bench) | limit | tt | slow_cold | fast_hot | skew_cold |
 |---|---|---|---|---|---|
 | trim code found at 2.400 GHz (sparam) | | 34 | 18 | 54 | 35 |
-| 7-bit least step, deg, 8 samples (sparam) | >= 0 | 2.25 to 2.35 | 1.56 to 1.69 | 2.63 to 2.64 | 0.31 to 0.41 |
-| 7-bit largest step, deg, 8 samples (sparam) | <= 5.625 | 3.30 to 3.40 | 3.17 to 3.18 | 5.38 to 5.59 | 3.12 |
+| 7-bit least step, deg, 8 samples (sparam) | >= 0 | 2.25 to 2.36 | 1.57 to 1.69 | 2.63 to 2.64 | 0.31 to 0.41 |
+| 7-bit largest step, deg, 8 samples (sparam) | <= 5.625 | 3.30 to 3.40 | 3.17 to 3.18 | 5.39 to 5.59 | 3.12 |
 | 7-bit RMS phase error, deg (sparam) | <= 2.5 (stretch 1.5) | 0.59 | 0.64 | 1.31 | 1.08 |
-| 6-bit least step, deg, 8 samples (sparam) | >= 0 | 5.23 to 5.32 | 4.51 to 4.63 | 5.30 to 5.31 | 3.33 to 3.47 |
-| 6-bit largest step, deg, 8 samples (sparam) | <= 11.25 | 6.39 to 6.49 | 6.13 | 8.28 to 8.49 | 6.07 to 6.09 |
+| 6-bit least step, deg, 8 samples (sparam) | >= 0 | 5.23 to 5.32 | 4.51 to 4.63 | 5.30 to 5.31 | 3.34 to 3.48 |
+| 6-bit largest step, deg, 8 samples (sparam) | <= 11.25 | 6.39 to 6.49 | 6.13 | 8.29 to 8.49 | 6.07 to 6.08 |
 | 6-bit RMS phase error, deg (sparam) | <= 5 (stretch 3) | 0.59 | 0.62 | 1.32 | 1.07 |
-| least return loss, 128 states, dB (sparam) | >= 9 | 9.94 | 9.98 | 9.89 | 9.12 |
-| worst S21, 128 states, dB (sparam) | >= -10 | -8.04 | -7.08 | -9.49 | -7.56 |
+| least return loss, 128 states, dB (sparam) | >= 9 | 9.94 | 9.98 | 9.89 | 9.11 |
+| worst S21, 128 states, dB (sparam) | >= -10 | -8.04 | -7.09 | -9.49 | -7.56 |
 | S21 peak to peak, 128 states, dB (sparam) | stretch <= 3 | 2.99 | 2.74 | 3.27 | 3.00 |
 | input P1dB, least of words 30, 62, 94, 126, settled levels, dBm (p1db) | >= 0 | 13.2 | 14.3 | 11.3 | 13.7 |
 | settling after the strobe, worst of both node classes, ns (settle) | <= 200 | 126 | 156 | 94 | 143 |
-| RF switching time, 127 -> 0, tone held, ns (switching) | <= 200 | 68.3 | 85.8 | 47.1 | 82.5 |
+| RF switching time, 127 -> 0, tone held, ns (switching) | <= 200 | 67.9 | 85.8 | 47.1 | 82.5 |
 | static current, uA (settle) | <= 1 at tt | 0.0075 | 0.00066 | 1.7 | 0.0020 |
 | level shifter outputs against the decode (decode) | 0 | 0 | 0 | 0 | 0 |
-| phase error of 5 words through the register, odd words among them, deg (function) | <= 11.25 | 1.48 | 2.29 | 2.07 | 3.40 |
+| phase error of 5 words through the register, odd words among them, deg (function) | <= 11.25 | 1.48 | 2.29 | 2.07 | 3.43 |
 | model against the extracted chain, 128 states, deg (model) | <= 1.5 | 0.0061 | 0.0029 | 0.022 | 0.0023 |
 
 The logic's own rows hold once, with no analog corner: the logic bench
@@ -92,7 +92,7 @@ also prints, beside the locked rows, the figures with the temperature
 table's code and at 2.421, 2.442, 2.462 and 2.4835 GHz with each channel's
 code: with the table the 7-bit RMS error lies within 0.51 to 0.83 deg at
 every channel and corner. The model at tt agrees with the chain within
-0.0066 deg at 2.400, 2.442 and 2.4835 GHz (`make model-params`). Several
+0.0065 deg at 2.400, 2.442 and 2.4835 GHz (`make model-params`). Several
 budgets of the plan are missed (the return loss's 10.5 dB, the boundary
 steps' drift and move per code, the deltas' spread, the flatness), the hv
 devices see up to 3.88 V at 0 dBm and over the strobes and up to 7.8 V at

@@ -1297,11 +1297,14 @@ configurations SIGNOFF PASS. A third, at commit b3e643c (documents only
 since), took 1,392 s (the spec check 1,130 s, the faults 248 s). A fourth,
 at commit 4388cff (since b3e643c the p1db post's unused record removed and
 documents changed), took 1,965 s (the spec check 1,645 s, the faults
-279 s), all five configurations SIGNOFF PASS. The machine's speed varies by
-up to 41% between runs, so CI lies between 23 and 33 minutes: the 30 minutes that the specification aims at are not held on
-every run. Where the time goes in one whole-circuit run (decode at tt alone,
-91 s): 77 of 90 s in the devices' evaluation, 21,507 Newton iterations over
-4,640 accepted and 1,644 rejected time points, so neither the solver nor the
-saved vectors are worth cutting further; what remains is the number of
-simulated time points, which the rows' records set.
+279 s), all five configurations SIGNOFF PASS. A fifth, at commit 1dbd276
+(the trim arrays' north ties), took 2,256 s (the spec check 1,849 s, the
+faults 384 s), all five configurations SIGNOFF PASS. The five runs' lengths
+differ by up to 62%, so CI lies between 23 and 38 minutes: the 30 minutes
+that the specification aims at are not held on every run. Where the time
+goes in one whole-circuit run (decode at tt alone, 91 s): 77 of 90 s in the
+devices' evaluation, 21,507 Newton iterations over 4,640 accepted and 1,644
+rejected time points, so neither the solver nor the saved vectors are worth
+cutting further; what remains is the number of simulated time points, which
+the rows' records set.
 
