@@ -1299,9 +1299,13 @@ at commit 4388cff (since b3e643c the p1db post's unused record removed and
 documents changed), took 1,965 s (the spec check 1,645 s, the faults
 279 s), all five configurations SIGNOFF PASS. A fifth, at commit 1dbd276
 (the trim arrays' north ties), took 2,256 s (the spec check 1,849 s, the
-faults 384 s), all five configurations SIGNOFF PASS. The five runs' lengths
-differ by up to 62%, so CI lies between 23 and 38 minutes: the 30 minutes
-that the specification aims at are not held on every run. Where the time
+faults 384 s), all five configurations SIGNOFF PASS. A sixth, at commit
+905d211 (documents, plots and the model's parameter file since 1dbd276),
+took 3,082 s (the spec check 2,670 s, the faults 388 s), all five
+configurations SIGNOFF PASS and every figure of the spec check as in the
+run of 1dbd276. The six runs' lengths differ by up to 121%, so CI lies
+between 23 and 51 minutes: the 30 minutes that the specification aims at
+are not held on every run. Where the time
 goes in one whole-circuit run (decode at tt alone, 91 s): 77 of 90 s in the
 devices' evaluation, 21,507 Newton iterations over 4,640 accepted and 1,644
 rejected time points, so neither the solver nor the saved vectors are worth
