@@ -179,11 +179,9 @@ class Stack:
         self.upper = (self.top + 0.9, self.top + 1.7)           # bars, as tall as their via stacks need
         self.lower = (self.bottom - 1.3, self.bottom - 0.5)
         self.tie_y = self.bottom - 2.05
-        # the kit's latch-up rule (LU.b) holds every part of N+ active within 20 um of a substrate tie; where
-        # the row's north end lies more than 18 um from the ties under it, a small tie west of that end, on the
-        # VSS drop, off the upper bar and the stubs so that it loads no switch node
+        # north tie where the far end is beyond 18 um (LU.b's 20 um, less margin)
         far = self.top - (self.tie_y + 0.25)
-        self.north_tie = self.top - 1.5 if far > 18.0 else None
+        self.north_tie = self.top - 1.5 if far > 18.0 else None     # under the gate comb's stubs
         self.reach = half + ZONE + b["side"] + 0.6   # axis to the plates' outer Metal5 edge
         # the rhigh, nearest the switch first: its length's key, its stub's height, net, control line and
         # the way away from the axis; the switch nodes' stubs shortest, the gate's longest
@@ -302,16 +300,17 @@ class Stack:
             rect(cell, "Metal3", fx - 0.15, min(far, ly) - 0.1, fx + 0.15, max(far, ly) + 0.1)
             stack(cell, "Metal2", "Metal3", fx, ly, fx, ly, vn_columns=1, vn_rows=1)
             ends[line] = max(ends.get(line, fx), fx)
-        # VSS: from its line down to the ties, and up to the north tie where there is one
+        # VSS drop: south ties, line, north tie
         vx = xr - 1.0
         via(cell, vx, self.tie_y)
-        reach = lines["VSS"]
+        drop_top = lines["VSS"]
         if self.north_tie is not None:
+            # one contact: off the switch nodes (a full-width strap added 0.8 fF to N<k>B)
             place(cell, "ptap1", vx - 0.3, self.north_tie - 0.25, w=0.6e-6, l=0.5e-6)
-            rect(cell, "Metal1", vx - 0.3, self.north_tie - 0.2, vx + 0.3, self.north_tie + 0.2)
+            rect(cell, "Metal1", vx - 0.3, self.north_tie - 0.2, vx + 0.3, self.north_tie + 0.2)  # M1.d area
             via(cell, vx, self.north_tie)
-            reach = self.north_tie
-        rect(cell, "Metal3", vx - 0.15, self.tie_y - 0.1, vx + 0.15, reach + 0.1)
+            drop_top = self.north_tie
+        rect(cell, "Metal3", vx - 0.15, self.tie_y - 0.1, vx + 0.15, drop_top + 0.1)
         stack(cell, "Metal2", "Metal3", vx, lines["VSS"], vx, lines["VSS"], vn_columns=1, vn_rows=1)
         ends["VSS"] = vx
         probes = [(f"G{k}", xr - 0.5, self.gate_y), (f"N{k}A", xc, sum(self.lower) / 2),

@@ -1157,6 +1157,17 @@ carries it.
     an operating point at 125 C on the nominal draw. Fix: the direct Newton
     step first at 27 and 125 C, gmin stepping first at -40 C (section CI
     time); 208 s, every figure equal.
+55. **The trim arrays broke latch-up rule LU.b, and the first fix broke
+    the 7-bit largest step.** Each switch device had one tie, under its
+    south end; fingers over 18.2 um put the north end more than 20 um from
+    it (bit 5 of ltrim_l1 and ltrim_l2, bits 5 and 4 of ltrim_lf). The kit
+    deck flags only active that touches no grown tie, so sign-off passed
+    it. A full-width tie at every north end added up to 0.82 fF from N<k>B
+    to VSS and made step7_max 5.663 deg at fast_hot, against 5.625 (the
+    clean-clone run of 81dc082, not kept). Fix: one
+    small tie west of each row whose far end lies beyond 18 um, on the VSS
+    drop (at most 0.08 fF added); step7_max 5.39 to 5.59 deg at fast_hot
+    (the clean-clone CI run of 1dbd276).
 
 ## CI time
 
