@@ -1164,10 +1164,10 @@ carries it.
     deck flags only active that touches no grown tie, so sign-off passed
     it. A full-width tie at every north end added up to 0.82 fF from N<k>B
     to VSS and made step7_max 5.663 deg at fast_hot, against 5.625 (the
-    clean-clone run of 81dc082, not kept). Fix: one
-    small tie west of each row whose far end lies beyond 18 um, on the VSS
-    drop (at most 0.08 fF added); step7_max 5.39 to 5.59 deg at fast_hot
-    (the clean-clone CI run of 1dbd276).
+    clean-clone run of 81dc082, not kept). Fix: one small tie west of each
+    row whose far end lies beyond 18 um, on the VSS drop (at most 0.08 fF
+    added); step7_max 5.39 to 5.59 deg at fast_hot (the clean-clone CI run
+    of 1dbd276).
 
 ## CI time
 
